@@ -1,0 +1,63 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := vco bank cmldiv cml2cmos tspc16 tspc8 refbuf pfd cp lpf vrbias dac wincmp
+NETDIR := build/netlist
+XHOME := $(CURDIR)/build/home
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+CONFIG := signoff/odilc.toml
+BENCHES := osc divider model loop
+
+.PHONY: all netlists venv benches table test pytest signoff plots clean
+
+all: netlists venv benches table
+
+netlists: $(CELLS:%=$(NETDIR)/%.spice)
+
+# xschem exits 0 on some failures, so the netlist itself is checked
+$(NETDIR)/%.spice: cells/%.sch
+	@mkdir -p $(NETDIR) $(XHOME)/.xschem
+	HOME=$(XHOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(NETDIR) $< >$(NETDIR)/$*.log 2>&1 || (cat $(NETDIR)/$*.log; exit 1)
+	@grep -q '^\.subckt $* ' $@ || (echo "no .subckt $* in $@"; exit 1)
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --no-cache-dir -q -r requirements.txt
+	touch $@
+
+# typical-corner benches, one signoff sim each, then the table of their figures
+benches: netlists venv
+	@mkdir -p build/results
+	@for bench in $(BENCHES); do \
+	  echo "bench $$bench at tt"; \
+	  signoff sim $(CONFIG) $$bench --corner tt > build/results/$$bench.tt.txt 2>&1; \
+	  echo "exit $$?" >> build/results/$$bench.tt.txt; \
+	done
+
+table:
+	@tclsh benches/table.tcl build/results $(BENCHES)
+
+pytest: venv
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists venv
+	signoff run $(CONFIG)
+
+# band map from the model; tuning curves and lock transient from the last signoff run's folders
+plots: venv
+	$(PYTHON) model/plot_band.py
+	$(PYTHON) benches/plot_results.py
+
+# every configuration in signoff/, the locked limits files aside
+test: netlists venv pytest
+	@echo "--- signoff/pending"
+	@cat signoff/pending
+	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  echo "--- signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,131 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model import loop
+
+
+def textbook(delay_extra=0.0):
+    """Type-2 loop with C2 and delay negligible and K = 1.5 wz, so wc = sqrt(3) wz and PM = 60 degrees."""
+    r1, c1, n, kvco = 10e3, 100e-12, 32, 100e6
+    wz = 1 / (r1 * c1)
+    icp = 1.5 * wz * n / (kvco * r1)
+    f_ref = 1e12
+    return loop.Loop(icp=icp, kvco=kvco, r1=r1, c1=c1, c2=1e-20, n=n, f_ref=f_ref,
+                     delay=0.5 / f_ref + delay_extra), wz
+
+
+# frequency view
+
+def test_textbook_crossover_and_margin():
+    system, wz = textbook()
+    assert loop.crossover(system) == pytest.approx(np.sqrt(3) * wz / (2 * np.pi), rel=1e-6)
+    assert loop.phase_margin(system) == pytest.approx(60.0, abs=0.01)
+
+
+def test_delay_takes_phase():
+    system, wz = textbook(delay_extra=20e-9)
+    fc = np.sqrt(3) * wz / (2 * np.pi)
+    assert loop.crossover(system) == pytest.approx(fc, rel=1e-6)
+    assert loop.phase_margin(system) == pytest.approx(60.0 - 360 * fc * 20e-9, abs=0.01)
+
+
+def test_textbook_bandwidth():
+    system, wz = textbook()
+    k = 1.5 * wz
+    wn = np.sqrt(k * wz)
+    zeta = k / (2 * wn)
+    a = 1 + 2 * zeta**2
+    w3 = wn * np.sqrt(a + np.sqrt(a**2 + 1))
+    assert loop.bandwidth(system) == pytest.approx(w3 / (2 * np.pi), rel=1e-5)
+
+
+def test_impedance_limits():
+    system = loop.Loop()
+    low = loop.impedance(system, 1.0)
+    assert np.abs(low) == pytest.approx(1 / (2 * np.pi * (system.c1 + system.c2)), rel=1e-3)
+    mid = loop.impedance(system, np.sqrt(system.zero * system.pole) * 1.0)
+    assert abs(np.abs(mid) - system.r1) < 0.3 * system.r1
+
+
+def test_design_loop():
+    system = loop.Loop()
+    assert loop.crossover(system) == pytest.approx(1.81e6, rel=0.01)
+    assert loop.phase_margin(system) == pytest.approx(62.4, abs=0.2)
+    assert 2.25e6 < loop.bandwidth(system) < 3.46e6
+
+
+# sampled view
+
+def test_sampled_poles_match_continuous_when_sampling_is_fast():
+    system = loop.Loop(f_ref=150e9, n=32 * 1000, kvco=150e6 * 1000, delay=0.5 / 150e9)
+    c = system.c1 + system.c2
+    tp = system.r1 * system.c1 * system.c2 / c
+    k = system.icp * system.kvco / system.n
+    roots = np.roots([c * tp, c, k * system.r1 * system.c1, k])
+    expected = sorted(-1 / roots.real)
+    taus = sorted(tau for tau, _ in loop.closed_loop_poles(system))
+    assert taus == pytest.approx(expected, rel=0.01)
+
+
+def test_phase_step_sign_and_settling():
+    errors = loop.phase_step(loop.Loop(), step=30e-12, cycles=600)
+    assert errors[0] == -30e-12
+    assert errors[1] > errors[0]
+    assert np.max(errors) > 0
+    assert abs(errors[-1]) < 1e-15
+    late = loop.phase_step(loop.Loop(), step=-30e-12, cycles=600)
+    assert late == pytest.approx(-errors)
+
+
+def test_relock_scales_with_error():
+    system = loop.Loop()
+    assert loop.relock(system, release=0.0, c1_error=0.0) == 0.0
+    once = loop.relock(system, release=0.25e-9, c1_error=3e-3)
+    twice = loop.relock(system, release=0.5e-9, c1_error=6e-3, tolerance=2 * loop.ONE_DEGREE)
+    assert once == pytest.approx(twice)
+    assert loop.relock(system, release=0.5e-9, c1_error=3e-3) > once
+    assert loop.ONE_DEGREE == pytest.approx(1.157e-12, rel=1e-3)
+
+
+# pump trim and drift
+
+def test_pump_code():
+    assert loop.pump_code(150e6) == 7
+    assert loop.pump_code(120e6) == 11
+    assert loop.pump_code(1e9) == 0
+    assert loop.pump_code(50e6) == 15
+    assert loop.pump_current(7) == pytest.approx(210e-6)
+
+
+def test_drift_margin_either_order():
+    assert loop.drift_margin([0.50, 1.22]) == pytest.approx(0.03)
+    assert loop.drift_margin([1.22, 0.50]) == pytest.approx(0.03)
+    assert loop.drift_margin([0.60, 1.30]) == pytest.approx(-0.05)
+
+
+# garbled input
+
+@pytest.mark.parametrize("call", [
+    lambda: loop.Loop(r1=-12e3),
+    lambda: loop.Loop(kvco=float("nan")),
+    lambda: loop.Loop(c1=0.0),
+    lambda: loop.Loop(delay=1e-9),
+    lambda: loop.phase_step(loop.Loop(delay=20e-9)),
+    lambda: loop.open_loop(loop.Loop(), np.array([])),
+    lambda: loop.open_loop(loop.Loop(), -1e6),
+    lambda: loop.phase_step(loop.Loop(), step=float("nan")),
+    lambda: loop.phase_step(loop.Loop(), cycles=0),
+    lambda: loop.relock(loop.Loop(), release=float("nan")),
+    lambda: loop.relock(loop.Loop(), limit=0.3e-6),
+    lambda: loop.pump_code(-150e6),
+    lambda: loop.pump_current(16),
+    lambda: loop.drift_margin([]),
+    lambda: loop.drift_margin([0.8, float("nan")]),
+])
+def test_garbled_input_raises(call):
+    with pytest.raises(ValueError):
+        call()

@@ -1,0 +1,41 @@
+# Lock voltage leaves the window after a temperature swing
+
+The band search and gain trim run once, at whatever temperature the part wakes up in. The
+band code is then held while the die moves across -40 to 125 C, and the loop must follow the
+tank's drift with the fine varactor alone. The specification's temp_drift row asks for at
+least 25 mV between the moved lock voltage and the pump's compliance window (0.45 to 1.25 V).
+
+## What the model bench found
+
+The model bench (benches/model.py) ran the oscillator deck at 0.45 to 1.25 V in 0.1 V steps,
+at both temperature ends and the corner's own, and solved for the lock voltage of each target
+with the code that the search keeps at the other end. Each cell shows the worst of the three
+targets (4.70, 4.80 and 4.90 GHz). The cell netlists were those of the
+schematics at the time of the run, and the pump's window was taken as 0.45 to 1.25 V rather
+than measured.
+
+| corner | calibrated at -40 C, moved to 125 C | calibrated at 125 C, moved to -40 C | drift_margin_mv |
+|---|---|---|---|
+| tt (1.8 V) | 0.749 to 0.149 V at 4.70 GHz | 0.896 to 1.201 V at 4.70 GHz | -301 |
+| slow (1.71 V) | 0.972 to 0.531 V at 4.70 GHz | 0.922 to 1.233 V at 4.90 GHz | 17 |
+| fast (1.89 V) | 0.778 to 0.406 V at 4.70 GHz | 0.931 to 1.194 V at 4.80 GHz | -44 |
+
+At tt the whole tank falls by 57 to 61 MHz from -40 to 125 C at a fixed code and control
+voltage, about 1.4 unit steps. The budget allowed 7 MHz for the coil and about 0.2 V of
+varactor slide. The varactor's own curve makes it worse, because it is nearly flat below
+0.65 V (4 to 10 MHz per 0.1 V) and steep above 0.9 V, so a part calibrated cold with its
+lock near the window centre has little range left on the low side once it warms up. The
+4.70 GHz case at tt runs off the end of the curve, and the figure printed is the end slope
+extended to the target.
+
+## Ways out
+
+Any of these would move the row, and none has been tried yet:
+
+- centre the varactor's steep region on the window (a different Vct or gate bias), so that
+  the span is shared evenly on both sides of the park voltage;
+- widen the varactor span beyond 2.5 steps, which the overlap and Kvco rows can afford;
+- let the logic step the band code when the window comparator sees vctrl near a limit
+  while locked, which needs a change to the logic and a hitless band switch;
+- find what carries the 60 MHz drift (device capacitance of the pair, switch junctions or
+  the divider's input) and trim it at the source.
