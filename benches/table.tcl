@@ -1,15 +1,15 @@
-# Prints the figures of the typical-corner bench runs as one table.
+# Prints the figures and row verdicts of the typical-corner bench runs as one table.
 if {[llength $argv] < 2} {
     puts stderr "usage: tclsh benches/table.tcl RESULTS_DIR BENCH ..."
     exit 2
 }
 set folder [lindex $argv 0]
 set failed 0
-puts [format "%-10s %-22s %s" bench figure value]
+puts [format "%-8s %-24s %s" bench item value]
 foreach bench [lrange $argv 1 end] {
     set path [file join $folder $bench.tt.txt]
     if {![file exists $path]} {
-        puts [format "%-10s %-22s %s" $bench - "no run"]
+        puts [format "%-8s %-24s %s" $bench - "no run"]
         incr failed
         continue
     }
@@ -17,16 +17,23 @@ foreach bench [lrange $argv 1 end] {
     set text [read $handle]
     close $handle
 
+    # signoff sim gives one line of figures per run and one line per row
     set found 0
     foreach line [split $text \n] {
-        # signoff sim echoes each figure as 'name = value' after the bench's own output
-        if {[regexp {^\s*([a-z][a-z0-9_]*)\s*=\s*(-?[0-9.eE+-]+)\s*$} $line -> name value]} {
-            puts [format "%-10s %-22s %s" $bench $name $value]
+        if {[regexp "^$bench \[^:\]+: (.*)\$" $line -> figures]} {
+            foreach pair [split $figures ,] {
+                if {[regexp {^\s*(\w+)=(.+)$} $pair -> name value]} {
+                    puts [format "%-8s %-24s %s" $bench $name $value]
+                    incr found
+                }
+            }
+        } elseif {[regexp {^row (\w+), ([^:]+): (.*)$} $line -> row verdict detail]} {
+            puts [format "%-8s %-24s %s" $bench "row $row" "$verdict: $detail"]
             incr found
         }
     }
     if {![regexp {exit 0} $text] || $found == 0} {
-        puts [format "%-10s %-22s %s" $bench - "failed: see $path"]
+        puts [format "%-8s %-24s %s" $bench - "failed: see $path"]
         incr failed
     }
 }

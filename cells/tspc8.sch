@@ -17,7 +17,7 @@ C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vdd}
 T {input stage} 60 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 0 0 0 {name=M21 L=0.15 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 -30 0 1 {name=l5 lab=n1_1}
-C {devices/lab_pin.sym} 400 0 0 0 {name=l6 lab=clk}
+C {devices/lab_pin.sym} 400 0 0 0 {name=l6 lab=clk_buf}
 C {devices/lab_pin.sym} 440 30 0 1 {name=l7 lab=x1}
 C {devices/lab_pin.sym} 440 0 0 1 {name=l8 lab=vdd}
 T {input stage} 480 40 0 0 0.2 0.2 {}
@@ -41,7 +41,7 @@ C {devices/lab_pin.sym} 20 220 0 1 {name=l20 lab=vdd}
 T {reset: n1 high, so q stays high} 60 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 220 0 0 {name=M25 L=0.15 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 190 0 1 {name=l21 lab=n2_1}
-C {devices/lab_pin.sym} 400 220 0 0 {name=l22 lab=clk}
+C {devices/lab_pin.sym} 400 220 0 0 {name=l22 lab=clk_buf}
 C {devices/lab_pin.sym} 440 250 0 1 {name=l23 lab=vdd}
 C {devices/lab_pin.sym} 440 220 0 1 {name=l24 lab=vdd}
 T {precharge} 480 260 0 0 0.2 0.2 {}
@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} 860 220 0 1 {name=l28 lab=vss}
 T {evaluate} 900 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 220 0 0 {name=M27 L=0.15 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 190 0 1 {name=l29 lab=y1}
-C {devices/lab_pin.sym} 1240 220 0 0 {name=l30 lab=clk}
+C {devices/lab_pin.sym} 1240 220 0 0 {name=l30 lab=clk_buf}
 C {devices/lab_pin.sym} 1280 250 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 1280 220 0 1 {name=l32 lab=vss}
 T {evaluate} 1320 260 0 0 0.2 0.2 {}
@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 20 440 0 1 {name=l36 lab=vdd}
 T {output stage} 60 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 440 0 0 {name=M29 L=0.15 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 410 0 1 {name=l37 lab=q1}
-C {devices/lab_pin.sym} 400 440 0 0 {name=l38 lab=clk}
+C {devices/lab_pin.sym} 400 440 0 0 {name=l38 lab=clk_buf}
 C {devices/lab_pin.sym} 440 470 0 1 {name=l39 lab=z1}
 C {devices/lab_pin.sym} 440 440 0 1 {name=l40 lab=vss}
 T {output stage} 480 480 0 0 0.2 0.2 {}
@@ -243,3 +243,26 @@ C {devices/lab_pin.sym} 1240 1980 0 0 {name=l152 lab=outb}
 C {devices/lab_pin.sym} 1280 2010 0 1 {name=l153 lab=vss}
 C {devices/lab_pin.sym} 1280 1980 0 1 {name=l154 lab=vss}
 T {output buffer} 1320 2020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -300 2300 0 0 {name=M71 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -320 2300 0 0 {name=l155 lab=clk}
+C {devices/lab_pin.sym} -280 2270 0 1 {name=l156 lab=vdd}
+C {devices/lab_pin.sym} -280 2330 0 1 {name=l157 lab=clk_n}
+C {devices/lab_pin.sym} -280 2300 0 1 {name=l158 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} -300 2420 0 0 {name=M72 L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -320 2420 0 0 {name=l159 lab=clk}
+C {devices/lab_pin.sym} -280 2390 0 1 {name=l160 lab=clk_n}
+C {devices/lab_pin.sym} -280 2450 0 1 {name=l161 lab=vss}
+C {devices/lab_pin.sym} -280 2420 0 1 {name=l162 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2300 0 0 {name=M73 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 2300 0 0 {name=l163 lab=clk_n}
+C {devices/lab_pin.sym} 20 2270 0 1 {name=l164 lab=vdd}
+C {devices/lab_pin.sym} 20 2330 0 1 {name=l165 lab=clk_buf}
+C {devices/lab_pin.sym} 20 2300 0 1 {name=l166 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2420 0 0 {name=M74 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -20 2420 0 0 {name=l167 lab=clk_n}
+C {devices/lab_pin.sym} 20 2390 0 1 {name=l168 lab=clk_buf}
+C {devices/lab_pin.sym} 20 2450 0 1 {name=l169 lab=vss}
+C {devices/lab_pin.sym} 20 2420 0 1 {name=l170 lab=vss}
+T {input buffer: the first stage loads its clock differently in each state, which moved the feedback edge by 4 ps on alternate cycles} -340 2200 0 0 0.2 0.2 {}
+T {W 1u / 0.5u: small, constant load on the feedback net} -300 2480 0 0 0.2 0.2 {}
+T {W 2u / 1u: drives the first stage's four clock gates} 0 2480 0 0 0.2 0.2 {}

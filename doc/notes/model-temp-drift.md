@@ -20,6 +20,10 @@ than measured.
 | slow (1.71 V) | 0.972 to 0.531 V at 4.70 GHz | 0.922 to 1.233 V at 4.90 GHz | 17 |
 | fast (1.89 V) | 0.778 to 0.406 V at 4.70 GHz | 0.931 to 1.194 V at 4.80 GHz | -44 |
 
+A later `signoff run` of the whole configuration, on the cells as committed, gave -306 mV at
+tt, -468 mV at slow and -101 mV at fast, so the slow corner fails too once the divider's
+final input load is on the tank.
+
 At tt the whole tank falls by 57 to 61 MHz from -40 to 125 C at a fixed code and control
 voltage, about 1.4 unit steps. The budget allowed 7 MHz for the coil and about 0.2 V of
 varactor slide. The varactor's own curve makes it worse, because it is nearly flat below
