@@ -138,10 +138,16 @@ def report(run, vdd, kvco, pump_code, folder):
     t_release, t_enable = release_times(run, vdd)
     fb, errors = loop_errors(run, vdd, t_enable)
 
-    # the detector must stay quiet from the divider's release up to the first feedback edge
-    vctrl_wave = run["v(xdut.vctrl)"]
-    before = np.interp([t_release, fb[0] - 0.2e-9], run["time"], vctrl_wave)
-    wake_step = abs(before[1] - before[0])
+    # the detector must stay quiet from the divider's release up to the first feedback edge;
+    # vctrl carries tank ripple through the varactors, so 1 ns averages are compared, not samples
+    def vctrl_before(t_end, width=1e-9):
+        keep = (run["time"] >= t_end - width) & (run["time"] <= t_end)
+        if np.count_nonzero(keep) < 10:
+            raise RuntimeError("too few points to average vctrl")
+        time, value = run["time"][keep], run["v(xdut.vctrl)"][keep]
+        return np.trapezoid(value, time) / (time[-1] - time[0])
+
+    wake_step = abs(vctrl_before(fb[0] - 0.2e-9) - vctrl_before(t_release))
     last = fb >= fb[-1] - 10 * T_REF + T_REF / 2
     if np.count_nonzero(last) < 10:
         raise RuntimeError("fewer than ten feedback edges in the last ten reference cycles")

@@ -27,8 +27,8 @@ drives the pump's sink.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/odilc.toml` on 2026-12-20 (run 1),
-except where a row names another run. All are on schematic netlists with junction areas and estimated wire loads.
+Every figure below comes from the CI run of `signoff run signoff/odilc.toml` on
+2026-12-20, in a clean clone of commit 1f66f2d (run 2). All are on schematic netlists with junction areas and estimated wire loads.
 Nothing is extracted yet. "Model" means the phase-domain model fitted to block
 simulations made in the same run at that corner.
 
@@ -45,11 +45,11 @@ simulations made in the same run at that corner.
 | temp_drift (mV) | at least 25 | -306 | -468 | -101 | model bench: unmet, pending |
 | quadrature (deg, worst of 10 seeds) | at most 3 | 2.944 | 2.942 | 2.119 | divider bench, schematic |
 | duty_cycle (%, range over 10 seeds and 4 phases) | 48 to 52 | 49.08 to 50.15 | 50.22 to 51.61 | 48.24 to 49.06 | divider bench, schematic |
-| lock_tt (ps) | at most 1.16 | 4.13 in run 1, before the tspc8 fix; see below | | | loop bench, whole transistor deck |
-| lock_frequency (GHz) | 4.7995 to 4.8005 | 4.800024 (run 1) | | | loop bench, whole transistor deck |
-| power (mW) | at most 36 | 24.68 (run 1) | | | loop bench, whole transistor deck |
-| wake_quiet (mV) | at most 3 | 0.41 in a 200 ns run; not printed in run 1 | | | loop bench, whole transistor deck |
-| model_agreement (%) | at most 20 | not printed in run 1 | | | loop bench against the model |
+| lock_tt (ps) | at most 1.16 | 0.346 | | | loop bench, whole transistor deck |
+| lock_frequency (GHz) | 4.7995 to 4.8005 | 4.800027 | | | loop bench, whole transistor deck |
+| power (mW) | at most 36 | 24.70 | | | loop bench, whole transistor deck |
+| wake_quiet (mV) | at most 3 | 0.558, from run 2's waveforms re-measured with 1 ns averages (see below) | | | loop bench, whole transistor deck |
+| model_agreement (%) | at most 20 | 66.7 (slow and fast not built) | | | loop bench against the model |
 
 Oscillator details from the same osc runs (tt / slow / fast): centre tap 0.521 / 0.522 /
 0.527 V, differential peak swing 0.99 / 0.86 / 1.08 V at code 8 and 0.85 V, tail current
@@ -57,15 +57,26 @@ Oscillator details from the same osc runs (tt / slow / fast): centre tap 0.521 /
 / 5.15, varactor span 3.25 / 3.04 / 3.51 unit steps, gain at code 8 over the window -165 /
 -165 / -160 MHz/V. 4.80 GHz sits at code 8 and 0.862 V at tt with the bench's ideal bias.
 
-Run 1 of the loop bench (whole transistor deck at tt, 1 us, 30 ps step) locked at
-4.800024 GHz with band 8, pump code 4 and vctrl settling at 0.786 V. Its phase error
-alternated by 3.9 ps on every other cycle, so lock_tt read 4.13 ps. The cause was tspc8's
-clock load on the feedback net (doc/notes/loop-feedback-alternation.md), and tspc8 now has
-an input buffer. Supply power in lock from run 1, by block: oscillator and bank 6.27 mW,
-CML divider 6.87 mW, both output buffers with the serializer load 10.06 mW, TSPC dividers,
-refbuf and PFD 0.43 mW, pump 0.44 mW, bias 0.52 mW, DAC and comparator 0.09 mW, 24.68 mW
-in all. The control logic is not in the deck (its budget is 0.5 mW). Run 1 took 5031 s of
-CPU on one thread for its three 36 ns pre-runs and the 1 us run.
+The loop bench ran the whole transistor deck at tt for 1 us from band 8, a pump code
+chosen from the Kvco that its pre-runs measured, and a preset vctrl, with the reference
+stepped so that the first comparison was 25.04 ps late. It locked at 4.800027 GHz, and
+the phase error's spread over the last ten reference cycles was 0.346 ps
+(doc/plots/lock_transient.png). The divider's release came 897 ps off the
+reference edge before the step was applied, which the preset count of DR-2 does not absorb yet.
+Supply power in lock by block: oscillator and bank 6.29 mW, CML divider
+6.85 mW, both output buffers with the serializer load 10.07 mW, TSPC dividers,
+refbuf and PFD 0.44 mW, pump 0.44 mW, bias 0.52 mW, DAC and comparator
+0.09 mW, 24.70 mW in all. The control logic is not in the deck (its budget is
+0.5 mW). The bench took 5130 s of CPU on one thread for its pre-runs and the 1 us run.
+
+Run 2's bench printed wake_step_mv = 8.73 because it compared two instantaneous samples of
+vctrl, which carries 17 mV peak to peak of tank ripple through the varactors. The bench now
+compares 1 ns averages, and the same run's waveforms give 0.558 mV that way
+(doc/notes/loop-wake-measure.md).
+
+An earlier run of the same bench, before tspc8 had its input buffer, locked too but read
+4.13 ps, because the feedback edge alternated by 3.9 ps on every other cycle
+(doc/notes/loop-feedback-alternation.md).
 
 The band's fixed capacitance and unit step come from model/band.py: 0.781 pF and 17.8 fF
 for L = 1.2 nH, giving a closed-form R-squared of 0.9964 over the typical span of 4.45 to
@@ -76,7 +87,7 @@ doc/plots/lock_transient.png are drawn from the same run by benches/plot_results
 
 | command | what it does |
 |---|---|
-| `make` | netlists the leaf cells with xschem, builds the Python environment, runs the osc, divider and loop benches at the typical corner and prints their table |
+| `make` | netlists the leaf cells with xschem, builds the Python environment, runs the osc, divider, model and loop benches at the typical corner with `signoff sim` and prints their figures and rows |
 | `make test` | CI: netlists, pytest, then `signoff run` on every configuration in signoff/ with the pending list printed |
 
 `bash .ci/run` installs what CI needs and calls `make test`. The whole-loop transistor run
