@@ -61,7 +61,10 @@ The loop bench ran the whole transistor deck at tt for 1 us from band 8, a pump 
 chosen from the Kvco that its pre-runs measured, and a preset vctrl, with the reference
 stepped so that the first comparison was 25.04 ps late. It locked at 4.800027 GHz, and
 the phase error's spread over the last ten reference cycles was 0.346 ps
-(doc/plots/lock_transient.png). The divider's release came 897 ps off the
+(doc/plots/lock_transient.png). The loop's static phase error is 39 ps, so the start was
+about 14 ps from its own lock point. The transistor loop overshoots about 11 ps past its
+final value where the model overshoots about 2 ps, which is why model_agreement reads
+66.7 % at tt. The divider's release came 897 ps off the
 reference edge before the step was applied, which the preset count of DR-2 does not absorb yet.
 Supply power in lock by block: oscillator and bank 6.29 mW, CML divider
 6.85 mW, both output buffers with the serializer load 10.07 mW, TSPC dividers,
