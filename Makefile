@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/odilc.toml
 BENCHES := osc divider model loop
 
-.PHONY: all netlists venv benches table test pytest signoff plots clean
+.PHONY: all netlists venv benches table test pytest signoff plots logic clean
 
 all: netlists venv benches table
 
@@ -38,6 +38,11 @@ benches: netlists venv
 
 table:
 	@tclsh benches/table.tcl build/results $(BENCHES)
+
+# the control logic: Yosys must read it whole, then its cocotb bench and reset test
+logic: venv
+	TMPDIR=/tmp yosys -q -p 'read_slang $(wildcard rtl/*.sv) --top odilc_ctrl; hierarchy -check -top odilc_ctrl; proc; check -assert'
+	signoff sim $(CONFIG) logic --corner tt
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests

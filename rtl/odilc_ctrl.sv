@@ -1,0 +1,786 @@
+// odilc control logic at 75 MHz (clk, the reference halved by refbuf).
+//
+// A cold start parks vctrl on the DAC, picks the band by a binary search on div8 counts, trims
+// the pump code from counts at two DAC codes 8 apart, and closes the loop. Lock is judged on
+// counts over 2^LOCK_LOG2 cycles and on the window comparator. Standby stores a precharge code
+// in eighths of an LSB and sleeps with vctrl parked on the dithered DAC, so a wake skips both
+// calibrations. div8 is sampled and counted on clk; only the reference-loss monitor runs on it.
+module odilc_ctrl #(
+    parameter int SEARCH_LOG2 = 12,
+    parameter int TRIM_LOG2   = 17,
+    parameter int LOCK_LOG2   = 14,
+    parameter int FINE_LOG2   = 17,
+    parameter int SETTLE_LOG2 = 10,
+    parameter int WAKE_CYCLES = 4
+) (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        div8,
+    input  logic        above,
+    input  logic        below,
+    input  logic        standby,
+
+    input  logic [3:0]  cfg_addr,
+    input  logic [15:0] cfg_wdata,
+    input  logic        cfg_we,
+    output logic [15:0] cfg_rdata,
+
+    output logic [15:0] band,
+    output logic [3:0]  pump,
+    output logic [5:0]  dac,
+    output logic        park,
+    output logic        hold,
+    output logic        pump_en,
+    output logic        osc_en,
+    output logic        bias_en,
+    output logic        cmp_en,
+    output logic        div_rst_req,
+    output logic        lock,
+    output logic        ref_lost,
+    output logic        cal_done,
+    output logic        cal_fail
+);
+    typedef enum logic [3:0] {
+        IDLE    = 4'd0,
+        START   = 4'd1,
+        SEARCH  = 4'd2,
+        PREDICT = 4'd3,
+        TRIM    = 4'd4,
+        SOLVE   = 4'd5,
+        CLOSE   = 4'd6,
+        ACQUIRE = 4'd7,
+        LOCKED  = 4'd8,
+        FAIL    = 4'd9,
+        COARSE  = 4'd10,
+        FINE    = 4'd11,
+        SLEEP   = 4'd12,
+        WAKE    = 4'd13,
+        REST    = 4'd14
+    } state_t;
+
+    // register map
+    localparam logic [3:0] REG_CONTROL   = 4'd0;
+    localparam logic [3:0] REG_BAND      = 4'd1;
+    localparam logic [3:0] REG_PUMP      = 4'd2;
+    localparam logic [3:0] REG_DAC       = 4'd3;
+    localparam logic [3:0] REG_STATUS    = 4'd4;
+    localparam logic [3:0] REG_COUNT     = 4'd5;
+    localparam logic [3:0] REG_KVCO      = 4'd6;
+    localparam logic [3:0] REG_PREDICT   = 4'd7;
+    localparam logic [3:0] REG_KCONST    = 4'd8;
+    localparam logic [3:0] REG_LOCK_LOW  = 4'd9;
+    localparam logic [3:0] REG_LOCK_HIGH = 4'd10;
+    localparam logic [3:0] REG_WINDOW    = 4'd11;
+    localparam logic [3:0] REG_SPAN      = 4'd12;
+
+    localparam logic [5:0]  PARK_CODE    = 6'd32;
+    localparam logic [10:0] SETTLE       = 11'd1 << SETTLE_LOG2;
+    localparam logic [10:0] BAND_SETTLE  = 11'd64;
+    localparam logic [10:0] CMP_SETTLE   = 11'd16;
+    localparam logic [16:0] SEARCH_TARGET = 17'd1 << (SEARCH_LOG2 - 2);
+    localparam logic [16:0] TRIM_TARGET   = 17'd1 << (TRIM_LOG2 - 2);
+    localparam logic [16:0] LOCK_TARGET   = 17'd1 << (LOCK_LOG2 - 2);
+    localparam logic [16:0] FINE_TARGET   = 17'd1 << (FINE_LOG2 - 2);
+
+    state_t state;
+    logic [2:0]  step;
+    logic [10:0] wait_timer;
+
+    // inputs
+    logic div8_sync, div8_last, rise;
+    logic above_sync, below_sync, standby_sync;
+
+    odilc_sync sync_div8 (.clk(clk), .rst_n(rst_n), .in(div8), .out(div8_sync));
+    odilc_sync sync_above (.clk(clk), .rst_n(rst_n), .in(above), .out(above_sync));
+    odilc_sync sync_below (.clk(clk), .rst_n(rst_n), .in(below), .out(below_sync));
+    odilc_sync sync_standby (.clk(clk), .rst_n(rst_n), .in(standby), .out(standby_sync));
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            div8_last <= 1'b0;
+        else
+            div8_last <= div8_sync;
+    end
+    assign rise = div8_sync && !div8_last;
+
+    // reference-loss monitor
+    logic [3:0] flag_count;
+    logic stopped, stopped_sync, stopped_last, ref_lost_sync, ref_clear;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            flag_count <= '0;
+        else
+            flag_count <= flag_count + 4'd1;
+    end
+
+    odilc_refmon monitor (
+        .div8(div8), .rst_n(rst_n), .clk_flag(flag_count[3]), .clear(ref_clear),
+        .stopped(stopped), .ref_lost(ref_lost)
+    );
+    odilc_sync sync_stopped (.clk(clk), .rst_n(rst_n), .in(stopped), .out(stopped_sync));
+    odilc_sync sync_lost (.clk(clk), .rst_n(rst_n), .in(ref_lost), .out(ref_lost_sync));
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            stopped_last <= 1'b0;
+        else
+            stopped_last <= stopped_sync;
+    end
+
+    // registers
+    logic        enable, standby_bit, recalibrate, band_override, pump_override;
+    logic [4:0]  band_set;
+    logic [3:0]  pump_set;
+    logic [15:0] kconst;
+    logic [8:0]  lock_low, lock_high;
+    logic [5:0]  window_low, window_high;
+    logic [7:0]  span;
+    logic        lost, clear_lost;
+
+    // calibration results
+    logic [4:0]  band_code;
+    logic [3:0]  pump_code;
+    logic [8:0]  precharge;
+    logic signed [11:0] predicted;
+    logic [16:0] last_count;
+    logic [16:0] kvco_diff;
+    logic        lock_q, done_q, fail_q;
+
+    // counter and divider
+    logic        count_start, count_busy, count_counting, count_done;
+    logic [10:0] count_settle;
+    logic [4:0]  count_log2;
+    logic [17:0] count_timer;
+    logic [16:0] count;
+
+    odilc_count counter (
+        .clk(clk), .rst_n(rst_n), .rise(rise), .start(count_start), .settle(count_settle),
+        .window_log2(count_log2), .busy(count_busy), .counting(count_counting), .done(count_done),
+        .timer(count_timer), .count(count)
+    );
+
+    logic        div_start, div_busy, div_done;
+    logic [23:0] div_dividend, div_quotient;
+    logic [16:0] div_divisor;
+
+    odilc_divide divider (
+        .clk(clk), .rst_n(rst_n), .start(div_start), .dividend(div_dividend),
+        .divisor(div_divisor), .busy(div_busy), .done(div_done), .quotient(div_quotient)
+    );
+
+    // binary search shared by the band search and the fine precharge search
+    logic signed [10:0] search_low, search_high;
+    logic [9:0]  search_mid;
+    logic [9:0]  best_index;
+    logic [16:0] best_error, best_count;
+    logic        best_valid;
+    logic [16:0] target;
+    logic [16:0] count_error;
+    logic        count_over;
+    logic signed [10:0] next_low, next_high;
+
+    assign count_over  = count > target;
+    assign count_error = count_over ? count - target : target - count;
+    assign next_low    = count_over ? $signed({1'b0, search_mid}) + 11'sd1 : search_low;
+    assign next_high   = count_over ? search_high : $signed({1'b0, search_mid}) - 11'sd1;
+
+    // band step from the counts at two adjacent codes
+    logic [16:0] above_count, above_prev, below_count, below_prev;
+    logic [1:0]  above_seen, below_seen;
+
+    // gain trim
+    logic [5:0]  trim_code;
+    logic [16:0] trim_count;
+    logic [27:0] product;
+    logic [27:0] pump_error, pump_best_error;
+    logic [3:0]  pump_index;
+    logic        pump_busy;
+    logic [16:0] trim_difference;
+
+    assign pump_error = product > {12'd0, kconst} ? product - {12'd0, kconst} : {12'd0, kconst} - product;
+
+    // precharge search
+    logic [5:0]  sar_code;
+    logic [2:0]  sar_bit;
+    logic [5:0]  sar_trial;
+
+    assign sar_trial = sar_code | (6'd1 << sar_bit);
+
+    // lock windows
+    logic [1:0]  good_windows;
+    logic        vctrl_out;
+    logic [16:0] lock_error;
+    logic        window_half;
+    logic        half_end;
+
+    assign lock_error  = count > LOCK_TARGET ? count - LOCK_TARGET : LOCK_TARGET - count;
+    assign window_half = count_timer[LOCK_LOG2 - 1];
+    assign half_end    = count_counting && count_timer[LOCK_LOG2 - 2:0] == '0;
+
+    // DAC dither in eighths, noise-shaped so that the upper code is spread over the eight cycles
+    logic [8:0]  dither_value;
+    logic [2:0]  dither_residue;
+    logic [3:0]  dither_sum;
+    logic [5:0]  dither_code;
+
+    assign dither_sum  = {1'b0, dither_residue} + {1'b0, dither_value[2:0]};
+    assign dither_code = dither_value[8:3] + {5'd0, dither_sum[3]};
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            dither_residue <= '0;
+        else
+            dither_residue <= dither_sum[2:0];
+    end
+
+    // requests
+    logic standby_req, stop_event;
+    logic calibrating, closed_loop;
+
+    assign standby_req = standby_sync || standby_bit;
+    assign stop_event  = stopped_sync && !stopped_last;
+    assign calibrating = state == START || state == SEARCH || state == PREDICT || state == TRIM
+                         || state == SOLVE || state == CLOSE || state == FAIL;
+    assign closed_loop = state == ACQUIRE || state == LOCKED;
+
+    // search bookkeeping
+    logic        take;
+    logic [9:0]  take_index;
+    logic signed [11:0] mid_next;
+
+    assign take       = !best_valid || count_error < best_error;
+    assign take_index = take ? search_mid : best_index;
+    assign mid_next   = ($signed({next_low[10], next_low}) + $signed({next_high[10], next_high})) >>> 1;
+
+    // lock position in eighths of a DAC code, from the search and from the trim
+    logic signed [11:0] predict_position, lock_position, trim_low;
+    logic [16:0] trim_error;
+    logic [16:0] band_step;
+
+    assign trim_error = trim_count > TRIM_TARGET ? trim_count - TRIM_TARGET : TRIM_TARGET - trim_count;
+
+    always_comb begin
+        if (above_seen != 2'd0 && below_seen != 2'd0)
+            band_step = above_count - below_count;
+        else if (above_seen >= 2'd2)
+            band_step = above_prev - above_count;
+        else
+            band_step = below_count - below_prev;
+    end
+
+    always_comb begin
+        if (div_quotient[23:11] != '0)
+            predict_position = best_count > SEARCH_TARGET ? 12'sd2047 : -12'sd2048;
+        else if (best_count > SEARCH_TARGET)
+            predict_position = 12'sd256 + $signed({1'b0, div_quotient[10:0]});
+        else
+            predict_position = 12'sd256 - $signed({1'b0, div_quotient[10:0]});
+
+        trim_low = ((predict_position + 12'sd4) >>> 3) - 12'sd4;
+        if (trim_low < 12'sd0)
+            trim_low = 12'sd0;
+        if (trim_low > 12'sd55)
+            trim_low = 12'sd55;
+
+        if (div_quotient[23:11] != '0)
+            lock_position = trim_count > TRIM_TARGET ? 12'sd2047 : -12'sd2048;
+        else if (trim_count > TRIM_TARGET)
+            lock_position = $signed({3'd0, trim_code, 3'd0}) + $signed({1'b0, div_quotient[10:0]});
+        else
+            lock_position = $signed({3'd0, trim_code, 3'd0}) - $signed({1'b0, div_quotient[10:0]});
+    end
+
+    // fine precharge range: one code either side of the coarse result
+    logic [5:0]  coarse_code;
+    logic signed [11:0] fine_low, fine_high;
+
+    assign coarse_code = below_sync ? sar_code : sar_trial;
+    always_comb begin
+        fine_low  = $signed({3'd0, coarse_code, 3'd0}) - 12'sd8;
+        fine_high = $signed({3'd0, coarse_code, 3'd0}) + 12'sd7;
+        if (fine_low < 12'sd0)
+            fine_low = 12'sd0;
+        if (fine_high > 12'sd504)
+            fine_high = 12'sd504;
+    end
+
+    // sequencer
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state        <= IDLE;
+            step         <= '0;
+            wait_timer   <= '0;
+            band_code    <= 5'd8;
+            pump_code    <= 4'd7;
+            precharge    <= 9'd256;
+            predicted    <= 12'sd256;
+            last_count   <= '0;
+            kvco_diff    <= '0;
+            lock_q       <= 1'b0;
+            done_q       <= 1'b0;
+            fail_q       <= 1'b0;
+            lost         <= 1'b0;
+            count_start  <= 1'b0;
+            count_settle <= '0;
+            count_log2   <= 5'(SEARCH_LOG2);
+            div_start    <= 1'b0;
+            div_dividend <= '0;
+            div_divisor  <= 17'd1;
+            search_low   <= '0;
+            search_high  <= '0;
+            search_mid   <= '0;
+            best_index   <= '0;
+            best_error   <= '0;
+            best_count   <= '0;
+            best_valid   <= 1'b0;
+            target       <= SEARCH_TARGET;
+            above_count  <= '0;
+            above_prev   <= '0;
+            below_count  <= '0;
+            below_prev   <= '0;
+            above_seen   <= '0;
+            below_seen   <= '0;
+            trim_code    <= 6'd28;
+            trim_count   <= '0;
+            trim_difference <= '0;
+            product      <= '0;
+            pump_best_error <= '0;
+            pump_index   <= '0;
+            pump_busy    <= 1'b0;
+            sar_code     <= '0;
+            sar_bit      <= '0;
+            good_windows <= '0;
+            vctrl_out    <= 1'b0;
+        end else begin
+            count_start <= 1'b0;
+            div_start   <= 1'b0;
+            if (clear_lost)
+                lost <= 1'b0;
+
+            if (!enable) begin
+                lock_q <= 1'b0;
+                done_q <= 1'b0;
+                fail_q <= 1'b0;
+                state  <= IDLE;
+            end else if (state == IDLE || recalibrate || stop_event) begin
+                if (stop_event && lock_q)
+                    lost <= 1'b1;
+                lock_q <= 1'b0;
+                done_q <= 1'b0;
+                fail_q <= 1'b0;
+                step   <= '0;
+                state  <= START;
+            end else if (standby_req && calibrating) begin
+                done_q <= 1'b0;
+                fail_q <= 1'b0;
+                state  <= REST;
+            end else if (standby_req && closed_loop) begin
+                lock_q     <= 1'b0;
+                sar_code   <= '0;
+                sar_bit    <= 3'd5;
+                wait_timer <= CMP_SETTLE;
+                state      <= COARSE;
+            end else begin
+                case (state)
+                    // park vctrl at the window centre, then search bands 0 to 16
+                    START: begin
+                        search_low   <= '0;
+                        search_high  <= 11'sd16;
+                        search_mid   <= 10'd8;
+                        best_valid   <= 1'b0;
+                        above_seen   <= '0;
+                        below_seen   <= '0;
+                        target       <= SEARCH_TARGET;
+                        step         <= '0;
+                        if (band_override) begin
+                            trim_code <= 6'd28;
+                            state     <= TRIM;
+                        end else begin
+                            count_log2   <= 5'(SEARCH_LOG2);
+                            count_settle <= SETTLE;
+                            count_start  <= 1'b1;
+                            state        <= SEARCH;
+                        end
+                    end
+
+                    // one window a probe; the nearest count wins, not the last probe
+                    SEARCH, FINE: begin
+                        if (count_done) begin
+                            last_count <= count;
+                            if (take) begin
+                                best_valid <= 1'b1;
+                                best_index <= search_mid;
+                                best_error <= count_error;
+                                best_count <= count;
+                            end
+                            if (count_over) begin
+                                above_prev  <= above_count;
+                                above_count <= count;
+                                if (above_seen != 2'd3)
+                                    above_seen <= above_seen + 2'd1;
+                            end else begin
+                                below_prev  <= below_count;
+                                below_count <= count;
+                                if (below_seen != 2'd3)
+                                    below_seen <= below_seen + 2'd1;
+                            end
+                            search_low  <= next_low;
+                            search_high <= next_high;
+                            if (next_low > next_high) begin
+                                step <= '0;
+                                if (state == SEARCH) begin
+                                    state <= PREDICT;
+                                end else begin
+                                    precharge <= take_index[8:0];
+                                    state     <= SLEEP;
+                                end
+                            end else begin
+                                search_mid   <= 10'(mid_next);
+                                count_settle <= state == SEARCH ? BAND_SETTLE : SETTLE;
+                                count_start  <= 1'b1;
+                            end
+                        end
+                        if (state == FINE && !standby_req) begin
+                            wait_timer <= 11'(WAKE_CYCLES);
+                            step       <= '0;
+                            state      <= WAKE;
+                        end
+                    end
+
+                    // first estimate of the lock position, to place the trim codes
+                    PREDICT: begin
+                        case (step)
+                            3'd0: begin
+                                band_code   <= best_index[4:0];
+                                div_divisor <= band_step;
+                                step        <= 3'd1;
+                            end
+                            3'd1: begin
+                                if (div_divisor == '0 || div_divisor[16]) begin
+                                    state <= FAIL;
+                                end else begin
+                                    div_dividend <= {7'd0, best_error} * {16'd0, span} + {8'd0, div_divisor[16:1]};
+                                    div_start    <= 1'b1;
+                                    step         <= 3'd2;
+                                end
+                            end
+                            default: begin
+                                if (div_done) begin
+                                    step <= '0;
+                                    if (predict_position < 12'sd0 || predict_position > 12'sd511) begin
+                                        state <= FAIL;
+                                    end else begin
+                                        trim_code <= 6'(trim_low);
+                                        state     <= TRIM;
+                                    end
+                                end
+                            end
+                        endcase
+                    end
+
+                    // counts at trim_code and trim_code + 8
+                    TRIM: begin
+                        case (step)
+                            3'd0: begin
+                                count_log2   <= 5'(TRIM_LOG2);
+                                count_settle <= SETTLE;
+                                count_start  <= 1'b1;
+                                step         <= 3'd1;
+                            end
+                            3'd1: begin
+                                if (count_done) begin
+                                    trim_count  <= count;
+                                    last_count  <= count;
+                                    count_start <= 1'b1;
+                                    step        <= 3'd2;
+                                end
+                            end
+                            default: begin
+                                if (count_done) begin
+                                    last_count <= count;
+                                    trim_difference   <= trim_count - count;
+                                    step       <= '0;
+                                    state      <= SOLVE;
+                                end
+                            end
+                        endcase
+                    end
+
+                    // lock position from the trim counts, and the pump code nearest kconst
+                    SOLVE: begin
+                        case (step)
+                            3'd0: begin
+                                kvco_diff <= trim_difference;
+                                if (trim_difference == '0 || trim_difference[16]) begin
+                                    state <= FAIL;
+                                end else begin
+                                    div_divisor     <= trim_difference;
+                                    div_dividend    <= {1'b0, trim_error, 6'd0} + {8'd0, trim_difference[16:1]};
+                                    div_start       <= 1'b1;
+                                    product         <= {11'd0, trim_difference} << (3 + 17 - TRIM_LOG2);
+                                    pump_index      <= '0;
+                                    pump_best_error <= '1;
+                                    pump_busy       <= 1'b1;
+                                    step            <= 3'd1;
+                                end
+                            end
+                            3'd1: begin
+                                if (pump_busy) begin
+                                    if (pump_error < pump_best_error) begin
+                                        pump_best_error <= pump_error;
+                                        pump_code       <= pump_index;
+                                    end
+                                    product    <= product + ({11'd0, trim_difference} << (17 - TRIM_LOG2));
+                                    pump_index <= pump_index + 4'd1;
+                                    if (pump_index == 4'd15)
+                                        pump_busy <= 1'b0;
+                                end
+                                if (div_done) begin
+                                    predicted <= lock_position;
+                                    step      <= 3'd2;
+                                    if (lock_position < $signed({3'd0, lock_low}) || lock_position > $signed({3'd0, lock_high}))
+                                        state <= FAIL;
+                                end
+                            end
+                            default: begin
+                                if (!pump_busy) begin
+                                    precharge  <= predicted < 12'sd0 ? 9'd0
+                                                : predicted > 12'sd504 ? 9'd504 : predicted[8:0];
+                                    wait_timer <= SETTLE;
+                                    step       <= '0;
+                                    state      <= CLOSE;
+                                end
+                            end
+                        endcase
+                    end
+
+                    // vctrl parked at the predicted lock position with the divider held, then released
+                    CLOSE: begin
+                        if (wait_timer != '0) begin
+                            wait_timer <= wait_timer - 11'd1;
+                        end else begin
+                            done_q <= 1'b1;
+                            step   <= 3'd1;
+                            state  <= WAKE;
+                        end
+                    end
+
+                    // lock windows: count, and vctrl against the window ends in the two halves
+                    ACQUIRE, LOCKED: begin
+                        if (step == 3'd0) begin
+                            count_log2   <= 5'(LOCK_LOG2);
+                            count_settle <= '0;
+                            count_start  <= 1'b1;
+                            vctrl_out    <= 1'b0;
+                            step         <= 3'd1;
+                        end else if (count_done) begin
+                            last_count  <= count;
+                            vctrl_out   <= 1'b0;
+                            count_start <= 1'b1;
+                            if (state == ACQUIRE) begin
+                                if (lock_error <= 17'd1 && !vctrl_out) begin
+                                    if (good_windows == 2'd2) begin
+                                        good_windows <= '0;
+                                        lock_q       <= 1'b1;
+                                        state        <= LOCKED;
+                                    end else begin
+                                        good_windows <= good_windows + 2'd1;
+                                    end
+                                end else begin
+                                    good_windows <= '0;
+                                end
+                            end else if (lock_error > 17'd4 || vctrl_out) begin
+                                lock_q       <= 1'b0;
+                                lost         <= 1'b1;
+                                good_windows <= '0;
+                                state        <= ACQUIRE;
+                            end
+                        end else if (half_end && (window_half ? below_sync : above_sync)) begin
+                            vctrl_out <= 1'b1;
+                        end
+                    end
+
+                    FAIL: fail_q <= 1'b1;
+
+                    // standby: coarse precharge code by successive approximation, loop still closed
+                    COARSE: begin
+                        if (!standby_req) begin
+                            step  <= '0;
+                            state <= ACQUIRE;
+                        end else if (wait_timer != '0) begin
+                            wait_timer <= wait_timer - 11'd1;
+                        end else if (sar_bit != 3'd0) begin
+                            sar_code   <= coarse_code;
+                            sar_bit    <= sar_bit - 3'd1;
+                            wait_timer <= CMP_SETTLE;
+                        end else begin
+                            sar_code     <= coarse_code;
+                            search_low   <= 11'(fine_low);
+                            search_high  <= 11'(fine_high);
+                            search_mid   <= 10'((fine_low + fine_high) >>> 1);
+                            best_valid   <= 1'b0;
+                            target       <= FINE_TARGET;
+                            count_log2   <= 5'(FINE_LOG2);
+                            count_settle <= SETTLE;
+                            count_start  <= 1'b1;
+                            state        <= FINE;
+                        end
+                    end
+
+                    SLEEP: begin
+                        if (!standby_req) begin
+                            wait_timer <= 11'(WAKE_CYCLES);
+                            step       <= '0;
+                            state      <= WAKE;
+                        end
+                    end
+
+                    // wake: oscillator and pump bias, WAKE_CYCLES, DAC released, divider released
+                    WAKE: begin
+                        case (step)
+                            3'd0: begin
+                                if (wait_timer > 11'd1)
+                                    wait_timer <= wait_timer - 11'd1;
+                                else
+                                    step <= 3'd1;
+                            end
+                            3'd1: step <= 3'd2;
+                            default: begin
+                                step         <= '0;
+                                good_windows <= '0;
+                                state        <= ACQUIRE;
+                            end
+                        endcase
+                    end
+
+                    REST: begin
+                        if (!standby_req) begin
+                            step  <= '0;
+                            state <= START;
+                        end
+                    end
+
+                    default: state <= IDLE;
+                endcase
+            end
+        end
+    end
+
+    // outputs
+    logic [4:0] band_sel;
+
+    always_comb begin
+        if (state == SEARCH)
+            band_sel = search_mid[4:0];
+        else if (band_override)
+            band_sel = band_set;
+        else
+            band_sel = band_code;
+    end
+
+    always_comb begin
+        for (int i = 0; i < 16; i++)
+            band[i] = i < band_sel;
+    end
+
+    assign dither_value = state == FINE ? search_mid[8:0] : precharge;
+
+    always_comb begin
+        pump        = pump_override ? pump_set : pump_code;
+        // C1 is never switched out, so in standby the parked DAC holds both capacitors
+        hold        = 1'b0;
+        bias_en     = state != IDLE;
+        cmp_en      = state != IDLE;
+        osc_en      = !(state == IDLE || state == SLEEP || state == REST);
+        pump_en     = state == CLOSE || state == WAKE || closed_loop || state == COARSE;
+        div_rst_req = state == IDLE || state == SLEEP || state == REST || state == CLOSE
+                      || (state == WAKE && step != 3'd2);
+        park        = !(closed_loop || state == COARSE || (state == WAKE && step != 3'd0));
+        case (state)
+            TRIM:                dac = step == 3'd2 ? trim_code + 6'd8 : trim_code;
+            SOLVE:               dac = trim_code + 6'd8;
+            ACQUIRE, LOCKED:     dac = step != 3'd0 && !window_half ? window_high : window_low;
+            COARSE:              dac = sar_trial;
+            CLOSE, FINE, SLEEP, WAKE: dac = dither_code;
+            default:             dac = PARK_CODE;
+        endcase
+    end
+
+    assign lock     = lock_q && !stopped;
+    assign cal_done = done_q;
+    assign cal_fail = fail_q;
+
+    // register port
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            enable        <= 1'b1;
+            standby_bit   <= 1'b0;
+            recalibrate   <= 1'b0;
+            band_override <= 1'b0;
+            pump_override <= 1'b0;
+            band_set      <= 5'd8;
+            pump_set      <= 4'd7;
+            kconst        <= 16'd3456;
+            lock_low      <= 9'd150;
+            lock_high     <= 9'd325;
+            window_low    <= 6'd17;
+            window_high   <= 6'd44;
+            span          <= 8'd80;
+            clear_lost    <= 1'b0;
+            ref_clear     <= 1'b0;
+        end else begin
+            recalibrate <= 1'b0;
+            clear_lost  <= 1'b0;
+            if (ref_clear && !ref_lost_sync)
+                ref_clear <= 1'b0;
+            if (cfg_we) begin
+                case (cfg_addr)
+                    REG_CONTROL: begin
+                        enable        <= cfg_wdata[0];
+                        standby_bit   <= cfg_wdata[1];
+                        recalibrate   <= cfg_wdata[2];
+                        band_override <= cfg_wdata[3];
+                        pump_override <= cfg_wdata[4];
+                    end
+                    REG_BAND:      band_set  <= cfg_wdata[4:0] > 5'd16 ? 5'd16 : cfg_wdata[4:0];
+                    REG_PUMP:      pump_set  <= cfg_wdata[3:0];
+                    REG_STATUS: begin
+                        clear_lost <= cfg_wdata[1];
+                        if (cfg_wdata[2])
+                            ref_clear <= 1'b1;
+                    end
+                    REG_KCONST:    kconst    <= cfg_wdata;
+                    REG_LOCK_LOW:  lock_low  <= cfg_wdata[8:0];
+                    REG_LOCK_HIGH: lock_high <= cfg_wdata[8:0];
+                    REG_WINDOW: begin
+                        window_low  <= cfg_wdata[5:0];
+                        window_high <= cfg_wdata[13:8];
+                    end
+                    REG_SPAN:      span      <= cfg_wdata[7:0];
+                    default: ;
+                endcase
+            end
+        end
+    end
+
+    always_comb begin
+        cfg_rdata = '0;
+        case (cfg_addr)
+            REG_CONTROL:   cfg_rdata = {11'd0, pump_override, band_override, 1'b0, standby_bit, enable};
+            REG_BAND:      cfg_rdata = {11'd0, band_sel};
+            REG_PUMP:      cfg_rdata = {12'd0, pump};
+            REG_DAC:       cfg_rdata = {precharge, 1'b0, dac};
+            REG_STATUS:    cfg_rdata = {4'd0, state, 3'd0, fail_q, done_q, ref_lost_sync, lost, lock};
+            REG_COUNT:     cfg_rdata = last_count[16] ? 16'hffff : last_count[15:0];
+            REG_KVCO:      cfg_rdata = kvco_diff[16] ? 16'hffff : kvco_diff[15:0];
+            REG_PREDICT:   cfg_rdata = {{4{predicted[11]}}, predicted};
+            REG_KCONST:    cfg_rdata = kconst;
+            REG_LOCK_LOW:  cfg_rdata = {7'd0, lock_low};
+            REG_LOCK_HIGH: cfg_rdata = {7'd0, lock_high};
+            REG_WINDOW:    cfg_rdata = {2'd0, window_high, 2'd0, window_low};
+            REG_SPAN:      cfg_rdata = {8'd0, span};
+            default:       cfg_rdata = '0;
+        endcase
+    end
+endmodule
