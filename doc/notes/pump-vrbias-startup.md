@@ -10,4 +10,4 @@ The start-up node st is pulled up by a weak long pfet (MS1) and pulled down by M
 
 ## Fix
 
-MS2 is now W 4u, L 0.5u so that it pulls st low with margin once the core runs, and MS3 pulls pb to vss instead of into nb, so the pfets get the whole supply during start-up whatever their threshold. A longer MS1 (L 20u) was tried first, but the slow model bin at W 0.42u, L 20u stops ngspice with a negative Pclm, so MS1 stays at L 10u. The start-up check in the vrbias testbench (a 1 us supply ramp, currents read at 3 us) now gives the full currents at tt, slow, fast and at ss, 1.71 V, -40 °C.
+MS2 is now W 4u, L 0.5u so that it pulls st low with margin once the core runs, and MS3 pulls pb to vss instead of into nb, so the pfets get the whole supply during start-up whatever their threshold. A longer MS1 (L 20u) was tried first, but the slow model bin at W 0.42u, L 20u stops ngspice with a negative Pclm, so MS1 stays at L 10u. The start-up check in the vrbias testbench (a 1 us supply ramp, currents read at 6 us against the settled operating point) now gives the full currents at tt, slow, fast and at ss, 1.71 V, -40 °C.
