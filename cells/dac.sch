@@ -226,7 +226,7 @@ C {devices/lab_pin.sym} -270 330 0 1 {name=l141 lab=node4}
 C {devices/lab_pin.sym} -290 300 0 0 {name=l142 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} -105 450 0 0 {name=R15 W=1.41 L=42.47 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -105 420 0 1 {name=l143 lab=node4}
-C {devices/lab_pin.sym} -105 480 0 1 {name=l144 lab=out}
+C {devices/lab_pin.sym} -105 480 0 1 {name=l144 lab=ladder}
 C {devices/lab_pin.sym} -125 450 0 0 {name=l145 lab=vss}
 T {L 42.47u: R plus half a switch, so every leg is exactly 2R} -65 430 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -600 150 0 0 {name=R16 W=1.41 L=42.15 model=res_high_po spiceprefix=X mult=1}
@@ -236,7 +236,7 @@ C {devices/lab_pin.sym} -620 150 0 0 {name=l148 lab=vss}
 T {W 1.41u L 42.15u: 10 kohm, 1.41u for matching} -560 130 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -600 300 0 0 {name=R17 W=1.41 L=42.15 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -600 270 0 1 {name=l149 lab=mid5}
-C {devices/lab_pin.sym} -600 330 0 1 {name=l150 lab=out}
+C {devices/lab_pin.sym} -600 330 0 1 {name=l150 lab=ladder}
 C {devices/lab_pin.sym} -620 300 0 0 {name=l151 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1400 150 0 0 {name=R18 W=1.41 L=42.15 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1400 120 0 1 {name=l152 lab=leg_end}
@@ -276,4 +276,19 @@ T {Wire estimates} 300 600 0 0 0 0.3 0.3 {}
 C {devices/capa.sym} 400 800 0 0 {name=Cw1 m=1 value=10f footprint=1206 device="wire estimate"}
 C {devices/lab_pin.sym} 400 770 0 1 {name=l174 lab=out}
 C {devices/lab_pin.sym} 400 830 0 1 {name=l175 lab=vss}
-T {out: ladder to park switch and comparator} 440 780 0 0 0 0.2 0.2 {}
+T {out: filter to park switch and comparator} 440 780 0 0 0 0.2 0.2 {}
+T {Dither filter} 900 600 0 0 0 0.3 0.3 {}
+T {The ladder's 10 kohm, Rf and Cf average the two-code dither before the comparator and the park switch.} 900 630 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 800 0 0 {name=Rf W=1.41 L=390 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1000 770 0 1 {name=l176 lab=ladder}
+C {devices/lab_pin.sym} 1000 830 0 1 {name=l177 lab=out}
+C {devices/lab_pin.sym} 980 800 0 0 {name=l178 lab=vss}
+T {L 390u: 90 kohm at 230 ohm/um; with the ladder's 10 kohm, 1 us on Cf at tt} 1040 780 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 800 0 0 {name=Cf model=cap_mim_m3_1 W=30.5 L=30.5 MF=5 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 770 0 1 {name=l179 lab=out}
+C {devices/lab_pin.sym} 1300 830 0 1 {name=l180 lab=vss}
+T {10 pF: five plates of the loop filter's C1 unit; ripple 0.7 to 1.3 mV pp at half duty, a 32-LSB step settles to 1/16 LSB in 4.5 to 7.8 us} 1340 780 0 0 0 0.2 0.2 {}
+C {devices/capa.sym} 400 950 0 0 {name=Cw2 m=1 value=10f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 400 920 0 1 {name=l181 lab=ladder}
+C {devices/lab_pin.sym} 400 980 0 1 {name=l182 lab=vss}
+T {ladder: output node to the filter resistor} 440 930 0 0 0 0.2 0.2 {}

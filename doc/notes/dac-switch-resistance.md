@@ -10,4 +10,4 @@ Each leg is 2R plus the on-resistance of its switch (about 150 Ω), but the seri
 
 ## Fix
 
-The series resistors are drawn 0.32 µm longer (L 42.47 µm against 42.15 µm for the leg units), which adds half a switch resistance (about 75 Ω) to each. Every leg, including the termination, is then exactly twice a series element. With the switches at 4 x 6 µm (pfet) and 2 x 3 µm (nfet), the benches (benches/blocks/dac.sp) now give INL 0.005 LSB and DNL 0.007 LSB at tt, and under 0.03 LSB at the slow and fast corners.
+The series resistors are drawn 0.32 µm longer (L 42.47 µm against 42.15 µm for the leg units), which adds half a switch resistance (about 75 Ω) to each. Every leg, including the termination, is then exactly twice a series element. With the switches at 4 x 6 µm (pfet) and 2 x 3 µm (nfet), the first block bench (a scratch deck, since replaced by the dac bench) gave INL 0.005 LSB and DNL 0.007 LSB at tt, and under 0.03 LSB at the slow and fast corners.
