@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Oscillator bench: frequency of every band code at the control window ends and centre."""
+"""Oscillator bench: frequency of every band code at the control window ends and centre, and start-up."""
 
 import os
 import re
@@ -12,18 +12,38 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from model import measure, ngspice  # noqa: E402
+from model import measure, ngspice, oscstart  # noqa: E402
 
 DECK = ROOT / "benches" / "osc.sp"
 COIL = ROOT / "netlist" / "coil.spice"
-CELLS = ("vco", "bank", "cmldiv")
+CELLS = ("vco", "bank", "cmldiv", "vrbias")
 CODES = list(range(17))
 WINDOW = (0.45, 0.85, 1.25)
 TARGET_HZ = 4.8e9
 SLOPE_STEP_V = 0.05
 SWITCH_RATING_V = 1.95
 LEAST_SWING_V = 0.2
-JOBS = 3
+JOBS = 1
+
+# Both currents come from vrbias, with its other outputs loaded by the input devices of
+# their own blocks; the model bench takes the deck through deck_lines() as well.
+IDEAL_BIAS = ("ibvco ", "ibdiv ")
+BIAS = """vddbias vddbias 0 {vdd}
+vbias_en bias_en 0 {vdd}
+xbias vddbias 0 bias_en ib_cp ibias divbias ib_bufi ib_bufq vrbias
+xload_cp ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad=0.58 as=0.58 pd=8.58 ps=8.58
+xload_bufi ib_bufi ib_bufi 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_bufq ib_bufq ib_bufq 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"""
+
+# start-up: osc_en steps at T_ON with the bias already on; a 0.1 fC differential kick
+# 1 ns later stands in for the tank's noise (about 0.1 mV, near kT/C)
+START_CODE = 8
+START_VCTRL = 0.85
+T_ON = 2e-9
+T_STOP = 200e-9
+SWING_WINDOW = 10e-9
+BIAS_WINDOW = 2e-9
+BIAS_TOLERANCE_V = 5e-3
 
 
 def setting(name):
@@ -40,9 +60,20 @@ def cell_includes():
     return [f".include {netlist}"]
 
 
+def deck_lines():
+    """The deck's lines with its ideal bias sources swapped for the vrbias cell."""
+    lines = DECK.read_text().splitlines()
+    ideal = [k for k, line in enumerate(lines) if line.startswith(IDEAL_BIAS)]
+    if len(ideal) != len(IDEAL_BIAS):
+        raise RuntimeError(f"{DECK} must hold exactly the ideal bias lines {IDEAL_BIAS}")
+    lines[ideal[0]] = BIAS
+    del lines[ideal[1]]
+    return lines
+
+
 def write_deck(folder, vctrl, codes):
     """Deck for one control voltage, looping over the given codes."""
-    lines = DECK.read_text().splitlines()
+    lines = deck_lines()
     loop = [k for k, line in enumerate(lines) if line.strip().startswith("foreach c ")]
     if len(loop) != 1:
         raise RuntimeError(f"{DECK} must hold exactly one code loop")
@@ -99,6 +130,54 @@ def run_window(folder, vctrl, codes):
     return vctrl, points, found
 
 
+def write_startup_deck(folder):
+    """The bench's circuit with osc_en stepped and a transient of its own."""
+    lines = deck_lines()
+    end = [k for k, line in enumerate(lines) if line.strip() == ".control"]
+    enable = [k for k, line in enumerate(lines) if line.startswith("ven ")]
+    if len(end) != 1 or len(enable) != 1:
+        raise RuntimeError(f"{DECK} must hold one .control block and one ven source")
+    lines[enable[0]] = f"ven en 0 pwl(0 0 {T_ON:g} 0 {T_ON + 100e-12:g} {{vdd}})"
+    kick = T_ON + 1e-9
+    circuit = [line for line in lines[1:end[0]] if not line.startswith((".ic", ".save"))]
+    circuit.append(f"ikick p n pwl(0 0 {kick:g} 0 {kick + 10e-12:g} 1u {kick + 100e-12:g} 1u {kick + 110e-12:g} 0)")
+
+    head = [lines[0], f".include {setting('SIGNOFF_HEADER')}"] + cell_includes() + [
+        f".include {COIL}", f".param vctrl_v={START_VCTRL:.4f}"]
+    control = [
+        ".save v(p) v(n) v(xvco.vsp) v(xvco.vsn)",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+        f"alterparam code={START_CODE}",
+        "reset",
+        f"tran 1p {T_STOP:g} 0 5p",
+        "let vd = v(p) - v(n)",
+        "let vch = (v(xvco.vsp) + v(xvco.vsn)) / 2",
+        "wrdata startup.txt vd vch",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "startup.sp"
+    deck.write_text("\n".join(head + circuit + control) + "\n")
+    return deck
+
+
+def run_startup(folder):
+    """Start-up time to 90 % of the final swing, and the varactor channel bias's settling."""
+    deck = write_startup_deck(folder)
+    ngspice.run(deck, folder, folder / "startup.log")
+    data = ngspice.read_wrdata(folder / "startup.txt", ["time", "vd", "vch"])
+    t = data["time"]
+    delay, final = oscstart.startup_time(t, data["vd"], T_ON, SWING_WINDOW)
+    settle = oscstart.settle_time(t, data["vch"], T_ON, BIAS_WINDOW, BIAS_TOLERANCE_V)
+    return delay, final, settle
+
+
 def crossing_point(grid):
     """Code and control voltage where the tank passes TARGET_HZ, nearest the window centre."""
     best = None
@@ -131,6 +210,7 @@ def main():
         jobs = [pool.submit(run_window, run_dir / f"local{k}", v, [code]) for k, v in enumerate(local_v)]
         local = [job.result() for job in jobs]
     local_slope = (local[1][1][code]["f"] - local[0][1][code]["f"]) / (local_v[1] - local_v[0])
+    startup_s, startup_swing, settle_s = run_startup(run_dir / "startup")
 
     freqs = np.array([[grid[v][c]["f"] for c in CODES] for v in WINDOW])
     centre = grid[WINDOW[1]]
@@ -145,8 +225,7 @@ def main():
     for c in CODES:
         print(f"  {c:2d}: " + " ".join(f"{freqs[k][c] / 1e9:.4f}" for k in range(len(WINDOW))))
     print(f"crossing: {TARGET_HZ / 1e9:.2f} GHz at code {code}, vctrl {vctrl:.3f} V")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"ngspice cpu: {usage.ru_utime + usage.ru_stime:.1f} s over five runs")
+    print(f"start-up: code {START_CODE}, vctrl {START_VCTRL} V, final swing {startup_swing:.3f} V")
 
     figures = {
         "f_low_ghz": freqs.min() / 1e9,
@@ -168,9 +247,14 @@ def main():
         "startup_margin": startup,
         "off_node_min_v": min(p["off_min"] for p in off),
         "switch_vmax_v": max(p["off_max"] for p in off),
+        "startup_ns": startup_s * 1e9,
+        "channel_settle_ns": settle_s * 1e9,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_s = {sum(u.ru_utime + u.ru_stime for u in usage):.1f}")
 
     if figures["switch_vmax_v"] > SWITCH_RATING_V:
         print(f"warning: off switch sees {figures['switch_vmax_v']:.3f} V, over the {SWITCH_RATING_V} V rating")

@@ -1,6 +1,7 @@
 odilc oscillator: vco, bank and coil, every band code at one control voltage
 * The driver puts the corner header, the cell netlists, the coil and .param vctrl_v
-* after the title line.
+* after the title line. The osc and model benches swap ibvco and ibdiv for the vrbias
+* cell, so the bias's spread over corners and temperature reaches the tank.
 
 .param code=0
 

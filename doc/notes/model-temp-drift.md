@@ -34,7 +34,7 @@ extended to the target.
 
 ## Ways out
 
-Any of these would move the row, and none has been tried yet:
+Any of these would move the row:
 
 - centre the varactor's steep region on the window (a different Vct or gate bias), so that
   the span is shared evenly on both sides of the park voltage;
@@ -43,3 +43,26 @@ Any of these would move the row, and none has been tried yet:
   while locked, which needs a change to the logic and a hitless band switch;
 - find what carries the 60 MHz drift (device capacitance of the pair, switch junctions or
   the divider's input) and trim it at the source.
+
+## Varactor bias that moves with temperature
+
+The oscillator now takes the first and last ways out together. The varactor channels are
+AC-coupled from the tank and biased from vb, which rises about 0.9 mV/K while the
+varactor's threshold falls, so the C-V step holds still and the varactor's own share of the
+drift (about 32 MHz at tt) is gone. The step also moved down to the window centre
+(doc/notes/osc-temp-drift.md). On the cell as drawn this bench gave drift_margin_mv = 104.24
+at slow and 139.67 at fast (`signoff sim signoff/odilc.toml model --corner slow`, then
+`--corner fast`). It was not run at tt, where a scratch run of code 8 that repeats this
+bench's method, with the band search's residue taken at its worst, gave +146 mV.
+
+## The bias current's own drift
+
+This bench runs benches/osc.sp, whose tail reference is an ideal 50 uA. The vrbias output
+that feeds the oscillator rises with temperature, from 38.6 uA at -40 C to 63.2 uA at 125 C
+at tt (operating point of vrbias with a diode load like the oscillator's own mirror), and the
+tank's capacitance grows with its swing. With the bias from vrbias the same tank at code 8 and
+0.85 V falls 107.6 MHz from -40 to 125 C at tt, with the swing rising from 0.905 to 1.043 V,
+and the scratch drift estimate reads -732 mV. So this row's figure holds for a
+temperature-stable tail current only. The oscillator needs a tail reference that rises no
+faster than the coil's loss (about 20 % over the range) or an amplitude loop, and this bench
+needs its oscillator runs biased from vrbias, before the row speaks for the chip.
