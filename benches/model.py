@@ -1,22 +1,24 @@
 #!/usr/bin/env python3
 """Model bench: loop bandwidth, phase margin, relock and temperature drift at one corner."""
 
+import importlib.util
 import os
+import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 from scipy.interpolate import PchipInterpolator
-from scipy.optimize import brentq, least_squares
+from scipy.optimize import brentq
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from model import loop, measure, ngspice  # noqa: E402
+from model import blocks, loop, measure, ngspice, oscfit  # noqa: E402
 
 OSC_DECK = ROOT / "benches" / "osc.sp"
 COIL = ROOT / "netlist" / "coil.spice"
-JOBS = 2
+JOBS = 1
 
 TARGETS = (4.70e9, 4.80e9, 4.90e9)
 CODES = list(range(17))
@@ -38,31 +40,7 @@ VDD_DESIGN = 1.8
 # allowances, not simulated here
 LOOP_DELAY = 4.3e-9
 STARTUP_S = 0.1e-6
-RELEASE_S = 0.25e-9
-C1_ERROR_V = 3e-3
-
-LPF_DECK = """odilc filter impedance at vctrl
-.include {header}
-.include {netlist}
-vdd vdd 0 {{vdd}}
-vhold hold 0 0
-xlpf vdd 0 vctrl hold lpf
-vbias bias 0 {park}
-rbias bias vctrl 1e12
-iin 0 vctrl dc 0 ac 1
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option numdgt=9
-ac dec 10 10k 1g
-let zr = real(v(vctrl))
-let zi = imag(v(vctrl))
-wrdata z.txt zr zi
-quit
-.endc
-.end
-"""
+WAKE_CYCLES = 4
 
 
 def setting(name):
@@ -75,7 +53,7 @@ def setting(name):
 # oscillator runs
 
 def write_osc_deck(folder, vctrl, codes, temp):
-    lines = OSC_DECK.read_text().splitlines()
+    lines = bench_module("osc").deck_lines()
     loop_line = [k for k, line in enumerate(lines) if line.strip().startswith("foreach c ")]
     if len(loop_line) != 1:
         raise RuntimeError(f"{OSC_DECK} must hold exactly one code loop")
@@ -165,34 +143,25 @@ class Tuning:
         return end + (target - self(end)) / self.slope(end)
 
 
-# filter
+def bench_module(name):
+    spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "benches" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
-def filter_values(run_dir, vdd):
-    folder = run_dir / "lpf"
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "lpf.sp"
-    deck.write_text(LPF_DECK.format(header=setting("SIGNOFF_HEADER"), netlist=setting("SIGNOFF_NETLIST"), park=PARK_V))
-    ngspice.run(deck, folder, folder / "lpf.log")
-    data = ngspice.read_wrdata(folder / "z.txt", ["frequency", "zr", "zi"])
-    freq = data["frequency"]
-    measured = data["zr"] + 1j * data["zi"]
 
-    def residual(log_values):
-        r1, c1, c2 = np.exp(log_values)
-        fitted = loop.impedance(loop.Loop(r1=r1, c1=c1, c2=c2), freq)
-        error = (fitted - measured) / np.abs(measured)
-        return np.concatenate([error.real, error.imag])
-
-    fit = least_squares(residual, np.log([R1_DESIGN, 30e-12, 1.5e-12]), x_scale=1.0)
-    worst = np.max(np.abs(residual(fit.x)))
-    if not fit.success or worst > 0.05:
-        raise ValueError(f"filter impedance does not fit R1 + C1 || C2 (worst error {worst:.3f})")
-    return tuple(float(value) for value in np.exp(fit.x))
+def oscillator_startup(run_dir):
+    """Start-up to 90 % of the final swing after osc_en, from the oscillator bench's own start-up run."""
+    bench = bench_module("osc")
+    if not hasattr(bench, "run_startup"):
+        return STARTUP_S, "allowance (the oscillator bench has no start-up run)"
+    delay = bench.run_startup(run_dir / "startup")[0]
+    return delay, "oscillator bench's start-up run"
 
 
 # loop at one band
 
-def trimmed_loop(tuning, target, vdd, r1, c1, c2):
+def trimmed_loop(tuning, target, vdd, filter_rc, pump_at, c2_at):
     """Loop after the gain trim: the logic counts at DAC codes 8 apart around the lock voltage."""
     lock_v = tuning.lock(target)
     half = TRIM_DAC_CODES / 2 * vdd / 64
@@ -201,9 +170,9 @@ def trimmed_loop(tuning, target, vdd, r1, c1, c2):
     # the logic knows neither VDD nor the unit current, so it trims against design values
     kvco_seen = counts * COUNT_HZ / (TRIM_DAC_CODES * VDD_DESIGN / 64)
     code = loop.pump_code(kvco_seen, unit=UNIT_A)
-    icp = (8 + code) * UNIT_A * (vdd / VDD_DESIGN) * (R1_DESIGN / r1)
-    kvco = abs(tuning.slope(lock_v))
-    system = loop.Loop(icp=icp, kvco=kvco, r1=r1, c1=c1, c2=c2, n=32, f_ref=F_REF, delay=LOOP_DELAY)
+    r1, c1, _ = filter_rc
+    system = loop.Loop(icp=pump_at(code, lock_v), kvco=abs(tuning.slope(lock_v)), r1=r1, c1=c1,
+                       c2=c2_at(code, lock_v), n=32, f_ref=F_REF, delay=LOOP_DELAY)
     return system, lock_v, code
 
 
@@ -223,24 +192,53 @@ def main():
 
     park, sweep = scan(run_dir, temps, codes_at)
     tunings = {t: {c: Tuning(points) for c, points in sweep[t].items()} for t in temps}
-    r1, c1, c2 = filter_values(run_dir, vdd)
-
     print(f"corner: {corner}, {vdd} V, {temp:g} C")
-    print(f"filter: R1 {r1 / 1e3:.2f} kohm, C1 {c1 * 1e12:.2f} pF, C2 {c2 * 1e12:.3f} pF from the lpf AC run")
-    print(f"assumed, not simulated here: loop delay {LOOP_DELAY * 1e9:g} ns, start-up {STARTUP_S * 1e6:g} us, "
-          f"pump current from Icp*R1 = (8 + code) * {UNIT_A * 1e6:g} uA * {R1_DESIGN / 1e3:g} kohm * VDD/{VDD_DESIGN}")
+
+    # block figures at this corner; a deck not written yet leaves its allowance
+    filter_rc = blocks.filter_values(run_dir)
+    r1, c1, c2_filter = filter_rc
+    print(f"filter: R1 {r1 / 1e3:.3f} kohm, C1 {c1 * 1e12:.3f} pF, C2 {c2_filter * 1e12:.3f} pF, lpf deck")
+    release, release_source = blocks.release_error(run_dir)
+    c1_error, c1_source = blocks.precharge_error(run_dir)
+    pump_wake, wake_source = blocks.pump_wake(run_dir)
+    sources = {}
+
+    def pump_at(code, volts):
+        icp, sources["pump current"] = blocks.pump_current(run_dir, code, volts, vdd, r1)
+        return icp
+
+    def c2_seen(band, code, volts):
+        gates = oscfit.run(run_dir / f"gates_{band}", setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST"),
+                           band, [round(volts, 4)])[0]["c_var"]
+        load = blocks.control_load(run_dir, volts, code)
+        print(f"  C2 as vctrl sees it: filter {c2_filter * 1e12:.3f}, varactor gates {gates * 1e12:.3f}, "
+              f"pump, DAC switch, comparator and wiring {load * 1e12:.3f} pF")
+        return c2_filter + gates + load
+
+    startup, startup_source = oscillator_startup(run_dir)
+
+    # the oscillator and the pump start together on wake and the loop closes four logic cycles
+    # later at the earliest, so the slowest of the three sets the wake time
+    wake = max(pump_wake, startup, WAKE_CYCLES / (F_REF / 2))
+    print(f"relock inputs: release error {release * 1e12:.0f} ps ({release_source}), C1 error {c1_error * 1e3:.2f} mV "
+          f"({c1_source}), pump wake {pump_wake * 1e9:.0f} ns ({wake_source}), oscillator start-up "
+          f"{startup * 1e9:.0f} ns ({startup_source})")
 
     # bandwidth and margin per band
-    bandwidths, margins, relocks = [], [], []
+    bandwidths, margins, relocks, systems, pumps = [], [], [], [], []
     for target in TARGETS:
         code = band_code(park[temp], target)
-        system, lock_v, pump = trimmed_loop(tunings[temp][code], target, vdd, r1, c1, c2)
+        system, lock_v, pump = trimmed_loop(tunings[temp][code], target, vdd, filter_rc, pump_at,
+                                            lambda pump, volts, band=code: c2_seen(band, pump, volts))
+        systems.append(system)
+        pumps.append(pump)
         bandwidths.append(loop.bandwidth(system))
         margins.append(loop.phase_margin(system))
-        relocks.append(STARTUP_S + loop.relock(system, release=RELEASE_S, c1_error=C1_ERROR_V,
-                                               c2_error=vdd / 128))
+        relocks.append(wake + loop.relock(system, release=release, c1_error=c1_error, c2_error=vdd / 128))
         print(f"band {target / 1e9:.2f} GHz: code {code}, lock {lock_v:.3f} V, Kvco {system.kvco / 1e6:.1f} MHz/V, "
               f"pump code {pump}, Icp {system.icp * 1e6:.0f} uA, crossover {loop.crossover(system) / 1e6:.2f} MHz")
+    print(f"pump current: {sources['pump current']}")
+    print(f"loop delay: {LOOP_DELAY * 1e9:g} ns (allowance, not simulated here)")
 
     # calibrated at one temperature end, moved to the other with codes held
     drift = []
@@ -258,6 +256,19 @@ def main():
         print(f"pm_deg = {value:.3f}")
     print(f"relock_us = {max(relocks) * 1e6:.4f}")
     print(f"drift_margin_mv = {loop.drift_margin(drift) * 1e3:.2f}")
+
+    # jitter from device noise, the device runs once and a pump run per code; an estimate
+    device_noise = bench_module("jitter").DeviceNoise(run_dir / "jitter", vdd)
+    for target, system, pump in zip(TARGETS, systems, pumps):
+        figures = device_noise.estimate(system, name=f"jitter_{target / 1e9:.2f}", code=pump)
+        shares = ", ".join(f"{name[7:-4]} {value:.1f} %" for name, value in figures.items()
+                           if name.startswith("jitter_") and name.endswith("_pct"))
+        print(f"jitter at {target / 1e9:.2f} GHz, estimate from device noise: {figures['jitter_ps']:.3f} ps rms "
+              f"({shares}), oscillator {figures['osc_pn_1mhz_dbc']:.1f} dBc/Hz at 1 MHz")
+        print(f"jitter_ps = {figures['jitter_ps']:.4f}")
+
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
     return 0
 
 

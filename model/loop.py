@@ -171,6 +171,19 @@ def _run(loop, state, cycles):
     return errors
 
 
+def response(loop, start, cycles=200):
+    """Error at each reference edge from a start state.
+
+    start holds the C1 and C2 voltages' distance from lock, in volts of a loop with
+    positive gain (a voltage above lock makes the oscillator fast), and the first
+    edge's error in seconds.
+    """
+    start = np.asarray(start, dtype=float)
+    if start.shape != (3,) or not np.all(np.isfinite(start)):
+        raise ValueError("start must be three finite numbers")
+    return _run(loop, start.copy(), cycles)
+
+
 def phase_step(loop, step=30e-12, cycles=200):
     """Phase error at each reference edge after the reference moves later by step.
 

@@ -72,3 +72,53 @@ def require_cells(netlist, cells):
     missing = [cell for cell in cells if cell.lower() not in defined_subckts(netlist)]
     if missing:
         raise ValueError(f"{netlist} lacks {', '.join(missing)}")
+
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def figures(text):
+    """Every "name = number" line of a log, as name: [values in order]."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                continue
+            if np.isfinite(value):
+                found.setdefault(match.group(1).lower(), []).append(value)
+    return found
+
+
+def set_params(text, params):
+    """Deck text with each .param of the given names set anew; a name the deck lacks raises."""
+    lines = text.splitlines()
+    for name, value in params.items():
+        pattern = re.compile(rf"(^\s*\.param\b.*?\b{re.escape(name)}\s*=\s*)(\{{[^}}]*\}}|[^\s]+)", re.IGNORECASE)
+        hits = [k for k, line in enumerate(lines) if pattern.search(line)]
+        if not hits:
+            raise ValueError(f"the deck has no .param {name}")
+        for k in hits:
+            lines[k] = pattern.sub(lambda match: match.group(1) + f"{value:.6g}", lines[k], count=1)
+    return "\n".join(lines) + "\n"
+
+
+def run_block_deck(deck, folder, header, netlist, params=None, wanted=()):
+    """Run a block's own deck bench with the corner prepended and return its printed figures."""
+    deck = Path(deck)
+    text = deck.read_text()
+    title, _, body = text.partition("\n")
+    copy = f"{title}\n.include {header}\n.include {netlist}\n{body}"
+    if params:
+        copy = set_params(copy, params)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / deck.name
+    path.write_text(copy)
+    found = figures(run(path, cwd=folder, log=folder / (deck.stem + ".log")))
+    missing = [name for name in wanted if name.lower() not in found]
+    if missing:
+        raise ValueError(f"{deck.name} printed no {', '.join(missing)}")
+    return found

@@ -129,3 +129,70 @@ def test_drift_margin_either_order():
 def test_garbled_input_raises(call):
     with pytest.raises(ValueError):
         call()
+
+
+# relock, known answers
+
+def ode_errors(system, start, cycles):
+    """The sampled loop integrated as differential equations, edge by edge."""
+    from scipy.integrate import solve_ivp
+
+    a, b = 1 / (system.r1 * system.c1), 1 / (system.r1 * system.c2)
+    g = system.kvco / (system.n * system.f_ref)
+
+    def flow(_, x):
+        return [a * (x[1] - x[0]), b * (x[0] - x[1]), -g * x[1] * 1e12]
+
+    # error in picoseconds keeps the tolerances sensible
+    state = np.array([start[0], start[1], start[2] * 1e12])
+    errors = []
+    for _ in range(cycles):
+        errors.append(state[2] * 1e-12)
+        sampled = state[2] * 1e-12
+        state = solve_ivp(flow, (0, system.latency), state, rtol=1e-10, atol=1e-13).y[:, -1]
+        state[1] += system.icp / system.c2 * sampled
+        state = solve_ivp(flow, (system.latency, system.period), state, rtol=1e-10, atol=1e-13).y[:, -1]
+    return np.array(errors)
+
+
+def test_response_matches_the_differential_equations():
+    system = loop.Loop()
+    start = [2e-3, -1e-3, 40e-12]
+    assert loop.response(system, start, 40) == pytest.approx(ode_errors(system, start, 40), abs=1e-16)
+
+
+def test_relock_is_zero_from_within_a_degree():
+    degree = 1 / (360 * 2.4e9)
+    assert loop.relock(loop.Loop(), release=0.5 * degree, c1_error=0.0) == 0.0
+
+
+def test_relock_is_the_edge_after_the_last_one_outside():
+    system = loop.Loop()
+    degree = 1 / (360 * 2.4e9)
+    release, c1_error = 0.25e-9, 3e-3
+    latest = 0
+    for phase in (1, -1):
+        for volts in (1, -1):
+            errors = loop.response(system, [volts * c1_error, 0.0, phase * release], 3000)
+            outside = [k for k, error in enumerate(errors) if abs(error) > degree]
+            latest = max(latest, outside[-1] + 1)
+    expected = latest / 150e6
+    assert 0.5e-6 < expected < 3e-6
+    assert loop.relock(system, release=release, c1_error=c1_error) == pytest.approx(expected, rel=1e-12)
+    assert loop.relock(system, release=release, c1_error=c1_error, tolerance=2 * degree) < expected - 3 / 150e6
+
+
+def test_response_from_a_fast_start_pulls_the_edge_early_then_back():
+    system = loop.Loop()
+    errors = loop.response(system, [1e-3, 1e-3, 0.0], 600)
+    # 1 mV at 150 MHz/V is 150 kHz fast: the second edge comes 150e3 / 4.8e9 of a period early
+    assert errors[1] == pytest.approx(-150e3 / 4.8e9 / 150e6, rel=0.02)
+    assert np.min(errors) < 2 * errors[1]
+    assert abs(errors[-1]) < 1e-15
+    assert loop.response(system, [0.0, 0.0, 30e-12], 50) == pytest.approx(loop.phase_step(system, -30e-12, 50))
+
+
+@pytest.mark.parametrize("start", [[0.0, 0.0], [0.0, float("nan"), 1e-12], "abc"])
+def test_response_refuses_a_garbled_start(start):
+    with pytest.raises(ValueError):
+        loop.response(loop.Loop(), start, 10)

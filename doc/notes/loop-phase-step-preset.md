@@ -24,3 +24,15 @@ at the preset measures the first-edge error there, and its frequency refines the
 A preset outside 0.3 to 1.4 V stops the bench with an error naming the band. A step that
 would move the reference earlier by more than a third of a period takes the next edge
 instead, so the reference edges never cross.
+
+## Release error moved with the preset
+
+The bench later took the lock voltage as a short extension of its two pump-off points and
+moved the release error to it by the phase that the frequency change adds up to the first
+feedback edge. At slow (loop bench, band 4) that move was 16 mV, about 2.9 MHz, and the
+ten-cycle run's first comparison came 285 ps away from where it was placed. The I clock's
+edges near the release sat 280 ps later than in the start run at the other preset, much more
+than the 9 ps that 2.9 MHz adds over 16 ns, so the tank's phase at the release depends on its
+start-up and not only on the frequency. The bench now runs its start run again at the
+interpolated lock voltage until the free-running frequency there is within 0.5 MHz of
+4.8 GHz, and every long run starts from that run's own preset and release error.
