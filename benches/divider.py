@@ -13,7 +13,7 @@ from model import measure, ngspice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = Path(__file__).with_suffix(".sp")
-CELLS = ("cmldiv", "cml2cmos", "tspc16")
+CELLS = ("cmldiv", "cml2cmos", "tspc16", "vrbias")
 F_IN = 4.8e9
 T_RELEASE = 3.5e-9
 T_SETTLE = 8e-9
@@ -43,10 +43,10 @@ def main():
 
     ngspice.run(deck, run_dir, run_dir / "divider.log")
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s: {cpu.ru_utime + cpu.ru_stime:.1f}")
+    print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
 
     names = ["time", "v(ip)", "v(in)", "v(iq)", "v(iqb)", "v(ck_i)", "v(ck_ib)", "v(ck_q)", "v(ck_qb)",
-             "v(fb)", "v(rst_n)", "i(vdiv)", "i(vbuf)", "i(vcnt)"]
+             "v(fb)", "v(rst_n)", "i(vdiv)", "i(vbuf)", "i(vcnt)", "i(vmdiv)", "i(vmbufi)", "i(vmbufq)"]
     w = ngspice.read_wrdata(run_dir / "divider.txt", names)
     t = w["time"]
     if not np.isfinite(vdd):
@@ -83,6 +83,10 @@ def main():
     print(f"div_ma = {mean_current_ma(t, w['i(vdiv)'], T_SETTLE):.4f}")
     print(f"buf_ma = {mean_current_ma(t, w['i(vbuf)'], T_SETTLE):.4f}")
     print(f"counter_ma: {mean_current_ma(t, w['i(vcnt)'], T_SETTLE):.4f} (tspc16 and its dummy)")
+
+    # vrbias's currents into the divider and both buffers; the ammeters sit in the bias lines
+    for line in ("vmdiv", "vmbufi", "vmbufq"):
+        print(f"bias_{line[2:]}_ua: {-1e3 * mean_current_ma(t, w[f'i({line})'], T_SETTLE):.2f}")
 
     if not divides or abs(f_fb / (F_IN / 32) - 1) > 1e-2:
         print("divider: wrong division ratio", file=sys.stderr)

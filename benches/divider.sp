@@ -4,6 +4,7 @@ odilc divider bench: cmldiv and both cml2cmos from the tank, tspc16 and its dumm
 .param fin=4.8e9 vcm=0.5 vpk=0.3 rtank=180 trelease=3.5n tstop=24.5n
 
 * supplies, one a block for its current
+Vbias vdd_bias 0 {vdd}
 Vdiv vdd_div 0 {vdd}
 Vbuf vdd_buf 0 {vdd}
 Vcnt vdd_cnt 0 {vdd}
@@ -14,11 +15,6 @@ Vtp tank_p 0 sin({vcm} {vpk} {fin} 0 0 0)
 Vtn tank_n 0 sin({vcm} {vpk} {fin} 0 0 180)
 Rtp tank_p in_p {rtank}
 Rtn tank_n in_n {rtank}
-
-* bias currents sourced into each block
-Idiv vdd_div ib_div 50u
-Ibi vdd_buf ib_bufi 50u
-Ibq vdd_buf ib_bufq 50u
 
 xdiv vdd_div 0 in_p in_n ip in iq iqb ib_div vdd_div cmldiv
 xbufi vdd_buf 0 ip in ck_i ck_ib ib_bufi cml2cmos
@@ -40,6 +36,18 @@ Cwq ck_q 0 50f
 Cwqb ck_qb 0 50f
 Cfb fb 0 5f
 
+* bias from vrbias, with the pump and oscillator branches on diode loads
+xbias vdd_bias 0 vdd_bias ib_cp ib_vco bias_div bias_bufi bias_bufq vrbias
+Vmdiv bias_div ib_div 0
+Vmbufi bias_bufi ib_bufi 0
+Vmbufq bias_bufq ib_bufq 0
+xlcp1 ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2
+xlcp2 ib_cp ib_cp 0 0 sky130_fd_pr__nfet_01v8 W=4 L=2
+xlvco ib_vco ib_vco vdd_bias vdd_bias sky130_fd_pr__pfet_01v8 W=20 L=1
+cw_ibdiv ib_div 0 30f
+cw_ibbufi ib_bufi 0 30f
+cw_ibbufq ib_bufq 0 30f
+
 * a noiseless run needs a push off the divider's balanced state
 .ic v(ip)=1.52 v(in)=1.48
 
@@ -51,7 +59,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 run
-wrdata divider.txt v(in_p) v(in_n) v(ip) v(in) v(iq) v(iqb) v(ck_i) v(ck_ib) v(ck_q) v(ck_qb) v(fb) v(rst_n) i(vdiv) i(vbuf) i(vcnt)
+wrdata divider.txt v(in_p) v(in_n) v(ip) v(in) v(iq) v(iqb) v(ck_i) v(ck_ib) v(ck_q) v(ck_qb) v(fb) v(rst_n) i(vdiv) i(vbuf) i(vcnt) i(vmdiv) i(vmbufi) i(vmbufq)
 quit
 .endc
 .end

@@ -11,18 +11,18 @@ C {devices/ipin.sym} -400 -310 0 0 {name=p4 lab=in_n}
 C {devices/opin.sym} -400 -280 0 0 {name=p5 lab=out}
 C {devices/opin.sym} -400 -250 0 0 {name=p6 lab=outb}
 C {devices/ipin.sym} -400 -220 0 0 {name=p7 lab=ibias}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=ibias}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {W 2u L 0.5u: 50 uA reference} 60 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 0 0 0 {name=M2 L=0.5 W=2 nf=1 mult=12 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W 4u L 1u: 50 uA reference; 4 um2, because a 4 % tail current step between the I and Q buffers moves quadrature by 1.2 deg} 60 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 0 0 0 {name=M2 L=1 W=4 nf=1 mult=12 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 -30 0 1 {name=l5 lab=tail}
 C {devices/lab_pin.sym} 400 0 0 0 {name=l6 lab=ibias}
 C {devices/lab_pin.sym} 440 30 0 1 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 440 0 0 1 {name=l8 lab=vss}
-T {12 units: 0.6 mA tail} 480 40 0 0 0.2 0.2 {}
+T {12 units of the reference: 0.6 mA tail} 480 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 0 0 0 {name=M3 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 -30 0 1 {name=l9 lab=an}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l10 lab=in_p}

@@ -9,6 +9,7 @@ C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 -340 0 0 {name=p3 lab=clk}
 C {devices/ipin.sym} -400 -310 0 0 {name=p4 lab=rst_n}
 C {devices/opin.sym} -400 -280 0 0 {name=p5 lab=out}
+T {Down counter, reset to 5 (q4 q3 q2 q1 = 0101). out is q4 inverted and first rises 14 I-cycles after the release, two before the count of 16.} -400 -200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M20 L=0.15 W=1.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=x1}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=q1}
@@ -103,12 +104,12 @@ C {devices/lab_pin.sym} 1240 660 0 0 {name=l60 lab=rst_n}
 C {devices/lab_pin.sym} 1280 690 0 1 {name=l61 lab=vss}
 C {devices/lab_pin.sym} 1280 660 0 1 {name=l62 lab=vss}
 T {reset: opens the n1 pull-down} 1320 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 880 0 0 {name=M44 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 880 0 0 {name=M44 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 850 0 1 {name=l63 lab=n1_2}
-C {devices/lab_pin.sym} -20 880 0 0 {name=l64 lab=rst_n}
-C {devices/lab_pin.sym} 20 910 0 1 {name=l65 lab=vdd}
-C {devices/lab_pin.sym} 20 880 0 1 {name=l66 lab=vdd}
-T {reset: n1 high, so q stays high} 60 920 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -20 880 0 0 {name=l64 lab=rst}
+C {devices/lab_pin.sym} 20 910 0 1 {name=l65 lab=vss}
+C {devices/lab_pin.sym} 20 880 0 1 {name=l66 lab=vss}
+T {preset: n1 low, so q2 resets low and stays low at release; minimum} 60 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 880 0 0 {name=M45 L=0.15 W=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 850 0 1 {name=l67 lab=n2_2}
 C {devices/lab_pin.sym} 400 880 0 0 {name=l68 lab=q1}
@@ -243,12 +244,12 @@ C {devices/lab_pin.sym} 1240 1980 0 0 {name=l152 lab=rst_n}
 C {devices/lab_pin.sym} 1280 2010 0 1 {name=l153 lab=vss}
 C {devices/lab_pin.sym} 1280 1980 0 1 {name=l154 lab=vss}
 T {reset: opens the n1 pull-down} 1320 2020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2200 0 0 {name=M84 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=M84 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 2170 0 1 {name=l155 lab=n1_4}
-C {devices/lab_pin.sym} -20 2200 0 0 {name=l156 lab=rst_n}
-C {devices/lab_pin.sym} 20 2230 0 1 {name=l157 lab=vdd}
-C {devices/lab_pin.sym} 20 2200 0 1 {name=l158 lab=vdd}
-T {reset: n1 high, so q stays high} 60 2240 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -20 2200 0 0 {name=l156 lab=rst}
+C {devices/lab_pin.sym} 20 2230 0 1 {name=l157 lab=vss}
+C {devices/lab_pin.sym} 20 2200 0 1 {name=l158 lab=vss}
+T {preset: n1 low, so q4 resets low and stays low at release; minimum} 60 2240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 2200 0 0 {name=M85 L=0.15 W=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 2170 0 1 {name=l159 lab=n2_4}
 C {devices/lab_pin.sym} 400 2200 0 0 {name=l160 lab=q3}
@@ -289,27 +290,45 @@ C {devices/capa.sym} 1260 2420 0 0 {name=Cw4 m=1 value=1f footprint=1206 device=
 C {devices/lab_pin.sym} 1260 2390 0 1 {name=l183 lab=q4}
 C {devices/lab_pin.sym} 1260 2450 0 1 {name=l184 lab=vss}
 T {wire estimate: feedback and next clock} 1320 2460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 2640 0 0 {name=M1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 2610 0 1 {name=l185 lab=outb}
-C {devices/lab_pin.sym} -20 2640 0 0 {name=l186 lab=q4}
-C {devices/lab_pin.sym} 20 2670 0 1 {name=l187 lab=vdd}
-C {devices/lab_pin.sym} 20 2640 0 1 {name=l188 lab=vdd}
-T {output buffer} 60 2680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 2640 0 0 {name=M2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 440 2610 0 1 {name=l189 lab=outb}
-C {devices/lab_pin.sym} 400 2640 0 0 {name=l190 lab=q4}
-C {devices/lab_pin.sym} 440 2670 0 1 {name=l191 lab=vss}
-C {devices/lab_pin.sym} 440 2640 0 1 {name=l192 lab=vss}
-T {output buffer} 480 2680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 2640 0 0 {name=M3 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 840 2640 0 0 {name=M3 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 2610 0 1 {name=l193 lab=out}
-C {devices/lab_pin.sym} 820 2640 0 0 {name=l194 lab=outb}
+C {devices/lab_pin.sym} 820 2640 0 0 {name=l194 lab=q4}
 C {devices/lab_pin.sym} 860 2670 0 1 {name=l195 lab=vdd}
 C {devices/lab_pin.sym} 860 2640 0 1 {name=l196 lab=vdd}
-T {output buffer} 900 2680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 2640 0 0 {name=M4 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {output inverter: out is q4 inverted, one stage less after the release; drives fb wire, PFD and tspc8} 900 2680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 2640 0 0 {name=M4 L=0.15 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 2610 0 1 {name=l197 lab=out}
-C {devices/lab_pin.sym} 1240 2640 0 0 {name=l198 lab=outb}
+C {devices/lab_pin.sym} 1240 2640 0 0 {name=l198 lab=q4}
 C {devices/lab_pin.sym} 1280 2670 0 1 {name=l199 lab=vss}
 C {devices/lab_pin.sym} 1280 2640 0 1 {name=l200 lab=vss}
-T {output buffer} 1320 2680 0 0 0.2 0.2 {}
+T {output inverter: out is q4 inverted, one stage less after the release; drives fb wire, PFD and tspc8} 1320 2680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 660 0 0 {name=M52 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 630 0 1 {name=l304 lab=n2_2}
+C {devices/lab_pin.sym} 1660 660 0 0 {name=l305 lab=rst_n}
+C {devices/lab_pin.sym} 1700 690 0 1 {name=l306 lab=vdd}
+C {devices/lab_pin.sym} 1700 660 0 1 {name=l307 lab=vdd}
+T {preset: holds n2 high in reset, so q2 resets low; minimum, it only holds} 1740 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 1760 0 0 {name=M71 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 1730 0 1 {name=l308 lab=q3}
+C {devices/lab_pin.sym} 1660 1760 0 0 {name=l309 lab=rst_n}
+C {devices/lab_pin.sym} 1700 1790 0 1 {name=l310 lab=vdd}
+C {devices/lab_pin.sym} 1700 1760 0 1 {name=l311 lab=vdd}
+T {preset: holds q3 high in reset while its clock q2 is low; minimum} 1740 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 0 0 0 {name=M53 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 -30 0 1 {name=l320 lab=rst}
+C {devices/lab_pin.sym} 1660 0 0 0 {name=l321 lab=rst_n}
+C {devices/lab_pin.sym} 1700 30 0 1 {name=l322 lab=vdd}
+C {devices/lab_pin.sym} 1700 0 0 1 {name=l323 lab=vdd}
+T {rst for the q2 and q4 presets; minimum, static} 1740 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 220 0 0 {name=M54 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 190 0 1 {name=l324 lab=rst}
+C {devices/lab_pin.sym} 1660 220 0 0 {name=l325 lab=rst_n}
+C {devices/lab_pin.sym} 1700 250 0 1 {name=l326 lab=vss}
+C {devices/lab_pin.sym} 1700 220 0 1 {name=l327 lab=vss}
+T {rst for the q2 and q4 presets; minimum, static} 1740 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1680 2200 0 0 {name=M91 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1700 2170 0 1 {name=l330 lab=n2_4}
+C {devices/lab_pin.sym} 1660 2200 0 0 {name=l331 lab=rst_n}
+C {devices/lab_pin.sym} 1700 2230 0 1 {name=l332 lab=vdd}
+C {devices/lab_pin.sym} 1700 2200 0 1 {name=l333 lab=vdd}
+T {preset: holds n2 high in reset, so q4 resets low; minimum, it only holds} 1740 2240 0 0 0.2 0.2 {}
