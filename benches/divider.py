@@ -63,7 +63,7 @@ def main():
     quad = [measure.quadrature_error_deg(t, w["v(ck_i)"], w["v(ck_q)"], mid, T_SETTLE),
             measure.quadrature_error_deg(t, w["v(ck_ib)"], w["v(ck_qb)"], mid, T_SETTLE)]
     print(f"quad_signed_deg: I-Q {quad[0]:+.3f}, Ib-Qb {quad[1]:+.3f}")
-    print(f"quad_err_deg = {max(abs(q) for q in quad):.4f}")
+    print(f"quad_err_deg = {measure.worst_quadrature_deg(quad):.4f}")
 
     for phase in ("ck_i", "ck_ib", "ck_q", "ck_qb"):
         duty = measure.duty_pct(t, w[f"v({phase})"], mid, T_SETTLE)

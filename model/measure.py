@@ -83,6 +83,14 @@ def quadrature_error_deg(t, i, q, level, t_start=0.0):
     return lag_deg - 90.0
 
 
+
+def worst_quadrature_deg(errors):
+    """Largest magnitude among the signed quadrature errors of the I-Q pairs."""
+    values = np.asarray(errors, dtype=float)
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError("quadrature errors must be finite and not empty")
+    return float(np.max(np.abs(values)))
+
 def phase_error(ref_edges, fb_edges):
     """Feedback less reference time, each feedback edge paired with the nearest reference edge."""
     ref = np.asarray(ref_edges, dtype=float)
