@@ -1,5 +1,6 @@
 """Closed-loop runs of odilc (bench "loop"): whole transistor deck, settling run and ten-cycle run."""
 
+import os
 import re
 import resource
 import sys
