@@ -55,14 +55,14 @@ plots: venv
 	$(PYTHON) model/plot_band.py
 	$(PYTHON) benches/plot_results.py
 
-# every configuration in signoff/, the locked limits files aside; twice as many jobs as cores, so
+# every configuration in signoff/, the locked limits files aside; four jobs a core, so
 # that the whole-deck run, which signoff queues behind the sampled benches, starts early
 test: netlists venv pytest
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  echo "--- signoff run $$config"; \
-	  signoff run -j $$(( 2 * $$(nproc) )) $$config || status=1; \
+	  signoff run -j $$(( 4 * $$(nproc) )) $$config || status=1; \
 	done; exit $$status
 
 clean:
