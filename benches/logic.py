@@ -16,11 +16,11 @@ sys.path[:0] = [str(ROOT), str(ROOT / "tb")]
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 CASES = ROOT / "tests" / "cases" / "logic_cases.toml"
 
-# window sizes (log2 of logic cycles) of each build; "real" is the design's own
+# window sizes (log2 of logic cycles) and the parked settling wait of each build; "real" is the design's own
 BUILDS = {
-    "real":  {"SEARCH_LOG2": 12, "TRIM_LOG2": 17, "LOCK_LOG2": 14, "FINE_LOG2": 17, "SETTLE_LOG2": 10},
-    "short": {"SEARCH_LOG2": 12, "TRIM_LOG2": 15, "LOCK_LOG2": 12, "FINE_LOG2": 15, "SETTLE_LOG2": 10},
-    "quick": {"SEARCH_LOG2": 10, "TRIM_LOG2": 13, "LOCK_LOG2": 10, "FINE_LOG2": 12, "SETTLE_LOG2": 8},
+    "real":  {"SEARCH_LOG2": 12, "TRIM_LOG2": 17, "LOCK_LOG2": 14, "SETTLE_CYCLES": 3072},
+    "short": {"SEARCH_LOG2": 12, "TRIM_LOG2": 15, "LOCK_LOG2": 12, "SETTLE_CYCLES": 3072},
+    "quick": {"SEARCH_LOG2": 10, "TRIM_LOG2": 13, "LOCK_LOG2": 10, "SETTLE_CYCLES": 3072},
 }
 
 

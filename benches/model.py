@@ -40,7 +40,8 @@ VDD_DESIGN = 1.8
 # allowances, not simulated here
 LOOP_DELAY = 4.3e-9
 STARTUP_S = 0.1e-6
-WAKE_CYCLES = 4
+
+WAKE_CYCLES = 20  # the logic's wake register at reset, 267 ns
 
 
 def setting(name):
@@ -217,8 +218,8 @@ def main():
 
     startup, startup_source = oscillator_startup(run_dir)
 
-    # the oscillator and the pump start together on wake and the loop closes four logic cycles
-    # later at the earliest, so the slowest of the three sets the wake time
+    # the oscillator and the pump start together on wake, and the loop closes after the logic's
+    # wake wait at the earliest, so the slowest of the three sets the wake time
     wake = max(pump_wake, startup, WAKE_CYCLES / (F_REF / 2))
     print(f"relock inputs: release error {release * 1e12:.0f} ps ({release_source}), C1 error {c1_error * 1e3:.2f} mV "
           f"({c1_source}), pump wake {pump_wake * 1e9:.0f} ns ({wake_source}), oscillator start-up "

@@ -1,4 +1,4 @@
-"""Behavioural plant around the control logic: tuning lines, DAC, filter, pump, dividers and window comparator."""
+"""Behavioural plant around the control logic: tuning lines, DAC and its filter, loop filter, pump, dividers and window comparator."""
 
 import math
 import tomllib
@@ -23,14 +23,15 @@ class Plant:
     kvco_mid: float = -160e6
     v_centre: float = 0.85
     kvco_power: float = 3.0
-    r_dac: float = 10e3
+    r_dac: float = 100e3
+    c_dac: float = 10e-12
+    r_park: float = 2e3
     r1: float = 12e3
     c1: float = 30e-12
     c2: float = 1.5e-12
     unit_current: float = 14e-6
     window: float = 14e-3
-    above_offset: float = 0.0
-    below_offset: float = 0.0
+    cmp_centre: float = 0.0
     release_error: float = 0.2e-9
     rail_margin: float = 0.05
 
@@ -39,7 +40,8 @@ class Plant:
             value = getattr(self, field.name)
             if not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise ValueError(f"{field.name} must be a finite number, not {value!r}")
-        for name in ("f_ref", "vdd", "f_band0", "r_dac", "r1", "c1", "c2", "unit_current", "window"):
+        for name in ("f_ref", "vdd", "f_band0", "r_dac", "c_dac", "r_park", "r1", "c1", "c2", "unit_current",
+                     "window"):
             if getattr(self, name) <= 0:
                 raise ValueError(f"{name} must be positive")
         if self.band_step >= 0:
@@ -48,6 +50,8 @@ class Plant:
             raise ValueError("kvco_mid must be negative: the varactor's capacitance rises with vctrl")
         if self.f_band0 + BANDS * self.band_step <= 0:
             raise ValueError("the tuning line reaches zero frequency inside the band codes")
+        if abs(self.cmp_centre) >= self.window:
+            raise ValueError("cmp_centre must lie inside the window, or the two edges change sides")
 
     @property
     def t_ref(self):
@@ -59,6 +63,20 @@ class Plant:
 
     def dac_voltage(self, code):
         return self.vdd * code / DAC_STEPS
+
+    @property
+    def upper_edge(self):
+        """vctrl less the DAC's filtered output at which above sets."""
+        return self.window + self.cmp_centre
+
+    @property
+    def lower_edge(self):
+        """The DAC's filtered output less vctrl at which below sets."""
+        return self.window - self.cmp_centre
+
+    def comparator(self, vctrl, dac_out):
+        """(above, below) of the window comparator with vctrl against the DAC's filtered output."""
+        return vctrl > dac_out + self.upper_edge, vctrl < dac_out - self.lower_edge
 
     def kvco(self, band):
         """Gain of one band; it follows f^3 across the bands, as the tank's df/dC does."""
@@ -124,15 +142,17 @@ class Inputs:
 class Loop:
     """Filter voltages and phase error, stepped one reference cycle at a time when the pump runs.
 
-    error is the feedback edge's time less the reference edge's, as in model/loop.py. The
-    detector's output is the error clipped to one reference period, which stands in for a
-    tri-state detector out of lock.
+    v1 is C1, v2 is vctrl on C2 and v3 the DAC's output on its own filter capacitor, which the
+    comparator reads and the park switch joins to vctrl. error is the feedback edge's time less
+    the reference edge's, as in model/loop.py. The detector's output is the error clipped to
+    one reference period, which stands in for a tri-state detector out of lock.
     """
 
     def __init__(self, plant, vctrl=0.0):
         self.plant = plant
         self.v1 = vctrl
         self.v2 = vctrl
+        self.v3 = vctrl
         self.error = 0.0
         self.divider_was_on = False
         self._flows = {}
@@ -141,26 +161,33 @@ class Loop:
     def vctrl(self):
         return self.v2
 
-    def _flow(self, conductance, current, dt):
-        """Exact update of [v1, v2, 1] over dt, with a conductance to the DAC and a current into vctrl."""
-        key = (conductance, current, dt)
+    @property
+    def dac_out(self):
+        return self.v3
+
+    def _flow(self, park_fraction, dac_volts, current, dt):
+        """Exact update of [v1, v2, v3, 1] over dt, with the park switch on for a fraction of it."""
+        key = (park_fraction, dac_volts, current, dt)
         if key not in self._flows:
             p = self.plant
             a = 1.0 / (p.r1 * p.c1)
             b = 1.0 / (p.r1 * p.c2)
-            g = conductance / p.c2
-            system = np.array([[-a, a, 0.0],
-                               [b, -b - g, current / p.c2],
-                               [0.0, 0.0, 0.0]])
+            park = park_fraction / p.r_park
+            d = 1.0 / (p.r_dac * p.c_dac)
+            system = np.array([[-a, a, 0.0, 0.0],
+                               [b, -b - park / p.c2, park / p.c2, current / p.c2],
+                               [0.0, park / p.c_dac, -d - park / p.c_dac, d * dac_volts],
+                               [0.0, 0.0, 0.0, 0.0]])
             if len(self._flows) > 256:
                 self._flows.clear()
             self._flows[key] = expm(system * dt).tolist()
         return self._flows[key]
 
     def _apply(self, flow):
-        v1, v2 = self.v1, self.v2
-        self.v1 = flow[0][0] * v1 + flow[0][1] * v2 + flow[0][2]
-        self.v2 = flow[1][0] * v1 + flow[1][1] * v2 + flow[1][2]
+        v1, v2, v3 = self.v1, self.v2, self.v3
+        self.v1 = flow[0][0] * v1 + flow[0][1] * v2 + flow[0][2] * v3 + flow[0][3]
+        self.v2 = flow[1][0] * v1 + flow[1][1] * v2 + flow[1][2] * v3 + flow[1][3]
+        self.v3 = flow[2][0] * v1 + flow[2][1] * v2 + flow[2][2] * v3 + flow[2][3]
 
     def _clamp(self):
         low, high = self.plant.rail_margin, self.plant.vdd - self.plant.rail_margin
@@ -175,8 +202,7 @@ class Loop:
         _check_band(inputs.band)
         if not 0.0 <= inputs.park_fraction <= 1.0:
             raise ValueError("park fraction must lie between 0 and 1")
-        conductance = inputs.park_fraction / p.r_dac
-        drive = conductance * p.dac_voltage(inputs.dac_average)
+        dac_volts = p.dac_voltage(inputs.dac_average)
 
         divider = inputs.osc_on and inputs.divider_on
         if divider and not self.divider_was_on:
@@ -185,24 +211,24 @@ class Loop:
         detector = divider and inputs.pump_on
 
         if detector and inputs.reference:
-            return self._closed(inputs, dt, conductance, drive)
+            return self._closed(inputs, dt, dac_volts)
 
         # with no reference edges the detector holds the pump's slow-down side on
-        current = drive
+        current = 0.0
         if detector:
             current -= math.copysign(p.icp(inputs.pump_code), p.kvco_mid)
-        flow = self._flow(conductance, current, dt)
+        flow = self._flow(inputs.park_fraction, dac_volts, current, dt)
         self._apply(flow)
         self._clamp()
         if not inputs.osc_on:
             return 0.0
         return p.frequency(inputs.band, self.v2)
 
-    def _closed(self, inputs, dt, conductance, drive):
+    def _closed(self, inputs, dt, dac_volts):
         p = self.plant
         period = p.t_ref
         cycles = max(1, round(dt / period))
-        flow = self._flow(conductance, drive, period)
+        flow = self._flow(inputs.park_fraction, dac_volts, 0.0, period)
         icp = p.icp(inputs.pump_code)
         sign = math.copysign(1.0, p.kvco_mid)
         feedback_time = 0.0

@@ -4,7 +4,7 @@ module odilc_count (
     input  logic        rst_n,
     input  logic        rise,
     input  logic        start,
-    input  logic [10:0] settle,
+    input  logic [11:0] settle,
     input  logic [4:0]  window_log2,
     output logic        busy,
     output logic        counting,
@@ -34,7 +34,7 @@ module odilc_count (
             if (start) begin
                 busy     <= 1'b1;
                 counting <= 1'b0;
-                timer    <= {7'd0, settle};
+                timer    <= {6'd0, settle};
             end else if (busy && !counting) begin
                 if (timer == '0) begin
                     counting <= 1'b1;

@@ -2,16 +2,15 @@
 //
 // A cold start parks vctrl on the DAC, picks the band by a binary search on div8 counts, trims
 // the pump code from counts at two DAC codes 8 apart, and closes the loop. Lock is judged on
-// counts over 2^LOCK_LOG2 cycles and on the window comparator. Standby stores a precharge code
-// in eighths of an LSB and sleeps with vctrl parked on the dithered DAC, so a wake skips both
+// counts over 2^LOCK_LOG2 cycles and on the window comparator. Before standby the loop stays
+// locked while the comparator finds both of its edges against the DAC's filtered output, and
+// vctrl then sleeps parked on the dithered DAC at the edges' mean, so a wake skips both
 // calibrations. div8 is sampled and counted on clk; only the reference-loss monitor runs on it.
 module odilc_ctrl #(
-    parameter int SEARCH_LOG2 = 12,
-    parameter int TRIM_LOG2   = 17,
-    parameter int LOCK_LOG2   = 14,
-    parameter int FINE_LOG2   = 17,
-    parameter int SETTLE_LOG2 = 10,
-    parameter int WAKE_CYCLES = 4
+    parameter int SEARCH_LOG2   = 12,
+    parameter int TRIM_LOG2     = 17,
+    parameter int LOCK_LOG2     = 14,
+    parameter int SETTLE_CYCLES = 3072
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -55,7 +54,8 @@ module odilc_ctrl #(
         FINE    = 4'd11,
         SLEEP   = 4'd12,
         WAKE    = 4'd13,
-        REST    = 4'd14
+        REST    = 4'd14,
+        CENTRE  = 4'd15
     } state_t;
 
     // register map
@@ -72,19 +72,26 @@ module odilc_ctrl #(
     localparam logic [3:0] REG_LOCK_HIGH = 4'd10;
     localparam logic [3:0] REG_WINDOW    = 4'd11;
     localparam logic [3:0] REG_SPAN      = 4'd12;
+    localparam logic [3:0] REG_WAKE      = 4'd13;
 
     localparam logic [5:0]  PARK_CODE    = 6'd32;
-    localparam logic [10:0] SETTLE       = 11'd1 << SETTLE_LOG2;
-    localparam logic [10:0] BAND_SETTLE  = 11'd64;
-    localparam logic [10:0] CMP_SETTLE   = 11'd16;
+    localparam logic [11:0] SETTLE       = 12'(SETTLE_CYCLES);
+    localparam logic [11:0] BAND_SETTLE  = 12'd64;
     localparam logic [16:0] SEARCH_TARGET = 17'd1 << (SEARCH_LOG2 - 2);
     localparam logic [16:0] TRIM_TARGET   = 17'd1 << (TRIM_LOG2 - 2);
     localparam logic [16:0] LOCK_TARGET   = 17'd1 << (LOCK_LOG2 - 2);
-    localparam logic [16:0] FINE_TARGET   = 17'd1 << (FINE_LOG2 - 2);
+
+    // The comparator sees the DAC through its own 1 us filter, so every precharge step waits
+    // for that filter to settle before the sample: 768 cycles after a coarse step of up to
+    // 32 codes, 512 after a step of at most two codes.
+    localparam logic [11:0] COARSE_WAIT  = 12'd768;
+    localparam logic [11:0] EDGE_WAIT    = 12'd512;
+    localparam logic [8:0]  TOP_EIGHTH   = 9'd504;
+    localparam logic [9:0]  TOP_SIXTEENTH = 10'd1008;
 
     state_t state;
     logic [2:0]  step;
-    logic [10:0] wait_timer;
+    logic [11:0] wait_timer;
 
     // inputs
     logic div8_sync, div8_last, rise;
@@ -136,12 +143,13 @@ module odilc_ctrl #(
     logic [8:0]  lock_low, lock_high;
     logic [5:0]  window_low, window_high;
     logic [7:0]  span;
+    logic [7:0]  wake_cycles;
     logic        lost, clear_lost;
 
     // calibration results
     logic [4:0]  band_code;
     logic [3:0]  pump_code;
-    logic [8:0]  precharge;
+    logic [9:0]  precharge;
     logic signed [11:0] predicted;
     logic [16:0] last_count;
     logic [16:0] kvco_diff;
@@ -149,7 +157,7 @@ module odilc_ctrl #(
 
     // counter and divider
     logic        count_start, count_busy, count_counting, count_done;
-    logic [10:0] count_settle;
+    logic [11:0] count_settle;
     logic [4:0]  count_log2;
     logic [17:0] count_timer;
     logic [16:0] count;
@@ -169,19 +177,18 @@ module odilc_ctrl #(
         .divisor(div_divisor), .busy(div_busy), .done(div_done), .quotient(div_quotient)
     );
 
-    // binary search shared by the band search and the fine precharge search
+    // band search
     logic signed [10:0] search_low, search_high;
     logic [9:0]  search_mid;
     logic [9:0]  best_index;
     logic [16:0] best_error, best_count;
     logic        best_valid;
-    logic [16:0] target;
     logic [16:0] count_error;
     logic        count_over;
     logic signed [10:0] next_low, next_high;
 
-    assign count_over  = count > target;
-    assign count_error = count_over ? count - target : target - count;
+    assign count_over  = count > SEARCH_TARGET;
+    assign count_error = count_over ? count - SEARCH_TARGET : SEARCH_TARGET - count;
     assign next_low    = count_over ? $signed({1'b0, search_mid}) + 11'sd1 : search_low;
     assign next_high   = count_over ? search_high : $signed({1'b0, search_mid}) - 11'sd1;
 
@@ -200,12 +207,26 @@ module odilc_ctrl #(
 
     assign pump_error = product > {12'd0, kconst} ? product - {12'd0, kconst} : {12'd0, kconst} - product;
 
-    // precharge search
+    // precharge: coarse code under the upper edge, then both edges in eighths
     logic [5:0]  sar_code;
     logic [2:0]  sar_bit;
     logic [5:0]  sar_trial;
+    logic [2:0]  edge_step;
+    logic [8:0]  edge_upper;
+    logic [4:0]  edge_span;
+    logic [4:0]  edge_increment;
+    logic [9:0]  edge_sum;
+    logic [8:0]  edge_trial;
+    logic [4:0]  span_next;
+    logic [10:0] centre_sum;
 
-    assign sar_trial = sar_code | (6'd1 << sar_bit);
+    assign sar_trial      = sar_code | (6'd1 << sar_bit);
+    assign edge_increment = edge_step < 3'd3 ? 5'd4 >> edge_step : 5'd16 >> (edge_step - 3'd3);
+    assign edge_sum       = {1'b0, edge_upper} + (edge_step < 3'd3 ? 10'd0 : {5'd0, edge_span})
+                            + {5'd0, edge_increment};
+    assign edge_trial     = edge_sum > {1'b0, TOP_EIGHTH} ? TOP_EIGHTH : edge_sum[8:0];
+    assign span_next      = edge_step >= 3'd3 && !below_sync ? 5'(edge_trial - edge_upper) : edge_span;
+    assign centre_sum     = {1'b0, edge_upper, 1'b0} + {6'd0, span_next} + 11'd1;
 
     // lock windows
     logic [1:0]  good_windows;
@@ -218,40 +239,42 @@ module odilc_ctrl #(
     assign window_half = count_timer[LOCK_LOG2 - 1];
     assign half_end    = count_counting && count_timer[LOCK_LOG2 - 2:0] == '0;
 
-    // DAC dither in eighths, noise-shaped so that the upper code is spread over the eight cycles
-    logic [8:0]  dither_value;
-    logic [2:0]  dither_residue;
-    logic [3:0]  dither_sum;
+    // DAC dither in sixteenths of a code over two 8-cycle periods. Position 16k + 2m + odd puts
+    // code k + 1 on the first m cycles of each period, and on one more cycle of the first period
+    // when odd. The upper code runs as one block a period, because the DAC's glitch offset was
+    // measured with that waveform.
+    logic [9:0]  dither_value;
+    logic [3:0]  dither_phase;
+    logic [3:0]  dither_high;
     logic [5:0]  dither_code;
 
-    assign dither_sum  = {1'b0, dither_residue} + {1'b0, dither_value[2:0]};
-    assign dither_code = dither_value[8:3] + {5'd0, dither_sum[3]};
+    assign dither_high = {1'b0, dither_value[3:1]} + {3'd0, dither_value[0] && !dither_phase[3]};
+    assign dither_code = dither_value[9:4] + {5'd0, {1'b0, dither_phase[2:0]} < dither_high};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
-            dither_residue <= '0;
+            dither_phase <= '0;
         else
-            dither_residue <= dither_sum[2:0];
+            dither_phase <= dither_phase + 4'd1;
     end
 
     // requests
     logic standby_req, stop_event;
-    logic calibrating, closed_loop;
+    logic calibrating, closed_loop, precharging;
 
     assign standby_req = standby_sync || standby_bit;
     assign stop_event  = stopped_sync && !stopped_last;
     assign calibrating = state == START || state == SEARCH || state == PREDICT || state == TRIM
                          || state == SOLVE || state == CLOSE || state == FAIL;
     assign closed_loop = state == ACQUIRE || state == LOCKED;
+    assign precharging = state == COARSE || state == FINE || state == CENTRE;
 
     // search bookkeeping
     logic        take;
-    logic [9:0]  take_index;
     logic signed [11:0] mid_next;
 
-    assign take       = !best_valid || count_error < best_error;
-    assign take_index = take ? search_mid : best_index;
-    assign mid_next   = ($signed({next_low[10], next_low}) + $signed({next_high[10], next_high})) >>> 1;
+    assign take     = !best_valid || count_error < best_error;
+    assign mid_next = ($signed({next_low[10], next_low}) + $signed({next_high[10], next_high})) >>> 1;
 
     // lock position in eighths of a DAC code, from the search and from the trim
     logic signed [11:0] predict_position, lock_position, trim_low;
@@ -291,20 +314,6 @@ module odilc_ctrl #(
             lock_position = $signed({3'd0, trim_code, 3'd0}) - $signed({1'b0, div_quotient[10:0]});
     end
 
-    // fine precharge range: one code either side of the coarse result
-    logic [5:0]  coarse_code;
-    logic signed [11:0] fine_low, fine_high;
-
-    assign coarse_code = below_sync ? sar_code : sar_trial;
-    always_comb begin
-        fine_low  = $signed({3'd0, coarse_code, 3'd0}) - 12'sd8;
-        fine_high = $signed({3'd0, coarse_code, 3'd0}) + 12'sd7;
-        if (fine_low < 12'sd0)
-            fine_low = 12'sd0;
-        if (fine_high > 12'sd504)
-            fine_high = 12'sd504;
-    end
-
     // sequencer
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -313,7 +322,7 @@ module odilc_ctrl #(
             wait_timer   <= '0;
             band_code    <= 5'd8;
             pump_code    <= 4'd7;
-            precharge    <= 9'd256;
+            precharge    <= 10'd512;
             predicted    <= 12'sd256;
             last_count   <= '0;
             kvco_diff    <= '0;
@@ -334,7 +343,6 @@ module odilc_ctrl #(
             best_error   <= '0;
             best_count   <= '0;
             best_valid   <= 1'b0;
-            target       <= SEARCH_TARGET;
             above_count  <= '0;
             above_prev   <= '0;
             below_count  <= '0;
@@ -350,6 +358,9 @@ module odilc_ctrl #(
             pump_busy    <= 1'b0;
             sar_code     <= '0;
             sar_bit      <= '0;
+            edge_step    <= '0;
+            edge_upper   <= '0;
+            edge_span    <= '0;
             good_windows <= '0;
             vctrl_out    <= 1'b0;
         end else begin
@@ -379,8 +390,12 @@ module odilc_ctrl #(
                 lock_q     <= 1'b0;
                 sar_code   <= '0;
                 sar_bit    <= 3'd5;
-                wait_timer <= CMP_SETTLE;
+                wait_timer <= COARSE_WAIT;
                 state      <= COARSE;
+            end else if (!standby_req && precharging) begin
+                step         <= '0;
+                good_windows <= '0;
+                state        <= ACQUIRE;
             end else begin
                 case (state)
                     // park vctrl at the window centre, then search bands 0 to 16
@@ -391,7 +406,6 @@ module odilc_ctrl #(
                         best_valid   <= 1'b0;
                         above_seen   <= '0;
                         below_seen   <= '0;
-                        target       <= SEARCH_TARGET;
                         step         <= '0;
                         if (band_override) begin
                             trim_code <= 6'd28;
@@ -405,7 +419,7 @@ module odilc_ctrl #(
                     end
 
                     // one window a probe; the nearest count wins, not the last probe
-                    SEARCH, FINE: begin
+                    SEARCH: begin
                         if (count_done) begin
                             last_count <= count;
                             if (take) begin
@@ -428,23 +442,13 @@ module odilc_ctrl #(
                             search_low  <= next_low;
                             search_high <= next_high;
                             if (next_low > next_high) begin
-                                step <= '0;
-                                if (state == SEARCH) begin
-                                    state <= PREDICT;
-                                end else begin
-                                    precharge <= take_index[8:0];
-                                    state     <= SLEEP;
-                                end
+                                step  <= '0;
+                                state <= PREDICT;
                             end else begin
                                 search_mid   <= 10'(mid_next);
-                                count_settle <= state == SEARCH ? BAND_SETTLE : SETTLE;
+                                count_settle <= BAND_SETTLE;
                                 count_start  <= 1'b1;
                             end
-                        end
-                        if (state == FINE && !standby_req) begin
-                            wait_timer <= 11'(WAKE_CYCLES);
-                            step       <= '0;
-                            state      <= WAKE;
                         end
                     end
 
@@ -545,8 +549,8 @@ module odilc_ctrl #(
                             end
                             default: begin
                                 if (!pump_busy) begin
-                                    precharge  <= predicted < 12'sd0 ? 9'd0
-                                                : predicted > 12'sd504 ? 9'd504 : predicted[8:0];
+                                    precharge  <= predicted < 12'sd0 ? 10'd0
+                                                : predicted > 12'sd504 ? 10'd1008 : {predicted[8:0], 1'b0};
                                     wait_timer <= SETTLE;
                                     step       <= '0;
                                     state      <= CLOSE;
@@ -558,7 +562,7 @@ module odilc_ctrl #(
                     // vctrl parked at the predicted lock position with the divider held, then released
                     CLOSE: begin
                         if (wait_timer != '0) begin
-                            wait_timer <= wait_timer - 11'd1;
+                            wait_timer <= wait_timer - 12'd1;
                         end else begin
                             done_q <= 1'b1;
                             step   <= 3'd1;
@@ -603,45 +607,66 @@ module odilc_ctrl #(
 
                     FAIL: fail_q <= 1'b1;
 
-                    // standby: coarse precharge code by successive approximation, loop still closed
+                    // standby, loop still locked: last code with above set, by successive approximation
                     COARSE: begin
-                        if (!standby_req) begin
-                            step  <= '0;
-                            state <= ACQUIRE;
-                        end else if (wait_timer != '0) begin
-                            wait_timer <= wait_timer - 11'd1;
-                        end else if (sar_bit != 3'd0) begin
-                            sar_code   <= coarse_code;
-                            sar_bit    <= sar_bit - 3'd1;
-                            wait_timer <= CMP_SETTLE;
+                        if (wait_timer != '0) begin
+                            wait_timer <= wait_timer - 12'd1;
                         end else begin
-                            sar_code     <= coarse_code;
-                            search_low   <= 11'(fine_low);
-                            search_high  <= 11'(fine_high);
-                            search_mid   <= 10'((fine_low + fine_high) >>> 1);
-                            best_valid   <= 1'b0;
-                            target       <= FINE_TARGET;
-                            count_log2   <= 5'(FINE_LOG2);
-                            count_settle <= SETTLE;
-                            count_start  <= 1'b1;
-                            state        <= FINE;
+                            if (above_sync)
+                                sar_code <= sar_trial;
+                            if (sar_bit != 3'd0) begin
+                                sar_bit    <= sar_bit - 3'd1;
+                                wait_timer <= COARSE_WAIT;
+                            end else begin
+                                edge_upper <= {above_sync ? sar_trial : sar_code, 3'd0};
+                                edge_span  <= '0;
+                                edge_step  <= '0;
+                                wait_timer <= EDGE_WAIT;
+                                state      <= FINE;
+                            end
                         end
+                    end
+
+                    // upper edge in eighths (steps 0 to 2, above set), then the lower edge
+                    // within 4 codes of it (steps 3 to 7, below clear)
+                    FINE: begin
+                        if (wait_timer != '0) begin
+                            wait_timer <= wait_timer - 12'd1;
+                        end else begin
+                            if (edge_step < 3'd3 && above_sync)
+                                edge_upper <= edge_trial;
+                            edge_span  <= span_next;
+                            edge_step  <= edge_step + 3'd1;
+                            wait_timer <= EDGE_WAIT;
+                            if (edge_step == 3'd7) begin
+                                precharge <= centre_sum > {1'b0, TOP_SIXTEENTH} ? TOP_SIXTEENTH : centre_sum[9:0];
+                                state     <= CENTRE;
+                            end
+                        end
+                    end
+
+                    // the edges' mean plus a sixteenth, held with the loop locked before parking
+                    CENTRE: begin
+                        if (wait_timer != '0)
+                            wait_timer <= wait_timer - 12'd1;
+                        else
+                            state <= SLEEP;
                     end
 
                     SLEEP: begin
                         if (!standby_req) begin
-                            wait_timer <= 11'(WAKE_CYCLES);
+                            wait_timer <= {4'd0, wake_cycles};
                             step       <= '0;
                             state      <= WAKE;
                         end
                     end
 
-                    // wake: oscillator and pump bias, WAKE_CYCLES, DAC released, divider released
+                    // wake: oscillator and pump on together, wake_cycles, DAC released, divider released
                     WAKE: begin
                         case (step)
                             3'd0: begin
-                                if (wait_timer > 11'd1)
-                                    wait_timer <= wait_timer - 11'd1;
+                                if (wait_timer > 12'd1)
+                                    wait_timer <= wait_timer - 12'd1;
                                 else
                                     step <= 3'd1;
                             end
@@ -684,7 +709,7 @@ module odilc_ctrl #(
             band[i] = i < band_sel;
     end
 
-    assign dither_value = state == FINE ? search_mid[8:0] : precharge;
+    assign dither_value = state == FINE ? {edge_trial, 1'b0} : precharge;
 
     always_comb begin
         pump        = pump_override ? pump_set : pump_code;
@@ -693,16 +718,18 @@ module odilc_ctrl #(
         bias_en     = state != IDLE;
         cmp_en      = state != IDLE;
         osc_en      = !(state == IDLE || state == SLEEP || state == REST);
-        pump_en     = state == CLOSE || state == WAKE || closed_loop || state == COARSE;
+        // The pump is off in standby and comes on with the oscillator at the start of WAKE, so
+        // its own wake time runs inside the wait and not after the divider's release.
+        pump_en     = state == CLOSE || state == WAKE || closed_loop || precharging;
         div_rst_req = state == IDLE || state == SLEEP || state == REST || state == CLOSE
                       || (state == WAKE && step != 3'd2);
-        park        = !(closed_loop || state == COARSE || (state == WAKE && step != 3'd0));
+        park        = !(closed_loop || precharging || (state == WAKE && step != 3'd0));
         case (state)
             TRIM:                dac = step == 3'd2 ? trim_code + 6'd8 : trim_code;
             SOLVE:               dac = trim_code + 6'd8;
             ACQUIRE, LOCKED:     dac = step != 3'd0 && !window_half ? window_high : window_low;
             COARSE:              dac = sar_trial;
-            CLOSE, FINE, SLEEP, WAKE: dac = dither_code;
+            CLOSE, FINE, CENTRE, SLEEP, WAKE: dac = dither_code;
             default:             dac = PARK_CODE;
         endcase
     end
@@ -727,6 +754,7 @@ module odilc_ctrl #(
             window_low    <= 6'd17;
             window_high   <= 6'd44;
             span          <= 8'd80;
+            wake_cycles   <= 8'd20;
             clear_lost    <= 1'b0;
             ref_clear     <= 1'b0;
         end else begin
@@ -758,6 +786,7 @@ module odilc_ctrl #(
                         window_high <= cfg_wdata[13:8];
                     end
                     REG_SPAN:      span      <= cfg_wdata[7:0];
+                    REG_WAKE:      wake_cycles <= cfg_wdata[7:0];
                     default: ;
                 endcase
             end
@@ -770,7 +799,7 @@ module odilc_ctrl #(
             REG_CONTROL:   cfg_rdata = {11'd0, pump_override, band_override, 1'b0, standby_bit, enable};
             REG_BAND:      cfg_rdata = {11'd0, band_sel};
             REG_PUMP:      cfg_rdata = {12'd0, pump};
-            REG_DAC:       cfg_rdata = {precharge, 1'b0, dac};
+            REG_DAC:       cfg_rdata = {precharge, dac};
             REG_STATUS:    cfg_rdata = {4'd0, state, 3'd0, fail_q, done_q, ref_lost_sync, lost, lock};
             REG_COUNT:     cfg_rdata = last_count[16] ? 16'hffff : last_count[15:0];
             REG_KVCO:      cfg_rdata = kvco_diff[16] ? 16'hffff : kvco_diff[15:0];
@@ -780,6 +809,7 @@ module odilc_ctrl #(
             REG_LOCK_HIGH: cfg_rdata = {7'd0, lock_high};
             REG_WINDOW:    cfg_rdata = {2'd0, window_high, 2'd0, window_low};
             REG_SPAN:      cfg_rdata = {8'd0, span};
+            REG_WAKE:      cfg_rdata = {8'd0, wake_cycles};
             default:       cfg_rdata = '0;
         endcase
     end

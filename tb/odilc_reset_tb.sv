@@ -20,7 +20,7 @@ module odilc_reset_tb;
     integer unknown = 0;
     integer checks = 0;
 
-    odilc_ctrl #(.SEARCH_LOG2(6), .TRIM_LOG2(8), .LOCK_LOG2(6), .FINE_LOG2(6), .SETTLE_LOG2(3)) dut (
+    odilc_ctrl #(.SEARCH_LOG2(6), .TRIM_LOG2(8), .LOCK_LOG2(6), .SETTLE_CYCLES(8)) dut (
         .clk(clk), .rst_n(rst_n), .div8(div8), .above(above), .below(below), .standby(standby),
         .cfg_addr(cfg_addr), .cfg_wdata(cfg_wdata), .cfg_we(cfg_we), .cfg_rdata(cfg_rdata),
         .band(band), .pump(pump), .dac(dac), .park(park), .hold(hold), .pump_en(pump_en),

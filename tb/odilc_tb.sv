@@ -1,11 +1,10 @@
 // Harness for the cocotb bench: clock and div8 sources, and the window comparator, all set by the plant
 `timescale 1ns / 1fs
 module odilc_tb #(
-    parameter int SEARCH_LOG2 = 12,
-    parameter int TRIM_LOG2   = 17,
-    parameter int LOCK_LOG2   = 14,
-    parameter int FINE_LOG2   = 17,
-    parameter int SETTLE_LOG2 = 10
+    parameter int SEARCH_LOG2   = 12,
+    parameter int TRIM_LOG2     = 17,
+    parameter int LOCK_LOG2     = 14,
+    parameter int SETTLE_CYCLES = 3072
 );
     // set by the plant model
     logic        rst_n = 1'b1;
@@ -16,7 +15,7 @@ module odilc_tb #(
     logic [63:0] clk_half_fs = '0;
     logic [63:0] div8_half_fs = '0;
     logic signed [31:0] vctrl_uv = '0;
-    logic signed [31:0] vdd_uv = 32'sd1800000;
+    logic signed [31:0] dac_out_uv = '0;
     logic signed [31:0] above_uv = 32'sd14000;
     logic signed [31:0] below_uv = 32'sd14000;
     logic [4:0]  reset_state = 5'd31;
@@ -36,7 +35,7 @@ module odilc_tb #(
 
     odilc_ctrl #(
         .SEARCH_LOG2(SEARCH_LOG2), .TRIM_LOG2(TRIM_LOG2), .LOCK_LOG2(LOCK_LOG2),
-        .FINE_LOG2(FINE_LOG2), .SETTLE_LOG2(SETTLE_LOG2)
+        .SETTLE_CYCLES(SETTLE_CYCLES)
     ) dut (
         .clk(clk), .rst_n(dut_rst_n), .div8(div8), .above(above), .below(below), .standby(standby),
         .cfg_addr(cfg_addr), .cfg_wdata(cfg_wdata), .cfg_we(cfg_we), .cfg_rdata(cfg_rdata),
@@ -60,11 +59,9 @@ module odilc_tb #(
             #(div8_half_fs * 1e-6) div8 = !div8;
     end
 
-    // window comparator at the DAC's ideal voltage
-    logic signed [63:0] dac_uv;
-    assign dac_uv = vdd_uv * $signed({58'd0, dac}) / 64;
-    assign above  = cmp_en && vctrl_uv > dac_uv + above_uv;
-    assign below  = cmp_en && vctrl_uv < dac_uv - below_uv;
+    // window comparator on the DAC's filtered output, both set by the plant every step
+    assign above = cmp_en && vctrl_uv > dac_out_uv + above_uv;
+    assign below = cmp_en && vctrl_uv < dac_out_uv - below_uv;
 
     // cycle, park and DAC sums, so the plant sees the average of a dithered DAC
     logic [63:0] cycles = '0;
@@ -72,11 +69,10 @@ module odilc_tb #(
     logic [63:0] dac_sum = '0;
 
     always @(posedge clk) begin
-        cycles <= cycles + 1;
-        if (park) begin
+        cycles  <= cycles + 1;
+        dac_sum <= dac_sum + dac;
+        if (park)
             park_cycles <= park_cycles + 1;
-            dac_sum     <= dac_sum + dac;
-        end
     end
 
     always @(posedge clk) begin

@@ -18,14 +18,21 @@ STEP_CYCLES = 64
 
 # sequencer states, as in rtl/odilc_ctrl.sv
 IDLE, START, SEARCH, PREDICT, TRIM, SOLVE, CLOSE, ACQUIRE, LOCKED, FAIL = range(10)
-COARSE, FINE, SLEEP, WAKE, REST = range(10, 15)
+COARSE, FINE, SLEEP, WAKE, REST, CENTRE = range(10, 16)
 STATE_NAMES = ["IDLE", "START", "SEARCH", "PREDICT", "TRIM", "SOLVE", "CLOSE", "ACQUIRE", "LOCKED",
-               "FAIL", "COARSE", "FINE", "SLEEP", "WAKE", "REST"]
+               "FAIL", "COARSE", "FINE", "SLEEP", "WAKE", "REST", "CENTRE"]
+
+# precharge waits and the wake rule, as the DAC and the pump were built
+COARSE_WAIT, EDGE_WAIT = 768, 512
+PRECHARGE_CYCLES = 6 * COARSE_WAIT + 9 * EDGE_WAIT
+WAKE_MIN_NS = 250.0
+PRECHARGE_BUDGET_MV = 8.0
 
 # registers
 REG_CONTROL, REG_BAND, REG_PUMP, REG_DAC, REG_STATUS, REG_COUNT, REG_KVCO, REG_PREDICT = range(8)
-REG_KCONST, REG_LOCK_LOW, REG_LOCK_HIGH, REG_WINDOW, REG_SPAN = range(8, 13)
+REG_KCONST, REG_LOCK_LOW, REG_LOCK_HIGH, REG_WINDOW, REG_SPAN, REG_WAKE = range(8, 14)
 KCONST = 3456
+WAKE_DEFAULT = 20
 LOCK_LOW, LOCK_HIGH = 150, 325
 
 OUTPUTS = ["band", "pump", "dac", "park", "hold", "pump_en", "osc_en", "bias_en", "cmp_en",
@@ -44,12 +51,13 @@ class Bench:
         self.failures = []
         self.reference = True
         self.half_fs = round(1e15 / plant.f_ref)
-        self.log2 = {name: int(os.environ[f"ODILC_{name.upper()}_LOG2"])
-                     for name in ("search", "trim", "lock", "fine", "settle")}
+        self.log2 = {name: int(os.environ[f"ODILC_{name.upper()}_LOG2"]) for name in ("search", "trim", "lock")}
+        self.settle = int(os.environ["ODILC_SETTLE_CYCLES"])
         self.states_seen = []
         self.trim_codes = set()
         self.lock_seen = False
         self.pump_seen = False
+        self.awake_in_sleep = False
         self.frequency = 0.0
         self.record = {}
         self.t_reset = 0
@@ -112,9 +120,8 @@ class Bench:
 
     async def plant_task(self):
         dut = self.dut
-        dut.vdd_uv.value = round(self.plant.vdd * 1e6)
-        dut.above_uv.value = round((self.plant.window + self.plant.above_offset) * 1e6)
-        dut.below_uv.value = round((self.plant.window + self.plant.below_offset) * 1e6)
+        dut.above_uv.value = round(self.plant.upper_edge * 1e6)
+        dut.below_uv.value = round(self.plant.lower_edge * 1e6)
         t_last = get_sim_time("fs")
         sums = self.sums()
         while True:
@@ -137,7 +144,7 @@ class Bench:
         park_now = self.value("park")
         if cycles > 0:
             fraction = parked / cycles
-            dac_average = dac_sum / parked if parked else float(dac_now or 0)
+            dac_average = dac_sum / cycles
         else:
             fraction = float(park_now or 0)
             dac_average = float(dac_now or 0)
@@ -155,6 +162,8 @@ class Bench:
             self.lock_seen = True
         if self.value("pump_en") == 1:
             self.pump_seen = True
+        if state == SLEEP and (self.value("pump_en") != 0 or self.value("osc_en") != 0):
+            self.awake_in_sleep = True
 
         inputs = Inputs(
             band=band if band is not None and band >= 0 else 0,
@@ -168,6 +177,7 @@ class Bench:
         )
         self.frequency = self.loop.step(inputs, dt)
         dut.vctrl_uv.value = round(self.loop.vctrl * 1e6)
+        dut.dac_out_uv.value = round(self.loop.dac_out * 1e6)
         if self.frequency > 0 and inputs.divider_on:
             dut.div8_half_fs.value = round(128 / self.frequency * 1e15)
         else:
@@ -245,7 +255,7 @@ class Bench:
                           f" (park {self.value('park')}, dac {self.value('dac')}, pump_en {self.value('pump_en')})")
 
     def calibration_limit(self):
-        settle = 1 << self.log2["settle"]
+        settle = self.settle
         search = settle + 5 * (64 + (1 << self.log2["search"]))
         trim = 2 * (settle + (1 << self.log2["trim"]))
         return search + trim + settle + 200
@@ -401,39 +411,70 @@ async def case_reference_lost(bench):
 async def case_standby(bench):
     bench.start_reference()
     await bench.reset()
+    dut = bench.dut
+    plant = bench.plant
+    if "wake_cycles" in bench.case:
+        await bench.write(REG_WAKE, bench.case["wake_cycles"])
+    else:
+        reset_wake = await bench.read(REG_WAKE)
+        bench.check(reset_wake == WAKE_DEFAULT, f"wake count {reset_wake} after reset, not {WAKE_DEFAULT}")
+    wake = await bench.read(REG_WAKE)
     if not await bench.cold_start_to_lock():
         return
     band, pump = await bench.check_locked("before standby")
+
+    # a standby released during the edge search returns to ACQUIRE with the loop still closed
+    if bench.case.get("release_in_search"):
+        dut.standby.value = 1
+        await bench.until(lambda: bench.state() == FINE, PRECHARGE_CYCLES, "edge search reached")
+        dut.standby.value = 0
+        await bench.cycles(8)
+        bench.check(bench.state() == ACQUIRE and bench.value("park") == 0 and bench.value("pump_en") == 1
+                    and bench.value("osc_en") == 1 and bench.value("div_rst_req") == 0,
+                    f"standby released in the edge search left state {bench.state()}")
+        if not await bench.until(lambda: bench.value("lock") == 1, bench.lock_limit(), "lock after the search"):
+            return
     await bench.cycles(2 * (1 << bench.log2["lock"]))
     v_lock = bench.loop.vctrl
 
-    bench.dut.standby.value = 1
+    # the search runs with the loop locked, then the pump stops and the DAC parks
+    dut.standby.value = 1
     await bench.cycles(8)
     bench.check(bench.value("lock") == 0, "lock cleared in standby")
-    fine = 4 * ((1 << bench.log2["settle"]) + (1 << bench.log2["fine"]) + 4)
-    if not await bench.until(lambda: bench.state() == SLEEP, 6 * 20 + fine + 200, "standby reached"):
+    states_before = len(bench.states_seen)
+    if not await bench.until(lambda: bench.state() == SLEEP, PRECHARGE_CYCLES + 300, "standby reached"):
         return
+    steps = bench.states_seen[states_before - 1:]
+    bench.check(steps == [LOCKED, COARSE, FINE, CENTRE, SLEEP],
+                f"standby went through {[STATE_NAMES[state] for state in steps]}")
     await bench.cycles(4)
-    dut = bench.dut
     bench.check(bench.value("osc_en") == 0 and bench.value("pump_en") == 0, "oscillator and pump off in standby")
     bench.check(bench.value("div_rst_req") == 1, "divider held in standby")
     bench.check(bench.value("park") == 1 and bench.value("hold") == 0, "C1 parked on the DAC in standby")
     bench.check(bench.band_code() == band and bench.value("pump") == pump, "codes kept in standby")
-    precharge = (await bench.read(REG_DAC)) >> 7
 
-    # the parked DAC holds vctrl at the precharge position for as long as standby lasts
-    await Timer(20_000_000_000, "fs")
-    tolerance = bench.case.get("precharge_mv", 4.0) * 1e-3
-    v_sleep = bench.loop.vctrl
-    bench.record = {"v_lock": round(v_lock, 5), "v_standby": round(v_sleep, 5), "precharge_eighths": precharge}
-    bench.check(abs(v_sleep - v_lock) < tolerance,
-                f"vctrl {v_sleep:.4f} V in standby against {v_lock:.4f} V in lock (precharge {precharge} eighths)")
+    # the mean of the two edges drops the window's half-width and leaves its centre
+    precharge = (await bench.read(REG_DAC)) >> 6
+    v_precharge = plant.dac_voltage(precharge / 16)
+    expected = v_lock - plant.cmp_centre
+    bench.check(abs(v_precharge - expected) <= plant.lsb / 16 + 0.5e-3,
+                f"precharge {precharge} sixteenths ({v_precharge:.5f} V), edge mean at {expected:.5f} V")
 
-    # wake: oscillator and pump bias together, four cycles, DAC released, then the divider
+    # the parked DAC holds C1 at the precharge position for as long as standby lasts
+    await Timer(40_000_000_000, "fs")
+    budget = PRECHARGE_BUDGET_MV * 1e-3
+    v_c1, v_sleep = bench.loop.v1, bench.loop.vctrl
+    bench.record = {"v_lock": round(v_lock, 5), "v_c1": round(v_c1, 5),
+                    "error_mv": round((v_c1 - v_lock) * 1e3, 2), "precharge_sixteenths": precharge}
+    bench.check(abs(v_c1 - v_lock) < budget and abs(v_sleep - v_lock) < budget,
+                f"C1 {v_c1:.5f} V and vctrl {v_sleep:.5f} V in standby against {v_lock:.5f} V in lock")
+    bench.check(not bench.awake_in_sleep, "pump or oscillator on in standby")
+
+    # wake: oscillator and pump together, the wake count, DAC released, then the divider
     await FallingEdge(dut.clk)
     dut.standby.value = 0
     trace = []
-    for _ in range(16):
+    for _ in range(wake + 12):
         await RisingEdge(dut.clk)
         await Timer(1, "ps")
         trace.append({name: bench.value(name) for name in ("osc_en", "pump_en", "park", "div_rst_req")})
@@ -441,15 +482,21 @@ async def case_standby(bench):
     if bench.check(on is not None, "oscillator on after wake"):
         released = next((k for k, row in enumerate(trace) if row["park"] == 0), None)
         divider = next((k for k, row in enumerate(trace) if row["div_rst_req"] == 0), None)
-        bench.check(trace[on]["pump_en"] == 1, "pump bias on with the oscillator")
-        bench.check(released is not None and released - on == 4, f"DAC released {released} cycles, oscillator at {on}")
+        bench.check(on > 0 and trace[on]["pump_en"] == 1 and trace[on - 1]["pump_en"] == 0, "pump on with the oscillator")
+        bench.check(released is not None and released - on == wake,
+                    f"DAC released {released} cycles, oscillator at {on}, wake count {wake}")
+        if released is not None:
+            wait_ns = (released - on) * bench.cycle_fs * 1e-6
+            bench.record["wake_ns"] = round(wait_ns, 1)
+            bench.check(wait_ns >= WAKE_MIN_NS, f"wake wait {wait_ns:.0f} ns")
+            bench.check(all(row["div_rst_req"] == 1 for row in trace[:released + 1]), "divider held until the DAC's release")
         bench.check(divider is not None and released is not None and divider > released,
                     "divider released after the DAC")
     states_before = len(bench.states_seen)
     if not await bench.until(lambda: bench.value("lock") == 1, bench.lock_limit(), "lock after wake"):
         return
     after = bench.states_seen[states_before - 1:]
-    bench.check(not ({SEARCH, TRIM, START} & set(after)), f"calibration ran on wake: {after}")
+    bench.check(not ({START, SEARCH, TRIM, SOLVE} & set(after)), f"calibration ran on wake: {after}")
     bench.check(bench.band_code() == band and bench.value("pump") == pump, "codes kept through wake")
     bench.check(bench.value("cal_done") == 1, "cal_done kept through standby")
 
@@ -510,7 +557,7 @@ async def case_reset_states(bench):
         elif state == IDLE:
             dut.reset_state.value = state
             await bench.write(REG_CONTROL, 0x0)
-        elif state in (COARSE, FINE, SLEEP, WAKE):
+        elif state in (COARSE, FINE, CENTRE, SLEEP, WAKE):
             if not await bench.cold_start_to_lock(f"{name}: cold start"):
                 continue
             dut.reset_state.value = state
@@ -563,9 +610,9 @@ def case_plant(case):
         overrides["f_ref"] = case["target_ghz"] * 1e9 / N_FEEDBACK
     if "vdd" in case:
         overrides["vdd"] = case["vdd"]
-    for side in ("above", "below"):
-        if f"{side}_offset_mv" in case:
-            overrides[f"{side}_offset"] = case[f"{side}_offset_mv"] * 1e-3
+    for name in ("window", "cmp_centre"):
+        if f"{name}_mv" in case:
+            overrides[name] = case[f"{name}_mv"] * 1e-3
     plant = replace(plant, **overrides)
 
     # an end band whose count at the park voltage sits a given number of counts off

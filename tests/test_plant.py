@@ -39,31 +39,66 @@ def test_count_at_lock_is_a_quarter_window():
     assert plant.count(band, volts, 1 << 17) == pytest.approx(32768)
 
 
-# DAC into the filter
+# DAC, its filter and the park switch
 
-def test_dac_charges_through_its_resistance():
-    # C1 made negligible, so vctrl is one pole, r_dac * c2
-    plant = Plant(c1=1e-18, r1=1.0, r_dac=10e3, c2=1.5e-12, vdd=1.8)
-    loop = Loop(plant, vctrl=0.0)
-    tau = plant.r_dac * plant.c2
-    loop.step(Inputs(park_fraction=1.0, dac_average=32), tau)
-    assert loop.vctrl == pytest.approx(0.9 * (1 - math.exp(-1)), rel=1e-3)
+def test_dac_output_charges_through_its_filter():
+    plant = Plant(vdd=1.8)
+    loop = Loop(plant, vctrl=0.6)
+    loop.v3 = 0.0
+    tau = plant.r_dac * plant.c_dac
+    loop.step(Inputs(park_fraction=0.0, dac_average=32), tau)
+    assert loop.dac_out == pytest.approx(0.9 * (1 - math.exp(-1)), rel=1e-3)
+    assert loop.vctrl == pytest.approx(0.6, abs=1e-12)
 
 
-def test_dac_settles_at_the_code():
+def test_open_park_switch_leaves_vctrl_alone():
+    plant = Plant()
+    loop = Loop(plant, vctrl=0.7)
+    loop.step(Inputs(park_fraction=0.0, dac_average=50), 50e-6)
+    assert loop.vctrl == pytest.approx(0.7, abs=1e-9)
+    assert loop.dac_out == pytest.approx(plant.dac_voltage(50), abs=1e-6)
+
+
+def test_parked_dac_settles_at_the_code():
     plant = Plant(vdd=1.71)
     loop = Loop(plant, vctrl=0.3)
-    loop.step(Inputs(park_fraction=1.0, dac_average=40.5), 20e-6)
+    loop.step(Inputs(park_fraction=1.0, dac_average=40.5), 100e-6)
     assert loop.vctrl == pytest.approx(1.71 * 40.5 / 64, abs=1e-6)
+    assert loop.v1 == pytest.approx(loop.vctrl, abs=1e-6)
 
 
-def test_half_park_halves_the_conductance():
-    plant = Plant(c1=1e-18, r1=1.0)
+def test_parked_code_step_needs_the_settling_wait():
+    # 8 codes onto C1 + C2 through 100 kohm: within 1/16 LSB after 3072 logic cycles (41 us), not after 1024
+    plant = Plant()
+    cycle = 2.0 / plant.f_ref
+    errors = []
+    for cycles in (1024, 3072):
+        loop = Loop(plant, vctrl=plant.dac_voltage(28))
+        loop.step(Inputs(park_fraction=1.0, dac_average=36), cycles * cycle)
+        errors.append(abs(loop.v1 - plant.dac_voltage(36)) / plant.lsb)
+    assert errors[0] > 1 / 16
+    assert errors[1] < 1 / 16
+
+
+def test_half_park_halves_the_switch_conductance():
+    plant = Plant(r_dac=1e12, c1=1e-18, r1=1.0)
     full, half = Loop(plant, vctrl=0.0), Loop(plant, vctrl=0.0)
-    tau = plant.r_dac * plant.c2
-    full.step(Inputs(park_fraction=1.0, dac_average=32), tau / 2)
-    half.step(Inputs(park_fraction=0.5, dac_average=32), tau)
+    for loop in (full, half):
+        loop.v3 = 1.0
+    tau = plant.r_park * plant.c2 * plant.c_dac / (plant.c2 + plant.c_dac)
+    full.step(Inputs(park_fraction=1.0, dac_average=0), tau / 2)
+    half.step(Inputs(park_fraction=0.5, dac_average=0), tau)
     assert half.vctrl == pytest.approx(full.vctrl, rel=1e-6)
+
+
+def test_comparator_edges():
+    plant = Plant(window=14e-3, cmp_centre=6e-3)
+    assert plant.upper_edge == pytest.approx(20e-3)
+    assert plant.lower_edge == pytest.approx(8e-3)
+    assert plant.comparator(0.821, 0.8) == (True, False)
+    assert plant.comparator(0.819, 0.8) == (False, False)
+    assert plant.comparator(0.791, 0.8) == (False, True)
+    assert plant.comparator(0.793, 0.8) == (False, False)
 
 
 # closed loop
@@ -115,6 +150,8 @@ def test_oscillator_off_gives_no_frequency():
     {"band_step": 40e6},
     {"kvco_mid": 150e6},
     {"c2": 0.0},
+    {"c_dac": -1e-12},
+    {"cmp_centre": 15e-3},
     {"f_ref": math.nan},
     {"vdd": "1.8"},
 ])

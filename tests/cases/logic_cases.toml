@@ -1,5 +1,7 @@
 # Cases of the logic bench. build names a set of window sizes in benches/logic.py; plant a file
-# of tuning lines; target_ghz sets the reference to a 32nd of it.
+# of tuning lines; target_ghz sets the reference to a 32nd of it. window_mv and cmp_centre_mv
+# set the comparator's half-width and centre offset, wake_cycles is written to WAKE, and
+# release_in_search releases a first standby during the edge search.
 
 [[case]]
 name = "cold_480_tt_real"
@@ -14,7 +16,6 @@ kind = "standby"
 build = "real"
 plant = "tests/cases/logic_plant_tt.toml"
 target_ghz = 4.8
-precharge_mv = 3.0
 
 [[case]]
 name = "cold_470_tt"
@@ -86,23 +87,43 @@ build = "short"
 plant = "tests/cases/logic_plant_tt.toml"
 target_ghz = 4.8
 
+# both edges 6 mV up (DAC + 20 mV and DAC - 8 mV), the cmp_centre row's limit
 [[case]]
 name = "standby_480_tt_offset"
 kind = "standby"
 build = "short"
 plant = "tests/cases/logic_plant_tt.toml"
 target_ghz = 4.8
-precharge_mv = 6.0
-above_offset_mv = -8.0
-below_offset_mv = 8.0
+cmp_centre_mv = 6.0
 
+# both edges 6 mV further out (DAC + 20 mV and DAC - 20 mV)
+[[case]]
+name = "standby_480_tt_wide"
+kind = "standby"
+build = "short"
+plant = "tests/cases/logic_plant_tt.toml"
+target_ghz = 4.8
+window_mv = 20.0
+
+# the window's half-width at the slow corner, and a longer wake set in its register
 [[case]]
 name = "standby_470_slow"
 kind = "standby"
 build = "short"
 plant = "tests/cases/logic_plant_slow.toml"
 target_ghz = 4.7
-precharge_mv = 6.0
+window_mv = 18.0
+wake_cycles = 32
+
+# the half-width at the fast corner, after a first standby released during the edge search
+[[case]]
+name = "standby_490_fast"
+kind = "standby"
+build = "short"
+plant = "tests/cases/logic_plant_fast.toml"
+target_ghz = 4.9
+window_mv = 12.0
+release_in_search = true
 
 [[case]]
 name = "end_band16_p5_171"
@@ -244,5 +265,5 @@ kind = "reset_states"
 build = "quick"
 plant = "tests/cases/logic_plant_tt.toml"
 target_ghz = 4.8
-states = [0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14]
+states = [0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15]
 relock = [8, 12]

@@ -16,7 +16,8 @@ stops.
 After reset the sequencer leaves IDLE at once (enable resets to 1) and runs the calibration:
 
 1. START: oscillator and bias on, divider running, pump off, DAC parked on vctrl at code 32
-   (VDD/2). The first count waits 2^SETTLE_LOG2 cycles for vctrl to settle.
+   (VDD/2). The first count waits SETTLE_CYCLES = 3072 cycles (41 us) for vctrl to settle,
+   because the parked DAC charges C1 + C2 through about 100 kohm.
 2. SEARCH: a binary search over band codes 0 to 16. Each probe settles for 64 cycles and
    counts over 2^SEARCH_LOG2 = 4096 cycles (one count is 4.69 MHz at the oscillator). The
    search keeps the probe whose count is nearest 1024, not the last one. Frequency falls with
@@ -26,15 +27,17 @@ After reset the sequencer leaves IDLE at once (enable resets to 1) and runs the 
    of a DAC code per band step) turns the best code's count error into a first estimate of
    the lock position. An estimate outside the DAC's range is a failure at once.
 4. TRIM: counts over 2^TRIM_LOG2 = 2^17 cycles (146 kHz a count) at two DAC codes 8 apart
-   that straddle the estimate. Their difference D is the Kvco count difference.
+   that straddle the estimate, each after the same 3072-cycle wait. Their difference D is the
+   Kvco count difference.
 5. SOLVE: the lock position in eighths of a code is interpolated from the two counts, and the
    pump code is the one whose (8 + code) x D is nearest KCONST. With the default 3456 this is
    the same rule as model/loop.py's pump_code with the design's 14 uA unit and 210 uA x
    150 MHz/V. If the lock position lies outside LOCK_LOW to LOCK_HIGH, or D is not positive,
    the sequencer goes to FAIL.
-6. CLOSE: the DAC is parked at the lock position with the divider held in reset, then the
-   DAC is released and the divider is released. refbuf enables the detector on the reference
-   edge after the release, so that is when the pump starts steering.
+6. CLOSE: the DAC is parked at the lock position (dithered in eighths, as below) with the
+   divider held in reset for 3072 cycles, then the DAC is released and the divider is
+   released. The pump has been on for the whole wait. refbuf enables the detector on the
+   reference edge after the release, so that is when the pump starts steering.
 
 Because vctrl is ratiometric to VDD through the DAC and the logic has no absolute reference,
 the lock limits are DAC positions. The defaults (150 and 325 eighths, codes 18.75 and
@@ -45,16 +48,17 @@ because for targets inside 4.70 to 4.90 GHz the search leaves the lock within ha
 of the park voltage on every plant case.
 
 FAIL sets cal_fail, leaves the pump off and the DAC parked at code 32, and never reports
-lock. With the full window sizes the calibration takes about 3.8 ms (see Results).
+lock. With the full window sizes the calibration takes about 3.9 ms (see Results).
 
 ## Lock detection
 
 ACQUIRE and LOCKED count over back-to-back windows of 2^LOCK_LOG2 = 2^14 cycles. In the
-first half of each window the DAC (released from vctrl, so it only feeds the comparator) sits
-at WINDOW low (code 17) and the logic samples below at the end of the half. In the second half
-it sits at WINDOW high (code 44) and the logic samples above. The window comparator trips
-14 mV beyond the DAC, so vctrl is inside the window when below is low at the low code and
-above is low at the high code (0.464 to 1.252 V at 1.8 V).
+first half of each window the DAC (released from vctrl, so it only feeds the comparator
+through its own filter) sits at WINDOW low (code 17) and the logic samples below at the end
+of the half. In the second half it sits at WINDOW high (code 44) and the logic samples above.
+Each half is long against the DAC filter's 1 us. The window comparator trips 14 mV beyond the
+DAC's output, so vctrl is inside the window when below is low at the low code and above is
+low at the high code (0.464 to 1.252 V at 1.8 V).
 
 Lock is declared after three windows in a row with a count within 4096 +-1 and vctrl inside
 the window. Once locked, a count more than 4 off or vctrl outside the window clears lock, sets
@@ -72,31 +76,57 @@ reset values, so lock is never reported.
 
 ## Standby and wake
 
-Standby is requested by the standby pin or by bit 1 of CONTROL. From ACQUIRE or
-LOCKED:
+Standby is requested by the standby pin or by bit 1 of CONTROL. From ACQUIRE or LOCKED the
+sequencer first finds the precharge with the loop still locked, using the window comparator
+against the DAC's own output. The dac cell filters its output (about 100 kohm into 10 pF,
+1 us) ahead of both the comparator and the park switch, so a dithered code reaches the
+comparator as a steady voltage between two codes, and with the park switch open the
+comparator compares it with the real locked vctrl.
 
-1. COARSE: with the loop still closed, a 6-step successive approximation of the DAC against
-   vctrl on the comparator's below output gives the code nearest vctrl.
-2. FINE: the pump is turned off and the DAC is parked on vctrl, dithered in eighths of a code
-   between two adjacent codes. A first-order accumulator spreads the upper code over the
-   eight cycles, and the DAC's 10 kohm with C1 + C2 averages it. A binary search over the 16
-   positions within one code of the coarse result counts div8 over 2^FINE_LOG2 = 2^17 cycles
-   at each and keeps the position whose count is nearest W/4. That is the position where the
-   oscillator runs at its locked frequency.
-3. SLEEP: oscillator and pump off, divider held in reset, band and pump codes kept, and vctrl
-   parked on the dithered DAC at the precharge position. The hold switch is never opened, so
-   C1 stays on vctrl and the DAC holds both capacitors for as long as standby lasts.
+A position in eighths, k + m/8, puts code k + 1 on the first m cycles of every 8 and code k
+on the rest. Every step sets a position, waits, and samples above or below once at the end
+of the wait.
 
-On wake (standby released), WAKE turns the oscillator and the pump's bias on together, waits
-WAKE_CYCLES = 4 cycles, releases the DAC, and releases the divider one cycle later. The
-sequencer then goes straight to ACQUIRE, so neither calibration runs again. A standby request
-during calibration goes to REST instead, which is the same power state with no codes to keep,
-and the wake from REST is a cold start.
+| state | steps | what is found | positions tried | kept when | wait (cycles) |
+|---|---|---|---|---|---|
+| COARSE | 1 to 6 | last code under the upper edge | binary over codes 0 to 63 | above = 1 | 768 |
+| FINE | 7 to 9 | upper edge A in eighths | A + 4/8, then 2/8, 1/8 | above = 1 | 512 |
+| FINE | 10 to 14 | lower edge B, up to 4 codes above A | B + 16/8, then 8/8, 4/8, 2/8, 1/8, from B = A | below = 0 | 512 |
+| CENTRE | | hold at (A + B)/2 + 1/16 | | | 512 |
 
-The fine part is not taken from the comparator. The window comparator trips half an LSB
-either side of the DAC code, so its decisions cannot place vctrl finer than half an LSB
-(doc/notes/logic-precharge-fine.md). Counting the oscillator instead makes the precharge land
-where the loop will want vctrl, without the comparator's offset.
+The hold is in sixteenths. For an odd sixteenth, 16k + 2m + 1, code k + 1 is on for m + 1
+cycles in one 8-cycle period and m in the next, so the hold switches codes as often as the
+search did and the DAC's glitch offset weighs the same in both. After the CENTRE wait the
+sequencer goes to SLEEP: oscillator and pump off, divider held in reset, band and pump codes
+kept, and the park switch joins the DAC to vctrl. The hold switch is never opened, so C1
+stays on vctrl and the DAC holds both capacitors for as long as standby lasts. The search
+takes 9216 cycles (123 us).
+
+The thresholds sit about 14 mV either side of the DAC's output, and that half-width moves
+with temperature (about 12 mV at fast and 18 mV at slow). A lies about one half-width under
+vctrl and B one half-width over it, so their mean drops the half-width. Both round down to an
+eighth, so the mean lies up to an eighth low, and the added sixteenth centres the rounding at
++-1/16 LSB. A centre offset of the comparator, where both edges move the same way, is not
+removed. It moves the precharge by the same amount, and the cmp_centre row bounds it.
+
+For example, in standby_480_tt_real vctrl was 0.87909 V in lock at 1.8 V, where an eighth is
+3.516 mV. The upper edge (vctrl - 14 mV) lies at 246.07 eighths and the lower edge
+(vctrl + 14 mV) at 254.03, so A is 246 and B is 254. The hold is then 501 sixteenths,
+0.88066 V, which is the position that the bench read back from the DAC register.
+
+On wake (standby released), WAKE turns the oscillator and the pump on together and keeps the
+DAC parked and the divider held for the number of cycles in the WAKE register. It then
+releases the DAC and requests the divider's release one cycle later, and refbuf enables the
+detector on the next reference edge. The wait must cover the pump's wake (the cp_wake row
+allows 250 ns) and the oscillator's start-up with its varactor bias (under 100 ns), so it
+resets to 20 cycles (267 ns). 19 cycles is the least that meets 250 ns at 75 MHz, and a
+smaller value written to WAKE breaks that rule. The sequencer then goes straight to ACQUIRE,
+so neither calibration runs again (see the note "Wake waits for the pump and the
+oscillator").
+
+A standby released during COARSE, FINE or CENTRE returns to ACQUIRE at once, because the
+loop never opened. A standby request during calibration goes to REST instead, which is the
+same power state with no codes to keep, and the wake from REST is a cold start.
 
 ## States
 
@@ -112,11 +142,12 @@ where the loop will want vctrl, without the comparator's offset.
 | 7 | ACQUIRE | on | 1 | 0 | released |
 | 8 | LOCKED | on | 1 | 0 | released |
 | 9 | FAIL | on | 0 | 1, code 32 | released |
-| 10 | COARSE | on | 1 | 0 | released |
-| 11 | FINE | on | 0 | 1, dithered | released |
-| 12 | SLEEP | off | 0 | 1, precharge | held |
-| 13 | WAKE | on | 1 | 1 for 4 cycles, then 0 | held, then released |
+| 10 | COARSE | on | 1 | 0, search codes | released |
+| 11 | FINE | on | 1 | 0, dithered edge positions | released |
+| 12 | SLEEP | off | 0 | 1, hold position | held |
+| 13 | WAKE | on | 1 | 1 for WAKE cycles, then 0 | held, then released |
 | 14 | REST | off | 0 | 1, code 32 | held |
+| 15 | CENTRE | on | 1 | 0, hold position | released |
 
 bias_en and cmp_en are high in every state but IDLE. hold is always low.
 
@@ -127,7 +158,7 @@ bias_en and cmp_en are high in every state but IDLE. hold is always low.
 | clk | in | 1 | logic clock, reference / 2 |
 | rst_n | in | 1 | asynchronous reset, active low |
 | div8 | in | 1 | feedback clock / 8, sampled and counted |
-| above, below | in | 1 each | window comparator, vctrl above the DAC + 14 mV, below the DAC - 14 mV |
+| above, below | in | 1 each | window comparator, vctrl above the DAC's filtered output + 14 mV, below it - 14 mV |
 | standby | in | 1 | standby request, synchronized |
 | cfg_addr | in | 4 | register address |
 | cfg_wdata | in | 16 | write data |
@@ -136,7 +167,7 @@ bias_en and cmp_en are high in every state but IDLE. hold is always low.
 | band | out | 16 | thermometer band code, code k sets bits 0 to k-1 |
 | pump | out | 4 | pump current code, Icp = (8 + code) x Iu |
 | dac | out | 6 | DAC code |
-| park | out | 1 | DAC joined to vctrl |
+| park | out | 1 | DAC output joined to vctrl |
 | hold | out | 1 | opens the C1 switch; always 0 |
 | pump_en | out | 1 | pump bias and output stage on |
 | osc_en | out | 1 | oscillator and CML divider on |
@@ -158,7 +189,7 @@ read returns the addressed register combinationally.
 | 0 | CONTROL | rw | 0 enable, 1 standby, 2 recalibrate (write 1, reads 0), 3 band override, 4 pump override | 0x0001 |
 | 1 | BAND | rw | 4:0 read: band code on the output; write: override value, clamped to 16 | 8 |
 | 2 | PUMP | rw | 3:0 read: pump code on the output; write: override value | 7 |
-| 3 | DAC | r | 5:0 DAC code now, 15:7 precharge position in eighths of a code | 0x8020 |
+| 3 | DAC | r | 5:0 DAC code now, 15:6 precharge position in sixteenths of a code | 0x8020 |
 | 4 | STATUS | r, w1c | 0 lock, 1 sticky loss of lock (write 1 clears), 2 ref_lost (write 1 clears), 3 cal_done, 4 cal_fail, 11:8 state | 0 |
 | 5 | COUNT | r | last count, saturated at 0xffff | 0 |
 | 6 | KVCO | r | Kvco count difference D of the last trim | 0 |
@@ -168,6 +199,7 @@ read returns the addressed register combinationally.
 | 10 | LOCK_HIGH | rw | 8:0 highest accepted lock position, eighths | 325 |
 | 11 | WINDOW | rw | 5:0 low code, 13:8 high code of the lock window check | 0x2c11 |
 | 12 | SPAN | rw | 7:0 eighths of a DAC code per band step, for the first estimate | 80 |
+| 13 | WAKE | rw | 7:0 logic cycles from osc_en and pump_en to the DAC's release on wake | 20 |
 
 With the band override set, the search is skipped and the trim straddles code 32; with the
 pump override set, the pump output comes from PUMP while the trim still runs and checks the
@@ -180,41 +212,45 @@ lock limits.
 | SEARCH_LOG2 | 12 | band search window, 4096 cycles |
 | TRIM_LOG2 | 17 | gain trim window |
 | LOCK_LOG2 | 14 | lock window |
-| FINE_LOG2 | 17 | fine precharge window |
-| SETTLE_LOG2 | 10 | wait after a DAC move |
-| WAKE_CYCLES | 4 | oscillator start before the DAC is released |
+| SETTLE_CYCLES | 3072 | wait after a parked DAC move, before a count or the loop's release |
 
 ## Testbench
 
 tb/test_odilc.py runs the RTL in Icarus under cocotb (pinned in requirements.txt) and closes
 its loops around model/plant.py. The plant has straight tuning lines in band code and vctrl
-with negative gain following f^3 across the bands, the DAC as VDD x code / 64 through 10 kohm
-into the filter (R1 12 kohm, C1 30 pF, C2 1.5 pF), a sampled phase-domain loop with a pump of
-(8 + code) x 14 uA and a detector that saturates at one reference period, and the divider
-chain giving div8 at f_vco / 256. tb/odilc_tb.sv holds the parts that need event timing: the
-clk and div8 sources at the periods the plant sets, and the window comparator at the DAC's
-ideal voltage +-14 mV against the plant's vctrl. The plant reads the DAC's average over each
-64-cycle step, so a dithered DAC charges the filter to its mean.
+with negative gain following f^3 across the bands, the DAC as VDD x code / 64 through
+100 kohm into its own 10 pF, a 2 kohm park switch from that node to vctrl, the loop filter
+(R1 12 kohm, C1 30 pF, C2 1.5 pF), a sampled phase-domain loop with a pump of (8 + code) x
+14 uA and a detector that saturates at one reference period, and the divider chain giving
+div8 at f_vco / 256. tb/odilc_tb.sv holds the parts that need event timing: the clk and div8
+sources at the periods the plant sets, and the window comparator, which trips when vctrl is
+more than the upper edge over the DAC's filtered output (above) or more than the lower edge
+under it (below). The edges are the half-width (14 mV) plus and minus a centre offset (0),
+and a case can set either. The plant reads the DAC's average over each 64-cycle step, so a
+dithered DAC charges its filter to the mean.
 
 Each case names a plant file under tests/cases (tuning lines at tt, slow and fast, taken
 from the osc bench's band edges) and a build of window sizes. The real build uses the
-design's sizes; the short build (trim and fine 2^15, lock 2^12) and the quick build (search
-2^10, trim 2^13, lock 2^10, fine 2^12, settle 2^8) save CPU time.
+design's sizes, and the short build (trim 2^15, lock 2^12) and the quick build (search
+2^10, trim 2^13, lock 2^10) save CPU time. Every build keeps the 3072-cycle settling wait
+and the precharge waits, because the plant's filters set them.
 
 | case | build | what is checked |
 |---|---|---|
 | cold_480_tt_real | real | DAC parked at 32 with the pump off at start-up, band nearest 1024, pump code by the model's rule, lock at the plant's lock voltage, count 4096 +-1, lock held |
-| standby_480_tt_real | real | as above, then standby: codes kept, oscillator and pump off, divider held, vctrl in standby within 3 mV of its locked value after 20 us, the wake order, no calibration on wake, lock regained |
+| standby_480_tt_real | real | as above, then standby: COARSE, FINE, CENTRE and SLEEP in that order, oscillator and pump off and divider held in SLEEP, codes kept, hold within 1/16 LSB + 0.5 mV of vctrl less the centre offset, C1 and vctrl within 8 mV of the locked vctrl after 40 us, WAKE at 20 after reset, oscillator and pump on in the same cycle, the DAC released exactly WAKE cycles later and at least 250 ns, the divider after it, no calibration on wake, lock regained with the same codes |
 | cold_470_tt, cold_480_tt, cold_490_tt | short | cold start to lock at 4.70, 4.80 and 4.90 GHz |
 | cold_470_slow, cold_490_slow, cold_470_fast, cold_490_fast | short | the same on the slow and fast tuning lines |
 | unreachable_420, unreachable_550 | short | targets below and above every band: cal_fail, pump never on, lock never reported |
 | reference_lost | short | lock cleared 8 to 14 div8 cycles after the reference stops, ref_lost set and sticky, relock after the return, sticky bits cleared by a write |
-| standby_480_tt_offset | short | standby and wake with both comparator trip points 8 mV low (DAC + 6 mV and DAC - 22 mV), 6 mV allowed |
-| standby_470_slow | short | standby and wake on the slow lines at 1.71 V, 6 mV allowed |
+| standby_480_tt_offset | short | the standby checks with both edges 6 mV up (DAC + 20 mV and DAC - 8 mV), the cmp_centre row's limit |
+| standby_480_tt_wide | short | the standby checks with both edges at +-20 mV |
+| standby_470_slow | short | the standby checks on the slow lines at 1.71 V with edges at +-18 mV, and WAKE written to 32 |
+| standby_490_fast | short | a first standby released during FINE (back to ACQUIRE with the loop closed, lock regained), then the standby checks on the fast lines at 1.89 V with edges at +-12 mV |
 | end_band*_* | short | the DR-10 end-band counts below |
 | no_reference | quick | 20 us with no clock after reset: outputs known, no lock, pump and oscillator off; then a late reference and a normal lock |
 | register_write | quick | writes during the search leave it alone, recalibrate during the trim restarts it, overrides |
-| reset_every_state | quick | reset injected in each of the 15 states: reset values on every output, a new start, relock after reset in LOCKED and SLEEP |
+| reset_every_state | quick | reset injected in each of the 16 states: reset values on every output, a new start, relock after reset in LOCKED and SLEEP |
 
 The end-band cases put the count of band 16 at the park voltage 5, 7 or 9 counts above 1024,
 and that of band 0 the same below, at 1.71 and 1.89 V. The bench requires cal_fail whenever the
@@ -228,17 +264,27 @@ logic.failures, logic.cases, logic.checks, logic.unknown_outputs and logic.cpu_s
 
 ## Results
 
-From one run of `signoff sim signoff/odilc.toml logic --corner tt`, on the plant model: 29
-cases ran with 326 checks and no failure, the reset test found no unknown output bit in 208
-checks, and the bench took 198.5 s of CPU. In the real-size cold start at 4.80 GHz the
-calibration ended 3.83 ms after reset and lock was reported at 4.70 ms (the bench polls every
+From one run of `signoff sim signoff/odilc.toml logic --corner tt`, on the plant model: 31
+cases ran with 401 checks and no failure, the reset test found no unknown output bit in 208
+checks, and the bench took 188.8 s of CPU. In the real-size cold start at 4.80 GHz the
+calibration ended 3.94 ms after reset and lock was reported at 4.81 ms (the bench polls every
 64 cycles, 0.85 us), on band 8 with pump code 6.
 
-| standby case | vctrl in lock (V) | vctrl after 20 us of standby (V) | precharge (eighths) |
-|---|---|---|---|
-| standby_480_tt_real | 0.87909 | 0.87891 | 250 |
-| standby_480_tt_offset | 0.87909 | 0.87891 | 250 |
-| standby_470_slow | 0.96250 | 0.95854 | 287 |
+In the standby cases the hold position is read from the DAC register, and C1 is taken after
+40 us of standby. The wake wait is from osc_en to the DAC's release.
+
+| standby case | edges over and under the DAC (mV) | vctrl in lock (V) | hold (sixteenths) | C1 (V) | C1 error (mV) | wake wait (ns) |
+|---|---|---|---|---|---|---|
+| standby_480_tt_real | 14, 14 | 0.87909 | 501 | 0.88066 | +1.57 | 266.7 |
+| standby_480_tt_offset | 20, 8 | 0.87909 | 497 | 0.87363 | -5.46 | 266.7 |
+| standby_480_tt_wide | 20, 20 | 0.87909 | 500 | 0.87891 | -0.19 | 266.7 |
+| standby_470_slow | 18, 18 | 0.96250 | 576 | 0.96188 | -0.63 | 435.7 |
+| standby_490_fast | 12, 12 | 0.97514 | 528 | 0.97453 | -0.61 | 261.2 |
+
+Every case with equal edges stays within a sixteenth of an LSB (1.76 mV at 1.8 V) whatever the
+half-width. The case with both edges 6 mV up lands 5.46 mV low, the 6 mV centre offset less
+0.54 mV of rounding, so the centre offset is not cancelled and uses most of the 8 mV on C1.
+The slow case has WAKE written to 32.
 
 The end-band cases, with the plant's lock voltage and its DAC position against the limits of
 150 and 325 eighths:
@@ -259,13 +305,14 @@ The end-band cases, with the plant's lock voltage and its DAC position against t
 | 1.89 | 0 | -9 | 0.7351 | 199.1 | 0 |
 
 The two cases at 1.71 V with band 16 at +7 and +9 counts fail although their lock voltages
-are under 1.2 V, which is the cost of limits that hold at both supplies
-(doc/notes/logic-cal-fail-limits.md). Band 0 never comes near the lower limit with these
+are under 1.2 V, which is the cost of limits that hold at both supplies (see the note "cal_fail
+limits are DAC positions, so they are set for both supply ends"). Band 0 never comes near the lower limit with these
 tuning lines, because the gain is highest there.
 
-With the search kept on its last probe instead of the nearest count
-(tests/faults/logic_search_last_code.patch), the same bench run by hand on a patched copy
-reported 26 failed checks in 29 cases.
+With the band search kept on its last probe instead of the nearest count
+(tests/faults/logic_search_last_code.patch), the bench run by hand on a patched copy
+(`build/venv/bin/python benches/logic.py`) reported 28 failed checks in 12 of the 31 cases.
 
-Not done yet: the OpenROAD flow of the block, and a run of the standby sequence on
-transistors.
+Not done yet: the OpenROAD flow of the block, and a run of this RTL with the transistor DAC
+and comparator. The precharge bench runs the same sequence on transistors from its own
+control script, not from the RTL.

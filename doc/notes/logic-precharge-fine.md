@@ -1,29 +1,43 @@
-# Fine precharge: counted on the oscillator, not on the comparator
+# Fine precharge: the comparator's two edges on the filtered DAC
 
-The standby sequence of "Changes to the odilc plan after the first transistor loop" (C-4)
-finds the part of the precharge below one LSB by dithering the DAC between two adjacent codes
-and counting the window comparator's decisions.
-Worked through with the comparator as built (wincmp trips 14 mV either side of the DAC output,
-and one LSB is 28.1 mV at 1.8 V), this cannot resolve vctrl below half an LSB.
+## What the logic did before
 
-With the DAC released, its output only feeds the comparator and has no filter, so a dithered
-code just alternates the reference between two voltages one LSB apart. At code c the comparator
-reports above when vctrl is over (c + 0.5) LSB, and at code c + 1 it reports below when vctrl is
-under the same (c + 0.5) LSB. Every decision over the dither cycle answers the same question,
-so the count tells which side of one boundary vctrl is on and nothing finer. With the DAC
-parked, the filter is vctrl itself, and the comparator then measures the DAC against its own
-average, which the logic already knows.
+The first standby sequence found the part of the precharge below one LSB by counting the
+oscillator. It turned the pump off, parked a dithered DAC on vctrl and ran a binary search
+over 16 positions in eighths, counting div8 over 2^17 cycles at each, which took about
+7 ms with the loop open. We chose that because a comparator looking at the raw ladder output
+only sees two voltages one LSB apart when the code is dithered, so its decisions cannot
+place vctrl finer than half an LSB.
 
-The logic therefore finds the fine part with the counter. After the 6-step search on the
-comparator (loop still closed), it turns the pump off, parks the dithered DAC on vctrl and
-runs a binary search over the 16 positions in eighths within one code of the coarse result,
-counting div8 over 2^17 cycles at each. It keeps the position whose count is nearest a quarter
-of the window, which is where the oscillator runs at its locked frequency. One count is
-146 kHz, about 0.9 mV at 165 MHz/V, so the count resolves an eighth (3.5 mV) with room to
-spare. The comparator's offset drops out of the C1 error, which leaves half an eighth and the
-dither ripple. The search costs four windows, about 7 ms before the part sleeps.
+## Why it changed
 
-In the bench's real-size standby case (standby_480_tt_real, `signoff sim signoff/odilc.toml
-logic --corner tt`), vctrl was 0.87909 V in lock and 0.87891 V after 20 us of standby on the
-plant model. The relock row should take its C1 error from this method, not from the
-comparator's offset.
+The DAC as built removes that reason. The dither is averaged inside the dac cell (the
+ladder's 10 kohm and a 90 kohm resistor into 10 pF, about 1 us) ahead of both the comparator
+and the park switch, so with the park switch open the comparator sees a steady voltage at
+any eighth and compares it with the real locked vctrl. The cell was sized and simulated for
+one sequence, described in the DAC note "DAC: precharge finer than one LSB" under
+"Precharge sequence", and the precharge bench's C1 error only carries over to the part if the
+logic runs that same sequence with the same waits.
+
+The count-based search also fits the new cell badly. With about 100 kohm in series, every
+parked position needs the 3072-cycle settling wait before it can be counted, and the loop
+stays open all that time while the DAC pulls vctrl around.
+
+## What the logic does now
+
+With the loop still locked, COARSE finds the last code under the comparator's upper edge in
+six steps of 768 cycles, and FINE finds the upper edge A in eighths (three steps) and the
+lower edge B within 4 codes above A (five steps), each step 512 cycles. CENTRE holds
+(A + B)/2 + 1/16 for 512 cycles, and only then does SLEEP turn the pump off and park the DAC
+on vctrl. The whole search takes 9216 cycles (123 us).
+
+The mean of the two edges drops the comparator's half-width, which moves with temperature
+(about 12 mV at fast and 18 mV at slow). It does not drop a centre offset, where both edges
+move the same way, because that offset moves A and B together. The precharge then lands off
+by the same amount, and the cmp_centre row bounds it inside the 8 mV allowed on C1.
+
+In the logic bench (`signoff sim signoff/odilc.toml logic --corner tt`, on the plant model)
+C1 after 40 us of standby was 1.57 mV from the locked vctrl with the nominal edges at
++-14 mV, -0.19 mV with both edges at +-20 mV, and -5.46 mV with both edges 6 mV up
+(DAC + 20 mV and DAC - 8 mV). The first two show the half-width cancelling to within the
+sixteenth of rounding, and the third shows the centre offset passing straight through.

@@ -9,7 +9,7 @@ front of it, and the bench prints where each one came from.
 |---|---|---|
 | release error | benches/release.sp: release_early_ps, release_late_ps | the larger magnitude of the two |
 | C1 error | benches/wincmp.sp and benches/dac.sp: precharge_err_* in mV | the largest magnitude |
-| wake time | benches/cp.sp: wake_ns, and the oscillator bench's start-up run (90 % of the final swing after osc_en) | the largest of the two and four logic cycles |
+| wake time | benches/cp.sp: wake_ns, and the oscillator bench's start-up run (90 % of the final swing after osc_en) | the largest of the two and the logic's wake wait (20 logic cycles, 267 ns) |
 | pump current | benches/cp.sp: icp_ua at .param code and .param vout | Icp at the trimmed code and the lock voltage |
 | R1, C1, C2 | benches/lpf.sp: r1_kohm, c1_pf, c2_pf | the filter as vctrl sees it |
 | C2 as vctrl sees it | lpf, settle_osc.sp (varactor gates), vctrl_load.sp (pump, DAC switch, comparator, wiring) | the sum |
