@@ -24,7 +24,7 @@ signoff/pending.
      - blocks the specification
      - Bandwidth is the -3 dB point of the jitter transfer. Crossover about 1.8 MHz,
        C1 30 pF, C2 1.5 pF, Icp about 210 uA at 150 MHz/V.
-     - model bench bw_mhz at 4.70, 4.80 and 4.90 GHz (pending); model/loop.py tests
+     - model bench bw_mhz at 4.70, 4.80 and 4.90 GHz at every corner; model/loop.py tests
    * - DR-2
      - At the slow corner a 1 ns divider release error plus one DAC LSB (28 mV) on C1
        relocks in 2.1 to 2.4 us, over 2 us.
@@ -32,7 +32,7 @@ signoff/pending.
      - The divider is released on a reference edge with its latency absorbed by a preset
        count, and C1 is held by a series switch in standby so that the DAC's LSB lands on
        C2 only.
-     - model relock row (pending); the loop bench's pre-run measures the release error
+     - model relock row at slow, fed by the release bench's deck; release bench rows
        of the transistor divider
    * - DR-3
      - The whole transistor deck (about 480 transistors) needs 1.0 us to settle from a
@@ -42,7 +42,8 @@ signoff/pending.
      - The whole deck runs at tt only. At the other corners a settling run with a
        behavioural oscillator and ten transistor cycles started in lock take its place.
        KLU for transients and CPU time logged per deck.
-     - loop bench lock_tt and cpu_s; lock_settle, lock_count, lock_sign (pending)
+     - loop bench lock_tt and cpu_s at tt; lock_settle, lock_count and lock_sign at
+       every corner
    * - DR-4
      - A varactor of 1.6 unit steps gives 23 to 32 % overlap at cap high, and after a
        -40 to 125 C move the lock voltage leaves the 0.45 to 1.25 V window.
@@ -68,7 +69,7 @@ signoff/pending.
      - When the reference stops while locked, no count window closes and lock stays set.
      - blocks the specification
      - A monitor clocked by div8 clears lock and sets a sticky ref_lost bit.
-     - logic bench cases (pending: odilc_ctrl)
+     - logic bench cases (reference lost while locked; no reference at reset)
    * - DR-8
      - All bias from a*VDD/R_b moves every current by -21 to +26 % over corners, so the
        oscillator's start-up margin and the CML pole suffer where devices are slowest.
@@ -87,7 +88,7 @@ signoff/pending.
        1.29 V, outside the window, yet reports cal_done without cal_fail.
      - erodes a margin
      - cal_fail when the predicted lock voltage lies outside 0.5 to 1.2 V.
-     - logic bench cases (pending: odilc_ctrl)
+     - logic bench end-band cases at both supply ends
    * - R2-1
      - The bank is the one drawn block, yet the only configuration judges schematics:
        cover_low, cover_high, band_overlap and linearity can pass on the schematic bank
@@ -112,7 +113,8 @@ signoff/pending.
      - blocks the specification
      - Keep C1 connected to the parked DAC through standby, and start the relock model
        from the worst DAC and comparator error.
-     - pending (odilc_ctrl sequence and the model relock row)
+     - logic bench standby cases (C1 stays joined, precharge within 8 mV on the plant);
+       precharge bench; model relock row fed by the precharge deck
    * - R2-4
      - Off bank switches pulled to VDD see the MIM-coupled swing on drain and source,
        about 2.3 V at the fast corner, above the 1.95 V rating of nfet_01v8.
@@ -120,3 +122,163 @@ signoff/pending.
      - Off switches' drain and source pulled to a 1.19 V rail inside the bank instead of
        VDD.
      - project row switch_voltage: osc bench switch_vmax_v at most 1.95 V at every corner
+
+Repairs after the first loop
+----------------------------
+
+The first transistor loop was read as netlists, benches and model, with short block runs
+at tt and at two crossings. Each finding below is repaired in the design, and the run or
+test named in the last column shows the repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - L-1
+     - The pump's steering pairs were gated from Q and Q_N of the kit flip-flop. Q_N
+       lags Q by 35 to 40 ps, so the pump gave a net 11 fC a cycle at zero phase error
+       and the loop settled 39 ps late.
+     - erodes a margin
+     - Delay-matched true and complement drive from Q alone, crossing make-before-break.
+     - pfd bench rows pfd_up_skew, pfd_dn_skew (at most 5 ps) and pfd_net_charge at
+       every corner; spur bench; the loop bench's static error
+   * - L-2
+     - At out = 1.25 V the pump's replica amplifier and dump buffer inputs sat in triode,
+       and at ss, 1.71 V, -40 C the trim bias railed.
+     - erodes a margin
+     - The trim amplifier and the dump buffer use native nfet input pairs, whose Vgs of
+       -0.05 to 0.26 V covers the whole window with one pair, into pfet current-source
+       loads with cascodes.
+     - cp bench rows cp_replica, cp_dump and cp_trim_headroom at every corner, and the
+       cp bench run at both crossings
+   * - L-3
+     - Eight cells were benched only at tt, outside CI, by decks that named one machine's
+       paths.
+     - blocks the specification
+     - A short deck bench for each cell, run by signoff at every corner, with fixed-seed
+       mismatch for the comparator and the DAC.
+     - signoff rows of the pfd, cp, vrbias, lpf, dac, wincmp, precharge, release,
+       tspc8 and refbuf benches at every corner
+   * - L-4
+     - The loop bench's 30 ps step was 14 ps of the opposite sign from the loop's own
+       lock point, and its 0.346 ps residual was the pull-in slope at +5.6 ppm.
+     - blocks the specification
+     - Pump-off pre-runs bracket the lock voltage. A pump-on probe finds the loop's
+       static error, the step is placed 30 ps from it, and the run fails unless the
+       achieved step is 30 ps within 3 ps. A settling row fails while the loop still
+       pulls in.
+     - loop bench at tt (lock_tt and the project row settle_drift); settling run at
+       every corner (lock_settle)
+   * - L-5
+     - The comparison model used nominal figures and a pure phase step, while a 5 mV
+       start error explains the 11 ps overshoot that gave 66.7 %.
+     - blocks the specification
+     - The comparison model is built from figures measured at the corner in the same
+       run (gain at the lock voltage, pump current from the cp deck, R1, C1 and C2 from
+       the lpf deck, the load on vctrl, the latency), and starts from the preset and
+       the tuning curve.
+     - model_agreement at every corner
+   * - L-6
+     - Relock used a 0.25 ns release error, 3 mV on C1 and 0.1 us of start-up, against
+       0.54 to 0.91 ns, half an LSB plus the comparator offset, and 153 to 247 ns of
+       pump wake measured: about 2.26 us at slow.
+     - blocks the specification
+     - tspc16 resets to a count two I cycles ahead, chosen at the slow corner. The
+       precharge finds both comparator edges on a filtered DAC output. Relock takes the
+       release window, the precharge error and the wake time measured at the corner.
+     - model bench relock row at slow, fed by the release, precharge and cp decks
+   * - L-7
+     - Halving relock's time base or doubling its tolerance left every test green.
+     - erodes a margin
+     - Known-answer tests for every function that picks a figure.
+     - pytest: tests of the loop model, lock runs, block figures, noise, spur and
+       oscillator measurements
+   * - L-8
+     - The tank falls 57 to 61 MHz from -40 to 125 C at a fixed code and vctrl, and the
+       varactor's C-V step moves with its threshold and the centre tap, so temp_drift
+       read -306 / -468 / -101 mV.
+     - blocks the specification
+     - The varactor channels are AC-coupled from the tank (1.0 pF MIM, about 7 kohm)
+       and biased from a threshold-tracking source-follower pair, so the C-V step holds
+       still. The tail bias from vrbias still rises about 60 % from -40 to 125 C and
+       moves the tank, which remains open.
+     - model bench temp_drift with the oscillator biased from vrbias (pending); the
+       attempts are recorded in the design notes
+
+Review of the changed plan
+--------------------------
+
+The repairs above changed the plan in five places: the pump drive (C-1), the pump's
+amplifier loads (C-2), the varactor bias (C-3), the standby and wake sequence with a
+precharge finer than one LSB (C-4), and a preset count in tspc16 (C-5). One reviewer with
+no part in the changes read the specification, the plan and the changes, and worked
+cases through them before they were built. Its findings, each recomputed:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - RC-1
+     - The fine precharge search counted the comparator's decisions against a dithered
+       DAC. A comparator that sees the DAC's raw output only counts back the duty it was
+       given, and a dither filtered by C1 + C2 overwrites the vctrl being measured.
+       Without a fine part, half an LSB (13.3 mV at 1.71 V) on C1 gives 2.02 us of
+       relock at slow.
+     - blocks the specification
+     - The dither is filtered inside the DAC by its own res_high_po and MIM before the
+       comparator and the park switch, compared with vctrl while the loop stays locked,
+       and only then parked on vctrl.
+     - precharge bench c1_error_mv at every corner and in a fixed-seed mismatch run at
+       slow
+   * - RC-2
+     - Four logic cycles (53 ns) of wake are shorter than the oscillator's start-up and
+       the pump's 153 to 247 ns wake, so a divider released early can miss I edges
+       (417 ps each) and an untrimmed pump leaks 58 to 114 fC a cycle.
+     - blocks the specification
+     - The logic waits a register-settable count, at least 250 ns, before it releases
+       the DAC, turns the pump on and releases the divider. With en low the pump keeps
+       its bias, dump buffer and trim loop running and turns only its units off.
+     - cp bench cp_wake row; logic bench standby case
+   * - RC-3
+     - With the pump on before the divider's release, at least one reference edge comes
+       while feedback is frozen, and a PFD enabled with the pump pumps UP for a whole
+       period (1.30 pC, relock 2.00 us).
+     - blocks the specification
+     - Already handled: refbuf holds the PFD in reset until the falling reference edge
+       after the release (R2-2).
+     - project row wake_quiet
+   * - RC-4
+     - The release spread at tt is at least 0.54 to 0.957 ns, so a preset of two I
+       cycles leaves -0.294 to +0.123 ns, not centred and above the 0.25 ns that relock
+       assumed, and the row binds at the slow corner.
+     - erodes a margin
+     - The preset count is chosen at the slow corner, where the release window is
+       -122 to +242 ps. tt and fast land early (-396 to -32 ps and -583 to -219 ps).
+       A quarter-period select is not built.
+     - release bench rows at every corner; model bench relock at slow
+   * - RC-5
+     - AC coupling the varactor's channel turns the tank's common-mode rise at wake into
+       a step of about 0.4 V (59 MHz) on the varactor, decaying with Rb (Cm + Cv). At
+       100 ns it gives 2.37 us of relock at slow.
+     - blocks the specification unless bounded
+     - Rb is about 7 kohm with 1.0 pF coupling, and the channel bias settles 48 to
+       76 ns after the oscillator is enabled, inside the pump's wake, which sets the
+       wake time that relock uses.
+     - osc bench channel_settle_ns and cp bench wake_ns
+   * - RC-6
+     - A PMOS-input amplifier in the pump cannot regulate at out = 1.25 V from 1.71 V,
+       which leaves 0.46 V for threshold, overdrive and tail.
+     - blocks the specification if chosen
+     - Complementary inputs leave a dead band in mid window at ss, 1.71 V, -40 C,
+       so both amplifiers use one native nfet pair instead (see L-2).
+     - cp bench rows at every corner and its crossing runs
