@@ -2,14 +2,11 @@
 
 import numpy as np
 
+from model import measure
+
 
 def _trace(t, v):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 2:
-        raise ValueError("time and value must be equal 1-D arrays of two points or more")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise ValueError("trace holds a non-finite value")
+    t, v = measure._trace(t, v)
     if np.any(np.diff(t) <= 0):
         raise ValueError("time is not strictly rising")
     return t, v
