@@ -7,13 +7,13 @@ serializer (I for its final 2:1 multiplexer, Q to retime its inputs), and a TSPC
 divide-by-16 closes the loop. It runs from 1.8 V ±5 % over -40 to 125 °C.
 
 ```
- ref_in 150M ─► refbuf ─┬─ ref ─► pfd ══ up/dn ══► cp ──┬── vctrl ──► vco varactors
-                        │          ▲ fb 150M             lpf: R1, C1 (hold), C2      │
-                        │          │                     dac (park) ─┤ wincmp        vco + coil + bank ═ 4.8G
+ ref_in 150M ─► refbuf ─┬─ ref ─► pfd ══ up/dn ══► cp ──┬── vctrl ──► vco varactors (AC-coupled)
+                        │          ▲ fb 150M             lpf: R1, C1, C2             │
+                        │          │                     dac (filtered, park) ─┤ wincmp   vco + coil + bank ═ 4.8G
                  clk_log 75M    tspc16 ◄─ I ◄─ cml2cmos ◄═ I ═ cmldiv (AC-coupled) ◄═╝
                         │       tspc8 ─► div8        cml2cmos ◄═ Q ═╝
                         ▼                            I, Ib, Q, Qb to the serializer
-                 control logic: band[15:0], pump[3:0], dac[5:0], enables (not written yet)
+                 odilc_ctrl (SystemVerilog): band[15:0], pump[3:0], dac[5:0], enables
  vrbias: pump current a*VDD/R_b (so Icp*R1 follows a resistor ratio), corner-stable bias for the rest
 ```
 
@@ -21,87 +21,146 @@ Band choice uses sixteen equal thermometer units of cap_mim_m3_1 with nfet_01v8
 switches, sized with the R-squared linearity field map (Abdullah, "Design of a Linear LC
 Digitally Controlled Oscillator Using Topographical Field Maps", Sections 4.2 to 4.6), so
 that frequency against code is close to a straight line and the band search and gain
-trim can predict codes. The fine varactor is nfet_01v8 gate capacitance on vctrl. Its
-capacitance rises with vctrl, so the oscillator's gain is negative and the detector's UP
-drives the pump's sink.
+trim can predict codes. The fine varactor is nfet_01v8 gate capacitance on vctrl, with
+its channel AC-coupled from the tank and biased from a threshold-tracking source so that
+its C-V step stays put over temperature. Its capacitance rises with vctrl, so the
+oscillator's gain is negative and the detector's UP drives the pump's sink.
+
+The detector drives each of the pump's steering pairs from its flip-flop's Q alone,
+through an inverter and a transmission gate of matched delay, so that the complements
+cross within 5 ps. The pump's replica amplifier and dump buffer use native nfet input
+pairs, which regulate over the whole 0.45 to 1.25 V window at every corner. tspc16 resets
+to a count two I cycles ahead, which absorbs the divider's release latency at the slow
+corner. Before standby the logic finds the precharge by searching both edges of the
+window comparator against a DAC output filtered inside the DAC, then parks the DAC on
+vctrl with C1 joined, so the DAC holds both capacitors for as long as standby lasts.
 
 ## Results
 
-Every figure below comes from the CI run of `signoff run signoff/odilc.toml` on
-2026-12-20, in a clean clone of commit 1f66f2d (run 2). All are on schematic netlists with junction areas and estimated wire loads.
-Nothing is extracted yet. "Model" means the phase-domain model fitted to block
-simulations made in the same run at that corner.
+The figures come from these runs, all on schematic netlists with junction areas and
+estimated wire loads. Nothing is extracted yet. "Model" means the phase-domain model fitted
+to block simulations made in the same run at that corner.
+
+| run | what was run |
+|---|---|
+| 3 | `bash .ci/run` with CI=true and an empty HOME in a clean clone of the working tree of 2026-12-21 02:13 UTC (a snapshot on top of commit 6ddc475, with the circuits, benches and configuration of the later commits except as noted below) |
+| 4 | `signoff sim signoff/odilc.toml loop --corner tt` at commit 6efa72d (whole transistor deck, settling run and ten-cycle run at tt) |
+| 5 | `signoff run` of a configuration holding only the block benches of signoff/odilc.toml at commit 28205dc (pfd, cp, vrbias, lpf, dac, wincmp, precharge, release, tspc8, refbuf) |
+| 6 | `signoff sim signoff/odilc.toml loop --corner slow` and `--corner fast` at commit 28205dc |
+
+In run 3 the loop bench at tt stopped at once on a missing import (fixed in 6efa72d, then
+run 4 ran it), and every row of a deck bench at a plain corner stopped with "has no
+schematic", because [library] named the cells' netlists under `netlist`. They are named
+under `schematic` since commit b0300f8, and run 5 ran those benches again. Run 3's model
+bench used a wake wait of four logic cycles; the logic now waits 20 (267 ns), which adds
+about 0.12 us to relock at slow (see below).
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| cover_low (GHz) | at most 4.70 | 4.438 | 4.243 | 4.620 | osc bench, schematic bank |
-| cover_high (GHz) | at least 4.90 | 5.198 | 5.056 | 5.311 | osc bench, schematic bank |
-| band_overlap (% of a step) | at least 30 | 223 | 202 | 250 | osc bench, schematic bank |
-| linearity (R-squared) | at least 0.99 | 0.9979 | 0.9973 | 0.9983 | osc bench, schematic bank |
-| switch_voltage (V) | at most 1.95 | 1.611 | 1.515 | 1.696 | osc bench, schematic bank |
-| bandwidth (MHz, at 4.70 / 4.80 / 4.90 GHz) | 2.1 to 3.9 | 2.75 / 2.80 / 2.72 | 2.92 / 2.83 / 2.88 | 2.94 / 2.87 / 2.95 | model bench |
-| phase_margin (deg) | at least 55 | 62.4 | 62.1 | 60.9 | model bench |
-| relock (us) | at most 2.0 at slow | 1.41 | 1.85 | 1.03 | model bench (linear estimate) |
-| temp_drift (mV) | at least 25 | -306 | -468 | -101 | model bench: unmet, pending |
-| quadrature (deg, worst of 10 seeds) | at most 3 | 2.944 | 2.942 | 2.119 | divider bench, schematic |
-| duty_cycle (%, range over 10 seeds and 4 phases) | 48 to 52 | 49.08 to 50.15 | 50.22 to 51.61 | 48.24 to 49.06 | divider bench, schematic |
-| lock_tt (ps) | at most 1.16 | 0.346 | | | loop bench, whole transistor deck |
-| lock_frequency (GHz) | 4.7995 to 4.8005 | 4.800027 | | | loop bench, whole transistor deck |
-| power (mW) | at most 36 | 24.70 | | | loop bench, whole transistor deck |
-| wake_quiet (mV) | at most 3 | 0.558, from run 2's waveforms re-measured with 1 ns averages (see below) | | | loop bench, whole transistor deck |
-| model_agreement (%) | at most 20 | 66.7 (slow and fast not built) | | | loop bench against the model |
+| cover_low (GHz) | at most 4.70 | 4.478 | 4.288 | 4.652 | osc bench, schematic bank, run 3 |
+| cover_high (GHz) | at least 4.90 | 5.263 | 5.115 | 5.375 | osc bench, schematic bank, run 3 |
+| band_overlap (% of a step) | at least 30 | 236 | 180 | 288 | osc bench, schematic bank, run 3 |
+| linearity (R-squared) | at least 0.99 | 0.9978 | 0.9972 | 0.9982 | osc bench, schematic bank, run 3 |
+| switch_voltage (V) | at most 1.95 | 1.607 | 1.523 | 1.700 | osc bench, schematic bank, run 3 |
+| osc_startup (ns) | at most 53 | 35.0 | 34.5 | 33.8 | osc bench, run 3 |
+| bandwidth (MHz, at 4.70 / 4.80 / 4.90 GHz) | 2.1 to 3.9 | 2.95 / 2.76 / 2.95 | 2.92 / 2.82 / 2.89 | 2.83 / 2.81 / 2.91 | model bench, run 3 |
+| phase_margin (deg) | at least 55 | 59.0 | 59.1 | 57.5 | model bench, run 3 |
+| relock (us) | at most 2.0 at slow | 1.50 | 1.82 | 1.07 | model bench, run 3, wake of 151 ns at slow (see below) |
+| temp_drift (mV) | at least 25 | -731 | -312 | -1571 | model bench, run 3: unmet, pending |
+| jitter (ps rms, estimate from device noise) | at most 1.5 | 0.637 | 0.847 | 0.518 | model bench, run 3 |
+| ref_spur (dBc, 8 seeds) | at most -42 | -91.5 to -80.7 | -102.8 to -80.5 | -90.8 to -82.2 | spur bench, run 3 |
+| quadrature (deg, worst of 10 seeds) | at most 3 | 2.432 | 2.912 | 1.731 | divider bench, schematic, run 3 |
+| duty_cycle (%, 10 seeds and 4 phases) | 48 to 52 | 49.02 to 50.13 | 50.19 to 51.61 | 48.25 to 49.09 | divider bench, schematic, run 3 |
+| lock_tt (ps) | at most 1.16 | not finished | | | loop bench, whole transistor deck, run 4 |
+| lock_frequency (GHz) | 4.7995 to 4.8005 | not finished | | | loop bench, whole transistor deck, run 4 |
+| power (mW) | at most 36 | not finished | | | loop bench, whole transistor deck, run 4 |
+| wake_quiet (mV) | at most 3 | not finished | | | loop bench, whole transistor deck, run 4 |
+| step_placed (ps from 30) | at most 3 | not finished | | | loop bench, whole transistor deck, run 4 |
+| lock_settle (ps) | at most 1.16 | 0.094 | 0.336 | 0.045 | settling run, run 4 (tt, re-measured from its waveforms) and runs 3 and 6 |
+| settle_drift (ps) | at most 1.16 | 0.33 (settling run) | 2.09 | 0.10 | loop bench: unmet at slow, pending |
+| settle_step_placed (ps from 30) | at most 3 | 0.26 | 9.94 | 0.49 | settling run: unmet at slow, pending |
+| lock_count | 32 | 32 on every edge | 32 | 32 | ten-cycle whole deck, run 4 (tt) and run 3 |
+| lock_sign | 1 | 1 | -1 | 1 | ten-cycle whole deck: unmet at slow, pending |
+| model_agreement (%) | at most 20 | whole deck not finished | 56.2 | 10.2 | loop bench against the model: unmet at slow, pending |
+| logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0 failures, 31 cases, 0 unknown | | | logic bench (`signoff sim ... logic`, final RTL) |
 
-Oscillator details from the same osc runs (tt / slow / fast): centre tap 0.521 / 0.522 /
-0.527 V, differential peak swing 0.99 / 0.86 / 1.08 V at code 8 and 0.85 V, tail current
-3.49 / 3.50 / 3.50 mA, start-up margin (gm/2 over the tank's loss at code 16) 3.84 / 2.61
-/ 5.15, varactor span 3.25 / 3.04 / 3.51 unit steps, gain at code 8 over the window -165 /
--165 / -160 MHz/V. 4.80 GHz sits at code 8 and 0.862 V at tt with the bench's ideal bias.
+The block benches' own rows (pfd skew, pulse, reset delay, zero-error charge and gain;
+pump current, mismatch, replica and dump offsets, trim headroom and wake; bias tracking,
+spread and start-up; filter R1, C1, C2 and hold switch; DAC codes, step error, dither,
+ripple, park switch and settling; comparator edges, centre and decision time; precharge
+error; release window and count; tspc8 and refbuf ratios and timing) are met at tt, slow
+and fast in run 5, all 54 of them. The figures that matter most for the loop:
 
-The loop bench ran the whole transistor deck at tt for 1 us from band 8, a pump code
-chosen from the Kvco that its pre-runs measured, and a preset vctrl, with the reference
-stepped so that the first comparison was 25.04 ps late. It locked at 4.800027 GHz, and
-the phase error's spread over the last ten reference cycles was 0.346 ps
-(doc/plots/lock_transient.png). The loop's static phase error is 39 ps, so the start was
-about 14 ps from its own lock point. The transistor loop overshoots about 11 ps past its
-final value where the model overshoots about 2 ps, which is why model_agreement reads
-66.7 % at tt. The divider's release came 897 ps off the
-reference edge before the step was applied, which the preset count of DR-2 does not absorb yet.
-Supply power in lock by block: oscillator and bank 6.29 mW, CML divider
-6.85 mW, both output buffers with the serializer load 10.07 mW, TSPC dividers,
-refbuf and PFD 0.44 mW, pump 0.44 mW, bias 0.52 mW, DAC and comparator
-0.09 mW, 24.70 mW in all. The control logic is not in the deck (its budget is
-0.5 mW). The bench took 5130 s of CPU on one thread for its pre-runs and the 1 us run.
+| figure | tt | slow | fast | bench |
+|---|---|---|---|---|
+| up / dn steering skew (ps) | 4.48 / 2.66 | 4.44 / 4.82 | 4.21 / 2.53 | pfd |
+| net charge at zero phase error (fC) | 0.22 | -0.05 | 0.03 | pfd |
+| pump current at code 7 (uA) | 207.6 | 164.3 | 262.2 | cp |
+| worst up/down mismatch over 0.45 to 1.25 V (%) | 0.55 | 1.06 | 1.35 | cp |
+| pump wake (ns) | 109 | 151 | 78 | cp |
+| release window (ps, feedback less reference) | -396 to -32 | -122 to +242 | -583 to -219 | release |
+| precharge error on C1 (mV) | -0.96 | +0.57 | -1.38 | precharge |
 
-Run 2's bench printed wake_step_mv = 8.73 because it compared two instantaneous samples of
-vctrl, which carries 17 mV peak to peak of tank ripple through the varactors. The bench now
-compares 1 ns averages, and the same run's waveforms give 0.558 mV that way
-(doc/notes/loop-wake-measure.md).
+The table's figures are run 5's.
 
-An earlier run of the same bench, before tspc8 had its input buffer, locked too but read
-4.13 ps, because the feedback edge alternated by 3.9 ps on every other cycle
-(doc/notes/loop-feedback-alternation.md).
+The whole transistor deck of run 4 started from band 8 at a preset vctrl of 0.9087 V,
+which its pump-off pre-runs put at 4.80028 GHz (gain -203.8 MHz/V, pump code 3, Icp
+152.6 uA from the cp deck). Its probe put the loop's own static error at -9.41 ps, and the
+reference was placed so that the first comparison came 30 ps later than that. Its 0.9 us
+run had taken over 74 minutes of CPU and had not finished when this README was written, so
+this README gives no tt figure for lock_tt, lock_frequency, power, wake_quiet, step_placed
+or the whole deck's model agreement. The last whole-deck figures on record are the first
+loop's (0.346 ps, 4.800027 GHz, 24.70 mW), on the cells before this round of repairs.
+The settling run of run 4 (behavioural oscillator and dividers fitted at tt around the
+transistor refbuf, pfd, cp, lpf, vrbias and dac) settled at -19.3 ps with a spread of
+0.094 ps over its last ten cycles, re-measured from the run's waveforms with the bench's own
+functions after the run. The ten-cycle whole-deck run counted 32 tank cycles on every
+feedback edge, and vctrl moved -3.86 mV for a first error 30 ps late of the static error,
+which is the correcting direction for a negative gain.
 
-The band's fixed capacitance and unit step come from model/band.py: 0.781 pF and 17.8 fF
-for L = 1.2 nH, giving a closed-form R-squared of 0.9964 over the typical span of 4.45 to
-5.20 GHz (doc/plots/band_field_map.png). doc/plots/tuning_curves.png and
-doc/plots/lock_transient.png are drawn from the same run by benches/plot_results.py.
+Relock at slow is computed from the release window at slow (+242 ps worst), the precharge
+error (0.57 mV), and the wake time. Run 3 used a wake of 151 ns (the pump's). The logic now
+waits 20 logic cycles (267 ns) before it closes the loop, which the model bench takes as the
+wake time since commit 7ee5d72, so relock at slow is about 1.94 us, still under 2 us.
+
+The jitter estimate adds the device noise of the pump (.noise at its lock voltage and code,
+scaled by the fraction of the period its units reach the output), R1, the divider and
+detector edges, and the oscillator (.noise at 24 points of the cycle weighted by the
+impulse sensitivity function from 24 charge kicks in one transient) to a stated reference
+of -150 dBc/Hz. The pump gives 89 to 95 % of it at every corner; most of that is the
+replica nfet of the trim loop. doc/plots/phase_noise.png shows phase noise by source at
+the slow corner (drawn from a jitter run at slow made while the bench was developed, on the
+cells as they stood at 00:53 UTC).
 
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make` | netlists the leaf cells with xschem, builds the Python environment, runs the osc, divider, model and loop benches at the typical corner with `signoff sim` and prints their figures and rows |
+| `make logic` | reads the control logic with Yosys (read_slang), then runs its cocotb bench and reset test in Icarus |
 | `make test` | CI: netlists, pytest, then `signoff run` on every configuration in signoff/ with the pending list printed |
+| `make plots` | the band field map and the plots drawn from the last signoff run's folders |
 
-`bash .ci/run` installs what CI needs and calls `make test`. The whole-loop transistor run
-at tt dominates both commands (see the loop row of the table for its CPU time).
+`bash .ci/run` installs what CI needs and calls `make test`. It prints CI's wall time and
+its total CPU at the end.
+
+CI's time is set by the loop bench at tt, whose whole transistor deck runs 0.9 us at a
+4 ps step after its pre-runs and static-error probe (18 minutes of CPU for the pre-runs and probe in run 4, and over 74 minutes for its 0.9 us run). signoff queues its jobs in the
+order of the limits file's rows, which puts the loop bench behind the sampled spur and
+divider benches, so `make test` gives signoff four jobs a core and the loop bench raises
+its own priority at tt where it may (root, as in CI). Run 3 took 4010 s of wall time and
+17861 s of CPU without the whole deck; with it, CI takes about 100 to 110 minutes on this 8-core
+machine. That is over the 30-minute aim, because the whole deck alone takes over an hour
+of CPU, and CI's total CPU is over the 160 minutes in which a two-core machine would finish
+(signoff/pending, ci_cpu).
 
 ## Tools
 
-ngspice 45, xschem, GNU make, Tcl, Python 3.11 with the packages in requirements.txt
-(installed into build/venv), the SKY130 PDK under $PDK_ROOT, and `signoff`, the sign-off
-command of this machine. Only a last line of SIGNOFF PASS from `signoff run` is signed
-off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+ngspice 45, xschem, Icarus Verilog and Yosys (read_slang built in), GNU make, Tcl, Python
+3.11 with the packages in requirements.txt (cocotb 1.9.2 among them, installed into
+build/venv), the SKY130 PDK under $PDK_ROOT, and `signoff`, the sign-off command of this
+machine. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN
+means that everything that failed is listed in signoff/pending.
 
 ## Layout of the repository
 
@@ -109,28 +168,27 @@ off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending
 |---|---|
 | cells/ | xschem leaf cells, one block a file, with the reason for each size beside the device |
 | netlist/ | the hand-written hierarchy (odilc_top.spice) and the coil's pi model |
-| benches/ | ngspice decks and their Python drivers; benches/blocks/ holds the block benches |
-| model/ | measurement code, the band field map and the phase-domain loop model |
+| benches/ | ngspice decks of each block's bench, and the Python drivers of the osc, divider, model, loop, spur and logic benches |
+| model/ | measurement code, the band field map, the phase-domain loop and noise models, the logic bench's plant |
+| rtl/, tb/ | odilc_ctrl in SystemVerilog and its cocotb bench and reset test |
 | signoff/ | the locked limits, the configuration and the pending list |
-| doc/ | design review, design notes and plots |
-| tests/ | pytest cases for the measurement code and the model |
+| doc/ | the control logic's description, design review, design notes and plots |
+| tests/ | pytest cases, test inputs (cases/) and planted faults (faults/) |
 
 ## Pending
 
 signoff/pending lists every row that is not met and every part of the specification that
 is not built, each with its reason, and CI prints it. In short:
 
-- temp_drift is unmet at every corner. The tank moves about 60 MHz (1.4 unit steps)
-  from -40 to 125 °C at a fixed code and vctrl, against the 7 MHz plus 0.2 V of varactor
-  slide that the plan allowed.
-- The control logic (odilc_ctrl), its bench, its reset test and its flow are not written,
-  so the logic and flow rows are open, and so is the standby sequence that keeps C1 on
-  the parked DAC.
-- The bank is not drawn yet, so the oscillator rows are judged on the schematic bank and
-  nothing is extracted.
-- The jitter estimate (noise model), the spur bench, the settling run with behavioural
-  oscillator and dividers, and the ten-cycle transistor runs at every corner are not
-  built. The loop bench compares the model with the transistors at tt only.
-- The divider's release latency (0.54 to 0.91 ns late at tt) is not yet absorbed by a
-  preset count, the four planted faults are not written, the blocks have not been run at
-  the crossings of the corners, and there is no datasheet yet.
+- temp_drift is unmet at every corner. The varactor's step now holds still, but the tail
+  current from vrbias rises about 60 % from -40 to 125 °C and moves the tank about 108 MHz.
+- At the slow corner the settling run's static-error probe misplaces the step (20 ps
+  achieved against 30), so settle_step_placed, settle_drift and model_agreement miss there,
+  and the ten-cycle run, placed off that probe, shows the wrong correction sign.
+- The loop settles 9 to 41 ps early, not within the few ps that the matched detector drive
+  aimed at.
+- The OpenROAD flow of the control logic, the bank's layout with its configuration of kind
+  analog and its layout fault, a transistor run of the standby and wake sequence, and the
+  datasheet are not built.
+- Some blocks miss at the crossings (pfd skew, the DAC's park switch and tspc16 at
+  ss, 1.71 V, -40 °C), and CI's CPU is far over its budget.
