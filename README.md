@@ -144,7 +144,7 @@ cells as they stood at 00:53 UTC).
 `bash .ci/run` installs what CI needs and calls `make test`. It prints CI's wall time and
 its total CPU at the end.
 
-CI's time is set by the loop bench at tt, whose whole transistor deck runs 0.9 us at a
+CI's time is set by the loop bench at tt, whose whole transistor deck runs 0.7 us at a
 4 ps step after its pre-runs and static-error probe (18 minutes of CPU for the pre-runs and probe in run 4, and over 74 minutes for its 0.9 us run). signoff queues its jobs in the
 order of the limits file's rows, which puts the loop bench behind the sampled spur and
 divider benches, so `make test` gives signoff four jobs a core and the loop bench raises
