@@ -4,14 +4,13 @@ import math
 
 import numpy as np
 
+from model import measure
+
 
 def _trace(t, v):
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or t.size < 8:
+    t, v = measure._trace(t, v)
+    if t.size < 8:
         raise ValueError("time and voltage must be equal 1-D arrays of at least 8 points")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
-        raise ValueError("the trace holds a non-finite value")
     if np.any(np.diff(t) <= 0):
         raise ValueError("time must rise strictly")
     return t, v
