@@ -1,10 +1,10 @@
-"""Closed-loop runs of odilc (bench "loop"): whole transistor deck, settling run and ten-cycle run."""
+"""Closed-loop runs of odilc (bench "loop"): whole transistor deck, its static-error probe and the settling run."""
 
 import os
 import re
 import resource
 import sys
-from concurrent.futures import Future, ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -48,8 +48,8 @@ WINDOW_V = (0.3, 1.4)
 # dense about zero and reaching far enough for a pump that settles tens of ps late
 PROBE_PS = (-20.0, 20.0, -10.0, 10.0, 0.0, 40.0, -40.0, 60.0, 80.0)
 TEN_CYCLES = 10
-# placed off the static error of the whole deck at tt, and of the settling run elsewhere
-TEN_ERROR_PS = 30.0
+# the probe's comparisons within this of its static error must each move vctrl the correcting way
+SMALL_ERROR_PS = 30.0
 
 # the detector's pulses start about 0.4 ns after the later edge and last about as long; the
 # step of vctrl is read once the pump's transient is over
@@ -279,6 +279,7 @@ def whole_start(corner, centre, kvco_guess):
 
 
 def probe_static(wave, r1c2, f_lock):
+    """Static error from the placed comparisons, with their errors and control-voltage jumps."""
     fb, errors = wave.errors()
     count = len(PROBE_PS)
     if fb.size < count:
@@ -286,7 +287,8 @@ def probe_static(wave, r1c2, f_lock):
     jumps = wave.jumps(fb[:count], errors[:count], r1c2, 5 / f_lock)
     for error, jump in zip(errors[:count], jumps):
         print(f"probe: error {error * 1e12:+.2f} ps, vctrl step {jump * 1e3:+.3f} mV")
-    return lockrun.static_error(errors[:count], jumps)
+    static, _ = lockrun.static_error(errors[:count], jumps)
+    return static, errors[:count], jumps
 
 
 def pfd_latency(wave):
@@ -332,38 +334,33 @@ def step_miss_ps(step):
 
 # runs
 
-def whole_run(corner, start, pump_code, r1c2, static_ready):
-    """Static error probe, then the 1 us run from a step off the loop's own static error.
+def probe_run(corner, start, pump_code, r1c2, kvco):
+    """Ten reference cycles of the whole deck from the lock voltage, its first nine comparisons placed.
 
-    The probe's static error is handed to static_ready as soon as it is known.
+    The placed errors give the deck's own static error and show whether each small error
+    moves vctrl the correcting way; the feedback periods give the tank cycles each.
     """
-    try:
-        probe = corner.whole("probe", start.t_enable + (len(PROBE_PS) + 1) * T_REF, start.vctrl, 1,
-                             shift=start.shift_for(0.0), t_from=start.t_enable,
-                             extra=[-error for error in PROBE_PS], pump_code=pump_code)
-        static, _ = probe_static(probe, r1c2, start.f_free)
-    except (RuntimeError, ValueError, OSError) as error:
-        static_ready.set_exception(error)
-        raise
-    static_ready.set_result(static)
+    t_stop = max(start.first_edge + (TEN_CYCLES + 0.5) * T_REF, start.t_enable + (len(PROBE_PS) + 1) * T_REF)
+    wave = corner.whole("probe", t_stop, start.vctrl, 1, shift=start.shift_for(0.0), t_from=start.t_enable,
+                        extra=[-error for error in PROBE_PS], pump_code=pump_code)
+    static, errors, jumps = probe_static(wave, r1c2, start.f_free)
     print(f"probe: static error {static * 1e12:.2f} ps")
-    placed = static + STEP_PS * 1e-12
+    sign = lockrun.probe_correction(kvco, errors, jumps, static, SMALL_ERROR_PS * 1e-12)
+    fb, _ = wave.errors()
+    if fb.size < TEN_CYCLES + 1:
+        raise RuntimeError(f"the probe run gave {fb.size} feedback edges")
+    counts = lockrun.cycle_counts(wave.tank_rises(), fb[:TEN_CYCLES + 1])
+    return {"static": static, "sign": sign, "counts": counts, "pfd_latency": pfd_latency(wave)}
+
+
+def whole_run(corner, start, pump_code, r1c2, kvco):
+    """Static error probe, then the long run from a step off the loop's own static error."""
+    probe = probe_run(corner, start, pump_code, r1c2, kvco)
+    placed = probe["static"] + STEP_PS * 1e-12
     run = corner.whole("run", T_RUN, start.vctrl, 1, shift=start.shift_for(placed), t_from=start.t_enable,
                        pump_code=pump_code)
-    return {"wave": run, "static": static, "placed": placed, "pfd_latency": pfd_latency(probe)}
-
-
-def ten_cycles(corner, start, pump_code, error):
-    """Ten reference cycles of the whole deck from the lock voltage, first comparison off by error."""
-    t_stop = start.first_edge + (TEN_CYCLES + 0.5) * T_REF
-    wave = corner.whole("ten", t_stop, start.vctrl, 1, shift=start.shift_for(error), t_from=start.t_enable,
-                        pump_code=pump_code)
-    fb, errors = wave.errors()
-    if fb.size < TEN_CYCLES + 1:
-        raise RuntimeError(f"the ten-cycle run gave {fb.size} feedback edges")
-    counts = lockrun.cycle_counts(wave.tank_rises(), fb[:TEN_CYCLES + 1])
-    change = wave.vctrl(fb[TEN_CYCLES] - 0.2e-9) - wave.vctrl(fb[0] - 0.2e-9)
-    return {"counts": counts, "first": errors[0], "change": change, "pfd_latency": pfd_latency(wave)}
+    return {"wave": run, "static": probe["static"], "placed": placed, "pfd_latency": probe["pfd_latency"],
+            "probe": probe}
 
 
 def band_and_fit(corner):
@@ -398,7 +395,7 @@ def settle_run(corner, fit, pump_code, r1c2, t_enable):
     probe = corner.settle("settle_probe", t_enable + (len(PROBE_PS) + 1.5) * T_REF, fit, 1,
                           t_from=t_enable, extra=[-error for error in PROBE_PS], pump_code=pump_code,
                           phi0=(phase + F_LOCK * unplaced) % N_DIV)
-    static, _ = probe_static(probe, r1c2, F_LOCK)
+    static, _, _ = probe_static(probe, r1c2, F_LOCK)
     print(f"settle: unplaced error {unplaced * 1e12:.2f} ps, static error {static * 1e12:.2f} ps")
 
     placed = static + STEP_PS * 1e-12
@@ -438,14 +435,16 @@ def main():
     r1, c1, c2_filter = blocks.filter_values(corner.folder)
     c_load = blocks.control_load(corner.folder, v_lock, pump_code)
     icp, icp_source = blocks.pump_current(corner.folder, pump_code, v_lock, corner.vdd, r1)
-    fit = oscfit.Fit(fit_points, F_LOCK, start.divider_latency)
+    alone = oscfit.Fit(fit_points, F_LOCK, start.divider_latency)
+    fit = alone.moved(v_lock)
     c2_seen = c2_filter + fit.c_var + c_load
     print(f"filter: R1 {r1 / 1e3:.3f} kohm, C1 {c1 * 1e12:.3f} pF, C2 {c2_filter * 1e12:.3f} pF (lpf deck)")
     print(f"vctrl load: varactor gates {fit.c_var * 1e12:.3f} pF, pump, DAC switch, comparator and wiring "
           f"{c_load * 1e12:.3f} pF, C2 as vctrl sees it {c2_seen * 1e12:.3f} pF")
     print(f"pump: {icp * 1e6:.1f} uA at code {pump_code} and {v_lock:.3f} V, {icp_source}")
-    print(f"behavioural oscillator: lock {fit.v_lock:.4f} V, gain {fit.kvco / 1e6:.1f} MHz/V, "
-          f"cubic misfit {fit.misfit / 1e3:.1f} kHz, divider latency {fit.latency * 1e12:.0f} ps")
+    print(f"behavioural oscillator: gain {fit.kvco / 1e6:.1f} MHz/V, cubic misfit {fit.misfit / 1e3:.1f} kHz, "
+          f"divider latency {fit.latency * 1e12:.0f} ps, lock {alone.v_lock:.4f} V alone, moved to the "
+          f"whole deck's {fit.v_lock:.4f} V")
     r1c2 = r1 * c2_seen
 
     # the runs: side by side at tt, one at a time elsewhere; a run that fails leaves the others' figures
@@ -459,31 +458,22 @@ def main():
             failures.append(f"{name} run: {error}")
 
     if corner.name == "tt":
-        with ThreadPoolExecutor(3) as pool:
-            static_ready = Future()
-            jobs = {"whole": pool.submit(whole_run, corner, start, pump_code, r1c2, static_ready),
-                    "settle": pool.submit(settle_run, corner, fit, pump_code, r1c2, start.t_enable),
-                    "ten": pool.submit(lambda: ten_cycles(corner, start, pump_code,
-                                                          static_ready.result() + TEN_ERROR_PS * 1e-12))}
+        with ThreadPoolExecutor(2) as pool:
+            jobs = {"whole": pool.submit(whole_run, corner, start, pump_code, r1c2, kvco),
+                    "settle": pool.submit(settle_run, corner, fit, pump_code, r1c2, start.t_enable)}
             for name, job in jobs.items():
                 collect(name, job.result)
-        static_guess = results["whole"]["static"] if "whole" in results else float("nan")
+        if "whole" in results:
+            results["probe"] = results["whole"]["probe"]
     else:
         collect("settle", lambda: settle_run(corner, fit, pump_code, r1c2, start.t_enable))
-        static_guess = results["settle"]["static"] if "settle" in results else float("nan")
-        if np.isfinite(static_guess):
-            collect("ten", lambda: ten_cycles(corner, start, pump_code, static_guess + TEN_ERROR_PS * 1e-12))
-        else:
-            failures.append("ten run: not run, since the settling run gave no static error")
+        collect("probe", lambda: probe_run(corner, start, pump_code, r1c2, kvco))
 
-    # ten-cycle run
-    if "ten" in results:
-        ten = results["ten"]
-        sign = lockrun.correction_sign(kvco, ten["change"], ten["first"] - static_guess)
-        print(f"ten: first error {ten['first'] * 1e12:.2f} ps against a static error of "
-              f"{static_guess * 1e12:.2f} ps, vctrl moved {ten['change'] * 1e3:+.3f} mV over ten cycles")
-        figures += [("div_count", int(count)) for count in ten["counts"]]
-        figures.append(("correction_sign", sign))
+    # probe run: counts, correction and the deck's own static error
+    if "probe" in results:
+        probe = results["probe"]
+        figures += [("div_count", int(count)) for count in probe["counts"]]
+        figures += [("correction_sign", probe["sign"]), ("probe_static_ps", probe["static"] * 1e12)]
 
     # settling run
     if "settle" in results:

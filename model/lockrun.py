@@ -103,6 +103,25 @@ def correction_sign(kvco, vctrl_change, error_from_lock):
     return 1 if np.sign(kvco * vctrl_change) == np.sign(error_from_lock) else -1
 
 
+def probe_correction(kvco, errors, jumps, static, reach):
+    """Worst correction sign of the comparisons within reach of the static error, on both sides.
+
+    Each comparison's jump of vctrl is judged as correction_sign judges a change, against
+    its error less the static error; -1 if any of them moved the wrong way.
+    """
+    errors = _finite("errors", errors, 2)
+    jumps = _finite("jumps", jumps, 2)
+    if errors.shape != jumps.shape:
+        raise ValueError("errors and jumps must be equal in length")
+    if not (np.isfinite(static) and np.isfinite(reach) and reach > 0):
+        raise ValueError("static error and reach must be finite, reach positive")
+    offsets = errors - static
+    near = (np.abs(offsets) <= reach) & (offsets != 0)
+    if not (np.any(near & (offsets < 0)) and np.any(near & (offsets > 0))):
+        raise ValueError("no comparison within reach on one side of the static error")
+    return min(correction_sign(kvco, jump, offset) for jump, offset in zip(jumps[near], offsets[near]))
+
+
 def residual(errors, cycles=10):
     """Spread of the error over the last cycles."""
     errors = _finite("errors", errors, cycles)

@@ -1,5 +1,6 @@
 """Oscillator tuning runs at one band: frequency against vctrl and the varactor gates' charge."""
 
+import copy
 from pathlib import Path
 
 import numpy as np
@@ -68,5 +69,24 @@ class Fit:
         self.u_high = volts.max() - self.v_lock
         self.kvco = float(shifted[2])
         self.misfit = float(np.max(np.abs(np.polyval(shifted, volts - self.v_lock) - (freqs - f_lock))))
-        self.c_var = min(points, key=lambda p: abs(p["v"] - self.v_lock))["c_var"]
+        self.points = list(points)
+        self.c_var = self.gates_at(self.v_lock)
         self.latency = latency
+
+    def gates_at(self, volts):
+        """Varactor gate capacitance of the point nearest the voltage."""
+        return min(self.points, key=lambda p: abs(p["v"] - volts))["c_var"]
+
+    def moved(self, v_lock):
+        """The same curve shifted along vctrl so that it reaches f_lock at v_lock.
+
+        The whole deck locks away from the oscillator alone (divider load and wiring),
+        and the pump's static charge depends on its output voltage, so the settling run
+        must hold vctrl where the whole deck does.
+        """
+        if not np.isfinite(v_lock):
+            raise ValueError("the lock voltage must be finite")
+        shifted = copy.copy(self)
+        shifted.v_lock = float(v_lock)
+        shifted.c_var = self.gates_at(v_lock)
+        return shifted

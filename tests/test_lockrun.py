@@ -253,3 +253,30 @@ def test_control_steps_refuse_garbled_input():
         lockrun.control_steps(t, vctrl, zero, [10e-9], [0.0], -2e-8, 1e-9)
     with pytest.raises(ValueError):
         lockrun.control_steps(t, vctrl, zero, [59e-9], [0.0], 2e-8, 1e-9)
+
+
+def test_probe_correction_with_negative_gain():
+    errors = np.array([-20e-12, 20e-12, -10e-12, 10e-12, 0.0, 40e-12])
+    jumps = -0.1e-3 * (errors + 9e-12) / 1e-12
+    assert lockrun.probe_correction(-200e6, errors, jumps, -9e-12, 30e-12) == 1
+    assert lockrun.probe_correction(200e6, errors, jumps, -9e-12, 30e-12) == -1
+
+
+def test_probe_correction_takes_the_worst_in_either_order():
+    errors = np.array([-20e-12, -10e-12, 10e-12, 20e-12])
+    jumps = np.array([1e-3, 0.5e-3, -0.5e-3, 0.2e-3])
+    assert lockrun.probe_correction(-200e6, errors, jumps, 0.0, 30e-12) == -1
+    assert lockrun.probe_correction(-200e6, errors[::-1], jumps[::-1], 0.0, 30e-12) == -1
+    # the wrong one lies beyond reach
+    assert lockrun.probe_correction(-200e6, errors, jumps, 0.0, 15e-12) == 1
+
+
+@pytest.mark.parametrize("errors, jumps, static", [
+    ([-20e-12, -10e-12], [1e-3, 0.5e-3], 0.0),
+    ([-20e-12, 10e-12], [1e-3, float("nan")], 0.0),
+    ([-20e-12, 10e-12, 5e-12], [1e-3, -1e-3], 0.0),
+    ([-20e-12, 10e-12], [1e-3, -1e-3], float("nan")),
+])
+def test_probe_correction_refuses_garbled_input(errors, jumps, static):
+    with pytest.raises(ValueError):
+        lockrun.probe_correction(-200e6, np.array(errors), np.array(jumps), static, 30e-12)

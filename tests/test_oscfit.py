@@ -67,3 +67,17 @@ def test_fit_refuses_points_that_miss_the_target():
               for v in (0.7, 0.8, 0.9)]
     with pytest.raises(ValueError):
         oscfit.Fit(points, 4.8e9, 0.5e-9)
+
+
+def test_moved_fit_locks_at_the_new_voltage():
+    points = [{"v": v, "f": 4.8e9 - 200e6 * (v - 0.86), "f_step": 4.8e9 - 200e6 * (v + 0.02 - 0.86),
+               "c_var": 0.1e-12 * v} for v in (0.76, 0.81, 0.86, 0.91, 0.96)]
+    fit = oscfit.Fit(points, 4.8e9, 0.5e-9)
+    moved = fit.moved(0.74)
+    assert moved.v_lock == pytest.approx(0.74)
+    assert fit.v_lock == pytest.approx(0.86, abs=1e-9)
+    assert moved.coefficients == fit.coefficients and moved.kvco == fit.kvco
+    assert moved.c_var == pytest.approx(0.076e-12)
+    assert fit.moved(0.93).c_var == pytest.approx(0.091e-12)
+    with pytest.raises(ValueError):
+        fit.moved(float("nan"))

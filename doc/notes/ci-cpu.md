@@ -1,0 +1,35 @@
+# CI's CPU time
+
+CI's total CPU must stay under 160 minutes, so that a two-core machine finishes, and no
+bench but the loop at tt may take over 20 minutes of CPU at a corner. The landing CI of
+commit 5b1354e (run 7 of the README) took 442 minutes of CPU and 5427 s of wall time on
+its machine. Run 3, which had no whole deck at tt, took 298 minutes. The largest parts
+were the whole transistor deck at tt (about 140 minutes), the model bench (31 to 37
+minutes a corner), the loop bench at slow and fast (31 to 35 minutes), the spur bench
+(24 samples of about 2 minutes) and the osc bench (8 minutes a corner).
+
+## Attempt 1: a longer time step for the whole deck
+
+The whole deck runs with a 4 ps maximum step, and ngspice takes every one of them
+(7815 accepted points in a 31 ns start run), so the step bounds the run's cost. We ran
+the whole deck's start run at tt (band 8, vctrl preset 0.9087 V, pump off, 31 ns, the
+tree of commit 5b1354e) with four maximum steps:
+
+| maximum step (ps) | accepted points | analysis time (s) | tank frequency (GHz) |
+|---|---|---|---|
+| 16 | 2274 | 45 | 4.72727 |
+| 8 | 3937 | 61 | 4.77499 |
+| 4 | 7815 | 104 | 4.79229 |
+| 2 | 15570 | 187 | 4.79669 |
+
+The trapezoidal rule keeps the tank's amplitude but lags its phase, so the tank runs slow
+by about (2 pi f h)^2 / 12: 0.12 % at 4 ps and 0.48 % at 8 ps. The runs follow this
+(17.3 MHz from 4 to 8 ps, 4.4 MHz from 2 to 4 ps), and the frequency without the error
+is about 4.7982 GHz. A step of 8 ps would halve the cost but move the tank by 23 MHz
+(0.11 V of vctrl), which no figure of the loop may absorb, so the step stays at 4 ps.
+
+The same error is in every oscillator run of the project. The osc bench's 3.5 ps step
+reads the tank about 0.09 % (4.5 MHz) low, which is small against the cover margins (at
+least 80 MHz), and the whole deck's own lock point sits about 29 mV of vctrl off the
+continuous circuit's. The loop's figures are taken within one deck, so they are not
+moved by it.
