@@ -209,6 +209,28 @@ test named in the last column shows the repair.
        moves the tank, which remains open.
      - model bench temp_drift with the oscillator biased from vrbias (pending); the
        attempts are recorded in the design notes
+   * - L-9
+     - At slow the ten-cycle run placed its error 30 ps off the settling run's static
+       error (-40.7 ps), while the whole deck's own static error there is -25.2 ps, so
+       the error was only a few ps off lock and vctrl moved the wrong way (run 3).
+     - blocks the specification
+     - The ten-cycle run is the whole deck's own probe: ten reference cycles from the
+       lock voltage with nine comparisons placed about zero, whose jumps give the deck's
+       static error, and each comparison within 30 ps of it must move vctrl the
+       correcting way. At tt the whole deck's probe serves, so the separate ten-cycle
+       run is gone.
+     - lock_count and lock_sign at every corner (run 8 at slow and fast); pytest of
+       the correction over the probe's comparisons
+   * - L-10
+     - The probe's charge per comparison depends on how vctrl moved before it, by
+       about 3 fC at the same error (scratch run at slow), so its zero is not the
+       settled loop's and the step lands 5 to 19 ps off its 30 ps.
+     - erodes a margin
+     - Not repaired yet. The likely cause, not yet isolated on the pump alone, is the
+       pump's trim loop lagging vctrl; it is to be made fast against the loop's time
+       constants or held still in lock.
+     - step_placed, settle_step_placed, settle_drift and model_agreement (pending);
+       design note on the probe's history
 
 Review of the changed plan
 --------------------------
