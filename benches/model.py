@@ -3,9 +3,9 @@
 
 import importlib.util
 import os
+import re
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -14,18 +14,23 @@ from scipy.optimize import brentq
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from model import blocks, loop, measure, ngspice, oscfit  # noqa: E402
+from model import blocks, loop, measure, ngspice, oscfit, oscstart  # noqa: E402
 
 OSC_DECK = ROOT / "benches" / "osc.sp"
 COIL = ROOT / "netlist" / "coil.spice"
-JOBS = 1
 
 TARGETS = (4.70e9, 4.80e9, 4.90e9)
 CODES = list(range(17))
 PARK_V = 0.85
-SWEEP_V = tuple(np.round(np.arange(0.45, 1.2501, 0.1), 2))
+SWEEP_V = tuple(float(v) for v in np.round(np.arange(0.45, 1.2501, 0.1), 2))
 TEMPERATURES = (-40.0, 125.0)
 LEAST_SWING_V = 0.2
+
+# codes either side of the predicted crossing that a park round runs at once
+PREDICT_REACH = 0.2
+
+# start-up run, made at the osc bench's own length only when the swing has not settled by then
+STARTUP_STOP_S = 80e-9
 
 # calibration counts, as the logic makes them
 F_REF = 150e6
@@ -53,24 +58,41 @@ def setting(name):
 
 # oscillator runs
 
-def write_osc_deck(folder, vctrl, codes, temp):
+def write_osc_deck(folder, temp, groups):
+    """The osc bench's deck at one temperature, its code loop repeated for each control voltage."""
     lines = bench_module("osc").deck_lines()
-    loop_line = [k for k, line in enumerate(lines) if line.strip().startswith("foreach c ")]
-    if len(loop_line) != 1:
+    first = [k for k, line in enumerate(lines) if line.strip().startswith("foreach c ")]
+    if len(first) != 1:
         raise RuntimeError(f"{OSC_DECK} must hold exactly one code loop")
-    lines[loop_line[0]] = "foreach c " + " ".join(str(c) for c in codes)
+    last = blocks.block_end(lines, first[0])
+    body = lines[first[0] + 1:last]
+    writes = [k for k, line in enumerate(body) if re.match(r"\s*wrdata\s+code_\{\$c\}\.txt\s", line)]
+    if len(writes) != 1:
+        raise RuntimeError(f"{OSC_DECK} must write each code's trace once, as code_{{$c}}.txt")
+
+    # vctrl_v is a .param, so alterparam before the loop's own reset sets it for every code
+    loops = []
+    for volts, codes in sorted(groups.items()):
+        text = list(body)
+        text[writes[0]] = text[writes[0]].replace("code_{$c}.txt", f"{osc_label(volts)}_code_{{$c}}.txt", 1)
+        loops += [f"alterparam vctrl_v={volts:.4f}", "foreach c " + " ".join(str(c) for c in sorted(codes))]
+        loops += text + [lines[last]]
 
     # a later .temp overrides the header's own
     head = [lines[0],
             f".include {setting('SIGNOFF_HEADER')}",
             f".include {setting('SIGNOFF_NETLIST')}",
             f".include {COIL}",
-            f".param vctrl_v={vctrl:.4f}",
+            f".param vctrl_v={PARK_V:.4f}",
             f".temp {temp:g}"]
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "osc.sp"
-    deck.write_text("\n".join(head + lines[1:]) + "\n")
+    deck.write_text("\n".join(head + lines[1:first[0]] + loops + lines[last + 1:]) + "\n")
     return deck
+
+
+def osc_label(volts):
+    return f"v{int(round(volts * 100)):03d}"
 
 
 def tank_frequency(path):
@@ -82,35 +104,118 @@ def tank_frequency(path):
     return measure.frequency(data["time"], vd, 0.0)
 
 
-def run_osc(folder, vctrl, codes, temp):
-    deck = write_osc_deck(folder, vctrl, codes, temp)
+def run_osc(folder, temp, groups):
+    """Frequency of each code at each control voltage of groups ({volts: codes}), one deck."""
+    deck = write_osc_deck(folder, temp, groups)
     ngspice.run(deck, folder, folder / "osc.log")
-    return {c: tank_frequency(folder / f"code_{c}.txt") for c in codes}
+    return {(volts, code): tank_frequency(folder / f"{osc_label(volts)}_code_{code}.txt")
+            for volts, codes in groups.items() for code in codes}
 
 
-def scan(run_dir, temps, codes_at):
-    """f[temp][code] at the park voltage, and f[temp][code][volts] over the window."""
-    park_jobs, sweep_jobs = [], []
-    with ThreadPoolExecutor(JOBS) as pool:
+class Oscillator:
+    """Tank frequencies at this corner, simulated as they are asked for: one deck a temperature and round."""
+
+    def __init__(self, folder):
+        self.folder = Path(folder)
+        self.freqs = {}
+        self.rounds = 0
+
+    def run(self, wanted):
+        """Simulate every (temp, volts, code) of wanted that has not run yet."""
+        missing = sorted(set(wanted) - self.freqs.keys())
+        if not missing:
+            return
+        self.rounds += 1
+        groups = {}
+        for temp, volts, code in missing:
+            groups.setdefault(temp, {}).setdefault(volts, set()).add(code)
+        for temp, by_volts in groups.items():
+            found = run_osc(self.folder / f"osc_t{temp:g}_round{self.rounds}", temp, by_volts)
+            self.freqs.update({(temp, volts, code): freq for (volts, code), freq in found.items()})
+
+    def at(self, temp, volts):
+        """{code: frequency} of the codes run at a temperature and control voltage."""
+        return {code: f for (t, v, code), f in self.freqs.items() if t == temp and v == volts}
+
+
+def park_codes(freqs, target, reach=PREDICT_REACH):
+    """Codes still to run before the code whose park frequency is nearest the target is settled.
+
+    freqs holds {code: park frequency} of the codes run so far, and frequency must fall as the
+    code rises. Once the target lies between two neighbouring codes that have run, or beyond an
+    end code that has run, no other code can be nearer, so the full scan would keep the same code.
+    """
+    ends = {CODES[0], CODES[-1]}
+    if not ends <= freqs.keys():
+        return ends - freqs.keys()
+    codes = sorted(freqs)
+    values = np.array([freqs[c] for c in codes], dtype=float)
+    if not (np.all(np.isfinite(values)) and np.all(np.diff(values) < 0)) or not np.isfinite(target):
+        raise ValueError("park frequency must be finite and fall as the band code rises")
+    if not values[-1] < target < values[0]:
+        return set()
+    k = int(np.nonzero(values >= target)[0][-1])
+    low, high = codes[k], codes[k + 1]
+    if high == low + 1:
+        return set()
+
+    # 1/f^2 follows the tank capacitance, which rises by one unit a code
+    share = (target**-2 - values[k] ** -2) / (values[k + 1] ** -2 - values[k] ** -2)
+    guess = low + share * (high - low)
+    first = max(low + 1, int(np.floor(guess - reach)))
+    last = min(high - 1, int(np.ceil(guess + reach)))
+    return set(range(first, last + 1))
+
+
+def park_scan(oscillator, temps):
+    """{temp: {code: park frequency}} with every code that the band search could keep for a target."""
+    while True:
+        wanted = set()
         for temp in temps:
-            for part in range(JOBS):
-                codes = CODES[part::JOBS]
-                folder = run_dir / f"park_t{temp:g}_{part}"
-                park_jobs.append((temp, pool.submit(run_osc, folder, PARK_V, codes, temp)))
-        park = {temp: {} for temp in temps}
-        for temp, job in park_jobs:
-            park[temp].update(job.result())
+            found = oscillator.at(temp, PARK_V)
+            for target in TARGETS:
+                wanted |= {(temp, PARK_V, code) for code in park_codes(found, target)}
+        if not wanted:
+            return {temp: oscillator.at(temp, PARK_V) for temp in temps}
+        oscillator.run(wanted)
 
-        wanted = codes_at(park)
-        for temp in temps:
-            for volts in SWEEP_V:
-                folder = run_dir / f"sweep_t{temp:g}_v{int(round(volts * 100)):03d}"
-                sweep_jobs.append((temp, volts, pool.submit(run_osc, folder, volts, sorted(wanted[temp]), temp)))
-        sweep = {temp: {c: {} for c in wanted[temp]} for temp in temps}
-        for temp, volts, job in sweep_jobs:
-            for code, freq in job.result().items():
-                sweep[temp][code][volts] = freq
-    return park, sweep
+
+def tuning_volts(tuning, targets, span=0.0):
+    """Sweep voltages that fix the lock voltage of each target, and the curve within span of it.
+
+    With PCHIP the curve between two sweep voltages follows from those two and one more either
+    side, and beyond the window from the three at that end. A Tuning through these voltages, the
+    window's ends among them, therefore gives the same lock voltages, slopes and frequencies there
+    as one through the whole sweep.
+    """
+    grid = np.array(SWEEP_V)
+    wanted = {SWEEP_V[0], SWEEP_V[-1]}
+    for target in targets:
+        lock = tuning.lock(target)
+        for volts in (lock - span, lock, lock + span):
+            k = int(np.clip(np.searchsorted(grid, volts) - 1, 0, grid.size - 2))
+            wanted.update(SWEEP_V[max(k - 1, 0):k + 3])
+    return wanted
+
+
+def sweep(oscillator, asks):
+    """{(temp, code): Tuning} for asks {(temp, code): (targets, span)}, from as few sweep voltages as fix them."""
+    volts = {}
+    for temp, code in asks:
+        parked = {PARK_V} if (temp, PARK_V, code) in oscillator.freqs else set()
+        volts[(temp, code)] = {SWEEP_V[0], SWEEP_V[-1]} | parked
+    while True:
+        oscillator.run({(temp, v, code) for (temp, code), chosen in volts.items() for v in chosen})
+        tunings = {(temp, code): Tuning({v: oscillator.freqs[(temp, v, code)] for v in chosen})
+                   for (temp, code), chosen in volts.items()}
+        grown = False
+        for key, (targets, span) in asks.items():
+            needed = tuning_volts(tunings[key], targets, span)
+            if not needed <= volts[key]:
+                volts[key] |= needed
+                grown = True
+        if not grown:
+            return tunings
 
 
 def band_code(park_freqs, target):
@@ -152,20 +257,38 @@ def bench_module(name):
 
 
 def oscillator_startup(run_dir):
-    """Start-up to 90 % of the final swing after osc_en, from the oscillator bench's own start-up run."""
+    """Start-up to 90 % of the final swing after osc_en, from the oscillator bench's own start-up deck."""
     bench = bench_module("osc")
-    if not hasattr(bench, "run_startup"):
+    if not hasattr(bench, "write_startup_deck"):
         return STARTUP_S, "allowance (the oscillator bench has no start-up run)"
-    delay = bench.run_startup(run_dir / "startup")[0]
-    return delay, "oscillator bench's start-up run"
+
+    stops = (STARTUP_STOP_S, bench.T_STOP)
+    for stop in stops:
+        bench.T_STOP = stop
+        folder = run_dir / f"startup_{stop * 1e9:g}ns"
+        deck = bench.write_startup_deck(folder)
+        ngspice.run(deck, folder, folder / "startup.log")
+        data = ngspice.read_wrdata(folder / "startup.txt", ["time", "vd"])
+        try:
+            delay, _ = oscstart.startup_time(data["time"], data["vd"], bench.T_ON, bench.SWING_WINDOW)
+        except ValueError:
+            if stop == stops[-1]:
+                raise
+            continue
+        return delay, f"oscillator bench's start-up deck, {stop * 1e9:g} ns run"
 
 
 # loop at one band
 
+def trim_span(vdd):
+    """Half the control step over which the logic counts for the gain trim."""
+    return TRIM_DAC_CODES / 2 * vdd / 64
+
+
 def trimmed_loop(tuning, target, vdd, filter_rc, pump_at, c2_at):
     """Loop after the gain trim: the logic counts at DAC codes 8 apart around the lock voltage."""
     lock_v = tuning.lock(target)
-    half = TRIM_DAC_CODES / 2 * vdd / 64
+    half = trim_span(vdd)
     counts = round(abs(tuning(lock_v + half) - tuning(lock_v - half)) / COUNT_HZ)
 
     # the logic knows neither VDD nor the unit current, so it trims against design values
@@ -184,16 +307,20 @@ def main():
     temp = float(setting("SIGNOFF_TEMP"))
     temps = sorted({temp, *TEMPERATURES})
 
-    # every band code the loop or the drift case will use, at every temperature
-    def codes_at(park):
-        chosen = {t: {band_code(park[t], target) for target in TARGETS} for t in temps}
-        for start, end in (TEMPERATURES, TEMPERATURES[::-1]):
-            chosen[end] = chosen[end] | chosen[start]
-        return chosen
-
-    park, sweep = scan(run_dir, temps, codes_at)
-    tunings = {t: {c: Tuning(points) for c, points in sweep[t].items()} for t in temps}
+    # band codes at every temperature, then the tuning of each code that the loop or the drift case uses
+    oscillator = Oscillator(run_dir)
+    park = park_scan(oscillator, temps)
+    asks = {}
+    for target in TARGETS:
+        targets, _ = asks.setdefault((temp, band_code(park[temp], target)), ([], trim_span(vdd)))
+        targets.append(target)
+    for start, end in (TEMPERATURES, TEMPERATURES[::-1]):
+        for target in TARGETS:
+            targets, _ = asks.setdefault((end, band_code(park[start], target)), ([], 0.0))
+            targets.append(target)
+    tunings = sweep(oscillator, asks)
     print(f"corner: {corner}, {vdd} V, {temp:g} C")
+    print(f"oscillator: {len(oscillator.freqs)} code and voltage points in {oscillator.rounds} rounds")
 
     # block figures at this corner; a deck not written yet leaves its allowance
     filter_rc = blocks.filter_values(run_dir)
@@ -229,7 +356,7 @@ def main():
     bandwidths, margins, relocks, systems, pumps = [], [], [], [], []
     for target in TARGETS:
         code = band_code(park[temp], target)
-        system, lock_v, pump = trimmed_loop(tunings[temp][code], target, vdd, filter_rc, pump_at,
+        system, lock_v, pump = trimmed_loop(tunings[(temp, code)], target, vdd, filter_rc, pump_at,
                                             lambda pump, volts, band=code: c2_seen(band, pump, volts))
         systems.append(system)
         pumps.append(pump)
@@ -246,10 +373,10 @@ def main():
     for start, end in ((TEMPERATURES[0], TEMPERATURES[1]), (TEMPERATURES[1], TEMPERATURES[0])):
         for target in TARGETS:
             code = band_code(park[start], target)
-            moved = tunings[end][code].lock(target)
+            moved = tunings[(end, code)].lock(target)
             drift.append(moved)
-            print(f"drift {start:g} to {end:g} C at {target / 1e9:.2f} GHz: code {code}, "
-                  f"lock {tunings[start][code].lock(target):.3f} V then {moved:.3f} V")
+            print(f"drift {start:g} to {end:g} C at {target / 1e9:.2f} GHz: code {code} "
+                  f"({park[start][code] / 1e9:.4f} GHz parked), lock {moved:.3f} V")
 
     for value in bandwidths:
         print(f"bw_mhz = {value / 1e6:.4f}")

@@ -24,9 +24,15 @@ Vset set_b 0 pwl(0 0 0.3n 0 0.4n {vdd})
 xreq clk_log 0 set_b 0 0 vdd_log vdd_log div_rst_req sky130_fd_sc_hd__dfstp_1
 xtree clk_log 0 0 vdd_log vdd_log clk_tree sky130_fd_sc_hd__clkbuf_4
 
-xref vdd_dig 0 ref_in ref clk_log div_rst_req div_rst_n pfd_en refbuf
-xfb vdd_dig 0 i div_rst_n fb tspc16
-xcount vdd_dig 0 fb div_rst_n div8 tspc8
+xref vdd_dig 0 ref_in ref_core clk_log div_rst_req div_rst_n pfd_en refbuf
+xfb vdd_dig 0 i div_rst_n fb_div tspc16
+xcount vdd_dig 0 fb_div div_rst_n div8 tspc8
+
+* the detector's input inverters of the top level
+xfbinv1 fb_div 0 0 vdd_dig vdd_dig fb_mid sky130_fd_sc_hd__clkinv_2
+xfbinv2 fb_mid 0 0 vdd_dig vdd_dig fb sky130_fd_sc_hd__clkinv_4
+xrefinv1 ref_core 0 0 vdd_dig vdd_dig ref_mid sky130_fd_sc_hd__clkinv_2
+xrefinv2 ref_mid 0 0 vdd_dig vdd_dig ref sky130_fd_sc_hd__clkinv_4
 
 * detector inputs and enable, logic's div8 sampler, serializer load on I
 xup ref vdd_log rstb 0 0 vdd_log vdd_log qu qub sky130_fd_sc_hd__dfrbp_1
@@ -35,8 +41,10 @@ xen vdd_log pfd_en 0 0 vdd_log vdd_log rstb sky130_fd_sc_hd__and2_1
 xdiv8 clk_log div8 0 0 vdd_log vdd_log div8_q sky130_fd_sc_hd__dfxtp_1
 xli i 0 0 vdd_log vdd_log yi sky130_fd_sc_hd__clkinv_4
 cw_i i 0 50f
-cw_ref ref 0 20f
-cw_fb fb 0 20f
+cw_ref_core ref_core 0 20f
+cw_fb_div fb_div 0 20f
+cw_ref ref 0 3f
+cw_fb fb 0 3f
 
 .option method=trap klu
 

@@ -33,13 +33,17 @@ vcmp_en cmp_en 0 {vdd}
 
 * transistor blocks, wired as in the top level
 xbias vdd_bias 0 bias_en ib_cp ib_vco ib_div ib_bufi ib_bufq vrbias
-xref vdd_dig 0 ref_in ref clk_log div_rst_req div_rst_n pfd_en refbuf
+xref vdd_dig 0 ref_in ref_core clk_log div_rst_req div_rst_n pfd_en refbuf
+xfbinv1 fb_div 0 0 vdd_dig vdd_dig fb_mid sky130_fd_sc_hd__clkinv_2
+xfbinv2 fb_mid 0 0 vdd_dig vdd_dig fb sky130_fd_sc_hd__clkinv_4
+xrefinv1 ref_core 0 0 vdd_dig vdd_dig ref_mid sky130_fd_sc_hd__clkinv_2
+xrefinv2 ref_mid 0 0 vdd_dig vdd_dig ref sky130_fd_sc_hd__clkinv_4
 xpfd vdd_dig 0 ref fb up upb dn dnb pfd_en pfd
 xcp vdd_cp 0 dn dnb up upb pump3 pump2 pump1 pump0 pump_en ib_cp vctrl cp
 xlpf vdd_cp 0 vctrl hold lpf
 xdac vdd_dac 0 dac5 dac4 dac3 dac2 dac1 dac0 park vctrl dac_out dac
 xcmp vdd_dac 0 vctrl dac_out cmp_en above below wincmp
-xcount vdd_dig 0 fb div_rst_n div8 tspc8
+xcount vdd_dig 0 fb_div div_rst_n div8 tspc8
 
 * bias lines of the oscillator, divider and buffers, loaded as diodes
 xlvco ib_vco ib_vco vdd_bias vdd_bias sky130_fd_pr__pfet_01v8 w=20 l=1
@@ -48,8 +52,10 @@ xlbufi ib_bufi ib_bufi 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5
 xlbufq ib_bufq ib_bufq 0 0 sky130_fd_pr__nfet_01v8 w=10 l=0.5
 
 * wiring estimates of the top level
-cw_fb fb 0 20f
-cw_ref ref 0 20f
+cw_fb_div fb_div 0 20f
+cw_ref_core ref_core 0 20f
+cw_fb fb 0 3f
+cw_ref ref 0 3f
 cw_up up 0 8f
 cw_upb upb 0 8f
 cw_dn dn 0 8f
@@ -79,6 +85,6 @@ cphase phase 0 1n
 * with the present frequency, which delays a change of frequency by the latency without a
 * delay line. The edge falls wherever the phase puts it, not on a tank cycle.
 bdiv div_end 0 v = vdd*0.5*(1 + tanh(10*sin(2*pi*(f_lock*(time - latency) + v(phase) - latency*1e6*v(df) + phi0)/32)))
-xfbbuf div_end 0 0 vdd_dig vdd_dig fb sky130_fd_sc_hd__buf_2
+xfbbuf div_end 0 0 vdd_dig vdd_dig fb_div sky130_fd_sc_hd__buf_2
 
 .ic v(vctrl)={vctrl_preset} v(phase)=0

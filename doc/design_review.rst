@@ -231,6 +231,18 @@ test named in the last column shows the repair.
        constants or held still in lock.
      - step_placed, settle_step_placed, settle_drift and model_agreement (pending);
        design note on the probe's history
+   * - L-11
+     - The loop settled 9 ps early at tt (whole deck) and the settling runs 19 / 41 /
+       16 ps early, because the detector's flip-flops fire about 0.2 ps later for every
+       ps of clock edge, and fb arrived with a 124 ps edge from tspc16 (193 ps from the
+       settling run's behavioural divider) against 87 ps on ref.
+     - erodes a margin
+     - Both detector inputs are rebuilt beside the detector by the same clkinv_2 and
+       clkinv_4, in the top level, the settling deck and the release bench; tspc8 stays
+       on tspc16's own output. The release window moves by 8 to 15 ps.
+     - loop bench probe_static_ps at every corner (run 8: -0.26 / -14.5 / +1.64 ps
+       whole deck, -4.98 / -1.50 / -1.78 ps settling run, at tt / slow / fast);
+       release bench at every corner
 
 Review of the changed plan
 --------------------------

@@ -24,12 +24,20 @@ xbufi vdd_buf vss ci cib i ib ib_bufi cml2cmos
 xbufq vdd_buf vss cq cqb q qb ib_bufq cml2cmos
 
 * feedback and count dividers; the dummy matches the load of I on Q
-xfb vdd_dig vss i div_rst_n fb tspc16
+xfb vdd_dig vss i div_rst_n fb_div tspc16
 xdummy vdd_dig vss q vss dummy_out tspc16
-xcount vdd_dig vss fb div_rst_n div8 tspc8
+xcount vdd_dig vss fb_div div_rst_n div8 tspc8
 
 * reference path, detector, pump and filter
-xref vdd_dig vss ref_in ref clk_log div_rst_req div_rst_n pfd_en refbuf
+xref vdd_dig vss ref_in ref_core clk_log div_rst_req div_rst_n pfd_en refbuf
+
+* The detector's flip-flops fire later on a slower clock edge, about 0.2 ps per ps of
+* edge time, and tspc16's edge is 40 ps slower than refbuf's. Both inputs are therefore
+* rebuilt by the same two clock inverters beside the detector, so that their edges match.
+xfbinv1 fb_div vss vss vdd_dig vdd_dig fb_mid sky130_fd_sc_hd__clkinv_2
+xfbinv2 fb_mid vss vss vdd_dig vdd_dig fb sky130_fd_sc_hd__clkinv_4
+xrefinv1 ref_core vss vss vdd_dig vdd_dig ref_mid sky130_fd_sc_hd__clkinv_2
+xrefinv2 ref_mid vss vss vdd_dig vdd_dig ref sky130_fd_sc_hd__clkinv_4
 xpfd vdd_dig vss ref fb up upb dn dnb pfd_en pfd
 * The varactor's capacitance rises with vctrl, so the oscillator slows as vctrl rises.
 * The detector's UP (reference ahead) therefore drives the pump's sink, and DN its source.
@@ -40,7 +48,8 @@ xlpf vdd_cp vss vctrl hold lpf
 xdac vdd_dac vss dac5 dac4 dac3 dac2 dac1 dac0 park vctrl dac_out dac
 xcmp vdd_dac vss vctrl dac_out cmp_en above below wincmp
 
-* wiring estimates: tank bus 150 um, divider input 60 um, clock and pump nets 100 to 300 um at about 0.1 fF/um
+* wiring estimates: tank bus 150 um, divider input 60 um, clock and pump nets 100 to 300 um at about 0.1 fF/um,
+* detector inputs 30 um from their inverters
 cw_tp tp vss 15f
 cw_tn tn vss 15f
 cw_ct ct vss 10f
@@ -48,8 +57,10 @@ cw_ci ci vss 6f
 cw_cib cib vss 6f
 cw_cq cq vss 6f
 cw_cqb cqb vss 6f
-cw_fb fb vss 20f
-cw_ref ref vss 20f
+cw_fb_div fb_div vss 20f
+cw_ref_core ref_core vss 20f
+cw_fb fb vss 3f
+cw_ref ref vss 3f
 cw_up up vss 8f
 cw_upb upb vss 8f
 cw_dn dn vss 8f

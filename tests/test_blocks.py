@@ -40,13 +40,13 @@ def test_worst_of_in_either_order():
 
 
 def test_release_error_takes_the_worst_side(tmp_path, monkeypatch):
-    def deck(name, folder, params=None, wanted=()):
+    def deck(name, folder, params=None, wanted=(), edit=None):
         return {"release_early_ps": [-310.0], "release_late_ps": [120.0]}
 
     monkeypatch.setattr(blocks, "corner_deck", deck)
     assert blocks.release_error(tmp_path) == (pytest.approx(310e-12), "release deck")
 
-    def swapped(name, folder, params=None, wanted=()):
+    def swapped(name, folder, params=None, wanted=(), edit=None):
         return {"release_early_ps": [120.0], "release_late_ps": [-310.0]}
 
     monkeypatch.setattr(blocks, "corner_deck", swapped)

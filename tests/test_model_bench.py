@@ -1,0 +1,284 @@
+"""Band search and tuning sweep of the model bench, and its cut of the release deck."""
+
+import importlib.util
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import blocks
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def model_bench():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def tank(codes, bend=0.0):
+    """Park frequency of an LC tank that gains one capacitor unit a code, bent by a small square term."""
+    codes = np.asarray(codes, dtype=float)
+    return 5.2e9 / np.sqrt(1 + 0.0185 * codes + bend * codes**2)
+
+
+def scan(bench, target, bend=0.0):
+    """Run park_codes to the end against a full table; the codes run and the code kept."""
+    table = dict(zip(bench.CODES, tank(bench.CODES, bend)))
+    found = {}
+    while True:
+        wanted = bench.park_codes(found, target)
+        if not wanted:
+            return found, bench.band_code(found, target)
+        assert not wanted & found.keys()
+        found.update({code: table[code] for code in wanted})
+
+
+@pytest.mark.parametrize("bend", [0.0, 2e-4, -2e-4])
+def test_park_scan_keeps_the_full_scan_code(bend):
+    bench = model_bench()
+    table = dict(zip(bench.CODES, tank(bench.CODES, bend)))
+    for target in np.linspace(4.4e9, 5.3e9, 91):
+        found, code = scan(bench, target, bend)
+        assert code == bench.band_code(table, target)
+        assert len(found) <= 8
+
+
+def test_park_scan_known_answer():
+    bench = model_bench()
+    # code 10 sits at 4.7769 GHz and code 11 at 4.7400 GHz
+    found, code = scan(bench, 4.77e9)
+    assert code == 10
+    assert {0, 16, 10, 11} <= found.keys()
+
+
+def test_park_scan_takes_the_nearer_neighbour_in_both_orders():
+    bench = model_bench()
+    f10, f11 = tank([10, 11])
+    assert scan(bench, f10 - 0.3 * (f10 - f11))[1] == 10
+    assert scan(bench, f10 - 0.7 * (f10 - f11))[1] == 11
+
+
+def test_park_scan_beyond_the_ends_keeps_an_end_code():
+    bench = model_bench()
+    ends = {0: 5.2e9, 16: 4.5e9}
+    assert bench.park_codes({}, 4.8e9) == {0, 16}
+    assert bench.park_codes(ends, 5.3e9) == set()
+    assert bench.band_code(ends, 5.3e9) == 0
+    assert bench.park_codes(ends, 4.4e9) == set()
+    assert bench.band_code(ends, 4.4e9) == 16
+
+
+@pytest.mark.parametrize("freqs, target", [
+    ({0: 5.2e9, 8: 5.3e9, 16: 4.5e9}, 4.8e9),          # frequency rises with the code
+    ({0: 5.2e9, 8: float("nan"), 16: 4.5e9}, 4.8e9),
+    ({0: 5.2e9, 16: 4.5e9}, float("nan")),
+])
+def test_park_scan_refuses_garbled_frequencies(freqs, target):
+    with pytest.raises(ValueError):
+        model_bench().park_codes(freqs, target)
+
+
+def curve(volts):
+    """A tuning curve falling 150 to 250 MHz/V, bent like a varactor's."""
+    volts = np.asarray(volts, dtype=float)
+    return 4.9e9 - 200e6 * (volts - 0.85) - 60e6 * (volts - 0.85) ** 2 + 40e6 * np.sin(3 * volts)
+
+
+class Sweeper:
+    def __init__(self, bench, curves):
+        self.bench, self.curves = bench, curves
+        self.freqs, self.rounds = {}, 0
+
+    def run(self, wanted):
+        missing = set(wanted) - self.freqs.keys()
+        if missing:
+            self.rounds += 1
+        for temp, volts, code in missing:
+            self.freqs[(temp, volts, code)] = float(self.curves[code](volts))
+
+
+@pytest.mark.parametrize("target, span", [
+    (4.90e9, 0.1125),   # lock near the centre
+    (4.97e9, 0.1125),   # lock near the low end, trim step beyond it
+    (4.81e9, 0.0),      # lock near the high end
+    (5.20e9, 0.0),      # lock far below the window
+    (4.60e9, 0.0),      # lock far above the window
+])
+def test_sweep_gives_the_full_grid_figures(target, span):
+    bench = model_bench()
+    sweeper = Sweeper(bench, {5: curve})
+    sweeper.run({(27.0, bench.PARK_V, 5)})
+    tuning = bench.sweep(sweeper, {(27.0, 5): ([target], span)})[(27.0, 5)]
+    full = bench.Tuning({v: float(curve(v)) for v in bench.SWEEP_V})
+
+    lock = full.lock(target)
+    assert tuning.lock(target) == pytest.approx(lock, abs=2e-6)
+    assert tuning.slope(lock) == pytest.approx(full.slope(lock), rel=1e-9)
+    for volts in (lock - span, lock + span):
+        assert tuning(volts) == pytest.approx(full(volts), rel=1e-12)
+    assert len(sweeper.freqs) < len(bench.SWEEP_V)
+
+
+@pytest.mark.parametrize("target", [5.20e9, 4.60e9, 4.88e9])
+def test_sweep_without_a_park_point_gives_the_full_grid_lock(target):
+    bench = model_bench()
+    sweeper = Sweeper(bench, {9: curve})
+    tuning = bench.sweep(sweeper, {(125.0, 9): ([target], 0.0)})[(125.0, 9)]
+    full = bench.Tuning({v: float(curve(v)) for v in bench.SWEEP_V})
+    assert tuning.lock(target) == pytest.approx(full.lock(target), abs=2e-6)
+
+
+def test_tuning_volts_known_answer():
+    bench = model_bench()
+    line = bench.Tuning({0.45: 5.0e9, 0.85: 4.9e9, 1.25: 4.8e9})
+    # 4.9 GHz locks at 0.85 V, on the interval from 0.75 V
+    assert bench.tuning_volts(line, [4.9e9]) == {0.45, 0.65, 0.75, 0.85, 0.95, 1.25}
+    # far below the window only the three low voltages shape the extension
+    assert bench.tuning_volts(line, [5.5e9]) == {0.45, 0.55, 0.65, 1.25}
+
+
+def test_tuning_refuses_a_curve_that_turns():
+    with pytest.raises(ValueError):
+        model_bench().Tuning({0.45: 5.0e9, 0.85: 4.9e9, 1.25: 4.95e9})
+
+
+def test_release_sweep_cuts_the_toggle_check_and_shortens_the_runs():
+    text = blocks.release_sweep((ROOT / "benches" / "release.sp").read_text())
+    runs = [line.split() for line in text.splitlines() if line.strip().startswith("tran ")]
+    assert len(runs) == 1
+    assert blocks.spice_number(runs[0][2]) == pytest.approx(blocks.RELEASE_STOP_S)
+    assert blocks.spice_number(runs[0][4]) == pytest.approx(blocks.RELEASE_STEP_S)
+    assert "toggle_ratio" not in text
+    assert "release_early_ps" in text and "release_late_ps" in text
+    assert "if bad > 0" in text
+
+
+GARBLED_RELEASE = [
+    "title\n.control\ntran 5p 24n 0 5p\nif bad > 0\nquit 1\nend\n.endc\n",                    # no phase loop
+    "title\n.control\nwhile count < 8\ntran 5p 24n 0 5p\nend\nquit\n.endc\n",                 # no check after it
+    "title\n.control\nwhile count < 8\ntran 5p 24n 10n 5p\nend\nif bad > 0\nend\n.endc\n",    # late start
+    "title\n.control\nwhile count < 8\ntran 5p 12n 0 5p\nend\nif bad > 0\nend\n.endc\n",      # ends too soon
+    "title\n.control\nwhile count < 8\nlet x = 1\nend\nif bad > 0\nend\n.endc\n",             # no transient
+]
+
+
+@pytest.mark.parametrize("text", GARBLED_RELEASE)
+def test_release_sweep_refuses_a_deck_it_cannot_cut(text):
+    with pytest.raises(ValueError):
+        blocks.release_sweep(text)
+
+
+def test_spice_numbers():
+    assert blocks.spice_number("24n") == pytest.approx(24e-9)
+    assert blocks.spice_number("1.7e-08") == pytest.approx(17e-9)
+    assert blocks.spice_number("2meg") == pytest.approx(2e6)
+    with pytest.raises(ValueError):
+        blocks.spice_number("24x")
+
+
+def test_corner_deck_runs_the_edited_text(tmp_path, monkeypatch):
+    (tmp_path / "release.sp").write_text("title\ntran 5p 24n 0 5p\n")
+    monkeypatch.setattr(blocks, "BENCHES", tmp_path)
+    monkeypatch.setattr(blocks, "_runs", {})
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    seen = []
+
+    def run(deck, folder, header, netlist, params=None, wanted=()):
+        seen.append((Path(deck).name, Path(deck).read_text()))
+        return {"release_early_ps": [-1.0]}
+
+    monkeypatch.setattr(blocks.ngspice, "run_block_deck", run)
+    blocks.corner_deck("release", tmp_path / "run", edit=lambda text: text.replace("24n", "17n"))
+    blocks.corner_deck("release", tmp_path / "run")
+    assert seen == [("release.sp", "title\ntran 5p 17n 0 5p\n"), ("release.sp", "title\ntran 5p 24n 0 5p\n")]
+
+
+def test_pump_operating_points_drops_only_the_wake_runs():
+    deck = (ROOT / "benches" / "cp.sp").read_text()
+    text = blocks.pump_operating_points(deck)
+    assert text.splitlines()[0] == deck.splitlines()[0]
+    assert not [line for line in text.splitlines() if line.strip().startswith("tran ")]
+    assert "wake" not in "\n".join(text.splitlines()[1:])
+    assert 'echo "icp_ua = $icp_at"' in text
+    assert text.count("\nop\n") + text.count(" op\n") == deck.count("\nop\n") + deck.count(" op\n")
+
+
+GARBLED_PUMP = [
+    "title\n.control\nop\necho icp_ua = 1\n.endc\n",                                                # no wake loop
+    "title\n.control\nforeach n $wake_names\ntran 1n 1u\nend\ntran 1n 1u\necho icp_ua = 1\n.endc\n",  # a second run
+    "title\n.control\nforeach n $wake_names\ntran 1n 1u\nend\n.endc\n",                            # no pump current
+]
+
+
+@pytest.mark.parametrize("text", GARBLED_PUMP)
+def test_pump_operating_points_refuses_a_deck_it_cannot_cut(text):
+    with pytest.raises(ValueError):
+        blocks.pump_operating_points(text)
+
+
+OSC_LINES = ["odilc oscillator", ".param code=0", "vctrl vctrl 0 {vctrl_v}", ".control", "set num_threads=1",
+             "foreach c 0 1 2", "  alterparam code=$c", "  reset", "  tran 1p 7.5n 5n 3.5p",
+             "  wrdata code_{$c}.txt vp vn", "  destroy all", "end", "quit", ".endc", ".end"]
+
+
+class FakeOsc:
+    def __init__(self, lines):
+        self.lines = lines
+
+    def deck_lines(self):
+        return list(self.lines)
+
+
+def osc_deck(tmp_path, monkeypatch, lines, groups):
+    bench = model_bench()
+    monkeypatch.setattr(bench, "bench_module", lambda name: FakeOsc(lines))
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    return bench.write_osc_deck(tmp_path, 125.0, groups).read_text().splitlines()
+
+
+def test_osc_deck_repeats_the_code_loop_for_each_voltage(tmp_path, monkeypatch):
+    text = osc_deck(tmp_path, monkeypatch, OSC_LINES, {1.25: {3}, 0.45: {8, 5}})
+    assert ".temp 125" in text
+    start = text.index(".control")
+    assert text[start:] == [
+        ".control", "set num_threads=1",
+        "alterparam vctrl_v=0.4500", "foreach c 5 8", "  alterparam code=$c", "  reset", "  tran 1p 7.5n 5n 3.5p",
+        "  wrdata v045_code_{$c}.txt vp vn", "  destroy all", "end",
+        "alterparam vctrl_v=1.2500", "foreach c 3", "  alterparam code=$c", "  reset", "  tran 1p 7.5n 5n 3.5p",
+        "  wrdata v125_code_{$c}.txt vp vn", "  destroy all", "end",
+        "quit", ".endc", ".end"]
+
+
+@pytest.mark.parametrize("lines", [
+    [line for line in OSC_LINES if not line.startswith("foreach")],
+    [line for line in OSC_LINES if "wrdata" not in line],
+    OSC_LINES[:10] + OSC_LINES[9:],
+])
+def test_osc_deck_refuses_a_deck_it_cannot_repeat(tmp_path, monkeypatch, lines):
+    with pytest.raises((RuntimeError, ValueError)):
+        osc_deck(tmp_path, monkeypatch, lines, {0.85: {8}})
+
+
+def test_pump_wake_runs_keep_only_the_enable_runs():
+    deck = (ROOT / "benches" / "cp.sp").read_text()
+    text = blocks.pump_wake_runs(deck)
+    assert "set wake_names = ( en_up en_dn )" in text
+    assert "wake_hold" not in text
+    assert 'echo "wake_ns = $&val"' in text
+    assert len(text.splitlines()) == len(deck.splitlines()) - 2
+
+
+@pytest.mark.parametrize("line", [
+    "set wake_names = ( hold_up en_up en_dn )",     # enable runs not first
+    "set wake_names = ( hold_up hold_dn )",         # no enable run
+    "set wake_list = ( en_up en_dn )",              # no list of wake runs
+])
+def test_pump_wake_runs_refuse_a_list_they_cannot_cut(line):
+    text = f"title\n.control\n{line}\nforeach name $wake_names\nend\n.endc\n"
+    with pytest.raises(ValueError):
+        blocks.pump_wake_runs(text)

@@ -10,7 +10,7 @@ Without cascodes (there is no headroom for them at 1.71 V and out = 1.25 V) the 
 
 ## Fix
 
-A replica branch (two pfet and two nfet units with their on-switches) is held at out by a low-gain trim amplifier, which adds or removes up to 3.5 uA in the pfet diode. The replica node carries a 1 pF MIM as the loop's dominant pole, and the amplifier's small tail keeps the loop well inside the pole of the pfet gate line. A complementary input pair covers the whole window. Worst mismatch is now 1.1% at tt, 2.5% at slow and 1.3% at fast.
+A replica branch (two pfet and two nfet units with their on-switches) is held at out by a low-gain trim amplifier, which adds or removes up to 3.5 uA in the pfet diode. The replica node carries a 38 x 38 um MIM (about 2.9 pF) as the loop's dominant pole, and the amplifier's small tail keeps the loop well inside the pole of the pfet gate line. A complementary input pair covers the whole window. Worst mismatch is now 1.1% at tt, 2.5% at slow and 1.3% at fast.
 
 A second change was tried and reverted. Halving the pfet steering switches to W 4u halved the switch charge at zero phase error (11.4 fC to 6.4 fC at tt), but at out = 1.25 V the switch left saturation, dropped 0.19 V at 322 uA and pushed the mismatch to 16% at tt and 22% at slow. The switches stay at W 8u.
 
