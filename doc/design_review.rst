@@ -226,11 +226,12 @@ test named in the last column shows the repair.
        about 3 fC at the same error (scratch run at slow), so its zero is not the
        settled loop's and the step lands 5 to 19 ps off its 30 ps.
      - erodes a margin
-     - Not repaired yet. The likely cause, not yet isolated on the pump alone, is the
-       pump's trim loop lagging vctrl; it is to be made fast against the loop's time
-       constants or held still in lock.
-     - step_placed, settle_step_placed, settle_drift and model_agreement (pending);
-       design note on the probe's history
+     - With the detector's matched inputs (L-11) the steps land within 3 ps (run 8).
+       The likely cause, not yet isolated on the pump alone, is the pump's trim loop
+       lagging vctrl, which also leaves a slow tail after the step; it is to be made
+       fast against the loop's time constants or held still in lock.
+     - step_placed and settle_step_placed (met in run 8); settle_drift, lock_settle at
+       slow and model_agreement (pending); design note on the probe's history
    * - L-11
      - The loop settled 9 ps early at tt (whole deck) and the settling runs 19 / 41 /
        16 ps early, because the detector's flip-flops fire about 0.2 ps later for every

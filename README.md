@@ -28,7 +28,8 @@ oscillator's gain is negative and the detector's UP drives the pump's sink.
 
 The detector drives each of the pump's steering pairs from its flip-flop's Q alone,
 through an inverter and a transmission gate of matched delay, so that the complements
-cross within 5 ps. The pump's replica amplifier and dump buffer use native nfet input
+cross within 5 ps. Its ref and fb inputs are rebuilt beside it by the same two kit clock
+inverters, so that both flip-flops see the same edge. The pump's replica amplifier and dump buffer use native nfet input
 pairs, which regulate over the whole 0.45 to 1.25 V window at every corner. tspc16 resets
 to a count two I cycles ahead, which absorbs the divider's release latency at the slow
 corner. Before standby the logic finds the precharge by searching both edges of the
@@ -43,17 +44,14 @@ to block simulations made in the same run at that corner.
 
 | run | what was run |
 |---|---|
-| 3 | `bash .ci/run` with CI=true and an empty HOME in a clean clone of the working tree of 2026-12-21 02:13 UTC (a snapshot on top of commit 6ddc475, with the circuits, benches and configuration of the later commits except as noted below) |
-| 4 | `signoff sim signoff/odilc.toml loop --corner tt` at commit 6efa72d (whole transistor deck, settling run and ten-cycle run at tt) |
+| 3 | `bash .ci/run` with CI=true and an empty HOME in a clean clone of the working tree of 2026-12-21 02:13 UTC (a snapshot on top of commit 6ddc475) |
 | 5 | `signoff run` of a configuration holding only the block benches of signoff/odilc.toml at commit 28205dc (pfd, cp, vrbias, lpf, dac, wincmp, precharge, release, tspc8, refbuf) |
-| 6 | `signoff sim signoff/odilc.toml loop --corner slow` and `--corner fast` at commit 28205dc |
+| 7 | CI of commit 5b1354e, as `issues ci` printed it (its last lines only) |
+| 8 | `signoff sim` of the loop and release benches at tt, slow and fast and of the model bench at slow and fast, on the tree of commit eb799ec (matched detector input inverters, the cut model bench), and of the model bench at tt on the same benches |
 
-In run 3 the loop bench at tt stopped at once on a missing import (fixed in 6efa72d, then
-run 4 ran it), and every row of a deck bench at a plain corner stopped with "has no
-schematic", because [library] named the cells' netlists under `netlist`. They are named
-under `schematic` since commit b0300f8, and run 5 ran those benches again. Run 3's model
-bench used a wake wait of four logic cycles; the logic now waits 20 (267 ns), which adds
-about 0.12 us to relock at slow (see below).
+Run 3's osc, spur and divider figures still hold, because those benches and their cells
+have not changed since. Run 5's block figures hold for every block bench but release,
+which run 8 ran again with the detector's input inverters.
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
@@ -63,74 +61,74 @@ about 0.12 us to relock at slow (see below).
 | linearity (R-squared) | at least 0.99 | 0.9978 | 0.9972 | 0.9982 | osc bench, schematic bank, run 3 |
 | switch_voltage (V) | at most 1.95 | 1.607 | 1.523 | 1.700 | osc bench, schematic bank, run 3 |
 | osc_startup (ns) | at most 53 | 35.0 | 34.5 | 33.8 | osc bench, run 3 |
-| bandwidth (MHz, at 4.70 / 4.80 / 4.90 GHz) | 2.1 to 3.9 | 2.95 / 2.76 / 2.95 | 2.92 / 2.82 / 2.89 | 2.83 / 2.81 / 2.91 | model bench, run 3 |
-| phase_margin (deg) | at least 55 | 59.0 | 59.1 | 57.5 | model bench, run 3 |
-| relock (us) | at most 2.0 at slow | 1.50 | 1.82 | 1.07 | model bench, run 3, wake of 151 ns at slow (see below) |
-| temp_drift (mV) | at least 25 | -731 | -312 | -1571 | model bench, run 3: unmet, pending |
-| jitter (ps rms, estimate from device noise) | at most 1.5 | 0.637 | 0.847 | 0.518 | model bench, run 3 |
+| bandwidth (MHz, at 4.70 / 4.80 / 4.90 GHz) | 2.1 to 3.9 | 2.95 / 2.76 / 2.95 | 2.92 / 2.82 / 2.89 | 2.83 / 2.81 / 2.91 | model bench, run 8 |
+| phase_margin (deg) | at least 55 | 59.0 | 59.1 | 57.5 | model bench, run 8 |
+| relock (us) | at most 2.0 at slow | 1.65 | 1.97 | 1.26 | model bench, run 8 |
+| temp_drift (mV) | at least 25 | -731 | -312 | -1571 | model bench, run 8: unmet, pending |
+| jitter (ps rms, estimate from device noise) | at most 1.5 | 0.637 | 0.847 | 0.518 | model bench, run 8 |
 | ref_spur (dBc, 8 seeds) | at most -42 | -91.5 to -80.7 | -102.8 to -80.5 | -90.8 to -82.2 | spur bench, run 3 |
 | quadrature (deg, worst of 10 seeds) | at most 3 | 2.432 | 2.912 | 1.731 | divider bench, schematic, run 3 |
 | duty_cycle (%, 10 seeds and 4 phases) | 48 to 52 | 49.02 to 50.13 | 50.19 to 51.61 | 48.25 to 49.09 | divider bench, schematic, run 3 |
-| lock_tt (ps) | at most 1.16 | not finished | | | loop bench, whole transistor deck, run 4 |
-| lock_frequency (GHz) | 4.7995 to 4.8005 | not finished | | | loop bench, whole transistor deck, run 4 |
-| power (mW) | at most 36 | not finished | | | loop bench, whole transistor deck, run 4 |
-| wake_quiet (mV) | at most 3 | not finished | | | loop bench, whole transistor deck, run 4 |
-| step_placed (ps from 30) | at most 3 | not finished | | | loop bench, whole transistor deck, run 4 |
-| lock_settle (ps) | at most 1.16 | 0.094 | 0.336 | 0.045 | settling run, run 4 (tt, re-measured from its waveforms) and runs 3 and 6 |
-| settle_drift (ps) | at most 1.16 | 0.33 (settling run) | 2.09 | 0.10 | loop bench: unmet at slow, pending |
-| settle_step_placed (ps from 30) | at most 3 | 0.26 | 9.94 | 0.49 | settling run: unmet at slow, pending |
-| lock_count | 32 | 32 on every edge | 32 | 32 | ten-cycle whole deck, run 4 (tt) and run 3 |
-| lock_sign | 1 | 1 | -1 | 1 | ten-cycle whole deck: unmet at slow, pending |
-| model_agreement (%) | at most 20 | whole deck not finished | 56.2 | 10.2 | loop bench against the model: unmet at slow, pending |
+| lock_tt (ps) | at most 1.16 | 0.732 | | | whole transistor deck, run 8 |
+| lock_frequency (GHz) | 4.7995 to 4.8005 | 4.80006 | | | whole transistor deck, run 8 |
+| power (mW) | at most 36 | 25.06 | | | whole transistor deck, run 8 |
+| wake_quiet (mV) | at most 3 | 0.714 | | | whole transistor deck, run 8 |
+| step_placed (ps from 30) | at most 3 | 1.95 | | | whole transistor deck, run 8 |
+| lock_settle (ps) | at most 1.16 | 0.542 | 1.242 | 0.074 | settling run, run 8: unmet at slow, pending |
+| settle_drift (ps) | at most 1.16 | 1.85 (settling), 2.89 (whole) | 4.32 | 0.16 | loop bench, run 8: unmet at tt and slow, pending |
+| settle_step_placed (ps from 30) | at most 3 | 0.20 | 1.36 | 0.83 | settling run, run 8 |
+| lock_count | 32 | 32 on every edge | 32 | 32 | whole deck's probe, run 8 |
+| lock_sign | 1 | 1 | 1 | 1 | whole deck's probe, run 8 |
+| model_agreement (%) | at most 20 | 75.6 (whole), 10.5 (settling) | 34.2 | 12.6 | loop bench against the model, run 8: unmet at tt and slow, pending |
 | logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0 failures, 31 cases, 0 unknown | | | logic bench (`signoff sim ... logic`, final RTL) |
 
 The block benches' own rows (pfd skew, pulse, reset delay, zero-error charge and gain;
 pump current, mismatch, replica and dump offsets, trim headroom and wake; bias tracking,
 spread and start-up; filter R1, C1, C2 and hold switch; DAC codes, step error, dither,
 ripple, park switch and settling; comparator edges, centre and decision time; precharge
-error; release window and count; tspc8 and refbuf ratios and timing) are met at tt, slow
+error; release window and count; tspc8 and refbuf ratios and timing) were met at tt, slow
 and fast in run 5, all 54 of them. The figures that matter most for the loop:
 
 | figure | tt | slow | fast | bench |
 |---|---|---|---|---|
-| up / dn steering skew (ps) | 4.48 / 2.66 | 4.44 / 4.82 | 4.21 / 2.53 | pfd |
-| net charge at zero phase error (fC) | 0.22 | -0.05 | 0.03 | pfd |
-| pump current at code 7 (uA) | 207.6 | 164.3 | 262.2 | cp |
-| worst up/down mismatch over 0.45 to 1.25 V (%) | 0.55 | 1.06 | 1.35 | cp |
-| pump wake (ns) | 109 | 151 | 78 | cp |
-| release window (ps, feedback less reference) | -396 to -32 | -122 to +242 | -583 to -219 | release |
-| precharge error on C1 (mV) | -0.96 | +0.57 | -1.38 | precharge |
+| up / dn steering skew (ps) | 4.48 / 2.66 | 4.44 / 4.82 | 4.21 / 2.53 | pfd, run 5 |
+| net charge at zero phase error (fC) | 0.22 | -0.05 | 0.03 | pfd, run 5 |
+| pump current at code 7 (uA) | 207.6 | 164.3 | 262.2 | cp, run 5 |
+| worst up/down mismatch over 0.45 to 1.25 V (%) | 0.55 | 1.06 | 1.35 | cp, run 5 |
+| pump wake (ns) | 109 | 151 | 78 | cp, run 5 |
+| release window (ps, feedback less reference) | -383.9 to -19.4 | -107.7 to +256.9 | -574.8 to -210.2 | release, run 8 |
+| precharge error on C1 (mV) | -0.96 | +0.57 | -1.38 | precharge, run 5 |
 
-The table's figures are run 5's.
+The detector's flip-flops fire later on a slower clock edge, so the loop used to settle
+where the feedback edge, slower from tspc16, came early: -9.4 ps at tt in the whole deck.
+Both detector inputs are now rebuilt beside the detector by the same clkinv_2 and
+clkinv_4. In run 8 the whole deck at tt started from band 8 at a preset vctrl of 0.9087 V
+(4.80028 GHz by its pump-off pre-runs, gain -203.2 MHz/V, pump code 3). Its probe put the
+static error at -0.26 ps, the step landed 28.05 ps from the final mean, and the loop
+settled at +1.68 ps with a spread of 0.73 ps over its last ten cycles. The same probe is
+the lock_count and lock_sign run at every corner: ten reference cycles of the whole deck
+from the lock voltage, 32 tank cycles on every feedback edge, and each comparison within
+30 ps of the static error moving vctrl the correcting way.
 
-The whole transistor deck of run 4 started from band 8 at a preset vctrl of 0.9087 V,
-which its pump-off pre-runs put at 4.80028 GHz (gain -203.8 MHz/V, pump code 3, Icp
-152.6 uA from the cp deck). Its probe put the loop's own static error at -9.41 ps, and the
-reference was placed so that the first comparison came 30 ps later than that. Its 0.9 us
-run had taken over 74 minutes of CPU and had not finished when this README was written, so
-this README gives no tt figure for lock_tt, lock_frequency, power, wake_quiet, step_placed
-or the whole deck's model agreement. The last whole-deck figures on record are the first
-loop's (0.346 ps, 4.800027 GHz, 24.70 mW), on the cells before this round of repairs.
-The settling run of run 4 (behavioural oscillator and dividers fitted at tt around the
-transistor refbuf, pfd, cp, lpf, vrbias and dac) settled at -19.3 ps with a spread of
-0.094 ps over its last ten cycles, re-measured from the run's waveforms with the bench's own
-functions after the run. The ten-cycle whole-deck run counted 32 tank cycles on every
-feedback edge, and vctrl moved -3.86 mV for a first error 30 ps late of the static error,
-which is the correcting direction for a negative gain.
+The settling run holds vctrl at the whole deck's lock voltage, which at slow is 0.684 V
+against 0.811 V for the oscillator alone (design note osc-bench-tank-load). There, and at
+tt, the error undershoots its lock point after the step and creeps back at about 0.7 ps
+every ten cycles, so settle_drift, lock_settle at slow and the model comparison miss
+(design note loop-probe-history).
 
-Relock at slow is computed from the release window at slow (+242 ps worst), the precharge
-error (0.57 mV), and the wake time. Run 3 used a wake of 151 ns (the pump's). The logic now
-waits 20 logic cycles (267 ns) before it closes the loop, which the model bench takes as the
-wake time since commit 7ee5d72, so relock at slow is about 1.94 us, still under 2 us.
+Relock at slow is computed from the release window at slow (+256.9 ps worst in the release
+bench, 20 ps steps in the model bench's own run), the precharge error (0.57 mV) and the
+wake time, which is the logic's wait of 20 logic cycles (267 ns): 1.97 us, under 2 us.
 
 The jitter estimate adds the device noise of the pump (.noise at its lock voltage and code,
 scaled by the fraction of the period its units reach the output), R1, the divider and
 detector edges, and the oscillator (.noise at 24 points of the cycle weighted by the
 impulse sensitivity function from 24 charge kicks in one transient) to a stated reference
 of -150 dBc/Hz. The pump gives 89 to 95 % of it at every corner; most of that is the
-replica nfet of the trim loop. doc/plots/phase_noise.png shows phase noise by source at
-the slow corner (drawn from a jitter run at slow made while the bench was developed, on the
-cells as they stood at 00:53 UTC).
+replica nfet of the trim loop. The detector's new input inverters are not in its edge
+noise yet. doc/plots/phase_noise.png shows phase noise by source at the slow corner
+(drawn from a jitter run at slow made while the bench was developed, on the cells as they
+stood at 00:53 UTC).
 
 ## Commands
 
@@ -145,14 +143,14 @@ cells as they stood at 00:53 UTC).
 its total CPU at the end.
 
 CI's time is set by the loop bench at tt, whose whole transistor deck runs 0.7 us at a
-4 ps step after its pre-runs and static-error probe (18 minutes of CPU for the pre-runs and probe in run 4, and over 74 minutes for its 0.9 us run). signoff queues its jobs in the
-order of the limits file's rows, which puts the loop bench behind the sampled spur and
-divider benches, so `make test` gives signoff four jobs a core and the loop bench raises
-its own priority at tt where it may (root, as in CI). Run 3 took 4010 s of wall time and
-17861 s of CPU without the whole deck; with it, CI takes about 100 to 110 minutes on this 8-core
-machine. That is over the 30-minute aim, because the whole deck alone takes over an hour
-of CPU, and CI's total CPU is over the 160 minutes in which a two-core machine would finish
-(signoff/pending, ci_cpu).
+4 ps step after its pre-runs and static-error probe, beside the settling run: 84 minutes
+of CPU in run 8. signoff queues its jobs in the order of the limits file's rows, which
+puts the loop bench behind the sampled spur and divider benches, so `make test` gives
+signoff four jobs a core and the loop bench raises its own priority at tt where it may
+(root, as in CI). Run 7 took 5427 s of wall time and 442 minutes of CPU. That is over the
+30-minute aim, because the whole deck alone takes over an hour of CPU, and CI's total CPU
+is over the 160 minutes in which a two-core machine would finish (signoff/pending,
+ci_cpu, and design note ci-cpu).
 
 ## Tools
 
@@ -182,11 +180,11 @@ is not built, each with its reason, and CI prints it. In short:
 
 - temp_drift is unmet at every corner. The varactor's step now holds still, but the tail
   current from vrbias rises about 60 % from -40 to 125 °C and moves the tank about 108 MHz.
-- At the slow corner the settling run's static-error probe misplaces the step (20 ps
-  achieved against 30), so settle_step_placed, settle_drift and model_agreement miss there,
-  and the ten-cycle run, placed off that probe, shows the wrong correction sign.
-- The loop settles 9 to 41 ps early, not within the few ps that the matched detector drive
-  aimed at.
+- After a phase step the transistor loop undershoots its lock point and creeps back over
+  several hundred ns, so settle_drift (tt and slow), lock_settle (slow) and
+  model_agreement (tt and slow) miss. The pump's trim loop, which lags vctrl's movement, is
+  the likely cause.
+- The whole deck's static error at slow (-14.5 ps by its probe) is not yet trusted.
 - The OpenROAD flow of the control logic, the bank's layout with its configuration of kind
   analog and its layout fault, a transistor run of the standby and wake sequence, and the
   datasheet are not built.

@@ -40,6 +40,11 @@ after a step, which the settling-drift row and the model comparison see.
 
 Not made yet. Either the trim loop is made fast against the loop's closed-loop time
 constants (about 60 ns at tt and 380 ns at slow), or it is held still while the loop
-runs, so that the pump's match does not follow vctrl's movement. Until then step_placed,
-settle_step_placed, settle_drift and model_agreement stay on the pending list with their
-figures.
+runs, so that the pump's match does not follow vctrl's movement.
+
+With the detector's matched input inverters (design note loop-static-error) the steps
+landed within 3 ps at every corner in run 8 (1.95 ps whole deck at tt, 0.20 / 1.36 /
+0.83 ps settling runs at tt / slow / fast), so step_placed and settle_step_placed are met.
+What is left is the slow tail: after the step the error undershoots its lock point by
+about 5 ps and creeps back at about 0.7 ps every ten cycles, which keeps settle_drift,
+model_agreement and lock_settle at slow on the pending list.
