@@ -227,9 +227,10 @@ test named in the last column shows the repair.
        settled loop's and the step lands 5 to 19 ps off its 30 ps.
      - erodes a margin
      - With the detector's matched inputs (L-11) the steps land within 3 ps (run 8).
-       The likely cause, not yet isolated on the pump alone, is the pump's trim loop
-       lagging vctrl, which also leaves a slow tail after the step; it is to be made
-       fast against the loop's time constants or held still in lock.
+       The pump's trim loop lags vctrl (a held-output deck with a 5 mV step), which
+       biases single comparisons; it is to be made fast against the loop's time
+       constants or held still in lock. It does not cause the slow tail after the step:
+       a settling run with the trim held still creeps the same way.
      - step_placed and settle_step_placed (met in run 8); settle_drift, lock_settle at
        slow and model_agreement (pending); design note on the probe's history
    * - L-11

@@ -48,9 +48,10 @@ to block simulations made in the same run at that corner.
 | 5 | `signoff run` of a configuration holding only the block benches of signoff/odilc.toml at commit 28205dc (pfd, cp, vrbias, lpf, dac, wincmp, precharge, release, tspc8, refbuf) |
 | 7 | CI of commit 5b1354e, as `issues ci` printed it (its last lines only) |
 | 8 | `signoff sim` of the loop and release benches at tt, slow and fast and of the model bench at slow and fast, on the tree of commit eb799ec (matched detector input inverters, the cut model bench), and of the model bench at tt on the same benches |
+| 9 | `bash .ci/run` with CI=true and an empty HOME in a clean clone of commit 95bea12: every figure as in runs 3 and 8, and a SIGNOFF FAIL only for the pending row of the stretch row relock_stretch, under which nothing fails (removed since) |
 
-Run 3's osc, spur and divider figures still hold, because those benches and their cells
-have not changed since. Run 5's block figures hold for every block bench but release,
+Run 9 repeated every figure of the next table exactly. Run 3's osc, spur and divider figures still
+hold, because those benches and their cells have not changed since. Run 5's block figures hold for every block bench but release,
 which run 8 ran again with the detector's input inverters.
 
 | row | limit | tt | slow | fast | source |
@@ -144,10 +145,11 @@ its total CPU at the end.
 
 CI's time is set by the loop bench at tt, whose whole transistor deck runs 0.7 us at a
 4 ps step after its pre-runs and static-error probe, beside the settling run: 84 minutes
-of CPU in run 8. signoff queues its jobs in the order of the limits file's rows, which
+of CPU in run 8 and 95 in run 9, where it shared the machine. signoff queues its jobs in the order of the limits file's rows, which
 puts the loop bench behind the sampled spur and divider benches, so `make test` gives
 signoff four jobs a core and the loop bench raises its own priority at tt where it may
-(root, as in CI). Run 7 took 5427 s of wall time and 442 minutes of CPU. That is over the
+(root, as in CI). Run 9 took 5977 s of wall time and 364 minutes of CPU on this 8-core
+machine. That is over the
 30-minute aim, because the whole deck alone takes over an hour of CPU, and CI's total CPU
 is over the 160 minutes in which a two-core machine would finish (signoff/pending,
 ci_cpu, and design note ci-cpu).
@@ -182,8 +184,8 @@ is not built, each with its reason, and CI prints it. In short:
   current from vrbias rises about 60 % from -40 to 125 °C and moves the tank about 108 MHz.
 - After a phase step the transistor loop undershoots its lock point and creeps back over
   several hundred ns, so settle_drift (tt and slow), lock_settle (slow) and
-  model_agreement (tt and slow) miss. The pump's trim loop, which lags vctrl's movement, is
-  the likely cause.
+  model_agreement (tt and slow) miss. Holding the pump's trim still does not remove the
+  creep, and its cause is not found yet.
 - The whole deck's static error at slow (-14.5 ps by its probe) is not yet trusted.
 - The OpenROAD flow of the control logic, the bank's layout with its configuration of kind
   analog and its layout fault, a transistor run of the standby and wake sequence, and the

@@ -33,3 +33,20 @@ reads the tank about 0.09 % (4.5 MHz) low, which is small against the cover marg
 least 80 MHz), and the whole deck's own lock point sits about 29 mV of vctrl off the
 continuous circuit's. The loop's figures are taken within one deck, so they are not
 moved by it.
+
+## Attempt 2: the model bench runs only what its figures need
+
+The model bench now runs 72 oscillator points at tt instead of 168, a release deck cut
+to its phase sweep and the pump deck without its wake transients (design note
+model-cpu). Its figures did not move, and it took 811 to 987 s of CPU a corner in run 9,
+against 1863 to 2212 s in run 3.
+
+## Attempt 3: no separate ten-cycle run
+
+The whole deck's static-error probe now gives lock_count and lock_sign at every corner,
+so the ten-cycle run (about 560 s of CPU at each corner) is gone at tt, and at slow and
+fast the probe takes its place at about the same cost.
+
+Run 9, the CI of commit 95bea12, took 364 minutes of CPU and 5977 s of wall time. The
+loop bench at tt took 95 minutes of it and the loop bench at slow and fast 28 and 31
+minutes, so the 160-minute budget is not met while the whole deck runs 0.7 us at tt.

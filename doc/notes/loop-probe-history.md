@@ -25,26 +25,41 @@ is still moving on the third comparison. Between comparisons the filter also tak
 charge of up to 0.28 fC a cycle that no pulse explains, and that charge rises and falls
 over tens of cycles with the history of vctrl.
 
-## Likely cause
+## Cause
 
-This has not yet been isolated with a run of the pump alone. The pump's current match is
-held by its trim loop, whose dominant pole is a 2.9 pF
+The pump's current match is held by its trim loop, whose dominant pole is a 2.9 pF
 capacitor behind a one-unit tail. When vctrl moves by a few mV, the replica follows
 slowly, so for tens of nanoseconds the up and down currents differ and each comparison
-carries an extra charge that depends on how vctrl moved before it. The probe's
-alternating errors move vctrl by several mV, so its zero is not the zero of the settled
-loop, where vctrl stands still. The same lag adds a slow tail to the loop's response
-after a step, which the settling-drift row and the model comparison see.
+carries an extra charge that depends on how vctrl moved before it. A deck of the pump
+with its output held, stepped down 5 mV between comparisons at -20 ps, shows it: three
+comparisons later the charge is 1.29 fC short, and 0.76 fC is still missing 37 ns after
+the step (design note loop-static-error). The probe's alternating errors move vctrl by
+several mV, so its zero is not the zero of the settled loop, where vctrl stands still.
+
+## The slow tail after the step
+
+After the step the error undershoots its lock point by about 5 ps and then creeps back
+at a nearly constant 0.7 to 0.85 ps every ten cycles, which is a steady frequency error
+of about 60 kHz rather than the model's exponential return. This keeps settle_drift,
+model_agreement and lock_settle at slow on the pending list (run 8).
+
+It is not the trim loop. A scratch copy of the settling run at tt (the run 8 deck, with
+a 100 nF capacitor from the pump's pbias to its supply, so that the trim cannot move in
+1 us) creeps the same way: -10.75 ps at 356 ns, -6.87 ps at 689 ns and -3.91 ps at
+956 ns, against -10.08, -7.56 and -4.89 ps without it. The tail appeared when the
+detector's inputs were matched (L-11 of the design review). Before that the same run at
+tt returned exponentially from -21.9 to -18.7 ps. The loop now sits where the two
+flip-flops fire nearly together, but whether the correction is weaker there, with both
+inputs matched and vctrl free, has not been measured. The cause is not found yet.
 
 ## Fix
 
-Not made yet. Either the trim loop is made fast against the loop's closed-loop time
-constants (about 60 ns at tt and 380 ns at slow), or it is held still while the loop
-runs, so that the pump's match does not follow vctrl's movement.
+The trim loop is to be made fast against the loop's closed-loop time constants (about
+60 ns at tt and 380 ns at slow), or held still while the loop runs, so that the pump's
+match does not follow vctrl's movement. The slow tail needs its own cause first: the next
+step is the detector and pump transfer with both inputs matched and vctrl free, near
+coincidence.
 
-With the detector's matched input inverters (design note loop-static-error) the steps
-landed within 3 ps at every corner in run 8 (1.95 ps whole deck at tt, 0.20 / 1.36 /
-0.83 ps settling runs at tt / slow / fast), so step_placed and settle_step_placed are met.
-What is left is the slow tail: after the step the error undershoots its lock point by
-about 5 ps and creeps back at about 0.7 ps every ten cycles, which keeps settle_drift,
-model_agreement and lock_settle at slow on the pending list.
+With the matched detector inputs the steps landed within 3 ps at every corner in run 8
+(1.95 ps whole deck at tt, 0.20 / 1.36 / 0.83 ps settling runs at tt / slow / fast), so
+step_placed and settle_step_placed are met.
