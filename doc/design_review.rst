@@ -245,6 +245,15 @@ test named in the last column shows the repair.
      - loop bench probe_static_ps at every corner (run 8: -0.26 / -14.5 / +1.64 ps
        whole deck, -4.98 / -1.50 / -1.78 ps settling run, at tt / slow / fast);
        release bench at every corner
+   * - L-12
+     - With the detector's inputs matched, the detector and pump's gain is about three
+       times lower while the feedback edge leads by 3 to 9 ps (scratch settling run at
+       tt with the trim held). The undershoot after a step lands there and creeps back
+       at about 0.7 ps every ten cycles.
+     - erodes a margin
+     - Not repaired yet; the part that loses gain is not found.
+     - settle_drift, lock_settle at slow and model_agreement (pending); design note on
+       the probe's history
 
 Review of the changed plan
 --------------------------

@@ -185,7 +185,8 @@ is not built, each with its reason, and CI prints it. In short:
 - After a phase step the transistor loop undershoots its lock point and creeps back over
   several hundred ns, so settle_drift (tt and slow), lock_settle (slow) and
   model_agreement (tt and slow) miss. Holding the pump's trim still does not remove the
-  creep, and its cause is not found yet.
+  creep. The detector and pump's gain is about three times lower from -9 to -3.5 ps, where
+  the undershoot lands, and which part loses it is not found yet.
 - The whole deck's static error at slow (-14.5 ps by its probe) is not yet trusted.
 - The OpenROAD flow of the control logic, the bank's layout with its configuration of kind
   analog and its layout fault, a transistor run of the standby and wake sequence, and the

@@ -48,17 +48,32 @@ a 100 nF capacitor from the pump's pbias to its supply, so that the trim cannot 
 1 us) creeps the same way: -10.75 ps at 356 ns, -6.87 ps at 689 ns and -3.91 ps at
 956 ns, against -10.08, -7.56 and -4.89 ps without it. The tail appeared when the
 detector's inputs were matched (L-11 of the design review). Before that the same run at
-tt returned exponentially from -21.9 to -18.7 ps. The loop now sits where the two
-flip-flops fire nearly together, but whether the correction is weaker there, with both
-inputs matched and vctrl free, has not been measured. The cause is not found yet.
+tt returned exponentially from -21.9 to -18.7 ps.
+
+A second scratch run measured the correction there. It is the settling deck at tt with
+both inputs matched, vctrl free and the trim held still as above, with errors placed
+from -16 to +6 ps, each twice. With the trim held the two readings of each pair agree
+within 0.09 mV, which also confirms that the trim loop is what made the probe's readings
+depend on history. The step of vctrl across a comparison:
+
+| error (ps) | -15.7 | -12.5 | -8.8 | -5.7 | -3.4 | -1.5 | +0.3 | +2.0 | +3.7 | +5.2 | +6.5 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| vctrl step (mV) | +1.01 | +0.56 | +0.25 | +0.15 | +0.05 | -0.08 | -0.23 | -0.37 | -0.53 | -0.71 | -0.86 |
+
+The gain is about 0.11 to 0.14 mV/ps outside, but only 0.035 to 0.04 mV/ps from about
+-9 to -3.5 ps, just below the zero near -2.4 ps. In that zone the feedback edge leads by
+a few ps and the two flip-flops fire nearly together. The loop's undershoot after the
+step lands in this zone, where the correction is three times weaker, so the error
+creeps. Which part of the detector or pump loses gain there is not found yet.
 
 ## Fix
 
 The trim loop is to be made fast against the loop's closed-loop time constants (about
 60 ns at tt and 380 ns at slow), or held still while the loop runs, so that the pump's
 match does not follow vctrl's movement. The slow tail needs its own cause first: the next
-step is the detector and pump transfer with both inputs matched and vctrl free, near
-coincidence.
+step is to find which part loses gain when the feedback edge leads by 3 to 9 ps (the
+detector's reset path when both flip-flops fire together, or the two steering pairs
+switching at once), with the pump's branch currents as the static-error decks read them.
 
 With the matched detector inputs the steps landed within 3 ps at every corner in run 8
 (1.95 ps whole deck at tt, 0.20 / 1.36 / 0.83 ps settling runs at tt / slow / fast), so
