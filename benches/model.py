@@ -264,9 +264,8 @@ def oscillator_startup(run_dir):
 
     stops = (STARTUP_STOP_S, bench.T_STOP)
     for stop in stops:
-        bench.T_STOP = stop
         folder = run_dir / f"startup_{stop * 1e9:g}ns"
-        deck = bench.write_startup_deck(folder)
+        deck = bench.write_startup_deck(folder, t_stop=stop)
         ngspice.run(deck, folder, folder / "startup.log")
         data = ngspice.read_wrdata(folder / "startup.txt", ["time", "vd"])
         try:

@@ -130,7 +130,7 @@ def run_window(folder, vctrl, codes):
     return vctrl, points, found
 
 
-def write_startup_deck(folder):
+def write_startup_deck(folder, t_stop=T_STOP):
     """The bench's circuit with osc_en stepped and a transient of its own."""
     lines = deck_lines()
     end = [k for k, line in enumerate(lines) if line.strip() == ".control"]
@@ -153,7 +153,7 @@ def write_startup_deck(folder):
         "option numdgt=9",
         f"alterparam code={START_CODE}",
         "reset",
-        f"tran 1p {T_STOP:g} 0 5p",
+        f"tran 1p {t_stop:g} 0 5p",
         "let vd = v(p) - v(n)",
         "let vch = (v(xvco.vsp) + v(xvco.vsn)) / 2",
         "wrdata startup.txt vd vch",
