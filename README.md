@@ -61,26 +61,26 @@ which run 8 ran again with the detector's input inverters.
 | band_overlap (% of a step) | at least 30 | 236 | 180 | 288 | osc bench, schematic bank, run 3 |
 | linearity (R-squared) | at least 0.99 | 0.9978 | 0.9972 | 0.9982 | osc bench, schematic bank, run 3 |
 | switch_voltage (V) | at most 1.95 | 1.607 | 1.523 | 1.700 | osc bench, schematic bank, run 3 |
-| osc_startup (ns) | at most 53 | 35.0 | 34.5 | 33.8 | osc bench, run 3 |
+| osc_startup (ns) | at most 53 | 35.0 | 34.5 | 33.8 | osc bench, schematic, run 3 |
 | bandwidth (MHz, at 4.70 / 4.80 / 4.90 GHz) | 2.1 to 3.9 | 2.95 / 2.76 / 2.95 | 2.92 / 2.82 / 2.89 | 2.83 / 2.81 / 2.91 | model bench, run 8 |
 | phase_margin (deg) | at least 55 | 59.0 | 59.1 | 57.5 | model bench, run 8 |
 | relock (us) | at most 2.0 at slow | 1.65 | 1.97 | 1.26 | model bench, run 8 |
 | temp_drift (mV) | at least 25 | -731 | -312 | -1571 | model bench, run 8: unmet, pending |
 | jitter (ps rms, estimate from device noise) | at most 1.5 | 0.637 | 0.847 | 0.518 | model bench, run 8 |
-| ref_spur (dBc, 8 seeds) | at most -42 | -91.5 to -80.7 | -102.8 to -80.5 | -90.8 to -82.2 | spur bench, run 3 |
+| ref_spur (dBc, 8 seeds) | at most -42 | -91.5 to -80.7 | -102.8 to -80.5 | -90.8 to -82.2 | spur bench, schematic, run 3 |
 | quadrature (deg, worst of 10 seeds) | at most 3 | 2.432 | 2.912 | 1.731 | divider bench, schematic, run 3 |
 | duty_cycle (%, 10 seeds and 4 phases) | 48 to 52 | 49.02 to 50.13 | 50.19 to 51.61 | 48.25 to 49.09 | divider bench, schematic, run 3 |
-| lock_tt (ps) | at most 1.16 | 0.732 | | | whole transistor deck, run 8 |
-| lock_frequency (GHz) | 4.7995 to 4.8005 | 4.80006 | | | whole transistor deck, run 8 |
-| power (mW) | at most 36 | 25.06 | | | whole transistor deck, run 8 |
-| wake_quiet (mV) | at most 3 | 0.714 | | | whole transistor deck, run 8 |
-| step_placed (ps from 30) | at most 3 | 1.95 | | | whole transistor deck, run 8 |
-| lock_settle (ps) | at most 1.16 | 0.542 | 1.242 | 0.074 | settling run, run 8: unmet at slow, pending |
-| settle_drift (ps) | at most 1.16 | 1.85 (settling), 2.89 (whole) | 4.32 | 0.16 | loop bench, run 8: unmet at tt and slow, pending |
-| settle_step_placed (ps from 30) | at most 3 | 0.20 | 1.36 | 0.83 | settling run, run 8 |
-| lock_count | 32 | 32 on every edge | 32 | 32 | whole deck's probe, run 8 |
-| lock_sign | 1 | 1 | 1 | 1 | whole deck's probe, run 8 |
-| model_agreement (%) | at most 20 | 75.6 (whole), 10.5 (settling) | 34.2 | 12.6 | loop bench against the model, run 8: unmet at tt and slow, pending |
+| lock_tt (ps) | at most 1.16 | 0.732 | | | whole transistor deck, schematic, run 8 |
+| lock_frequency (GHz) | 4.7995 to 4.8005 | 4.80006 | | | whole transistor deck, schematic, run 8 |
+| power (mW) | at most 36 | 25.06 | | | whole transistor deck, schematic, run 8 |
+| wake_quiet (mV) | at most 3 | 0.714 | | | whole transistor deck, schematic, run 8 |
+| step_placed (ps from 30) | at most 3 | 1.95 | | | whole transistor deck, schematic, run 8 |
+| lock_settle (ps) | at most 1.16 | 0.542 | 1.242 | 0.074 | settling run, schematic, run 8: unmet at slow, pending |
+| settle_drift (ps) | at most 1.16 | 1.85 (settling), 2.89 (whole) | 4.32 | 0.16 | loop bench, schematic, run 8: unmet at tt and slow, pending |
+| settle_step_placed (ps from 30) | at most 3 | 0.20 | 1.36 | 0.83 | settling run, schematic, run 8 |
+| lock_count | 32 | 32 on every edge | 32 | 32 | whole deck's probe, schematic, run 8 |
+| lock_sign | 1 | 1 | 1 | 1 | whole deck's probe, schematic, run 8 |
+| model_agreement (%) | at most 20 | 75.6 (whole), 10.5 (settling) | 34.2 | 12.6 | loop bench against the model, schematic, run 8: unmet at tt and slow, pending |
 | logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0 failures, 31 cases, 0 unknown | | | logic bench (`signoff sim ... logic`, final RTL) |
 
 The block benches' own rows (pfd skew, pulse, reset delay, zero-error charge and gain;
@@ -92,13 +92,13 @@ and fast in run 5, all 54 of them. The figures that matter most for the loop:
 
 | figure | tt | slow | fast | bench |
 |---|---|---|---|---|
-| up / dn steering skew (ps) | 4.48 / 2.66 | 4.44 / 4.82 | 4.21 / 2.53 | pfd, run 5 |
-| net charge at zero phase error (fC) | 0.22 | -0.05 | 0.03 | pfd, run 5 |
-| pump current at code 7 (uA) | 207.6 | 164.3 | 262.2 | cp, run 5 |
-| worst up/down mismatch over 0.45 to 1.25 V (%) | 0.55 | 1.06 | 1.35 | cp, run 5 |
-| pump wake (ns) | 109 | 151 | 78 | cp, run 5 |
-| release window (ps, feedback less reference) | -383.9 to -19.4 | -107.7 to +256.9 | -574.8 to -210.2 | release, run 8 |
-| precharge error on C1 (mV) | -0.96 | +0.57 | -1.38 | precharge, run 5 |
+| up / dn steering skew (ps) | 4.48 / 2.66 | 4.44 / 4.82 | 4.21 / 2.53 | pfd, schematic, run 5 |
+| net charge at zero phase error (fC) | 0.22 | -0.05 | 0.03 | pfd, schematic, run 5 |
+| pump current at code 7 (uA) | 207.6 | 164.3 | 262.2 | cp, schematic, run 5 |
+| worst up/down mismatch over 0.45 to 1.25 V (%) | 0.55 | 1.06 | 1.35 | cp, schematic, run 5 |
+| pump wake (ns) | 109 | 151 | 78 | cp, schematic, run 5 |
+| release window (ps, feedback less reference) | -383.9 to -19.4 | -107.7 to +256.9 | -574.8 to -210.2 | release, schematic, run 8 |
+| precharge error on C1 (mV) | -0.96 | +0.57 | -1.38 | precharge, schematic, run 5 |
 
 The detector's flip-flops fire later on a slower clock edge, so the loop used to settle
 where the feedback edge, slower from tspc16, came early: -9.4 ps at tt in the whole deck.

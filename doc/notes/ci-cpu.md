@@ -50,3 +50,10 @@ fast the probe takes its place at about the same cost.
 Run 9, the CI of commit 95bea12, took 364 minutes of CPU and 5977 s of wall time. The
 loop bench at tt took 95 minutes of it and the loop bench at slow and fast 28 and 31
 minutes, so the 160-minute budget is not met while the whole deck runs 0.7 us at tt.
+
+## Time-outs under four jobs a core
+
+`make test` gives signoff four jobs a core, so that the loop bench at tt starts early. In
+run 7 this ran the osc bench's 8 minutes of CPU past its 30-minute time-out at tt. The osc
+bench now has `minutes = 60`. In run 9 it took 353 to 390 s of CPU a corner and finished
+within it.
