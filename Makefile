@@ -8,9 +8,9 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/odilc.toml
 BENCHES := osc divider model loop
 
-.PHONY: all netlists venv benches table test pytest signoff plots logic clean
+.PHONY: all netlists layout venv benches table test pytest signoff plots logic clean
 
-all: netlists venv benches table
+all: netlists layout venv benches table
 
 netlists: $(CELLS:%=$(NETDIR)/%.spice)
 
@@ -20,6 +20,15 @@ $(NETDIR)/%.spice: cells/%.sch
 	HOME=$(XHOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(NETDIR) $< >$(NETDIR)/$*.log 2>&1 || (cat $(NETDIR)/$*.log; exit 1)
 	@grep -q '^\.subckt $* ' $@ || (echo "no .subckt $* in $@"; exit 1)
 
+# the drawn bank, from its Magic script; Magic exits 0 on some failures, so the GDS is checked
+layout: build/layout/bank.gds
+
+build/layout/bank.gds: layout/bank.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/bank.tcl >build/layout/bank.log 2>&1 || (cat build/layout/bank.log; exit 1)
+	@test -s $@ || (cat build/layout/bank.log; echo "no $@"; exit 1)
+
 venv: $(VENV)/.done
 
 $(VENV)/.done: requirements.txt
@@ -28,7 +37,7 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # typical-corner benches, one signoff sim each, then the table of their figures
-benches: netlists venv
+benches: netlists layout venv
 	@mkdir -p build/results
 	@for bench in $(BENCHES); do \
 	  echo "bench $$bench at tt"; \
@@ -47,17 +56,18 @@ logic: venv
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists venv
+signoff: netlists layout venv
 	signoff run $(CONFIG)
 
 # band map from the model; tuning curves and lock transient from the last signoff run's folders
-plots: venv
+plots: venv layout
 	$(PYTHON) model/plot_band.py
 	$(PYTHON) benches/plot_results.py
+	$(PYTHON_EXE) layout/plot.py build/layout/bank.gds doc/plots/bank_layout.png
 
 # every configuration in signoff/, the locked limits files aside; four jobs a core, so
 # that the whole-deck run, which signoff queues behind the sampled benches, starts early
-test: netlists venv pytest
+test: netlists layout venv pytest
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \

@@ -417,6 +417,9 @@ quit
 
 TANK = """vtail ct_tail ct 0
 xcoil p n ct coil
+cw_tp p 0 15f
+cw_tn n 0 15f
+cw_ct ct 0 10f
 .ic v(p)=0.55 v(n)=0.45
 """
 

@@ -20,6 +20,10 @@ xvco vddvco 0 p n ct_tail vctrl en ibias vco
 vtail ct_tail ct 0
 xcoil p n ct coil
 xbank p n d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vddbank 0 bank
+* tank bus and centre tap wiring of the top level
+cw_tp p 0 15f
+cw_tn n 0 15f
+cw_ct ct 0 10f
 xdiv vdddiv 0 p n ip in iq iqb divbias en cmldiv
 
 * thermometer code

@@ -21,6 +21,10 @@ xload_bufq ib_bufq ib_bufq 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=2 nf=1 ad=0.58 as
 xvco vddvco 0 p n ct vctrl en ibias vco
 xcoil p n ct coil
 xbank p n 0 0 0 0 0 0 0 0 vddbank vddbank vddbank vddbank vddbank vddbank vddbank vddbank vddbank 0 bank
+* tank bus and centre tap wiring of the top level
+cw_tp p 0 15f
+cw_tn n 0 15f
+cw_ct ct 0 10f
 xdiv vdddiv 0 p n ip in iq iqb divbias en cmldiv
 
 .ic v(p)=0.55 v(n)=0.45
