@@ -65,14 +65,26 @@ plots: venv layout
 	$(PYTHON) benches/plot_results.py
 	$(PYTHON_EXE) layout/plot.py build/layout/bank.gds doc/plots/bank_layout.png
 
-# every configuration in signoff/, the locked limits files aside; four jobs a core, so
-# that the whole-deck run, which signoff queues behind the sampled benches, starts early
+# every configuration in signoff/, the locked limits files aside. odilc's runs in front with
+# four jobs a core, so that the whole-deck run, which signoff queues behind the sampled
+# benches, starts early; the others run beside it and print when they end.
+OTHER_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
+
 test: netlists layout venv pytest
 	@echo "--- signoff/pending"
 	@cat signoff/pending
-	@status=0; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
-	  echo "--- signoff run $$config"; \
-	  signoff run -j $$(( 4 * $$(nproc) )) $$config || status=1; \
+	@mkdir -p build/logs
+	@status=0; jobs=""; \
+	for config in $(OTHER_CONFIGS); do \
+	  log=build/logs/$$(basename $$config .toml).log; \
+	  signoff run -j $$(nproc) $$config > $$log 2>&1 & jobs="$$jobs $$!:$$config:$$log"; \
+	done; \
+	echo "--- signoff run $(CONFIG)"; \
+	signoff run -j $$(( 4 * $$(nproc) )) $(CONFIG) || status=1; \
+	for job in $$jobs; do \
+	  pid=$${job%%:*}; rest=$${job#*:}; \
+	  wait $$pid || status=1; \
+	  echo "--- signoff run $${rest%%:*}"; cat $${rest#*:}; \
 	done; exit $$status
 
 clean:

@@ -18,7 +18,8 @@ T_REF = 1 / F_REF
 N_DIV = 32
 F_LOCK = N_DIV * F_REF
 STEP_PS = 30.0
-T_STEP = 4e-12
+# the tank reads 0.19 % slow at this step, the same in every run of the deck (design note ci-cpu)
+T_STEP = 5e-12
 # the behavioural divider's edge and the detector's pulses need this to hold their timing to 0.1 ps
 SETTLE_MAX_STEP = 20e-12
 EDGE = 100e-12
