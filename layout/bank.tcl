@@ -86,7 +86,7 @@ proc port_label {name layer x1 y1 x2 y2} {
 # devices
 set mim [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 4.66 l 4.66]
 set mim_rail [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 20 l 20]
-set switch [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 4 l 0.15 nf 8 guard 1]
+set switch [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 4 l 0.15 nf 8 guard 1 viasrc -60 viadrn +60]
 set nsmall [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 1 l 0.15 nf 1 guard 0 botc 0]
 set psmall [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 w 2 l 0.15 nf 1 guard 0 botc 0]
 set leg [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 w 0.35 l 25 guard 0]
@@ -115,20 +115,23 @@ proc draw_unit {} {
     uplace $mim $u_mim 3.1
 
     # top plate straps on met4 and vias up to the bus strips
-    upaint metal4 -5.8 7.8 1.5 10.8
-    upaint via4 -5.4 8.0 -1.7 10.6
+    upaint metal4 -4.3 7.8 1.5 10.8
+    upaint via4 -3.9 8.0 -1.7 10.6
     upaint metal4 -1.3 1.6 1.5 4.6
-    upaint metal4 -13.2 1.6 -8.7 4.6
-    upaint via4 -12.9 1.8 -9.2 4.4
+    upaint metal4 -13.2 1.6 -10.3 4.6
+    upaint via4 -12.9 1.8 -10.7 4.4
 
-    # the far strap dips to met3 under the other strip, which keeps p to n small
-    upaint metal3 -9.3 2.85 -0.7 3.35
-    upaint metal3 -9.3 2.8 -8.7 3.4
+    # the far strap dips to met3 across the gap and under the other strip, which keeps p to n small
+    upaint metal3 -10.9 2.85 -0.7 3.35
+    upaint metal3 -10.9 2.8 -10.3 3.4
     upaint metal3 -1.3 2.8 -0.7 3.4
-    upaint via3 -9.2 2.9 -8.8 3.3
+    upaint via3 -10.8 2.9 -10.4 3.3
     upaint via3 -1.2 2.9 -0.8 3.3
 
     # switch, every finger straight up to met3
+    # The generator's met1 covers only the 60 % of each finger next to its own strap
+    # (viasrc, viadrn), so that no met1 of a runs beside met1 of b for most of the finger
+    # height. li1 carries the current over the rest.
     uplace $switch $u_switch 6.2
     set ys 6.2
     for {set j 0} {$j < 9} {incr j} {
@@ -305,11 +308,11 @@ upaint metal3 14.0 -36.5 22.0 -34.5
 ustack 14.3 -35.5
 
 # tank bus and ports
-paint_at metal5 -6.0 0.0 -1.5 [expr {$top + 3.0}]
-paint_at metal5 1.5 0.0 6.0 [expr {$top + 3.0}]
+paint_at metal5 -6.0 0.0 -3.0 [expr {$top + 3.0}]
+paint_at metal5 3.0 0.0 6.0 [expr {$top + 3.0}]
 
-port_label p metal5 -6.0 [expr {$top + 1.0}] -1.5 [expr {$top + 3.0}]
-port_label n metal5 1.5 [expr {$top + 1.0}] 6.0 [expr {$top + 3.0}]
+port_label p metal5 -6.0 [expr {$top + 1.0}] -3.0 [expr {$top + 3.0}]
+port_label n metal5 3.0 [expr {$top + 1.0}] 6.0 [expr {$top + 3.0}]
 port_label vdd metal2 -10.0 -10.1 10.0 -9.1
 port_label vss metal1 -10.0 -8.5 10.0 -7.5
 
