@@ -55,10 +55,10 @@ C {devices/lab_pin.sym} 280 400 0 0 {name=l26 lab=vctrl}
 C {devices/lab_pin.sym} 320 430 0 1 {name=l27 lab=vsn}
 C {devices/lab_pin.sym} 320 400 0 1 {name=l28 lab=vss}
 T {matches M6} 360 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -200 650 0 0 {name=C1 model=cap_mim_m3_1 W=9.2 L=9.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -200 650 0 0 {name=C1 model=cap_mim_m3_1 W=8.4 L=8.4 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} -200 620 0 1 {name=l29 lab=p}
 C {devices/lab_pin.sym} -200 680 0 1 {name=l30 lab=n}
-T {fixed tank capacitance: keeps the band plan with the coupled varactor} -160 630 0 0 0.2 0.2 {}
+T {fixed tank capacitance, 8.4u square: centres the bands between the slow top and the fast bottom on the extracted bank} -160 630 0 0 0.2 0.2 {}
 C {devices/capa.sym} 300 650 0 0 {name=Cw1 m=1 value=10f footprint=1206 device="wire estimate"}
 C {devices/lab_pin.sym} 300 620 0 1 {name=l31 lab=p}
 C {devices/lab_pin.sym} 300 680 0 1 {name=l32 lab=vss}

@@ -57,3 +57,21 @@ minutes, so the 160-minute budget is not met while the whole deck runs 0.7 us at
 run 7 this ran the osc bench's 8 minutes of CPU past its 30-minute time-out at tt. The osc
 bench now has `minutes = 60`. In run 9 it took 353 to 390 s of CPU a corner and finished
 within it.
+
+## The extracted bank, and a 5 ps step
+
+The extracted bank has every switch as eight finger devices and every bias resistor as
+four legs, so the oscillator decks carry twice the bank's devices of the schematic. The osc
+bench rose from 353 to 390 s of CPU a corner in run 9 to 638 to 708 s on the first
+extraction. We ran the whole deck's tune run (16 ns, band 8, 1.003 V, pump off, tt) with
+each bank, two runs side by side: 103.4 s of analysis for the schematic bank and 120.1 s
+for the extracted one, 16 % more. Since the whole deck at tt sets CI's wall time (run 9:
+5977 s, the landing CI of the same tree: 6531 s, against 120 minutes), that would have
+run CI past its limit.
+
+The whole deck's maximum step is now 5 ps. Alone on the machine the same tune run took
+60.0 s at 4 ps (4043 points) and 51.1 s at 5 ps (3245 points), and the tank moved from
+4.63805 to 4.63509 GHz, the 0.07 % that the trapezoidal rule's phase lag predicts
+((2 pi f h)^2 / 12 is 0.12 % at 4 ps and 0.19 % at 5 ps). The deck finds its own lock
+voltage from its pump-off runs, and the settling run's oscillator is moved there, so no
+figure of the loop depends on this offset.
