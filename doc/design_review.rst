@@ -95,9 +95,11 @@ signoff/pending.
        while 40 fF of wiring would pull the slow corner's top below 4.90 GHz, and a
        layout with a short would pass.
      - blocks the specification
-     - The bank's layout, its configuration of kind analog (DRC, LVS, extraction and a
-       layout fault) and the osc bench on the extracted bank.
-     - pending (bank_layout)
+     - The bank is drawn by a Magic script and checked in a configuration of kind analog
+       (DRC, LVS, capacitance extraction, a layout fault caught by LVS). Every bench that
+       holds the bank simulates the extraction, and the tank was re-centred on it.
+     - bank configuration (drc, lvs, pex, step_uniformity); osc bench on the extracted
+       bank, run 10 (cover_high 5.003 GHz at slow, cover_low 4.604 GHz at fast)
    * - R2-2
      - On wake the PFD sees the divider's release edge alone and pumps UP for a whole
        reference period: 1.4 pC, 0.9 V on C2 and 44 mV left on C1.
@@ -254,6 +256,15 @@ test named in the last column shows the repair.
      - Not repaired yet; the part that loses gain is not found.
      - settle_drift, lock_settle at slow and model_agreement (pending); design note on
        the probe's history
+   * - L-13
+     - The first extraction of the bank put 199 fF across the tank at code 0 against
+       about 113 fF with the schematic's estimates, and cut a unit's step from 16.7 to
+       13.9 fF: the switch's full-height finger metal coupled source to drain by 6.3 fF
+       and the bus added 31 fF. The slow corner's top fell to 4.867 GHz.
+     - blocks the specification
+     - Finger metal only near each finger's own strap, the bus strips further apart, and
+       the fixed tank MIM from 9.2 to 8.4 um square.
+     - osc bench on the extracted bank, run 10; design note on the extracted range
 
 Review of the changed plan
 --------------------------

@@ -26,6 +26,13 @@ its channel AC-coupled from the tank and biased from a threshold-tracking source
 its C-V step stays put over temperature. Its capacitance rises with vctrl, so the
 oscillator's gain is negative and the detector's UP drives the pump's sink.
 
+The bank is the one drawn block (doc/plots/bank_layout.png). Its sixteen units sit in eight
+rows, one on each side of a tank bus of two met5 strips, so that every unit sees the same
+wiring to the tank. Each unit's two MIMs face the bus with their top plates, and its switch,
+bias resistors and drivers lie further out. The fixed tank capacitance in the vco cell is
+sized so that the bands, as the extracted bank gives them, reach as far past 4.90 GHz at the
+slow corner as below 4.70 GHz at the fast one.
+
 The detector drives each of the pump's steering pairs from its flip-flop's Q alone,
 through an inverter and a transmission gate of matched delay, so that the complements
 cross within 5 ps. Its ref and fb inputs are rebuilt beside it by the same two kit clock
@@ -38,9 +45,10 @@ vctrl with C1 joined, so the DAC holds both capacitors for as long as standby la
 
 ## Results
 
-The figures come from these runs, all on schematic netlists with junction areas and
-estimated wire loads. Nothing is extracted yet. "Model" means the phase-domain model fitted
-to block simulations made in the same run at that corner.
+The figures come from these runs. The bank is drawn (layout/bank.tcl), and every bench
+that holds it simulates its extraction (capacitance only). Every other block is a schematic
+netlist with junction areas and estimated wire loads. "Model" means the phase-domain model
+fitted to block simulations made in the same run at that corner.
 
 | run | what was run |
 |---|---|
@@ -49,6 +57,8 @@ to block simulations made in the same run at that corner.
 | 7 | CI of commit 5b1354e, as `issues ci` printed it (its last lines only) |
 | 8 | `signoff sim` of the loop and release benches at tt, slow and fast and of the model bench at slow and fast, on the tree of commit eb799ec (matched detector input inverters, the cut model bench), and of the model bench at tt on the same benches |
 | 9 | `bash .ci/run` with CI=true and an empty HOME in a clean clone of commit 95bea12: every figure as in runs 3 and 8, and a SIGNOFF FAIL only for the pending row of the stretch row relock_stretch, under which nothing fails (removed since) |
+| 10 | `signoff sim signoff/odilc.toml osc` at tt, slow and fast on the tree of commit af4e0ab (extracted bank, fixed tank MIM 8.4 um), and `signoff sim signoff/bank.toml bank` at the three corners on the bank of commit f7db479; the first extraction's figures (commit dc8d842) are in the design note on the extracted range |
+| 11 | `signoff sim signoff/odilc.toml` of the model bench at tt, slow and fast and of the loop bench at slow and fast, on the tree of commit af4e0ab |
 
 Run 9 repeated every figure of the next table exactly. Run 3's osc, spur and divider figures still
 hold, because those benches and their cells have not changed since. Run 5's block figures hold for every block bench but release,
@@ -56,12 +66,14 @@ which run 8 ran again with the detector's input inverters.
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| cover_low (GHz) | at most 4.70 | 4.478 | 4.288 | 4.652 | osc bench, schematic bank, run 3 |
-| cover_high (GHz) | at least 4.90 | 5.263 | 5.115 | 5.375 | osc bench, schematic bank, run 3 |
-| band_overlap (% of a step) | at least 30 | 236 | 180 | 288 | osc bench, schematic bank, run 3 |
-| linearity (R-squared) | at least 0.99 | 0.9978 | 0.9972 | 0.9982 | osc bench, schematic bank, run 3 |
-| switch_voltage (V) | at most 1.95 | 1.607 | 1.523 | 1.700 | osc bench, schematic bank, run 3 |
-| osc_startup (ns) | at most 53 | 35.0 | 34.5 | 33.8 | osc bench, schematic, run 3 |
+| cover_low (GHz) | at most 4.70 | 4.440 | 4.261 | 4.604 | osc bench, extracted bank, run 10 |
+| cover_high (GHz) | at least 4.90 | 5.138 | 5.003 | 5.239 | osc bench, extracted bank, run 10 |
+| band_overlap (% of a step) | at least 30 | 274 | 208 | 337 | osc bench, extracted bank, run 10 |
+| linearity (R-squared) | at least 0.99 | 0.9982 | 0.9978 | 0.9986 | osc bench, extracted bank, run 10 |
+| switch_voltage (V) | at most 1.95 | 1.556 | 1.482 | 1.637 | osc bench, extracted bank, run 10 |
+| osc_startup (ns) | at most 53 | 35.1 | 34.5 | 33.8 | osc bench, extracted bank, run 10 |
+| step_uniformity (%) | at most 10 | 1.72 | 1.72 | 1.72 | bank bench, extracted, run 10 |
+| bank.area_um2 (reported) | | 18,417 | | | bank configuration's lvs, run 10 |
 | bandwidth (MHz, at 4.70 / 4.80 / 4.90 GHz) | 2.1 to 3.9 | 2.95 / 2.76 / 2.95 | 2.92 / 2.82 / 2.89 | 2.83 / 2.81 / 2.91 | model bench, run 8 |
 | phase_margin (deg) | at least 55 | 59.0 | 59.1 | 57.5 | model bench, run 8 |
 | relock (us) | at most 2.0 at slow | 1.65 | 1.97 | 1.26 | model bench, run 8 |
@@ -135,10 +147,11 @@ stood at 00:53 UTC).
 
 | command | what it does |
 |---|---|
-| `make` | netlists the leaf cells with xschem, builds the Python environment, runs the osc, divider, model and loop benches at the typical corner with `signoff sim` and prints their figures and rows |
+| `make layout` | draws the bank from layout/bank.tcl in Magic (build/layout/bank.gds) |
+| `make` | netlists the leaf cells with xschem, draws the bank, builds the Python environment, runs the osc, divider, model and loop benches at the typical corner with `signoff sim` and prints their figures and rows |
 | `make logic` | reads the control logic with Yosys (read_slang), then runs its cocotb bench and reset test in Icarus |
-| `make test` | CI: netlists, pytest, then `signoff run` on every configuration in signoff/ with the pending list printed |
-| `make plots` | the band field map and the plots drawn from the last signoff run's folders |
+| `make test` | CI: netlists, the bank's layout, pytest, then `signoff run` on every configuration in signoff/ (odilc.toml in front, bank.toml beside it) with the pending list printed |
+| `make plots` | the band field map, the plots drawn from the last signoff run's folders, and the bank's layout (KLayout in $PYTHON_EXE) |
 
 `bash .ci/run` installs what CI needs and calls `make test`. It prints CI's wall time and
 its total CPU at the end.
@@ -156,7 +169,7 @@ ci_cpu, and design note ci-cpu).
 
 ## Tools
 
-ngspice 45, xschem, Icarus Verilog and Yosys (read_slang built in), GNU make, Tcl, Python
+ngspice 45, xschem, Magic, Netgen and KLayout, Icarus Verilog and Yosys (read_slang built in), GNU make, Tcl, Python
 3.11 with the packages in requirements.txt (cocotb 1.9.2 among them, installed into
 build/venv), the SKY130 PDK under $PDK_ROOT, and `signoff`, the sign-off command of this
 machine. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN
@@ -168,10 +181,11 @@ means that everything that failed is listed in signoff/pending.
 |---|---|
 | cells/ | xschem leaf cells, one block a file, with the reason for each size beside the device |
 | netlist/ | the hand-written hierarchy (odilc_top.spice) and the coil's pi model |
+| layout/ | the bank's Magic script and the generator of its plot |
 | benches/ | ngspice decks of each block's bench, and the Python drivers of the osc, divider, model, loop, spur and logic benches |
 | model/ | measurement code, the band field map, the phase-domain loop and noise models, the logic bench's plant |
 | rtl/, tb/ | odilc_ctrl in SystemVerilog and its cocotb bench and reset test |
-| signoff/ | the locked limits, the configuration and the pending list |
+| signoff/ | the locked limits, the configurations (odilc.toml for the whole design, bank.toml for the drawn bank) and the pending list |
 | doc/ | the control logic's description, design review, design notes and plots |
 | tests/ | pytest cases, test inputs (cases/) and planted faults (faults/) |
 
@@ -188,8 +202,7 @@ is not built, each with its reason, and CI prints it. In short:
   creep. The detector and pump's gain is about three times lower from -9 to -3.5 ps, where
   the undershoot lands, and which part loses it is not found yet.
 - The whole deck's static error at slow (-14.5 ps by its probe) is not yet trusted.
-- The OpenROAD flow of the control logic, the bank's layout with its configuration of kind
-  analog and its layout fault, a transistor run of the standby and wake sequence, and the
-  datasheet are not built.
+- The OpenROAD flow of the control logic, a transistor run of the standby and wake
+  sequence, and the datasheet are not built.
 - Some blocks miss at the crossings (pfd skew, the DAC's park switch and tspc16 at
   ss, 1.71 V, -40 °C), and CI's CPU is far over its budget.
