@@ -411,9 +411,11 @@ def main():
 
     # The whole deck at tt sets CI's wall time, so it runs ahead of the other benches where
     # the user may raise priority (root in CI); elsewhere it runs at the priority it was given.
+    # At -5 it still shared its core under four jobs a core: the tune run took 146 s in CI
+    # against 51 s alone (run 12 of the README and design note ci-cpu).
     if corner.name == "tt":
         try:
-            os.setpriority(os.PRIO_PROCESS, 0, -5)
+            os.setpriority(os.PRIO_PROCESS, 0, -20)
         except PermissionError:
             print("loop: priority not raised (not permitted)")
     print(f"corner: {corner.name}, {corner.vdd} V")

@@ -34,7 +34,7 @@ def tuning_curves(run):
     axes.axhspan(4.70, 4.90, color="0.85", zorder=0)
     axes.set_xlabel("band code")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title("osc bench, schematic bank: vctrl 0.45 V dotted, 0.85 V solid, 1.25 V dashed", fontsize=9)
+    axes.set_title("osc bench, extracted bank: vctrl 0.45 V dotted, 0.85 V solid, 1.25 V dashed", fontsize=9)
     axes.legend()
     figure.tight_layout()
     figure.savefig(PLOTS / "tuning_curves.png")

@@ -254,8 +254,8 @@ test named in the last column shows the repair.
        at about 0.7 ps every ten cycles.
      - erodes a margin
      - Not repaired yet; the part that loses gain is not found.
-     - settle_drift, lock_settle at slow and model_agreement (pending); design note on
-       the probe's history
+     - settle_drift, step_placed and model_agreement (pending; lock_settle met at every
+       corner in run 12); design note on the probe's history
    * - L-13
      - The first extraction of the bank put 199 fF across the tank at code 0 against
        about 113 fF with the schematic's estimates, and cut a unit's step from 16.7 to

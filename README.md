@@ -59,10 +59,11 @@ fitted to block simulations made in the same run at that corner.
 | 9 | `bash .ci/run` with CI=true and an empty HOME in a clean clone of commit 95bea12: every figure as in runs 3 and 8, and a SIGNOFF FAIL only for the pending row of the stretch row relock_stretch, under which nothing fails (removed since) |
 | 10 | `signoff sim signoff/odilc.toml osc` at tt, slow and fast on the tree of commit af4e0ab (extracted bank, fixed tank MIM 8.4 um), and `signoff sim signoff/bank.toml bank` at the three corners on the bank of commit f7db479; the first extraction's figures (commit dc8d842) are in the design note on the extracted range |
 | 11 | `signoff sim signoff/odilc.toml` of the model bench at tt, slow and fast and of the loop bench at slow and fast, on the tree of commit af4e0ab |
+| 12 | `bash .ci/run` with CI=true and an empty HOME in a clean clone of commit 59a328f: the bank's configuration SIGNOFF PASS, and odilc's SIGNOFF FAIL only for step_placed at tt (4.80 ps, pending since) |
 
-Run 9 repeated every figure of the next table exactly. Run 3's osc, spur and divider figures still
-hold, because those benches and their cells have not changed since. Run 5's block figures hold for every block bench but release,
-which run 8 ran again with the detector's input inverters.
+Run 12 repeated the figures of runs 10 and 11. The divider bench holds no bank, so
+its figures are those of run 3 again. Run 5's block figures hold for every block bench but
+release, which run 8 ran again with the detector's input inverters, and run 12 repeated them.
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
@@ -74,25 +75,25 @@ which run 8 ran again with the detector's input inverters.
 | osc_startup (ns) | at most 53 | 35.1 | 34.5 | 33.8 | osc bench, extracted bank, run 10 |
 | step_uniformity (%) | at most 10 | 1.72 | 1.72 | 1.72 | bank bench, extracted, run 10 |
 | bank.area_um2 (reported) | | 18,417 | | | bank configuration's lvs, run 10 |
-| bandwidth (MHz, at 4.70 / 4.80 / 4.90 GHz) | 2.1 to 3.9 | 2.95 / 2.76 / 2.95 | 2.92 / 2.82 / 2.89 | 2.83 / 2.81 / 2.91 | model bench, run 8 |
-| phase_margin (deg) | at least 55 | 59.0 | 59.1 | 57.5 | model bench, run 8 |
-| relock (us) | at most 2.0 at slow | 1.65 | 1.97 | 1.26 | model bench, run 8 |
-| temp_drift (mV) | at least 25 | -731 | -312 | -1571 | model bench, run 8: unmet, pending |
-| jitter (ps rms, estimate from device noise) | at most 1.5 | 0.637 | 0.847 | 0.518 | model bench, run 8 |
-| ref_spur (dBc, 8 seeds) | at most -42 | -91.5 to -80.7 | -102.8 to -80.5 | -90.8 to -82.2 | spur bench, schematic, run 3 |
-| quadrature (deg, worst of 10 seeds) | at most 3 | 2.432 | 2.912 | 1.731 | divider bench, schematic, run 3 |
-| duty_cycle (%, 10 seeds and 4 phases) | 48 to 52 | 49.02 to 50.13 | 50.19 to 51.61 | 48.25 to 49.09 | divider bench, schematic, run 3 |
-| lock_tt (ps) | at most 1.16 | 0.732 | | | whole transistor deck, schematic, run 8 |
-| lock_frequency (GHz) | 4.7995 to 4.8005 | 4.80006 | | | whole transistor deck, schematic, run 8 |
-| power (mW) | at most 36 | 25.06 | | | whole transistor deck, schematic, run 8 |
-| wake_quiet (mV) | at most 3 | 0.714 | | | whole transistor deck, schematic, run 8 |
-| step_placed (ps from 30) | at most 3 | 1.95 | | | whole transistor deck, schematic, run 8 |
-| lock_settle (ps) | at most 1.16 | 0.542 | 1.242 | 0.074 | settling run, schematic, run 8: unmet at slow, pending |
-| settle_drift (ps) | at most 1.16 | 1.85 (settling), 2.89 (whole) | 4.32 | 0.16 | loop bench, schematic, run 8: unmet at tt and slow, pending |
-| settle_step_placed (ps from 30) | at most 3 | 0.20 | 1.36 | 0.83 | settling run, schematic, run 8 |
-| lock_count | 32 | 32 on every edge | 32 | 32 | whole deck's probe, schematic, run 8 |
-| lock_sign | 1 | 1 | 1 | 1 | whole deck's probe, schematic, run 8 |
-| model_agreement (%) | at most 20 | 75.6 (whole), 10.5 (settling) | 34.2 | 12.6 | loop bench against the model, schematic, run 8: unmet at tt and slow, pending |
+| bandwidth (MHz, at 4.70 / 4.80 / 4.90 GHz) | 2.1 to 3.9 | 2.86 / 2.75 / 2.93 | 2.90 / 2.81 / 2.86 | 2.87 / 2.90 / 2.91 | model bench, extracted bank, run 12 |
+| phase_margin (deg) | at least 55 | 59.5 | 58.8 | 58.3 | model bench, extracted bank, run 12 |
+| relock (us) | at most 2.0 at slow | 1.65 | 1.97 | 1.26 | model bench, extracted bank, run 12 |
+| temp_drift (mV) | at least 25 | -762 | -459 | -1318 | model bench, extracted bank, run 12: unmet, pending |
+| jitter (ps rms, estimate from device noise) | at most 1.5 | 0.636 | 0.843 | 0.520 | model bench, extracted bank, run 12 |
+| ref_spur (dBc, 8 seeds) | at most -42 | -91.8 to -81.0 | -103.0 to -80.8 | -91.1 to -82.5 | spur bench, extracted bank, run 12 |
+| quadrature (deg, worst of 10 seeds) | at most 3 | 2.432 | 2.912 | 1.731 | divider bench, schematic, runs 3 and 12 |
+| duty_cycle (%, 10 seeds and 4 phases) | 48 to 52 | 49.02 to 50.13 | 50.19 to 51.61 | 48.25 to 49.09 | divider bench, schematic, runs 3 and 12 |
+| lock_tt (ps) | at most 1.16 | 1.119 | | | whole transistor deck, extracted bank, run 12 |
+| lock_frequency (GHz) | 4.7995 to 4.8005 | 4.80009 | | | whole transistor deck, extracted bank, run 12 |
+| power (mW) | at most 36 | 25.06 | | | whole transistor deck, extracted bank, run 12 |
+| wake_quiet (mV) | at most 3 | 0.708 | | | whole transistor deck, extracted bank, run 12 |
+| step_placed (ps from 30) | at most 3 | 4.80 | | | whole transistor deck, extracted bank, run 12: unmet, pending |
+| lock_settle (ps) | at most 1.16 | 0.548 | 0.476 | 0.082 | settling run, extracted bank, run 12 |
+| settle_drift (ps) | at most 1.16 | 1.88 (settling), 4.13 (whole) | 2.22 | 0.16 | loop bench, extracted bank, run 12: unmet at tt and slow, pending |
+| settle_step_placed (ps from 30) | at most 3 | 0.44 | 0.88 | 0.81 | settling run, extracted bank, run 12 |
+| lock_count | 32 | 32 on every edge | 32 | 32 | whole deck's probe, extracted bank, run 12 |
+| lock_sign | 1 | 1 | 1 | 1 | whole deck's probe, extracted bank, run 12 |
+| model_agreement (%) | at most 20 | 83.6 (whole), 17.0 (settling) | 24.2 | 14.1 | loop bench against the model, extracted bank, run 12: unmet at tt and slow, pending |
 | logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0 failures, 31 cases, 0 unknown | | | logic bench (`signoff sim ... logic`, final RTL) |
 
 The block benches' own rows (pfd skew, pulse, reset delay, zero-error charge and gain;
@@ -115,19 +116,23 @@ and fast in run 5, all 54 of them. The figures that matter most for the loop:
 The detector's flip-flops fire later on a slower clock edge, so the loop used to settle
 where the feedback edge, slower from tspc16, came early: -9.4 ps at tt in the whole deck.
 Both detector inputs are now rebuilt beside the detector by the same clkinv_2 and
-clkinv_4. In run 8 the whole deck at tt started from band 8 at a preset vctrl of 0.9087 V
-(4.80028 GHz by its pump-off pre-runs, gain -203.2 MHz/V, pump code 3). Its probe put the
-static error at -0.26 ps, the step landed 28.05 ps from the final mean, and the loop
-settled at +1.68 ps with a spread of 0.73 ps over its last ten cycles. The same probe is
+clkinv_4. In run 12 the whole deck at tt started from band 7 at a preset vctrl of 0.7960 V
+(4.800019 GHz by its pump-off pre-runs, gain -198.6 MHz/V, pump code 3). Its probe put the
+static error at -0.69 ps, and the step's first comparison came 29.28 ps, as placed. The
+error then fell far more slowly than the model's (doc/plots/lock_transient.png), with no
+undershoot, and was still falling when the run ended: the final mean was +4.08 ps, so the
+step measured from it is 25.20 ps (step_placed misses by 4.80 ps), and the
+spread over the last ten cycles is 1.119 ps. In run 8, on the schematic bank at a 4 ps
+step, the same run ended at +1.68 ps with a spread of 0.73 ps. The same probe is
 the lock_count and lock_sign run at every corner: ten reference cycles of the whole deck
 from the lock voltage, 32 tank cycles on every feedback edge, and each comparison within
 30 ps of the static error moving vctrl the correcting way.
 
-The settling run holds vctrl at the whole deck's lock voltage, which at slow is 0.684 V
-against 0.811 V for the oscillator alone (design note osc-bench-tank-load). There, and at
-tt, the error undershoots its lock point after the step and creeps back at about 0.7 ps
-every ten cycles, so settle_drift, lock_settle at slow and the model comparison miss
-(design note loop-probe-history).
+The settling run holds vctrl at the whole deck's lock voltage, which now lies within
+about 30 mV of the oscillator alone's (10 mV at tt), since the oscillator decks carry the top level's tank
+wiring. At tt and slow the error undershoots its lock point after the step and creeps back
+at about 0.7 ps every ten cycles, so settle_drift, step_placed and the model comparison miss
+(design note loop-probe-history). lock_settle is now met at every corner.
 
 Relock at slow is computed from the release window at slow (+256.9 ps worst in the release
 bench, 20 ps steps in the model bench's own run), the precharge error (0.57 mV) and the
@@ -157,12 +162,13 @@ stood at 00:53 UTC).
 its total CPU at the end.
 
 CI's time is set by the loop bench at tt, whose whole transistor deck runs 0.7 us at a
-4 ps step after its pre-runs and static-error probe, beside the settling run: 84 minutes
-of CPU in run 8 and 95 in run 9, where it shared the machine. signoff queues its jobs in the order of the limits file's rows, which
-puts the loop bench behind the sampled spur and divider benches, so `make test` gives
-signoff four jobs a core and the loop bench raises its own priority at tt where it may
-(root, as in CI). Run 9 took 5977 s of wall time and 364 minutes of CPU on this 8-core
-machine. That is over the
+5 ps step after its pre-runs and static-error probe, beside the settling run (the 0.7 us
+run alone took 3563 s of analysis in run 12). signoff queues its jobs in the order of the
+limits file's rows, which puts the loop bench behind the sampled spur and divider benches,
+so `make test` gives signoff four jobs a core and the loop bench raises its own priority at
+tt where it may (root, as in CI), now to the highest, because at -5 its runs still shared a
+core (design note ci-cpu). Run 12 took 6030 s of wall time and 486 minutes of CPU on this
+8-core machine (run 9: 5977 s and 364 minutes). That is over the
 30-minute aim, because the whole deck alone takes over an hour of CPU, and CI's total CPU
 is over the 160 minutes in which a two-core machine would finish (signoff/pending,
 ci_cpu, and design note ci-cpu).
@@ -197,11 +203,11 @@ is not built, each with its reason, and CI prints it. In short:
 - temp_drift is unmet at every corner. The varactor's step now holds still, but the tail
   current from vrbias rises about 60 % from -40 to 125 °C and moves the tank about 108 MHz.
 - After a phase step the transistor loop undershoots its lock point and creeps back over
-  several hundred ns, so settle_drift (tt and slow), lock_settle (slow) and
+  several hundred ns, so settle_drift (tt and slow), step_placed (tt) and
   model_agreement (tt and slow) miss. Holding the pump's trim still does not remove the
   creep. The detector and pump's gain is about three times lower from -9 to -3.5 ps, where
   the undershoot lands, and which part loses it is not found yet.
-- The whole deck's static error at slow (-14.5 ps by its probe) is not yet trusted.
+- The whole deck's static error at slow (-12.9 ps by its probe) is not yet trusted.
 - The OpenROAD flow of the control logic, a transistor run of the standby and wake
   sequence, and the datasheet are not built.
 - Some blocks miss at the crossings (pfd skew, the DAC's park switch and tspc16 at

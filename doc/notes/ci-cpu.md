@@ -75,3 +75,9 @@ The whole deck's maximum step is now 5 ps. Alone on the machine the same tune ru
 ((2 pi f h)^2 / 12 is 0.12 % at 4 ps and 0.19 % at 5 ps). The deck finds its own lock
 voltage from its pump-off runs, and the settling run's oscillator is moved there, so no
 figure of the loop depends on this offset.
+
+In run 12 (CI of commit 59a328f) the loop bench at tt still shared its core at priority -5:
+its 16 ns tune run took 146 s of analysis against 51 s alone, and its three 31 ns start
+runs 202 to 268 s. It now asks for priority -20. Run 12 took 6030 s of wall time and 486
+minutes of CPU; the 0.7 us run took 3563 s of analysis (4219 s at 4 ps on the schematic
+bank in run 9).

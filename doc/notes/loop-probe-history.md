@@ -78,3 +78,15 @@ switching at once), with the pump's branch currents as the static-error decks re
 With the matched detector inputs the steps landed within 3 ps at every corner in run 8
 (1.95 ps whole deck at tt, 0.20 / 1.36 / 0.83 ps settling runs at tt / slow / fast), so
 step_placed and settle_step_placed are met.
+
+## On the extracted bank (run 12)
+
+With the extracted bank, the re-centred tank and the 5 ps step, the whole deck at tt
+started at band 7 and 0.7960 V. Its probe read -0.69 ps, and the step's first comparison
+came 29.28 ps after it, as placed. The error then fell far more slowly than the model's,
+with no undershoot (doc/plots/lock_transient.png, drawn from that run): the final mean after 0.7 us was
++4.08 ps with 4.13 ps still to go by the last two ten-cycle windows (settle_drift), and
+the spread over the last ten cycles 1.119 ps against the 1.16 ps of lock_tt. step_placed,
+taken from the final mean, misses by 4.80 ps. The settling run at slow improved (lock_settle
+0.476 ps against 1.242 ps in run 8, settle_drift 2.22 against 4.32 ps). Which of the three
+changes grew the whole deck's tail was not separated.

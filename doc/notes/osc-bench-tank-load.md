@@ -30,3 +30,8 @@ settling run's oscillator is moved there.
 
 The wiring goes into every oscillator deck together with the extracted bank, whose
 layout sets the bank's part of this load. Until then the osc rows read up to 0.5 % high.
+
+The three capacitors are now in the osc, settling-fit, spur and jitter oscillator decks, and
+the bank is its extraction. In run 12 of the README the whole deck's lock voltage lay 9.5 mV
+from the oscillator alone's at tt (0.7960 against 0.8055 V) and 30 mV at fast (0.8829
+against 0.9129 V).
