@@ -94,7 +94,7 @@ release, which run 8 ran again with the detector's input inverters, and run 12 r
 | lock_count | 32 | 32 on every edge | 32 | 32 | whole deck's probe, extracted bank, run 12 |
 | lock_sign | 1 | 1 | 1 | 1 | whole deck's probe, extracted bank, run 12 |
 | model_agreement (%) | at most 20 | 83.6 (whole), 17.0 (settling) | 24.2 | 14.1 | loop bench against the model, extracted bank, run 12: unmet at tt and slow, pending |
-| logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0 failures, 31 cases, 0 unknown | | | logic bench (`signoff sim ... logic`, final RTL) |
+| logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0 failures, 31 cases, 0 unknown | | | logic bench, RTL in Icarus around the plant model, run 12 |
 
 The block benches' own rows (pfd skew, pulse, reset delay, zero-error charge and gain;
 pump current, mismatch, replica and dump offsets, trim headroom and wake; bias tracking,
