@@ -36,17 +36,21 @@ $(VENV)/.done: requirements.txt
 	$(VENV)/bin/pip install --no-cache-dir -q -r requirements.txt
 	touch $@
 
-# typical-corner benches, one signoff sim each, then the table of their figures
+# typical-corner benches, one signoff sim each, then the table of their figures. The CPU
+# minutes printed before each come from run 12 of the README at tt.
+BENCH_MINUTES := osc:10 divider:7 model:32 loop:95
+
 benches: netlists layout venv
 	@mkdir -p build/results
 	@for bench in $(BENCHES); do \
-	  echo "bench $$bench at tt"; \
-	  signoff sim $(CONFIG) $$bench --corner tt > build/results/$$bench.tt.txt 2>&1; \
-	  echo "exit $$?" >> build/results/$$bench.tt.txt; \
+	  minutes=$$(echo "$(BENCH_MINUTES)" | tr ' ' '\n' | sed -n "s/^$$bench://p"); \
+	  echo "bench $$bench at tt: about $$minutes minutes of CPU, log in build/results/$$bench.tt.txt"; \
+	  { signoff sim $(CONFIG) $$bench --corner tt 2>&1; echo "exit $$?"; } > build/results/$$bench.tt.txt; \
+	  tail -n 1 build/results/$$bench.tt.txt; \
 	done
 
 table:
-	@tclsh benches/table.tcl build/results $(BENCHES)
+	@tclsh benches/table.tcl build/results signoff/odilc.limits.toml signoff/pending $(BENCHES)
 
 # the control logic: Yosys must read it whole, then its cocotb bench and reset test
 logic: venv
@@ -59,10 +63,14 @@ pytest: venv
 signoff: netlists layout venv
 	signoff run $(CONFIG)
 
-# band map from the model; tuning curves and lock transient from the last signoff run's folders
+# band map from the model; tuning curves, lock transient and phase noise from a signoff run's
+# folders (RUN, the last run by default)
+RUN ?= build/signoff/odilc/spec
+
 plots: venv layout
 	$(PYTHON) model/plot_band.py
-	$(PYTHON) benches/plot_results.py
+	$(PYTHON) benches/plot_results.py $(RUN)
+	$(PYTHON) model/plot_noise.py $(RUN)/model/tt/jitter --prefix jitter_4.80 --name "model bench at tt, 4.80 GHz, extracted bank"
 	$(PYTHON_EXE) layout/plot.py build/layout/bank.gds doc/plots/bank_layout.png
 
 # every configuration in signoff/, the locked limits files aside. odilc's runs in front with

@@ -37,10 +37,9 @@ T_SETTLE = 1.0e-6
 VCTRL_AVERAGE = 1e-9
 
 # whole-deck pre-runs: at the oscillator-alone lock voltage, then start runs towards lock
-# until one is within the tolerance; the last two points give the lock voltage, by
-# interpolation or an extension of at most REACH_V
+# until one is within the tolerance, each step at most LARGEST_STEP_V
 LARGEST_STEP_V = 0.25
-REACH_V = 0.03
+MIN_SECANT_V = 0.01
 EXTRA_POINTS = 1
 FREQUENCY_TOLERANCE = 0.5e6
 WINDOW_V = (0.3, 1.4)
@@ -254,27 +253,33 @@ def whole_start(corner, centre, kvco_guess):
     """Lock voltage and gain of the whole deck from pump-off runs, and the start run at that voltage.
 
     A short run at the oscillator-alone lock voltage gives the whole deck's offset, and
-    start runs follow the last two points towards lock. The release error cannot be moved
-    from one preset to another (the tank's phase at the release depends on its start-up),
-    so the long runs start from the last start run's own preset.
+    start runs then step towards lock. The release error cannot be moved from one preset to
+    another (the tank's phase at the release depends on its start-up), so the long runs
+    start from the last start run's own preset.
     """
     wave = corner.whole("tune0", T_TUNE, centre, 0)
-    volts, freqs = [centre], [wave.frequency(t_start=8e-9)]
-    print(f"tune0: {freqs[0] / 1e9:.6f} GHz at {centre:.4f} V")
-    guess = centre + (F_LOCK - freqs[0]) / kvco_guess
+    f_tune = wave.frequency(t_start=8e-9)
+    print(f"tune0: {f_tune / 1e9:.6f} GHz at {centre:.4f} V")
+
+    # The tune run is measured before the release and reads about 2 MHz apart from the start
+    # runs at the same voltage, so only start runs enter the secant, and the oscillator fit's
+    # slope stands in while the last two start runs lie closer than MIN_SECANT_V.
+    slope = kvco_guess
+    guess = centre + (F_LOCK - f_tune) / slope
+    volts, freqs = [], []
     for k in range(EXTRA_POINTS + 2):
         if not WINDOW_V[0] <= guess <= WINDOW_V[1]:
             raise RuntimeError(f"band {corner.band} needs vctrl near {guess:.3f} V for {F_LOCK / 1e9} GHz")
         start = Start(corner, f"start{k}", guess)
         volts.append(guess)
         freqs.append(start.f_free)
-        kvco = (freqs[-1] - freqs[-2]) / (volts[-1] - volts[-2])
+        if len(volts) > 1 and abs(volts[-1] - volts[-2]) >= MIN_SECANT_V:
+            secant = (freqs[-1] - freqs[-2]) / (volts[-1] - volts[-2])
+            if np.sign(secant) == np.sign(kvco_guess):
+                slope = secant
         if abs(start.f_free - F_LOCK) <= FREQUENCY_TOLERANCE:
-            return start, kvco
-        try:
-            guess = lockrun.lock_point(volts[-2:], freqs[-2:], F_LOCK, reach=REACH_V)[0]
-        except ValueError:
-            guess = lockrun.next_point(volts[-2:], freqs[-2:], F_LOCK, LARGEST_STEP_V)
+            return start, slope
+        guess = volts[-1] + float(np.clip((F_LOCK - start.f_free) / slope, -LARGEST_STEP_V, LARGEST_STEP_V))
     raise RuntimeError(f"no preset within {FREQUENCY_TOLERANCE / 1e6:g} MHz of {F_LOCK / 1e9} GHz "
                        f"after {EXTRA_POINTS + 2} start runs")
 

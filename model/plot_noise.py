@@ -50,7 +50,7 @@ def draw(folder, output, run_name, prefix="jitter"):
     ax.set_xlabel("offset frequency (Hz)")
     ax.set_ylabel("L(f) at 2.4 GHz (dBc/Hz)")
     ax.set_ylim(max(np.min(table["total"]) - 40, -200), np.max(table["total"]) + 10)
-    ax.set_title(f"{run_name}: {figures['jitter_ps']:.3f} ps rms, 10 kHz to 30 MHz (estimate)", fontsize=9)
+    ax.set_title(f"{run_name}: {figures['jitter_ps']:.3f} ps rms, 10 kHz to 30 MHz (estimate)", fontsize=8)
     ax.grid(True, which="both", linewidth=0.3)
     ax.legend(fontsize=7, loc="lower left")
     fig.tight_layout()
@@ -62,9 +62,10 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("folder", type=Path, help="run folder of a jitter estimate")
     parser.add_argument("--name", required=True, help="the run, for the title (for example 'jitter bench, slow')")
+    parser.add_argument("--prefix", default="jitter", help="the estimate's file prefix (for example jitter_4.80)")
     parser.add_argument("--output", type=Path, default=ROOT / "doc" / "plots" / "phase_noise.png")
     args = parser.parse_args()
-    draw(args.folder, args.output, args.name)
+    draw(args.folder, args.output, args.name, args.prefix)
     return 0
 
 
