@@ -102,7 +102,7 @@ def bits(code, width):
 # pump
 
 def pump_noise(folder, vdd, code, lock_v):
-    """Output current noise with both units on, and each side's current, at the lock voltage."""
+    """Output current noise with both units on and with both off, and each side's current, at the lock voltage."""
     c3, c2, c1, c0 = bits(code, 4)
     text = head("odilc pump noise at lock") + f"""
 vdd vdd 0 {{vdd}}
@@ -154,6 +154,13 @@ noise v(sense) vout dec 1 {DEVICES_AT:g} {10 * DEVICES_AT:g} 1
 setplot previous
 set filetype=ascii
 write pump_devices.raw
+alter vup dc=0
+alter vupb dc={vdd}
+alter vdn dc=0
+alter vdnb dc={vdd}
+noise v(sense) vout dec 10 {NOISE_FROM:g} {NOISE_TO:g}
+setplot previous
+wrdata pump_off_noise.txt onoise_spectrum
 quit
 .endc
 .end
@@ -161,11 +168,14 @@ quit
     log = run(folder, "jitter_pump", text)
     values = echoed(log, ["i_source", "i_sink", "i_bias"])
     freq, psd = spectrum(folder / "pump_noise.txt")
+    off_freq, off_psd = spectrum(folder / "pump_off_noise.txt")
+    if off_freq.shape != freq.shape or not np.allclose(off_freq, freq):
+        raise RuntimeError("the pump's on and off noise runs have different frequencies")
     devices = device_shares(folder / "pump_devices.raw")
     (folder / "pump_devices.txt").write_text(
         f"# share of the pump's output noise at {DEVICES_AT:g} Hz, percent\n"
         + "".join(f"{name} {share:.2f}\n" for name, share in devices))
-    return values, freq, psd
+    return values, freq, psd, off_psd
 
 
 def device_shares(path):
@@ -590,7 +600,7 @@ class DeviceNoise:
         """Jitter at 2.4 GHz with each source's share; writes NAME_figures.txt and NAME_phase_noise.txt."""
         if code is None:
             code = pump_code_of(loop_model, self.vdd)
-        pump, pump_freq, pump_psd = self.pump(code)
+        pump, pump_freq, pump_psd, pump_off_psd = self.pump(code)
         edges, gates = self.edges, self.edge_gates
 
         # detector: reset pulse, static offset from the pump's mismatch, dead zone
@@ -607,7 +617,10 @@ class DeviceNoise:
 
         sources = {
             "ref": ("reference", noise.crystal(GRID, XO_FLOOR_DBC, XO_CORNER_HZ)),
-            "pump": ("pump", share * noise.resample(pump_freq, pump_psd, GRID)),
+            # the units reach the output for a share of each period; between pulses only the
+            # off state's noise does, which the replica's path through its capacitor can set
+            "pump": ("pump", share * noise.resample(pump_freq, pump_psd, GRID)
+                     + (1 - share) * noise.resample(pump_freq, pump_off_psd, GRID)),
             "r1": ("control", noise.resample(*self.lpf, GRID)),
             "divider": ("reference", noise.edge_jitter(GRID, edge_sigma, F_REF)),
             "osc": ("oscillator", self.osc_psd),

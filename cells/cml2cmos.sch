@@ -48,135 +48,135 @@ T {1k: 0.6 V swing} 480 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 840 220 0 0 {name=C20 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 190 0 1 {name=l23 lab=gp}
 C {devices/lab_pin.sym} 840 250 0 1 {name=l24 lab=ap}
-T {100 fF: 4x the inverter gate} 900 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 220 0 0 {name=R20 W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
+T {100 fF: 2x the inverter gate; more load here costs cmldiv its margin at ff and 125 C} 900 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1260 220 0 0 {name=R20 W=0.35 L=15 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1260 190 0 1 {name=l25 lab=gp}
 C {devices/lab_pin.sym} 1260 250 0 1 {name=l26 lab=xn}
 C {devices/lab_pin.sym} 1240 220 0 0 {name=l27 lab=vss}
-T {31k: input held at the trip point} 1320 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 440 0 0 {name=M20 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {16k: input held at the trip point, 2.4 ns with C20} 1320 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 440 0 0 {name=M20 L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 410 0 1 {name=l28 lab=xn}
 C {devices/lab_pin.sym} -20 440 0 0 {name=l29 lab=gp}
 C {devices/lab_pin.sym} 20 470 0 1 {name=l30 lab=vdd}
 C {devices/lab_pin.sym} 20 440 0 1 {name=l31 lab=vdd}
-T {self-biased, slices at its own trip} 60 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 440 0 0 {name=M21 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W 12u: self-biased at its own trip; its Vt offset is the largest quadrature term} 60 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 440 0 0 {name=M21 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 410 0 1 {name=l32 lab=xn}
 C {devices/lab_pin.sym} 400 440 0 0 {name=l33 lab=gp}
 C {devices/lab_pin.sym} 440 470 0 1 {name=l34 lab=vss}
 C {devices/lab_pin.sym} 440 440 0 1 {name=l35 lab=vss}
-T {self-biased, slices at its own trip} 480 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 440 0 0 {name=C21 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+T {W 6u: self-biased at its own trip; its Vt offset is the largest quadrature term} 480 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 440 0 0 {name=C21 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 410 0 1 {name=l36 lab=hn}
 C {devices/lab_pin.sym} 840 470 0 1 {name=l37 lab=xn}
-T {100 fF: the next trip offset drops out} 900 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 440 0 0 {name=R21 W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
+T {200 fF: the next trip offset drops out} 900 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1260 440 0 0 {name=R21 W=0.35 L=15 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1260 410 0 1 {name=l38 lab=hn}
 C {devices/lab_pin.sym} 1260 470 0 1 {name=l39 lab=yp}
 C {devices/lab_pin.sym} 1240 440 0 0 {name=l40 lab=vss}
-T {31k: input held at the trip point} 1320 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 660 0 0 {name=M22 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {16k: input held at the trip point, 4 ns with C21} 1320 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 660 0 0 {name=M22 L=0.15 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 630 0 1 {name=l41 lab=yp}
 C {devices/lab_pin.sym} -20 660 0 0 {name=l42 lab=hn}
 C {devices/lab_pin.sym} 20 690 0 1 {name=l43 lab=vdd}
 C {devices/lab_pin.sym} 20 660 0 1 {name=l44 lab=vdd}
-T {self-biased gain stage} 60 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 660 0 0 {name=M23 L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W 20u: self-biased gain stage, area for quadrature} 60 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 660 0 0 {name=M23 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 630 0 1 {name=l45 lab=yp}
 C {devices/lab_pin.sym} 400 660 0 0 {name=l46 lab=hn}
 C {devices/lab_pin.sym} 440 690 0 1 {name=l47 lab=vss}
 C {devices/lab_pin.sym} 440 660 0 1 {name=l48 lab=vss}
-T {self-biased gain stage} 480 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 660 0 0 {name=M24 L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W 10u: self-biased gain stage, area for quadrature} 480 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 660 0 0 {name=M24 L=0.15 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 630 0 1 {name=l49 lab=zn}
 C {devices/lab_pin.sym} 820 660 0 0 {name=l50 lab=yp}
 C {devices/lab_pin.sym} 860 690 0 1 {name=l51 lab=vdd}
 C {devices/lab_pin.sym} 860 660 0 1 {name=l52 lab=vdd}
-T {predriver, fan-out 2} 900 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 660 0 0 {name=M25 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W 24u: predriver, area for quadrature} 900 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 660 0 0 {name=M25 L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 630 0 1 {name=l53 lab=zn}
 C {devices/lab_pin.sym} 1240 660 0 0 {name=l54 lab=yp}
 C {devices/lab_pin.sym} 1280 690 0 1 {name=l55 lab=vss}
 C {devices/lab_pin.sym} 1280 660 0 1 {name=l56 lab=vss}
-T {predriver, fan-out 2} 1320 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 880 0 0 {name=M26 L=0.15 W=26.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W 12u: predriver, area for quadrature} 1320 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 880 0 0 {name=M26 L=0.15 W=28 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 850 0 1 {name=l57 lab=out}
 C {devices/lab_pin.sym} -20 880 0 0 {name=l58 lab=zn}
 C {devices/lab_pin.sym} 20 910 0 1 {name=l59 lab=vdd}
 C {devices/lab_pin.sym} 20 880 0 1 {name=l60 lab=vdd}
-T {drives 80 fF: P/N 2.6 centres duty over corners} 60 920 0 0 0.2 0.2 {}
+T {drives 80 fF: P/N 2.8 centres duty over corners} 60 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 880 0 0 {name=M27 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 850 0 1 {name=l61 lab=out}
 C {devices/lab_pin.sym} 400 880 0 0 {name=l62 lab=zn}
 C {devices/lab_pin.sym} 440 910 0 1 {name=l63 lab=vss}
 C {devices/lab_pin.sym} 440 880 0 1 {name=l64 lab=vss}
-T {drives 80 fF: P/N 2.6 centres duty over corners} 480 920 0 0 0.2 0.2 {}
+T {drives 80 fF: P/N 2.8 centres duty over corners} 480 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 840 880 0 0 {name=C40 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 850 0 1 {name=l65 lab=gn}
 C {devices/lab_pin.sym} 840 910 0 1 {name=l66 lab=an}
-T {100 fF: 4x the inverter gate} 900 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 880 0 0 {name=R40 W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
+T {100 fF: 2x the inverter gate; more load here costs cmldiv its margin at ff and 125 C} 900 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1260 880 0 0 {name=R40 W=0.35 L=15 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1260 850 0 1 {name=l67 lab=gn}
 C {devices/lab_pin.sym} 1260 910 0 1 {name=l68 lab=xp}
 C {devices/lab_pin.sym} 1240 880 0 0 {name=l69 lab=vss}
-T {31k: input held at the trip point} 1320 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1100 0 0 {name=M40 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {16k: input held at the trip point, 2.4 ns with C40} 1320 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1100 0 0 {name=M40 L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1070 0 1 {name=l70 lab=xp}
 C {devices/lab_pin.sym} -20 1100 0 0 {name=l71 lab=gn}
 C {devices/lab_pin.sym} 20 1130 0 1 {name=l72 lab=vdd}
 C {devices/lab_pin.sym} 20 1100 0 1 {name=l73 lab=vdd}
-T {self-biased, slices at its own trip} 60 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 1100 0 0 {name=M41 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W 12u: self-biased at its own trip; its Vt offset is the largest quadrature term} 60 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 1100 0 0 {name=M41 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 1070 0 1 {name=l74 lab=xp}
 C {devices/lab_pin.sym} 400 1100 0 0 {name=l75 lab=gn}
 C {devices/lab_pin.sym} 440 1130 0 1 {name=l76 lab=vss}
 C {devices/lab_pin.sym} 440 1100 0 1 {name=l77 lab=vss}
-T {self-biased, slices at its own trip} 480 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 840 1100 0 0 {name=C41 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+T {W 6u: self-biased at its own trip; its Vt offset is the largest quadrature term} 480 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 840 1100 0 0 {name=C41 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 840 1070 0 1 {name=l78 lab=hp}
 C {devices/lab_pin.sym} 840 1130 0 1 {name=l79 lab=xp}
-T {100 fF: the next trip offset drops out} 900 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1260 1100 0 0 {name=R41 W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
+T {200 fF: the next trip offset drops out} 900 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1260 1100 0 0 {name=R41 W=0.35 L=15 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1260 1070 0 1 {name=l80 lab=hp}
 C {devices/lab_pin.sym} 1260 1130 0 1 {name=l81 lab=yn}
 C {devices/lab_pin.sym} 1240 1100 0 0 {name=l82 lab=vss}
-T {31k: input held at the trip point} 1320 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1320 0 0 {name=M42 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {16k: input held at the trip point, 4 ns with C41} 1320 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1320 0 0 {name=M42 L=0.15 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1290 0 1 {name=l83 lab=yn}
 C {devices/lab_pin.sym} -20 1320 0 0 {name=l84 lab=hp}
 C {devices/lab_pin.sym} 20 1350 0 1 {name=l85 lab=vdd}
 C {devices/lab_pin.sym} 20 1320 0 1 {name=l86 lab=vdd}
-T {self-biased gain stage} 60 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 1320 0 0 {name=M43 L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W 20u: self-biased gain stage, area for quadrature} 60 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 1320 0 0 {name=M43 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 1290 0 1 {name=l87 lab=yn}
 C {devices/lab_pin.sym} 400 1320 0 0 {name=l88 lab=hp}
 C {devices/lab_pin.sym} 440 1350 0 1 {name=l89 lab=vss}
 C {devices/lab_pin.sym} 440 1320 0 1 {name=l90 lab=vss}
-T {self-biased gain stage} 480 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 1320 0 0 {name=M44 L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W 10u: self-biased gain stage, area for quadrature} 480 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 1320 0 0 {name=M44 L=0.15 W=24 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 1290 0 1 {name=l91 lab=zp}
 C {devices/lab_pin.sym} 820 1320 0 0 {name=l92 lab=yn}
 C {devices/lab_pin.sym} 860 1350 0 1 {name=l93 lab=vdd}
 C {devices/lab_pin.sym} 860 1320 0 1 {name=l94 lab=vdd}
-T {predriver, fan-out 2} 900 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 1320 0 0 {name=M45 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {W 24u: predriver, area for quadrature} 900 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 1320 0 0 {name=M45 L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1280 1290 0 1 {name=l95 lab=zp}
 C {devices/lab_pin.sym} 1240 1320 0 0 {name=l96 lab=yn}
 C {devices/lab_pin.sym} 1280 1350 0 1 {name=l97 lab=vss}
 C {devices/lab_pin.sym} 1280 1320 0 1 {name=l98 lab=vss}
-T {predriver, fan-out 2} 1320 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1540 0 0 {name=M46 L=0.15 W=26.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {W 12u: predriver, area for quadrature} 1320 1360 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1540 0 0 {name=M46 L=0.15 W=28 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1510 0 1 {name=l99 lab=outb}
 C {devices/lab_pin.sym} -20 1540 0 0 {name=l100 lab=zp}
 C {devices/lab_pin.sym} 20 1570 0 1 {name=l101 lab=vdd}
 C {devices/lab_pin.sym} 20 1540 0 1 {name=l102 lab=vdd}
-T {drives 80 fF: P/N 2.6 centres duty over corners} 60 1580 0 0 0.2 0.2 {}
+T {drives 80 fF: P/N 2.8 centres duty over corners} 60 1580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 1540 0 0 {name=M47 L=0.15 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 1510 0 1 {name=l103 lab=outb}
 C {devices/lab_pin.sym} 400 1540 0 0 {name=l104 lab=zp}
 C {devices/lab_pin.sym} 440 1570 0 1 {name=l105 lab=vss}
 C {devices/lab_pin.sym} 440 1540 0 1 {name=l106 lab=vss}
-T {drives 80 fF: P/N 2.6 centres duty over corners} 480 1580 0 0 0.2 0.2 {}
+T {drives 80 fF: P/N 2.8 centres duty over corners} 480 1580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 840 1540 0 0 {name=M30 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 860 1510 0 1 {name=l107 lab=out}
 C {devices/lab_pin.sym} 820 1540 0 0 {name=l108 lab=outb}
