@@ -1,5 +1,6 @@
 """Closed-loop runs of odilc (bench "loop"): whole transistor deck, its static-error probe and the settling run."""
 
+import importlib.util
 import os
 import re
 import resource
@@ -12,6 +13,14 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import blocks, lockrun, loop, measure, ngspice, oscfit  # noqa: E402
+
+
+def logic_power_bench():
+    """benches/logic_power.py: the control logic's gate netlist on transistors, in lock."""
+    spec = importlib.util.spec_from_file_location("logic_power_bench", ROOT / "benches" / "logic_power.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 F_REF = 150e6
 T_REF = 1 / F_REF
@@ -518,6 +527,12 @@ def main():
                     ("step_miss_ps", step_miss_ps(step)),
                     ("settle_drift_ps", drift * 1e12), ("vctrl_end_v", run.vctrl(run.time[-1])),
                     ("f_vco_ghz", run.frequency(t_start=t_window) / 1e9)]
+        # The control logic is not in the whole deck: its power comes from the flow's gate
+        # netlist simulated in lock at this corner (benches/logic_power.py), and joins the sum.
+        logic = logic_power_bench().logic_power(corner.folder / "logic", corner.header, corner.vdd)
+        print(f"logic: {logic['logic_power_mw']:.4f} mW from the synthesized netlist in lock "
+              f"({logic['logic_active_cells']} moving cells, {logic['logic_quiet_flops']} quiet flip-flops)")
+        powers["vlogic"] = logic["logic_power_mw"]
         figures += [(f"power_{name[1:]}_mw", value) for name, value in powers.items()]
         figures.append(("power_mw", sum(powers.values())))
         agreements.append(compare("whole", whole_model, fb, errors, whole["placed"] - whole["static"],

@@ -1,0 +1,330 @@
+#!/usr/bin/env python3
+"""Supply power of odilc_ctrl's gate netlist on transistors, in lock, at the typical corner."""
+
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import gatenet, ngspice  # noqa: E402
+
+PERIOD_NS = 13.333
+VDD = 1.8
+WINDOW_CYCLES = 8
+LEAD_CYCLES = 2
+AFTER_LOCK_CYCLES = 5000
+STEP_PS = 100
+
+# The synthesized netlist has no wires, so every net that a cell drives gets the mean wire
+# capacitance of a signal net in the flow's routed extraction, and the clock gets that of the
+# whole routed clock tree.
+NET_CAP_FF = 4.0
+CLOCK_CAP_FF = 1600.0
+
+# CLK pin of dfrtp_1 and dfstp_1 in the kit's typical Liberty (1.788 and 1.776 fF)
+CLOCK_PIN_FF = 1.78
+
+# The kit's transistor subcircuits hold their bin models, so ngspice copies them for every
+# device: the whole netlist (53,000 transistors) grew past 20 GB before its transient began.
+# The deck therefore holds only the cells that move in lock and one flip-flop of each quiet
+# kind, and runs under this address-space limit so that it fails instead of filling the machine.
+MEMORY_LIMIT = 4 << 30
+
+# Tuning line of the plant that takes the logic through calibration in Icarus, typical corner
+# (the logic bench's plant at tt, linear in vctrl).
+PLANT = {"f_band0": 5.118e9, "band_step": -39.15e6, "kvco": -165e6, "v_centre": 0.85, "window": 0.014}
+
+TESTBENCH = """`timescale 1ns/1ps
+module odilc_lock_tb;
+    localparam real PERIOD = {period};
+    logic clk = 1'b0, rst_n = 1'b0, div8 = 1'b1, above = 1'b0, below = 1'b0;
+    logic [15:0] cfg_rdata, band;
+    logic [3:0] pump;
+    logic [5:0] dac;
+    logic park, hold, pump_en, osc_en, bias_en, cmp_en, div_rst_req, lock, ref_lost, cal_done, cal_fail;
+    integer phase = 0, file, cycles = 0;
+    real vctrl, frequency;
+
+    odilc_ctrl dut (.clk(clk), .rst_n(rst_n), .div8(div8), .above(above), .below(below), .standby(1'b0),
+        .cfg_addr(4'd0), .cfg_wdata(16'd0), .cfg_we(1'b0), .cfg_rdata(cfg_rdata), .band(band),
+        .pump(pump), .dac(dac), .park(park), .hold(hold), .pump_en(pump_en), .osc_en(osc_en),
+        .bias_en(bias_en), .cmp_en(cmp_en), .div_rst_req(div_rst_req), .lock(lock), .ref_lost(ref_lost),
+        .cal_done(cal_done), .cal_fail(cal_fail));
+
+    always #(PERIOD / 2) clk = ~clk;
+    wire closed = pump_en && !park && !div_rst_req;
+
+    // plant: parked on the DAC, or locked at its own voltage on the band in use
+    always @* begin
+        if (park)
+            vctrl = {vdd} * dac / 64.0;
+        else
+            vctrl = {v_centre} + ({f_band0} + ({band_step}) * $countones(band) - 4.8e9) / -({kvco});
+        frequency = {f_band0} + ({band_step}) * $countones(band) + ({kvco}) * (vctrl - {v_centre});
+        above = vctrl > {vdd} * dac / 64.0 + {window};
+        below = vctrl < {vdd} * dac / 64.0 - {window};
+    end
+
+    // div8 runs free on the parked oscillator, is held high in the divider's reset, and in lock
+    // rises a quarter period after every fourth rising clk edge
+    initial forever begin
+        if (div_rst_req) begin
+            div8 = 1'b1;
+            @(negedge div_rst_req);
+        end else if (closed) begin
+            @(posedge clk);
+            phase = phase + 1;
+            if (phase % 2 == 0)
+                div8 <= #(PERIOD / 4) phase % 4 == 0;
+        end else begin
+            #(128.0e9 / frequency) div8 = ~div8;
+        end
+    end
+
+    always @(posedge clk)
+        if (lock)
+            cycles = cycles + 1;
+
+    initial begin
+        #(3 * PERIOD) rst_n = 1'b1;
+        wait (lock || cal_fail);
+        if (cal_fail) begin
+            $display("calibration failed");
+            $finish;
+        end
+        wait (cycles >= {after_lock} && closed && phase % 4 == 2);
+        @(negedge clk);
+        #0.1;
+        file = $fopen("lock_state.txt", "w");
+        $fdisplay(file, "time_ns %0.3f", $realtime);
+        $fdisplay(file, "input above %b", above);
+        $fdisplay(file, "input below %b", below);
+        $fdisplay(file, "output cfg_rdata %b", cfg_rdata);
+        $fdisplay(file, "output band %b", band);
+        $fdisplay(file, "output dac %b", dac);
+        $fdisplay(file, "output lock %b", lock);
+{dump}
+        $fclose(file);
+        $dumpfile("window.vcd");
+        $dumpvars(1, dut);
+        #({window_ns});
+        $finish;
+    end
+
+    initial begin
+        #({limit_ns});
+        $display("no lock within the run");
+        $finish;
+    end
+endmodule
+"""
+
+
+def kit_verilog():
+    folder = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+    return [folder / "primitives.v", folder / "sky130_fd_sc_hd.v"]
+
+
+def kit_spice():
+    return Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+
+
+def synthesize(folder):
+    """The flow's synthesis alone, into folder; returns the gate netlist."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / "synth.log", "w") as log:
+        subprocess.run(["tclsh", str(ROOT / "flow" / "flow.tcl"), "-synth", str(folder)], check=True,
+                       stdout=log, stderr=subprocess.STDOUT)
+    return folder / "odilc_ctrl.v"
+
+
+def lock_state(folder, netlist_path, netlist):
+    """Runs the gate netlist through calibration to lock in Icarus and reads every flip-flop.
+
+    The snapshot is taken 5000 cycles after lock is declared, on a falling clk edge with div8
+    low, so the sequencer is in LOCKED part-way through a lock window: the counter counts div8,
+    the dither and flag counters run, and the DAC sits at the window's low code. The VCD of
+    the next cycles tells which nets move."""
+    dump = "\n".join(
+        f'        $fdisplay(file, "flop {instance} %b", dut.\\{instance} .Q);'
+        for _, instance, _ in gatenet.flops(netlist))
+    cycles_to_lock = 500_000
+    text = TESTBENCH.format(period=PERIOD_NS, vdd=VDD, dump=dump, after_lock=AFTER_LOCK_CYCLES,
+                            window_ns=(LEAD_CYCLES + WINDOW_CYCLES) * PERIOD_NS,
+                            limit_ns=(cycles_to_lock + AFTER_LOCK_CYCLES) * PERIOD_NS,
+                            **{key: f"{value:.6g}" for key, value in PLANT.items()})
+    bench = folder / "odilc_lock_tb.sv"
+    bench.write_text(text)
+    image = folder / "lock.vvp"
+    subprocess.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-o", str(image),
+                    "-s", "odilc_lock_tb", str(bench), *map(str, kit_verilog()), str(netlist_path)],
+                   check=True, capture_output=True, text=True)
+    run = subprocess.run(["vvp", "-n", str(image)], cwd=folder, check=True, capture_output=True, text=True)
+    (folder / "lock.log").write_text(run.stdout + run.stderr)
+    values, ports = gatenet.read_snapshot(folder / "lock_state.txt", netlist)
+    levels, toggles = gatenet.read_vcd(folder / "window.vcd")
+    return values, ports, levels, toggles
+
+
+def quiet_groups(netlist, quiet, values):
+    """Quiet flip-flops by cell, clock net and value: {(cell, clock, value): [instances]}."""
+    groups = {}
+    for cell, instance, pins in netlist.instances:
+        if instance in quiet:
+            groups.setdefault((cell, pins["CLK"], values[instance]), []).append(instance)
+    return groups
+
+
+def deck(netlist, values, ports, levels, active, groups, subckt, header, vdd):
+    """Deck of the active cells and one flip-flop of each quiet group, clock and div8 through kit buffers."""
+    half = PERIOD_NS / 2
+    edge = 0.1
+    driven = gatenet.driven_nets(netlist, active)
+    lines = [f"* odilc_ctrl supply power in lock, {WINDOW_CYCLES} logic cycles",
+             f".include {header}",
+             f".include {subckt}",
+             ".option method=trap klu",
+             f"vlogic vlogic 0 {vdd}",
+             f"vbench vbench 0 {vdd}",
+             # the clock rises half a period after the snapshot, div8 a quarter period after the
+             # second rising edge, as in the Icarus run
+             f"vclk clk_src 0 pulse(0 {vdd} {half - edge / 2:.4f}n {edge}n {edge}n {half - edge:.4f}n {PERIOD_NS}n)",
+             f"vdiv8 div8_src 0 pulse(0 {vdd} {1.75 * PERIOD_NS - edge / 2:.4f}n {edge}n {edge}n "
+             f"{2 * PERIOD_NS - edge:.4f}n {4 * PERIOD_NS}n)",
+             # the clock driver stands in for the tree, so it is on the logic's supply
+             "xclkpre clk_src 0 0 vlogic vlogic clk_pre sky130_fd_sc_hd__clkbuf_4",
+             "xclk clk_pre 0 0 vlogic vlogic clk sky130_fd_sc_hd__clkbuf_16",
+             "xdiv8 div8_src 0 0 vbench vbench div8 sky130_fd_sc_hd__buf_2"]
+
+    # ports: inputs from kit buffers at their levels in lock, driven outputs into an inverter,
+    # quiet outputs at their levels
+    nodes = []
+    held = {"rst_n": "1", "standby": "0", "above": ports["above"], "below": ports["below"]}
+    for direction, bit in gatenet.port_bits(netlist):
+        name = gatenet.spice_name(bit)
+        if bit in ("clk", "div8"):
+            nodes.append(name)
+        elif direction == "input":
+            source = "vbench" if held.get(bit, "0") == "1" else "0"
+            lines.append(f"x{name}_drive {source} 0 0 vbench vbench {name} sky130_fd_sc_hd__buf_2")
+            nodes.append(name)
+        elif bit in driven:
+            lines.append(f"x{name}_load {name} 0 0 vbench vbench {name}_next sky130_fd_sc_hd__inv_1")
+            nodes.append(name)
+        else:
+            nodes.append("vlogic" if levels[bit] == "1" else "0")
+    lines.append("xdut " + " ".join(nodes) + f" vlogic 0 {netlist.name}")
+    active_flops = {instance: values[instance] for instance in active if instance in values}
+    sub = gatenet.Netlist(netlist.name)
+    sub.instances = [entry for entry in netlist.instances if entry[1] in active_flops]
+    lines.extend(gatenet.initial_conditions(sub, active_flops, "xdut", vdd))
+
+    # One flip-flop of each quiet group on its own supply, D and reset at their levels; the
+    # other members' clock pins are a capacitor on their clock, beside the tree's wire.
+    pin_order = {"sky130_fd_sc_hd__dfrtp_1": ["CLK", "D", "RESET_B"],
+                 "sky130_fd_sc_hd__dfstp_1": ["CLK", "D", "SET_B"]}
+    clock_pins = {"clk": 0, "div8": 0}
+    measures = []
+    for k, ((cell, clock, value), members) in enumerate(sorted(groups.items())):
+        pins = next(p for _, instance, p in netlist.instances if instance == members[0])
+        inputs = [clock if pin == "CLK" else ("vlogic" if levels[pins[pin]] == "1" else "0")
+                  for pin in pin_order[cell]]
+        lines.append(f"vquiet{k} quiet{k} 0 {vdd}")
+        lines.append(f"xquiet{k} " + " ".join(inputs) + f" 0 0 quiet{k} quiet{k} quiet{k}_q {cell}")
+        for node, follows in gatenet.SLAVE_NODES[cell]:
+            lines.append(f".ic v(xquiet{k}.{node}) = {vdd if bool(value) == follows else 0}")
+        clock_pins[clock] += len(members) - 1
+        measures.append((f"quiet{k}", len(members)))
+    for clock, count in clock_pins.items():
+        wire = CLOCK_CAP_FF if clock == "clk" else 0.0
+        lines.append(f"c{clock}_pins {clock} 0 {wire + count * CLOCK_PIN_FF:.1f}f")
+
+    start = LEAD_CYCLES * PERIOD_NS
+    stop = (LEAD_CYCLES + WINDOW_CYCLES) * PERIOD_NS
+    lines += [".control", "set num_threads=1", f"tran {STEP_PS}p {stop:.4f}n"]
+    for source in ["vlogic"] + [f"v{name}" for name, _ in measures]:
+        lines += [f"meas tran {source}_current avg i({source}) from={start:.4f}n to={stop:.4f}n",
+                  f"if length({source}_current) = 0",
+                  "  echo measure_failed",
+                  "  quit 1",
+                  "end",
+                  f"echo {source}_current_a = $&{source}_current"]
+    lines += ["rusage all", ".endc", ".end"]
+    return "\n".join(lines) + "\n", measures
+
+
+def wire_loads(netlist, active):
+    """Capacitors for the estimated wire load of every net that an active cell drives, the clock aside."""
+    nets = sorted(gatenet.spice_name(net) for net in gatenet.driven_nets(netlist, active) if net != "clk")
+    return [f"cw{k} {net} vss {NET_CAP_FF}f" for k, net in enumerate(nets)]
+
+
+def run_limited(deck_path, folder):
+    def limit():
+        resource.setrlimit(resource.RLIMIT_AS, (MEMORY_LIMIT, MEMORY_LIMIT))
+
+    log = deck_path.with_suffix(".log")
+    status = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck_path)], cwd=folder,
+                            preexec_fn=limit, capture_output=True).returncode
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    bad = [line for line in text.splitlines()
+           if ngspice.FATAL.search(line) and not line.lstrip().lower().startswith(("warning", "note"))]
+    if status != 0 or bad:
+        raise RuntimeError(f"ngspice failed on {deck_path} (exit {status}), within {MEMORY_LIMIT >> 30} GB")
+    return text
+
+
+def logic_power(folder, header, vdd=VDD, netlist_path=None):
+    """Figures of the gate netlist preset to lock; folder is the caller's own."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    if netlist_path is None:
+        netlist_path = synthesize(folder / "synth")
+    netlist = gatenet.read(netlist_path)
+    values, ports, levels, toggles = lock_state(folder, netlist_path, netlist)
+    active, quiet = gatenet.partition(netlist, toggles)
+    groups = quiet_groups(netlist, set(quiet), values)
+
+    library = gatenet.subckt_pins(kit_spice().read_text())
+    ties = gatenet.quiet_ties(netlist, active, levels)
+    subckt = gatenet.to_spice(netlist, library, set(active), ties).splitlines()
+    subckt[-1:-1] = wire_loads(netlist, active)
+    subckt_path = folder / "odilc_ctrl_active.spice"
+    subckt_path.write_text("\n".join(subckt) + "\n")
+
+    text, measures = deck(netlist, values, ports, levels, active, groups, subckt_path, header, vdd)
+    deck_path = folder / "logic_power.sp"
+    deck_path.write_text(text)
+    log = run_limited(deck_path, folder)
+
+    def current(source):
+        found = re.findall(rf"^{source}_current_a = ([-+0-9.eE]+)\s*$", log, flags=re.MULTILINE)
+        if len(found) != 1:
+            raise RuntimeError(f"the deck printed the current of {source} {len(found)} times")
+        return -float(found[0])
+
+    quiet_mw = sum(count * current(f"v{name}") for name, count in measures) * vdd * 1e3
+    active_mw = current("vlogic") * vdd * 1e3
+    return {"logic_power_mw": active_mw + quiet_mw, "logic_active_mw": active_mw, "logic_quiet_mw": quiet_mw,
+            "logic_active_cells": len(active), "logic_quiet_flops": len(quiet)}
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", ".")).resolve()
+    netlist = Path(sys.argv[1]).resolve() if len(sys.argv) > 1 else None
+    figures = logic_power(folder, os.environ["SIGNOFF_HEADER"], float(os.environ.get("SIGNOFF_VDD", VDD)),
+                          netlist)
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,153 @@
+"""Gate netlist to SPICE, and the flip-flop presets of the logic power bench."""
+
+from pathlib import Path
+
+import pytest
+
+from model import gatenet
+
+CASES = Path(__file__).parent / "cases"
+
+LIBRARY = gatenet.subckt_pins("""
+.subckt sky130_fd_sc_hd__dfrtp_1 CLK D RESET_B VGND VNB VPB VPWR Q
+.subckt sky130_fd_sc_hd__dfstp_1 CLK D SET_B VGND VNB VPB VPWR Q
+.subckt sky130_fd_sc_hd__nand2_1 A B VGND VNB VPB VPWR Y
+.subckt sky130_fd_sc_hd__conb_1 VGND VNB VPB VPWR HI LO
+""")
+
+
+@pytest.fixture
+def netlist():
+    return gatenet.read(CASES / "gate_netlist.v")
+
+
+def test_ports_and_cells(netlist):
+    assert netlist.name == "odilc_ctrl"
+    assert gatenet.port_bits(netlist) == [("input", "clk"), ("input", "rst_n"), ("input", "cfg_addr[0]"),
+                                          ("input", "cfg_addr[1]"), ("output", "band[0]"), ("output", "band[1]")]
+    assert [cell for cell, _, _ in netlist.instances] == [
+        "sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dfstp_1", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__conb_1"]
+
+
+def test_spice(netlist):
+    lines = gatenet.to_spice(netlist, LIBRARY).splitlines()
+    assert lines[0] == ".subckt odilc_ctrl clk rst_n cfg_addr_0 cfg_addr_1 state_0 band_1 vdd vss"
+    assert lines[1] == "xstate_0__DFF_PN0_ clk _0_ rst_n vss vss vdd vdd state_0 sky130_fd_sc_hd__dfrtp_1"
+    assert lines[2] == "xband_code_3__DFFE_PN1P_ clk _1_ rst_n vss vss vdd vdd band_1 sky130_fd_sc_hd__dfstp_1"
+    assert lines[3] == "x_2_ cfg_addr_0 state_0 vss vss vdd vdd _0_ sky130_fd_sc_hd__nand2_1"
+    assert lines[4] == "x_3_ vss vss vdd vdd open__3__HI _1_ sky130_fd_sc_hd__conb_1"
+    assert lines[-1] == ".ends odilc_ctrl"
+
+
+def test_presets_follow_each_flop(netlist):
+    lines = gatenet.initial_conditions(netlist, {"state[0]$_DFF_PN0_": 1, "band_code[3]$_DFFE_PN1P_": 0},
+                                       "xdut", 1.8)
+    assert lines == [".ic v(xdut.xstate_0__DFF_PN0_.a_1108_47#) = 1.8",
+                     ".ic v(xdut.xstate_0__DFF_PN0_.a_1283_21#) = 0",
+                     ".ic v(xdut.xband_code_3__DFFE_PN1P_.a_1032_413#) = 0",
+                     ".ic v(xdut.xband_code_3__DFFE_PN1P_.a_1182_261#) = 1.8"]
+    swapped = gatenet.initial_conditions(netlist, {"state[0]$_DFF_PN0_": 0, "band_code[3]$_DFFE_PN1P_": 1},
+                                         "xdut", 1.8)
+    assert swapped == [".ic v(xdut.xstate_0__DFF_PN0_.a_1108_47#) = 0",
+                       ".ic v(xdut.xstate_0__DFF_PN0_.a_1283_21#) = 1.8",
+                       ".ic v(xdut.xband_code_3__DFFE_PN1P_.a_1032_413#) = 1.8",
+                       ".ic v(xdut.xband_code_3__DFFE_PN1P_.a_1182_261#) = 0"]
+
+
+def test_missing_or_unknown_preset_fails(netlist):
+    with pytest.raises(ValueError, match="no value"):
+        gatenet.initial_conditions(netlist, {"state[0]$_DFF_PN0_": 1}, "xdut", 1.8)
+    with pytest.raises(ValueError, match="has value"):
+        gatenet.initial_conditions(netlist, {"state[0]$_DFF_PN0_": 1, "band_code[3]$_DFFE_PN1P_": "x"},
+                                   "xdut", 1.8)
+
+
+def test_storage_cell_without_preset_fails(netlist):
+    text = (CASES / "gate_netlist.v").read_text().replace("dfrtp_1", "dfxtp_1").replace(".RESET_B(rst_n)", "")
+    text = text.replace(".Q(\\state[0] ),", ".Q(\\state[0] )")
+    with pytest.raises(ValueError, match="no preset"):
+        gatenet.flops(gatenet.parse(text))
+
+
+def test_cell_missing_from_library_fails(netlist):
+    library = {name: pins for name, pins in LIBRARY.items() if name != "sky130_fd_sc_hd__nand2_1"}
+    with pytest.raises(ValueError, match="no sky130_fd_sc_hd__nand2_1"):
+        gatenet.to_spice(netlist, library)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("endmodule", ""),
+    (".A(cfg_addr[0]),", ".A({cfg_addr[0], rst_n}),"),
+    ("  assign band[0] = \\state[0] ;", "  assign band = {\\state[0] , _1_};"),
+    ("    .CLK(clk),\n    .D(_0_),", "    .CLK(clk)\n    .D(_0_),"),
+])
+def test_garbled_netlist_fails(old, new):
+    text = (CASES / "gate_netlist.v").read_text()
+    assert old in text
+    with pytest.raises(ValueError):
+        gatenet.parse(text.replace(old, new, 1))
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(ValueError, match="no netlist"):
+        gatenet.read(tmp_path / "odilc_ctrl.v")
+
+
+def test_snapshot(netlist):
+    values, ports = gatenet.read_snapshot(CASES / "lock_snapshot.txt", netlist)
+    assert values == {"state[0]$_DFF_PN0_": 1, "band_code[3]$_DFFE_PN1P_": 0}
+    assert ports["above"] == "1" and ports["below"] == "0"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("flop band_code[3]$_DFFE_PN1P_ 0\n", "", "1 of 2"),
+    ("flop state[0]$_DFF_PN0_ 1", "flop state[0]$_DFF_PN0_ x", "is x"),
+    ("output lock 1", "output lock 0", "not taken in lock"),
+])
+def test_bad_snapshot_fails(netlist, tmp_path, old, new, message):
+    text = (CASES / "lock_snapshot.txt").read_text()
+    assert old in text
+    (tmp_path / "lock_snapshot.txt").write_text(text.replace(old, new))
+    with pytest.raises(ValueError, match=message):
+        gatenet.read_snapshot(tmp_path / "lock_snapshot.txt", netlist)
+    with pytest.raises(ValueError, match="no snapshot"):
+        gatenet.read_snapshot(tmp_path / "missing.txt", netlist)
+
+
+def test_vcd_levels_and_toggles():
+    levels, toggles = gatenet.read_vcd(CASES / "window.vcd")
+    assert levels == {"_0_": "1", "_1_": "0", "clk": "0", "rst_n": "1", "cfg_addr[1]": "1", "cfg_addr[0]": "0",
+                      "band[1]": "0", "band[0]": "1", "state[0]": "1"}
+    assert toggles == {"clk": 4, "_0_": 2, "band[0]": 1}
+
+
+@pytest.mark.parametrize("old, new", [
+    ("0!\n#4659126377", "x!\n#4659126377"),
+    ("b00 &", "b00 ("),
+    ("$var wire 2 % cfg_addr [1:0] $end", "$var wire 2 % cfg_addr $end"),
+    ("$enddefinitions $end", ""),
+])
+def test_bad_vcd_fails(tmp_path, old, new):
+    text = (CASES / "window.vcd").read_text()
+    assert old in text
+    (tmp_path / "window.vcd").write_text(text.replace(old, new))
+    with pytest.raises(ValueError):
+        gatenet.read_vcd(tmp_path / "window.vcd")
+
+
+def test_partition_and_ties(netlist):
+    # the nand toggles; both flip-flops see only the clock
+    toggles = {"clk": 4, "cfg_addr[0]": 2}
+    active, quiet = gatenet.partition(netlist, toggles)
+    assert active == ["_2_"]
+    assert quiet == ["state[0]$_DFF_PN0_", "band_code[3]$_DFFE_PN1P_"]
+    assert gatenet.driven_nets(netlist, active) == {"_0_"}
+    assert gatenet.quiet_ties(netlist, active, {"state[0]": "1", "_0_": "0"}) == {"state[0]": "vdd"}
+    assert gatenet.quiet_ties(netlist, active, {"state[0]": "0", "_0_": "0"}) == {"state[0]": "vss"}
+    with pytest.raises(ValueError, match="no level"):
+        gatenet.quiet_ties(netlist, active, {})
+
+
+def test_active_subset_spice(netlist):
+    lines = gatenet.to_spice(netlist, LIBRARY, {"_2_"}, {"state[0]": "vdd"}).splitlines()
+    assert lines[1:] == ["x_2_ cfg_addr_0 vdd vss vss vdd vdd _0_ sky130_fd_sc_hd__nand2_1", ".ends odilc_ctrl"]
