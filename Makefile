@@ -8,7 +8,7 @@ PYTHON := $(VENV)/bin/python
 CONFIG := signoff/odilc.toml
 BENCHES := osc divider model loop
 
-.PHONY: all netlists layout venv benches table test pytest signoff plots logic clean
+.PHONY: all netlists layout venv benches table test pytest signoff plots logic standby clean
 
 all: netlists layout venv benches table
 
@@ -57,6 +57,12 @@ logic: venv
 	TMPDIR=/tmp yosys -q -p 'read_slang $(wildcard rtl/*.sv) --top odilc_ctrl; hierarchy -check -top odilc_ctrl; proc; check -assert'
 	signoff sim $(CONFIG) logic --corner tt
 
+# the control logic through the kit's OpenROAD flow into build/flow, then its slack and violations
+.PHONY: flow
+flow:
+	tclsh flow/flow.tcl build/flow
+	tclsh flow/report.tcl build/flow/reports/sky130hd/odilc_ctrl/base build/flow/logs/sky130hd/odilc_ctrl/base
+
 pytest: venv
 	$(PYTHON) -m pytest -q tests
 
@@ -94,6 +100,14 @@ test: netlists layout venv pytest
 	  wait $$pid || status=1; \
 	  echo "--- signoff run $${rest%%:*}"; cat $${rest#*:}; \
 	done; exit $$status
+
+# standby and wake with the logic in the loop, at tt, slow and fast side by side: hours of CPU,
+# so it is not in CI; doc/standby.md is written from the runs, failed ones too
+standby: netlists layout venv
+	@mkdir -p build/signoff
+	@status=0; signoff sim benches/standby.toml standby --corner tt,slow,fast -j 3 --out build/signoff/standby \
+	  > build/signoff/standby.log 2>&1 || status=1; \
+	$(PYTHON) benches/standby_doc.py build/signoff/standby; exit $$status
 
 clean:
 	rm -rf build
