@@ -734,6 +734,18 @@ module odilc_ctrl #(
         endcase
     end
 
+    // The DAC field of the register port reads the code one clock old. The code comes from the
+    // dither's adders, and a read through them as well missed setup at the slow corner in the
+    // flow; the dac port itself still carries the code of this cycle.
+    logic [5:0] dac_read;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            dac_read <= PARK_CODE;
+        else
+            dac_read <= dac;
+    end
+
     assign lock     = lock_q && !stopped;
     assign cal_done = done_q;
     assign cal_fail = fail_q;
@@ -799,7 +811,7 @@ module odilc_ctrl #(
             REG_CONTROL:   cfg_rdata = {11'd0, pump_override, band_override, 1'b0, standby_bit, enable};
             REG_BAND:      cfg_rdata = {11'd0, band_sel};
             REG_PUMP:      cfg_rdata = {12'd0, pump};
-            REG_DAC:       cfg_rdata = {precharge, dac};
+            REG_DAC:       cfg_rdata = {precharge, dac_read};
             REG_STATUS:    cfg_rdata = {4'd0, state, 3'd0, fail_q, done_q, ref_lost_sync, lost, lock};
             REG_COUNT:     cfg_rdata = last_count[16] ? 16'hffff : last_count[15:0];
             REG_KVCO:      cfg_rdata = kvco_diff[16] ? 16'hffff : kvco_diff[15:0];

@@ -189,7 +189,7 @@ read returns the addressed register combinationally.
 | 0 | CONTROL | rw | 0 enable, 1 standby, 2 recalibrate (write 1, reads 0), 3 band override, 4 pump override | 0x0001 |
 | 1 | BAND | rw | 4:0 read: band code on the output; write: override value, clamped to 16 | 8 |
 | 2 | PUMP | rw | 3:0 read: pump code on the output; write: override value | 7 |
-| 3 | DAC | r | 5:0 DAC code now, 15:6 precharge position in sixteenths of a code | 0x8020 |
+| 3 | DAC | r | 5:0 DAC code of the previous clock, 15:6 precharge position in sixteenths of a code | 0x8020 |
 | 4 | STATUS | r, w1c | 0 lock, 1 sticky loss of lock (write 1 clears), 2 ref_lost (write 1 clears), 3 cal_done, 4 cal_fail, 11:8 state | 0 |
 | 5 | COUNT | r | last count, saturated at 0xffff | 0 |
 | 6 | KVCO | r | Kvco count difference D of the last trim | 0 |
