@@ -17,7 +17,7 @@ Each source is an input PSD with its own transfer to the output phase at 4.8 GHz
 |---|---|---|
 | reference | stated crystal oscillator, -150 dBc/Hz floor at 150 MHz with a 1/f^3 corner at 20 kHz | N G/(1+G) |
 | divider and PFD | white time error per edge of the tspc16 output and both detector outputs | N G/(1+G) |
-| pump | output current noise with both units on, times the fraction of the period in which they are on | Z(f) (2 pi Kvco/s) / (1+G) |
+| pump | output current noise with both units on, times the fraction of the period in which they are on, plus the noise with both off times the rest of the period | Z(f) (2 pi Kvco/s) / (1+G) |
 | R1 | filter noise on vctrl with the pump open (R1 and the C1 switch), from `.noise` of the lpf cell | (2 pi Kvco/s) / (1+G) |
 | oscillator | free-running phase noise from the ISF and the noise currents over one cycle | 1/(1+G) |
 
