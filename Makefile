@@ -37,8 +37,8 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # typical-corner benches, one signoff sim each, then the table of their figures. The CPU
-# minutes printed before each come from run 12 of the README at tt.
-BENCH_MINUTES := osc:10 divider:7 model:32 loop:95
+# minutes printed before each come from runs 12 (osc) and 15 (the others) of the README at tt.
+BENCH_MINUTES := osc:10 divider:3 model:16 loop:45
 
 benches: netlists layout venv
 	@mkdir -p build/results
@@ -105,6 +105,8 @@ test: netlists layout venv pytest
 # so it is not in CI; doc/standby.md is written from the runs, failed ones too
 standby: netlists layout venv
 	@mkdir -p build/signoff
+	@{ echo "commit $$(git rev-parse --short HEAD)"; git status --porcelain --untracked-files=no | grep -q . \
+	  && echo "with uncommitted changes"; } | paste -sd ' ' > build/signoff/standby.tree
 	@status=0; signoff sim benches/standby.toml standby --corner tt,slow,fast -j 3 --out build/signoff/standby \
 	  > build/signoff/standby.log 2>&1 || status=1; \
 	$(PYTHON) benches/standby_doc.py build/signoff/standby; exit $$status

@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT))
 from model import ngspice  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
-# model bench, extracted bank, run 12 of the README
+# model bench, extracted bank, run 15 of the README
 MODEL_RELOCK_US = {"tt": 1.65, "slow": 1.97, "fast": 1.26}
 COMMAND = "make standby"
 
@@ -66,11 +66,16 @@ def cell(found, name, form):
 
 def main():
     folder = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "signoff" / "standby"
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                            text=True).stdout.strip() or "unknown"
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
-                           text=True).stdout.strip()
-    tree = f"commit {commit}" + (" with uncommitted changes" if dirty else "")
+    # the tree the runs started from, which make standby writes beside the run folder
+    stamp = folder.parent / f"{folder.name}.tree"
+    if stamp.is_file():
+        tree = stamp.read_text().strip()
+    else:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                                text=True).stdout.strip() or "unknown"
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True).stdout.strip()
+        tree = f"commit {commit}" + (" with uncommitted changes" if dirty else "") + " (when this page was written)"
 
     rows, notes = [], []
     for corner in CORNERS:
@@ -90,7 +95,7 @@ def main():
     text = (INTRO + "\n## Results\n\n"
             f"The runs were made by `{COMMAND}` on the tree of {tree}, one `signoff sim` of\n"
             "benches/standby.toml at tt, slow and fast side by side. The model's relock is the model\n"
-            "bench's at the same corner (run 12 of the README). A cell reads \"not reached\" where the run\n"
+            "bench's at the same corner (run 15 of the README). A cell reads \"not reached\" where the run\n"
             "failed or had not printed that figure.\n\n" + "\n".join(table) + "\n")
     if notes:
         text += "\nFailures:\n\n" + "\n".join(notes) + "\n"
