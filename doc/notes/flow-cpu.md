@@ -9,10 +9,14 @@ flip-flops) took far more, almost all of it in routing.
 | 3 | 50 % full, density 0.65 | 2 | stock | 49.7 | 7.7, 38.5 | routed clean, slow setup -0.145 ns |
 | 4 | 50 % full, density 0.65 | 2 | pin access from the global route | 29.5 when it stopped | 7.4, 20.1 | crashed in the re-route after the antenna repair |
 | 6 | 40 % full, density 0.50 | 1 | pin access from the global route, no repair after it | 23.1 | 5.8, 15.0 | routed clean, 4 antenna violations |
-| 7 | 40 % full, density 0.50 | 1 | as 6, with flow/post_drt.tcl | @@RUN7CPU@@ | @@RUN7SPLIT@@ | @@RUN7RESULT@@ |
+| flow bench, run 16 of the README | 40 % full, density 0.50 | 1 | as 6, with flow/post_drt.tcl | 36.6 | 5.7, 27.8 | every flow row met; 4 diodes added after the detailed route and routed again |
 
-Runs 3 to 7 are scratch runs of `tclsh flow/flow.tcl DIR` under /usr/bin/time on this
-machine, on the RTL of their day (run 3 without the DAC field's read-back register).
+Runs 3, 4 and 6 are scratch runs of `tclsh flow/flow.tcl DIR` under /usr/bin/time on this
+machine, on the RTL of their day (runs 3 and 4 without the DAC field's read-back register).
+The flow bench's run is `signoff sim signoff/odilc.toml flow`, its cpu_s figure, made while
+CI and three standby runs shared the machine's eight cores: its detailed route's first
+passes took 4.0 to 4.8 minutes each against 3.4 to 3.7 in run 6, so the same work costs
+more CPU on a loaded machine.
 
 Where the time went in run 3:
 
@@ -33,6 +37,8 @@ flow/post_drt.tcl does it, routing again with pin access only where a diode was 
 antenna violations of run 6 were on the long nets from three cfg_addr pins to their input
 buffers and on one internal net.
 
-What is left is the detailed router's passes and the one pin access, about 20 minutes
-together. Fewer cells would cut both: most flip-flops hold the register port and the
+What is left is the detailed router's passes and the pin access, about 20 minutes
+together on a quiet machine, plus 8.5 minutes when the antenna repair adds diodes (the
+router works out pin access again for the whole design before it routes them). The flow
+stays over the 20 minutes of CPU it was given (signoff/pending, flow_cpu). Fewer cells would cut both: most flip-flops hold the register port and the
 calibration's counts, which do not change in lock.
