@@ -1,0 +1,315 @@
+# odilc datasheet
+
+odilc is a transmit-clock PLL for a 4.8 Gb/s half-rate serializer on SKY130. It multiplies
+a 150 MHz reference by 32 in an NMOS cross-coupled LC oscillator at 4.8 GHz, and a CML
+divide-by-2 delivers 2.4 GHz I, Ib, Q and Qb, driven rail to rail into the serializer.
+The loop is a type-2 charge-pump loop of about 2.8 MHz bandwidth. A control logic block at
+75 MHz picks one of 17 bands of a switched capacitor bank, trims the pump current against
+the oscillator's gain, detects lock and reference loss, and handles standby, in which the
+control voltage is held so that a wake skips both calibrations.
+
+The macro runs from 1.8 V ±5 % over -40 to 125 °C. Every figure below names its source
+(model, schematic or extracted), its corner and the run that made it. The runs are listed
+in the README's results section; the ones named here are:
+
+| run | what was run |
+|---|---|
+| 10 | `signoff sim signoff/odilc.toml osc` at tt, slow and fast on the tree of commit af4e0ab (extracted bank) |
+| 12 | CI of commit 59a328f: the bank's configuration, whose lvs reports the bank's area |
+| 15 | `signoff sim signoff/odilc.toml` of the loop, model, divider, spur, logic and block benches, each at tt, slow and fast (logic at tt), on the tree of commit 2448602 |
+| 16 | `signoff sim signoff/odilc.toml flow` (the flow bench, which runs `make flow`'s script) on the tree of commit 7b32b9c |
+| 17 | `make standby` on the tree of commit 2448602 |
+| 18 | CI of commit @@COMMIT18@@ (`bash .ci/run` in a clean clone, empty HOME) |
+
+The corners are tt (tt, 1.8 V, 27 °C), slow (ss, 1.71 V,
+125 °C, resistors and capacitors high) and fast (ff, 1.89 V, -40 °C, resistors and
+capacitors low).
+
+## Blocks
+
+| block | function | source of its figures |
+|---|---|---|
+| vco, coil | cross-coupled nfet pair, pfet tail to the coil's centre tap, nfet varactors on vctrl, fixed MIM; the coil is a pi model (Q 10 to 12) | schematic |
+| bank | sixteen equal units of two cap_mim_m3_1 and an nfet_01v8 switch with their drivers, thermometer coded | drawn in Magic, extracted (capacitance only) |
+| cmldiv, cml2cmos | AC-coupled CML divide-by-2 for I and Q, CML to rail-to-rail buffers | schematic |
+| tspc16, tspc8 | feedback divide-by-16 (reset two I cycles ahead), divide-by-8 for the logic's counter | schematic |
+| refbuf | reference buffer, divide-by-2 for the logic clock, the dividers' release on a reference edge | schematic |
+| pfd, cp | flip-flop detector with a reset delay, steering pump with a replica-biased dump buffer and a 4-bit current code | schematic |
+| lpf | R1 (res_high_po), C1 and C2 (cap_mim_m3_1) | schematic |
+| vrbias | pump current a x VDD / R_b and corner-stable currents for the rest | schematic |
+| dac, wincmp | 6-bit R-2R DAC with a 1 us output filter and a park switch onto vctrl, window comparator at ±14 mV | schematic |
+| odilc_ctrl | control logic, SystemVerilog, 75 MHz | RTL in Icarus, gate netlist of kit cells, routed by the kit's OpenROAD flow |
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| vdd_osc | supply | oscillator and bank drivers, 1.8 V |
+| vdd_div, vdd_buf | supply | CML divider; CML-to-CMOS buffers and their load |
+| vdd_dig | supply | tspc16, tspc8, refbuf, pfd and the detector's input inverters |
+| vdd_cp, vdd_bias, vdd_dac | supply | pump and filter; bias; DAC and window comparator |
+| vss | ground | common ground |
+| ref_in | in | 150 MHz reference, CMOS levels |
+| i, ib, q, qb | out | 2.4 GHz quadrature clocks, rail to rail, each for one clkinv_4 input and 50 fF |
+| clk_log | out | 75 MHz logic clock (reference / 2), to odilc_ctrl |
+| div8 | out | feedback clock / 8 (18.75 MHz in lock), to odilc_ctrl |
+| above, below | out | window comparator, to odilc_ctrl |
+| band[15:0], pump[3:0], dac[5:0] | in | band, pump and DAC codes from odilc_ctrl |
+| bias_en, osc_en, pump_en, cmp_en, park, hold, div_rst_req | in | enables and sequencing from odilc_ctrl |
+
+odilc_ctrl is placed beside the analog macro and drives its control inputs. Its own ports
+and the register block are:
+
+| port | direction | function |
+|---|---|---|
+| clk, rst_n | in | clk_log, asynchronous reset (active low) |
+| standby | in | standby request, synchronized |
+| cfg_addr[3:0], cfg_wdata[15:0], cfg_we | in | register write port, sampled on clk |
+| cfg_rdata[15:0] | out | read data of cfg_addr |
+| lock, ref_lost, cal_done, cal_fail | out | status |
+
+| address | register | contents | reset |
+|---|---|---|---|
+| 0 | CONTROL | enable, standby, recalibrate, band override, pump override | 0x0001 |
+| 1 | BAND | band code (override value on write) | 8 |
+| 2 | PUMP | pump code (override value on write) | 7 |
+| 3 | DAC | DAC code of the previous clock, precharge position in sixteenths | 0x8020 |
+| 4 | STATUS | lock, sticky loss of lock, ref_lost, cal_done, cal_fail, state | 0 |
+| 5 | COUNT | last div8 count | 0 |
+| 6 | KVCO | gain trim's count difference | 0 |
+| 7 | PREDICT | lock position of the last trim, eighths of a DAC code | 256 |
+| 8 | KCONST | pump constant for (8 + code) x KVCO | 3456 |
+| 9, 10 | LOCK_LOW, LOCK_HIGH | accepted lock positions, eighths | 150, 325 |
+| 11 | WINDOW | DAC codes of the lock window check | 0x2c11 |
+| 12 | SPAN | eighths of a DAC code per band step | 80 |
+| 13 | WAKE | logic cycles from osc_en to the DAC's release on wake | 20 |
+
+The bit fields and the sequencer's states are described in the control logic's own
+document (odilc_ctrl, Registers and States).
+
+## Modes
+
+**Cold start.** After reset the logic turns on bias and oscillator with the pump off and
+parks vctrl on the DAC at code 32. A binary search over bands 0 to 16 counts div8 over
+4096 logic cycles per band and keeps the band whose count is nearest 1024. The gain trim
+then counts over 2^17 cycles at two DAC codes 8 apart, and the pump code is the one whose
+(8 + code) times the count difference is nearest KCONST, which holds Icp x Kvco. The DAC
+then parks vctrl at the predicted lock voltage for 3072 cycles, and the loop is closed:
+DAC released, pump on, divider released on a reference edge. Calibration takes about
+3.9 ms. A predicted lock voltage outside the accepted range sets cal_fail and leaves the
+pump off.
+
+**Lock.** Lock is declared after three windows of 2^14 logic cycles with a count of 4096
+±1 and vctrl inside the comparator's window. Loss of lock is a count off by more than 4 or
+vctrl outside the window; it clears lock and sets the sticky bit. A reference that stops
+for 8 div8 cycles clears lock and sets ref_lost.
+
+**Standby.** From lock, a standby request starts a precharge search with the loop still
+locked: the window comparator finds both edges of vctrl against the DAC's filtered output
+in 14 steps, and the DAC is dithered to their mean in sixteenths of a code (123 us in all).
+The logic then turns off the oscillator and the pump, holds the dividers in reset and parks
+the DAC on vctrl at that position, so the DAC holds C1 and C2 for as long as standby lasts.
+Bias, DAC, comparator and logic stay on, and so do the CML-to-CMOS buffers, which
+have no enable and draw most of the standby power (Standby and wake).
+
+**Wake.** Releasing standby turns the oscillator and the pump on, waits WAKE logic cycles
+(267 ns by default, which covers the pump's wake), releases the DAC and the dividers, and
+returns to lock detection. Band, pump and precharge codes are kept, so neither calibration
+runs.
+
+**Recalibration.** Writing recalibrate (or a reference that returns after a loss) runs the
+cold-start calibration again from the current state.
+
+## Figures
+
+Each row of the specification, with the corners at which it binds. "Extracted" means the
+bank is the extraction of its drawn layout (capacitance only) and every other block a
+schematic netlist with junction areas and estimated wire loads; "schematic" means schematic
+blocks alone; "model" means the phase-domain model fitted to block simulations made in the
+same run and corner.
+
+### Oscillator and bank
+
+| row | limit | tt | slow | fast | source, run |
+|---|---|---|---|---|---|
+| cover_low: lowest frequency the bands reach (GHz) | at most 4.70 | 4.440 | 4.261 | 4.604 | osc bench, extracted, run 10 |
+| cover_high: highest frequency the bands reach (GHz) | at least 4.90 | 5.138 | 5.003 | 5.239 | osc bench, extracted, run 10 |
+| band_overlap (% of a band step) | at least 30 | 274 | 208 | 337 | osc bench, extracted, run 10 |
+| linearity (R-squared of frequency against code) | at least 0.99 | 0.9982 | 0.9978 | 0.9986 | osc bench, extracted, run 10 |
+| switch_voltage (V, across an off switch) | at most 1.95 | 1.556 | 1.482 | 1.637 | osc bench, extracted, run 10 |
+| osc_startup (ns) | at most 53 | 35.1 | 34.5 | 33.8 | osc bench, extracted, run 10 |
+| step_uniformity (% of the mean step) | at most 10 | 1.72 | 1.72 | 1.72 | bank bench, extracted, run 10 |
+
+### Loop
+
+| row | limit | tt | slow | fast | source, run |
+|---|---|---|---|---|---|
+| bandwidth (MHz, at 4.70 / 4.80 / 4.90 GHz) | 2.1 to 3.9 | 2.86 / 2.75 / 2.93 | 2.90 / 2.81 / 2.86 | 2.87 / 2.90 / 2.91 | model, extracted, run 15 |
+| phase_margin (deg, worst of the three) | at least 55 | 59.5 | 58.8 | 58.3 | model, extracted, run 15 |
+| relock (us) | at most 2.0 at slow | 1.65 | 1.97 | 1.26 | model, extracted, run 15 |
+| temp_drift (mV of vctrl margin over -40 to 125 °C) | at least 25 | -762 | -459 | -1318 | model, extracted, run 15: **unmet** |
+| jitter (ps rms, worst of the three frequencies) | at most 1.5 | 0.636 | 0.843 | 0.520 | model, extracted, run 15: an estimate from device noise |
+| ref_spur (dBc, 8 seeds) | at most -42 | -91.8 to -81.0 | -103.0 to -80.8 | -91.1 to -82.5 | spur bench, extracted, run 15 |
+| lock_tt: spread of the phase error in lock (ps) | at most 1.16 | 1.083 | | | whole transistor deck, extracted, run 15 |
+| lock_frequency (GHz) | 4.7995 to 4.8005 | 4.80009 | | | whole transistor deck, extracted, run 15 |
+| lock_settle: spread in lock after the step (ps) | at most 1.16 | 0.548 | 0.280 | 0.114 | settling run, extracted, run 15 |
+| lock_count (tank cycles a feedback cycle) | 32 | 32 | 32 | 32 | transistor probe, extracted, run 15 |
+| lock_sign (correction of the right sign) | 1 | 1 | 1 | 1 | transistor probe, extracted, run 15 |
+| model_agreement (% on a 30 ps phase step) | at most 20 | 88.0 whole deck, 17.0 settling run | 20.9 | 12.8 | loop bench against the model, extracted, run 15: **unmet** at tt and slow |
+| power (mW) | at most 36 | 29.06 | | | whole transistor deck and the logic's gate netlist, run 15 (below) |
+
+The project's own rows on the same runs: settle_drift (at most 1.16 ps) reads 1.88 ps
+(settling run) and 4.04 ps (whole deck) at tt, 1.24 ps at slow and 0.27 ps at fast, and
+step_placed (the achieved step within 3 ps of 30 ps) misses by 5.69 ps in the whole deck at
+tt; both are unmet. settle_step_placed reads 0.44, 0.92 and 0.61 ps, and wake_quiet
+0.684 mV at tt (at most 3).
+
+The random jitter is an estimate: ngspice has no periodic noise analysis and its devices
+are silent in a transient, so the figure adds the .noise of the pump, R1, the divider and
+detector edges and the oscillator (weighted by its impulse sensitivity function) through the
+model's transfers, with a stated reference of -150 dBc/Hz (doc/plots/phase_noise.png).
+
+### Dividers and outputs
+
+| row | limit | tt | slow | fast | source, run |
+|---|---|---|---|---|---|
+| quadrature (deg, worst of 10 mismatch seeds) | at most 3 | 1.863 | 2.016 | 1.142 | divider bench, schematic, run 15 |
+| duty_cycle (%, 10 seeds, four phases) | 48 to 52 | 49.11 to 49.92 | 50.51 to 51.45 | 48.46 to 49.08 | divider bench, schematic, run 15 |
+
+### Control logic
+
+| row | limit | figure | source, run |
+|---|---|---|---|
+| logic_bench: failures | 0 | 0 | cocotb bench, RTL in Icarus around the plant model, run 15 |
+| logic_cases | at least 6 | 31 | same |
+| logic_reset: unknown output bits | 0 | 0 | reset test in Icarus, run 15 |
+
+| row | limit | figure | source, run |
+|---|---|---|---|
+| slack_slow_setup (ns) | at least 0 | 0.367 | routed logic, slow Liberty corner (ss, 1.60 V, 100 °C), 5 % derate, flow bench, run 16 |
+| slack_slow_hold (ns) | at least 0 | 0.589 | same |
+| slack_fast_setup (ns) | at least 0 | 6.348 | routed logic, fast Liberty corner (ff, 1.95 V, -40 °C), 5 % derate, run 16 |
+| slack_fast_hold (ns) | at least 0 | 0.143 | same |
+| derate (%) | at least 5 | 5.00 | the SDC as the flow wrote it, run 16 |
+| route_violations | 0 | 0 | detailed route, run 16 |
+| antenna_violations | 0 | 0 | final antenna check, run 16 |
+
+The kit has no Liberty view at the specification's slow and fast corners (1.71 V, 125 °C and
+1.89 V, -40 °C), so the flow times the nearest views beyond them.
+
+The block benches' own rows (detector, pump, bias, filter, DAC, comparator, precharge,
+release, tspc8 and refbuf), 54 of them, were met at every corner where they bind in run 15.
+
+## Power
+
+Supply power in lock at tt, from the loop bench's whole transistor deck (schematic blocks,
+extracted bank), averaged over its last ten reference cycles, run 15. The control logic is
+not in that deck: its figure is the flow's synthesized netlist of kit cells simulated in
+lock at tt (benches/logic_power.py, which the loop bench runs and adds to its sum).
+
+| supply | blocks | mW |
+|---|---|---|
+| vdd_osc | oscillator, bank drivers | 6.43 |
+| vdd_div | CML divider | 6.82 |
+| vdd_buf | the two CML-to-CMOS buffers and their 50 fF loads | 12.48 |
+| vdd_dig | tspc16, tspc8, refbuf, pfd | 0.54 |
+| vdd_cp | pump | 0.58 |
+| vdd_bias | vrbias | 0.52 |
+| vdd_dac | DAC, window comparator | 0.09 |
+| logic | odilc_ctrl, gate netlist on transistors | 1.61 |
+| total | | 29.06, against at most 36 |
+
+The buffers draw most. Their inverter chains were doubled to hold quadrature within 3
+degrees at the slow corner, which added about 2.4 mW. The logic's 1.61 mW is mostly its
+clock: about 600 of its flip-flops hold still in lock but are clocked at 75 MHz (design
+note logic-power-transistors).
+
+## Standby and wake
+
+The standby and wake run (run 17, doc/standby.md) puts the control logic's RTL in the
+loop through d_cosim on Icarus. Its first segment runs the precharge search on the
+transistor DAC, window comparator and filter with the loop locked; its second runs sleep and
+wake on the whole transistor core with the refbuf clocking the logic. Beside it, the model's
+relock row and the block benches' figures.
+
+| figure | tt | slow | fast | source, run |
+|---|---|---|---|---|
+| precharge found (DAC codes) | 28.3125 | 30.0000 | 29.8750 | standby run, search on transistors, run 17 |
+| vctrl parked less vctrl locked (mV) | +0.27 | -0.14 | -0.82 | same |
+| C1 parked less vctrl locked (mV) | +0.25 | -0.13 | -0.79 | same |
+| precharge error on C1 (mV, nominal) | -0.96 | +0.57 | -1.38 | precharge bench, schematic, run 15 |
+| search time (us, logic time) | 123.1 | 123.1 | 123.1 | standby run, run 17 |
+| wake request to the DAC's release and the divider's (ns) | 306, 326 | 307, 326 | 306, 326 | standby run, whole core, run 17 |
+| relock (us) | 1.826 | 2.339 | 1.206 | standby run, whole core, run 17: **from a disturbed start, below** |
+| relock (us) | 1.65 | 1.97 | 1.26 | model, run 15 |
+| standby power (mW) | 12.9 | 11.4 | 19.9 | standby run, whole core asleep, run 17 |
+| of which the CML-to-CMOS buffers (mW) | 11.7 | 10.3 | 18.3 | same |
+| of which bias, DAC and comparator, pump, oscillator, dig (mW) | 1.25 | 1.06 | 1.58 | same |
+
+The search parks vctrl within 0.82 mV of its locked value at every corner, which agrees with
+the precharge bench. The wake sequence ran as designed at every corner. The relock times of
+the transistor run are not a check of the model's relock row, though: the sleep and wake
+deck started the filter's capacitors at the parked voltage but not the DAC's own output
+filter, so when the park switch joined them vctrl fell to 0.225 V within 20 ns at tt and
+the wake began about 160 mV low (design note standby-wake-start). The run is to be made
+again with the DAC's filter started at the parked code.
+
+Standby power misses what a user would expect of standby. With the oscillator off, the two
+CML-to-CMOS buffers' AC-coupled, self-biased inverters rest at their switching point and
+conduct, and they have no enable. An enable from osc_en that holds their inputs at a rail
+is the fix; it is not made yet (signoff/pending, standby_buffers). The logic's own power in
+standby is not in these figures; in lock it is 1.61 mW (Power).
+
+## Area
+
+| part | area | source, run |
+|---|---|---|
+| bank, drawn in Magic | 18,417 um2 | the bank configuration's lvs, run 12 |
+| odilc_ctrl, routed | 123,970 um2 (352 um square, 40 % full) | the flow bench's die, run 16 |
+
+The rest of the macro is schematic and has no drawn area yet.
+
+## Margins
+
+A row's margin here is its distance from the limit as a share of the limit, or, for a
+window, as a share of half the window; for linearity it is the share of 1 - R-squared. Rows
+within 5 % of their limit at some corner, from the runs above:
+
+| row | corner | figure | limit | margin | why it stays |
+|---|---|---|---|---|---|
+| cover_low | fast | 4.604 GHz | at most 4.70 | 2.0 % | The bank's range is set by its switched capacitance against the fixed tank. Both ends are tight: the fixed MIM is sized so that the bands reach as far past 4.90 GHz at slow as below 4.70 GHz at fast. Widening the range means a larger switched share of the tank, which lowers its Q at the top codes and the linearity of the band map, and the extracted bank's parasitics already took 17 % of the unit step (design note bank-extracted-range). |
+| cover_high | slow | 5.003 GHz | at least 4.90 | 2.1 % | As cover_low: the two ends are balanced against each other. |
+| relock | slow | 1.97 us | at most 2.0 | 1.7 % | Relock is the logic's wake wait (20 cycles, 267 ns, which covers the pump's 250 ns wake allowance), the release error at slow and the loop's settling from the precharge error, whose tail is set by R1 and C1. A shorter wait would leave the pump's wake allowance uncovered. |
+| pfd_dn_skew | slow | 4.82 ps | at most 5 | 3.6 % | The ratios of the final inverters were chosen for the least skew over tt, slow and fast together with the pump's gates as load (design note pfd-drive-skew): the dn pair reads 2.66 and 2.53 ps at tt and fast, and the up pair 4.48, 4.44 and 4.21 ps. A ratio that lowers the slow corner's dn skew raises it elsewhere, and pushing the crossings away from half supply costs skew. |
+| lpf_r1 | slow | 14.50 kohm | 9 to 15 | 16 % of half the window, 3.4 % of the limit | R1 is res_high_po: 12.09 kohm at tt, 14.50 at slow (resistors high) and 10.09 at fast (low), so the kit's spread alone spans most of the window. Moving the nominal down by 4 % would even the two ends at about 7 %, and would move the loop's zero and bandwidth at every corner with it; it has not been made. |
+| dac_code32 | slow | 0.855 V | 0.84 to 0.96 | 25 % of half the window, 1.8 % of the limit | The R-2R DAC is ratiometric to its supply, and the slow corner's supply is 1.71 V: code 32 is half of it. |
+| dac_code63 | slow | 1.683 V | at least 1.65 | 2.0 % | As dac_code32: code 63 is 63/64 of the 1.71 V supply. |
+| slack_slow_setup, slack_fast_hold | slow, fast | 0.367 ns, 0.143 ns | at least 0 | 2.8 % and 1.1 % of the 13.33 ns period | A slack's limit is zero, so its margin is taken against the clock period. The flow repairs setup and hold to 0.1 ns beyond zero at both corners, which covers the difference between its own timing and the final timing of each corner alone; the fast corner's hold slack is the flow's hold margin plus what the tree left. |
+
+Rows near their limits that are not within 5 %: lock_tt (1.083 ps of 1.16, 6.6 %),
+pfd_reset_delay at fast (159.8 ps, at least 150, 6.5 %), phase_margin at fast (58.3 deg,
+at least 55, 6.0 %), lpf_c2 at slow (1.699 pF, at most 1.8, 5.6 %) and duty_cycle at fast
+(48.46 %, 23 % of the ±2 % window). Quadrature was within 2 % of its 3 degrees at tt
+before the buffers' inverter chains were doubled; it now reads 2.016 degrees at worst, at
+slow (design note divider-quadrature-margin).
+
+## Open rows
+
+These rows are not met; signoff/pending holds each with its reason, and CI prints it.
+
+| row | where | best figure | what is known |
+|---|---|---|---|
+| temp_drift | every corner | -459 mV at slow (at least 25) | The varactor's C-V step holds still over temperature, but the tail current from vrbias rises about 60 % from -40 to 125 °C and pulls the tank about 108 MHz. A tail reference flat over temperature or an amplitude loop is the next attempt. |
+| model_agreement | tt, slow | 17.0 % (settling run, tt), 20.9 % (slow); 88.0 % in the whole deck at tt | After a phase step the transistor loop settles more slowly than the linear model. |
+| settle_drift | tt, slow | 1.24 ps at slow, 1.88 ps (settling run) and 4.04 ps (whole deck) at tt | The same slow tail: the error is still moving when the runs end. |
+| step_placed | tt | 5.69 ps (4.05 ps with the attempt of run 14) | The same slow tail, in the whole deck. |
+
+Three attempts at the slow tail are recorded: the detector's matched input inverters (run
+8), a settling run with the pump's trim held still, and the pump's replica capacitor taken
+to out (run 14), which met model_agreement and settle_drift at slow but made
+settle_step_placed miss at tt (design note loop-detector-gain). Its cause is not found, so
+these rows are not shown out of reach.
+
+The project's own open items are listed there too: the whole deck's static error against
+its probe, the model's relock inputs (the worst precharge sample rather than the nominal),
+misses at the crossing corners (ss at -40 °C and ff at 125 °C), and CI's CPU.
