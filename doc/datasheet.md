@@ -19,7 +19,7 @@ in the README's results section; the ones named here are:
 | 15 | `signoff sim signoff/odilc.toml` of the loop, model, divider, spur, logic and block benches, each at tt, slow and fast (logic at tt), on the tree of commit 2448602 |
 | 16 | `signoff sim signoff/odilc.toml flow` (the flow bench, which runs `make flow`'s script) on the tree of commit 7b32b9c |
 | 17 | `make standby` on the tree of commit 2448602 |
-| 18 | CI of commit @@COMMIT18@@ (`bash .ci/run` in a clean clone, empty HOME) |
+| 18 | CI of commit 9c8657c (`bash .ci/run` in a clean clone, empty HOME), which repeated every figure of runs 15 and 16 that it makes; the plots come from it |
 
 The corners are tt (tt, 1.8 V, 27 °C), slow (ss, 1.71 V,
 125 °C, resistors and capacitors high) and fast (ff, 1.89 V, -40 °C, resistors and

@@ -10,6 +10,7 @@ flip-flops) took far more, almost all of it in routing.
 | 4 | 50 % full, density 0.65 | 2 | pin access from the global route | 29.5 when it stopped | 7.4, 20.1 | crashed in the re-route after the antenna repair |
 | 6 | 40 % full, density 0.50 | 1 | pin access from the global route, no repair after it | 23.1 | 5.8, 15.0 | routed clean, 4 antenna violations |
 | flow bench, run 16 of the README | 40 % full, density 0.50 | 1 | as 6, with flow/post_drt.tcl | 36.6 | 5.7, 27.8 | every flow row met; 4 diodes added after the detailed route and routed again |
+| flow bench in CI, run 18 of the README | as above | 1 | as above | 23.8 | | the same figures as run 16 |
 
 Runs 3, 4 and 6 are scratch runs of `tclsh flow/flow.tcl DIR` under /usr/bin/time on this
 machine, on the RTL of their day (runs 3 and 4 without the DAC field's read-back register).
