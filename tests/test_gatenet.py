@@ -114,8 +114,56 @@ def test_bad_snapshot_fails(netlist, tmp_path, old, new, message):
         gatenet.read_snapshot(tmp_path / "missing.txt", netlist)
 
 
-def test_vcd_levels_and_toggles():
-    levels, toggles = gatenet.read_vcd(CASES / "window.vcd")
+# A dump in the form Icarus writes for the logic power bench's window, kept here as text so
+# that the repository holds no waveform file; each test writes it where it needs it.
+WINDOW_VCD = r"""$date
+	snapshot window of the gate netlist case
+$end
+$version
+	Icarus Verilog
+$end
+$timescale
+	1ps
+$end
+$scope module odilc_lock_tb $end
+$scope module dut $end
+$var wire 1 ! _0_ $end
+$var wire 1 " _1_ $end
+$var wire 1 # clk $end
+$var wire 1 $ rst_n $end
+$var wire 2 % cfg_addr [1:0] $end
+$var wire 2 & band [1:0] $end
+$var wire 1 ' \state[0] $end
+$upscope $end
+$upscope $end
+$enddefinitions $end
+#4659113044
+$dumpvars
+1!
+0"
+0#
+1$
+b10 %
+b01 &
+1'
+$end
+#4659119710
+1#
+0!
+#4659126377
+0#
+#4659133043
+1#
+1!
+b00 &
+#4659139710
+0#
+"""
+
+
+def test_vcd_levels_and_toggles(tmp_path):
+    (tmp_path / "window.vcd").write_text(WINDOW_VCD)
+    levels, toggles = gatenet.read_vcd(tmp_path / "window.vcd")
     assert levels == {"_0_": "1", "_1_": "0", "clk": "0", "rst_n": "1", "cfg_addr[1]": "1", "cfg_addr[0]": "0",
                       "band[1]": "0", "band[0]": "1", "state[0]": "1"}
     assert toggles == {"clk": 4, "_0_": 2, "band[0]": 1}
@@ -128,7 +176,7 @@ def test_vcd_levels_and_toggles():
     ("$enddefinitions $end", ""),
 ])
 def test_bad_vcd_fails(tmp_path, old, new):
-    text = (CASES / "window.vcd").read_text()
+    text = WINDOW_VCD
     assert old in text
     (tmp_path / "window.vcd").write_text(text.replace(old, new))
     with pytest.raises(ValueError):
