@@ -85,7 +85,7 @@ deterministic: run 18 gave every figure of runs 15 and 16 that CI makes again to
 | duty_cycle (%, 10 seeds and 4 phases) | 48 to 52 | 49.11 to 49.92 | 50.51 to 51.45 | 48.46 to 49.08 | divider bench, schematic, run 15 |
 | lock_tt (ps) | at most 1.16 | 1.083 | | | whole transistor deck, extracted bank, run 15 |
 | lock_frequency (GHz) | 4.7995 to 4.8005 | 4.80009 | | | whole transistor deck, extracted bank, run 15 |
-| power (mW) | at most 36 | 29.06 | | | whole transistor deck (27.46) and the logic's gate netlist in lock (1.61), run 15 |
+| power (mW) | at most 36 | 29.06 | | | whole transistor deck, extracted bank (27.46), and the logic's gate netlist of kit cells in lock (1.61), run 15 |
 | wake_quiet (mV) | at most 3 | 0.684 | | | whole transistor deck, extracted bank, run 15 |
 | step_placed (ps from 30) | at most 3 | 5.69 | | | whole transistor deck, extracted bank, run 15: unmet, pending |
 | lock_settle (ps) | at most 1.16 | 0.548 | 0.280 | 0.114 | settling run, extracted bank, run 15 |

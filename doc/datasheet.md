@@ -156,7 +156,7 @@ same run and corner.
 | lock_count (tank cycles a feedback cycle) | 32 | 32 | 32 | 32 | transistor probe, extracted, run 15 |
 | lock_sign (correction of the right sign) | 1 | 1 | 1 | 1 | transistor probe, extracted, run 15 |
 | model_agreement (% on a 30 ps phase step) | at most 20 | 88.0 whole deck, 17.0 settling run | 20.9 | 12.8 | loop bench against the model, extracted, run 15: **unmet** at tt and slow |
-| power (mW) | at most 36 | 29.06 | | | whole transistor deck and the logic's gate netlist, run 15 (below) |
+| power (mW) | at most 36 | 29.06 | | | whole transistor deck, extracted, and the logic's gate netlist of kit cells, run 15 (below) |
 
 The project's own rows on the same runs: settle_drift (at most 1.16 ps) reads 1.88 ps
 (settling run) and 4.04 ps (whole deck) at tt, 1.24 ps at slow and 0.27 ps at fast, and
@@ -234,15 +234,15 @@ relock row and the block benches' figures.
 
 | figure | tt | slow | fast | source, run |
 |---|---|---|---|---|
-| precharge found (DAC codes) | 28.3125 | 30.0000 | 29.8750 | standby run, search on transistors, run 17 |
+| precharge found (DAC codes) | 28.3125 | 30.0000 | 29.8750 | standby run, search on the schematic DAC, comparator and filter, run 17 |
 | vctrl parked less vctrl locked (mV) | +0.27 | -0.14 | -0.82 | same |
 | C1 parked less vctrl locked (mV) | +0.25 | -0.13 | -0.79 | same |
 | precharge error on C1 (mV, nominal) | -0.96 | +0.57 | -1.38 | precharge bench, schematic, run 15 |
-| search time (us, logic time) | 123.1 | 123.1 | 123.1 | standby run, run 17 |
-| wake request to the DAC's release and the divider's (ns) | 306, 326 | 307, 326 | 306, 326 | standby run, whole core, run 17 |
-| relock (us) | 1.826 | 2.339 | 1.206 | standby run, whole core, run 17: **from a disturbed start, below** |
-| relock (us) | 1.65 | 1.97 | 1.26 | model, run 15 |
-| standby power (mW) | 12.9 | 11.4 | 19.9 | standby run, whole core asleep, run 17 |
+| search time (us, logic time) | 123.1 | 123.1 | 123.1 | standby run, logic time, run 17 |
+| wake request to the DAC's release and the divider's (ns) | 306, 326 | 307, 326 | 306, 326 | standby run, whole core, extracted, run 17 |
+| relock (us) | 1.826 | 2.339 | 1.206 | standby run, whole core, extracted, run 17: **from a disturbed start, below** |
+| relock (us) | 1.65 | 1.97 | 1.26 | model, extracted, run 15 |
+| standby power (mW) | 12.9 | 11.4 | 19.9 | standby run, whole core asleep, extracted, run 17 |
 | of which the CML-to-CMOS buffers (mW) | 11.7 | 10.3 | 18.3 | same |
 | of which bias, DAC and comparator, pump, oscillator, dig (mW) | 1.25 | 1.06 | 1.58 | same |
 

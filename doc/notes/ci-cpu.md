@@ -81,3 +81,12 @@ its 16 ns tune run took 146 s of analysis against 51 s alone, and its three 31 n
 runs 202 to 268 s. It now asks for priority -20. Run 12 took 6030 s of wall time and 486
 minutes of CPU; the 0.7 us run took 3563 s of analysis (4219 s at 4 ps on the schematic
 bank in run 9).
+
+## Priority beside CI
+
+A CI run of commit 7b32b9c failed on the release bench alone: its decks at tt and slow had
+not finished within signoff's 30 minutes. Three standby runs and a flow run had been given
+nice -10 on the same machine, so with the loop bench's own -20 five processes held five of
+the eight cores and the rest of CI's 32 jobs shared three. Run 18 of the README, with only
+the flow bench raised to -5 and nothing else beside it, passed. Runs that share the
+machine with CI stay at the default priority.

@@ -43,3 +43,8 @@ together on a quiet machine, plus 8.5 minutes when the antenna repair adds diode
 router works out pin access again for the whole design before it routes them). The flow
 stays over the 20 minutes of CPU it was given (signoff/pending, flow_cpu). Fewer cells would cut both: most flip-flops hold the register port and the
 calibration's counts, which do not change in lock.
+
+The first version of flow/post_drt.tcl took repair_antennas's result as the count of
+violations. It returns non-zero even when it finds none, so a scratch run routed again,
+with a full pin access each time, after the violations were gone. The loop now asks
+check_antennas, as the stock script does, and stops at zero.
