@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Oscillator bench: frequency of every band code at the control window ends and centre, and start-up."""
+"""Oscillator bench: frequency of every band code at the control window ends and centre."""
 
 import os
 import re
@@ -12,7 +12,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from model import measure, ngspice, oscstart  # noqa: E402
+from model import measure, ngspice  # noqa: E402
 
 DECK = ROOT / "benches" / "osc.sp"
 COIL = ROOT / "netlist" / "coil.spice"
@@ -167,17 +167,6 @@ def write_startup_deck(folder, t_stop=T_STOP):
     return deck
 
 
-def run_startup(folder):
-    """Start-up time to 90 % of the final swing, and the varactor channel bias's settling."""
-    deck = write_startup_deck(folder)
-    ngspice.run(deck, folder, folder / "startup.log")
-    data = ngspice.read_wrdata(folder / "startup.txt", ["time", "vd", "vch"])
-    t = data["time"]
-    delay, final = oscstart.startup_time(t, data["vd"], T_ON, SWING_WINDOW)
-    settle = oscstart.settle_time(t, data["vch"], T_ON, BIAS_WINDOW, BIAS_TOLERANCE_V)
-    return delay, final, settle
-
-
 def crossing_point(grid):
     """Code and control voltage where the tank passes TARGET_HZ, nearest the window centre."""
     best = None
@@ -210,7 +199,6 @@ def main():
         jobs = [pool.submit(run_window, run_dir / f"local{k}", v, [code]) for k, v in enumerate(local_v)]
         local = [job.result() for job in jobs]
     local_slope = (local[1][1][code]["f"] - local[0][1][code]["f"]) / (local_v[1] - local_v[0])
-    startup_s, startup_swing, settle_s = run_startup(run_dir / "startup")
 
     freqs = np.array([[grid[v][c]["f"] for c in CODES] for v in WINDOW])
     centre = grid[WINDOW[1]]
@@ -225,7 +213,6 @@ def main():
     for c in CODES:
         print(f"  {c:2d}: " + " ".join(f"{freqs[k][c] / 1e9:.4f}" for k in range(len(WINDOW))))
     print(f"crossing: {TARGET_HZ / 1e9:.2f} GHz at code {code}, vctrl {vctrl:.3f} V")
-    print(f"start-up: code {START_CODE}, vctrl {START_VCTRL} V, final swing {startup_swing:.3f} V")
 
     figures = {
         "f_low_ghz": freqs.min() / 1e9,
@@ -247,8 +234,6 @@ def main():
         "startup_margin": startup,
         "off_node_min_v": min(p["off_min"] for p in off),
         "switch_vmax_v": max(p["off_max"] for p in off),
-        "startup_ns": startup_s * 1e9,
-        "channel_settle_ns": settle_s * 1e9,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
