@@ -36,8 +36,9 @@ $(VENV)/.done: requirements.txt
 	$(VENV)/bin/pip install --no-cache-dir -q -r requirements.txt
 	touch $@
 
-# typical-corner benches, one signoff sim each, then the table of their figures. The CPU
-# minutes printed before each come from runs 12 (osc) and 15 (the others) of the README at tt.
+# typical-corner benches side by side, one signoff sim each in its own folder, then the table
+# of their figures. The CPU minutes printed before each come from runs 12 (osc) and 15 (the
+# others) of the README at tt.
 BENCH_MINUTES := osc:10 divider:3 model:16 loop:45
 
 benches: netlists layout venv
@@ -45,8 +46,15 @@ benches: netlists layout venv
 	@for bench in $(BENCHES); do \
 	  minutes=$$(echo "$(BENCH_MINUTES)" | tr ' ' '\n' | sed -n "s/^$$bench://p"); \
 	  echo "bench $$bench at tt: about $$minutes minutes of CPU, log in build/results/$$bench.tt.txt"; \
-	  { signoff sim $(CONFIG) $$bench --corner tt 2>&1; echo "exit $$?"; } > build/results/$$bench.tt.txt; \
-	  tail -n 1 build/results/$$bench.tt.txt; \
+	done
+	@jobs=""; \
+	for bench in $(BENCHES); do \
+	  { signoff sim $(CONFIG) $$bench --corner tt --out build/signoff/$$bench.tt 2>&1; echo "exit $$?"; } \
+	    > build/results/$$bench.tt.txt & jobs="$$jobs $$!:$$bench"; \
+	done; \
+	for job in $$jobs; do \
+	  wait $${job%%:*}; \
+	  echo "bench $${job#*:}: $$(tail -n 1 build/results/$${job#*:}.tt.txt)"; \
 	done
 
 table:

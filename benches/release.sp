@@ -62,7 +62,9 @@ while count < steps
   let phase = count / steps
   alterparam iphase = $&phase
   reset
-  tran 5p 24n 0 5p
+* The first feedback edge comes by 14.5 ns at every corner; one past 17 ns reads as missing,
+* which fails the run as an error beyond a third of the period would.
+  tran 5p 17n 0 5p
   let half = 0.5 * v(vdd_dig)[length(v(vdd_dig)) - 1]
 
   let t_rel = -1

@@ -90,3 +90,76 @@ nice -10 on the same machine, so with the loop bench's own -20 five processes he
 the eight cores and the rest of CI's 32 jobs shared three. Run 18 of the README, with only
 the flow bench raised to -5 and nothing else beside it, passed. Runs that share the
 machine with CI stay at the default priority.
+
+## The block benches, one at a time
+
+The loop, model, osc and flow benches aside, we ran every bench of CI alone with the corners
+and samples of its rows, two runs at a time, on the committed cells of commit 10c4bd4. The
+figures are the CPU seconds that each run printed (cpu_s), summed over its samples.
+
+| bench | runs at each corner | tt (s) | slow (s) | fast (s) | total (s) |
+|---|---|---|---|---|---|
+| spur | 8 samples | 318 | 338 | 324 | 980 |
+| precharge | nominal, and 5 samples at slow; one more at fast and 125 C | 71 | 443 | 66 + 74 | 654 |
+| release | nominal | 144 | 154 | 152 | 450 |
+| wincmp | nominal and 10 samples; 10 more at fast and 125 C | 52 | 59 | 232 + 31 | 374 |
+| divider | 10 samples | 125 | 111 | 120 | 356 |
+| dac | nominal and 10 samples | 74 | 67 | 181 | 322 |
+| pfd | nominal | 14 | 13 | 17 | 44 |
+| refbuf | nominal | 13 | 13 | 13 | 40 |
+| cp | nominal | 10 | 8 | 13 | 31 |
+| tspc8 | nominal | 7 | 8 | 8 | 23 |
+| vrbias, lpf | nominal | 1 | 1 | 1 | 5 |
+
+The logic bench took 71 s, the bank's configuration 26 s for the whole `signoff run`, `make
+netlists layout` 3 s and pytest 4 s. The three faults rerun the pfd, cp and logic benches,
+about 150 s together. Under CI's four jobs a core each of these costs more CPU.
+
+## Attempt 4: the release bench's phase runs end at 17 ns
+
+Each of the release bench's eight phase runs went to 24 ns, while the first feedback edge
+comes by 14.5 ns at every corner (14.10 to 14.47 ns at slow). The runs now end at 17 ns,
+as they already did in the model bench's copy of the deck. The step stays at 5 ps, since a
+10 ps step moves the worst edge (design note model-cpu), and the 3 GHz toggle run keeps its
+20 ns. An edge that comes after 17 ns now reads as missing, which fails the run just as an
+error beyond a third of the reference period did before.
+
+| corner | CPU before (s) | CPU after (s) | release_early_ps | release_late_ps | toggle_ratio_3ghz |
+|---|---|---|---|---|---|
+| tt | 144 | 103 | -383.93 | -19.35 | 16 |
+| slow | 154 | 113 | -107.65 | 256.94 | 16 |
+| fast | 152 | 102 | -574.78 | -210.15 | 16 |
+
+The figures, and the table of release and feedback edges of every phase, are the same before
+and after at each corner. Both runs are `signoff sim signoff/odilc.toml release` at tt,
+slow and fast, the first on the deck of commit 10c4bd4 and the second with the change.
+
+## What the other benches need
+
+The spur bench's samples are three runs of the detector, pump and filter at a 10 ps step (44,
+24 and 78 ns, about 29 s) and two oscillator runs (about 10 s). The step sets the charge per
+cycle: at 20 ps the static offset of sample 1 at tt moved from 6.070 to -5.140 ps. The
+ripple is read over reference cycles 7.5 to 11.5 while it still drifts, and over cycles 3.5
+to 7.5, which would end the last run at 51 ns, the eight samples at tt read up to 1.8 uV
+(0.12 dB) apart from it. So the spur bench stays as it is.
+
+The precharge bench spends about 80 % of each 70 s run in the fine search steps and the
+standby, where the DAC dithers. At a reltol of 1e-3 the precharge at slow moved from 0.5707
+to 0.4508 mV, and at 3e-4 to 0.5907 mV, more than the 0.05 mV to which design note
+dac-precharge-filter holds this bench, so its reltol stays at 1e-4. KLU gave the same figure
+at the same cost.
+
+The divider bench needs the third feedback edge after the release for f_fb_mhz, and it comes
+just before the run's end at 24.5 ns. The cp bench's wake runs last 1 us against wakes of 29
+to 151 ns. Ending them at 500 ns gave the same wake figures at tt, but the final current
+would then be taken at 490 ns, and a pump that creeps back over microseconds could read a
+shorter wake, so they stay.
+
+At the fast corner (-40 C) every DC point and operating point of the dac and wincmp benches
+goes through ngspice's dynamic gmin stepping: 85 of 86 analyses in a dac sample and 421 of
+421 in a wincmp sample, against 9 to 17 at tt and slow and none at fast and 125 C. A sample
+takes 13 to 26 s there against 3 to 5 s elsewhere, about 270 s of the two benches. The
+stepping comes from the dac cell: it stays without the comparator and with ideal ladder
+resistors, and goes without the dac. In the dac deck the transient half, which every static
+analysis carries, makes each stepping about four times as costly (3 s against 13 s for a
+sample at fast without it). The cause is not found yet.
