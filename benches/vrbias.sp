@@ -100,6 +100,29 @@ else
   set start_pct = "$&start_pct"
 end
 
+* oscillator reference over temperature, against its own 27 C value
+set worst_temp = 0
+set vco_27 = 0
+foreach t 27 -40 -10 60 95 125
+  option temp=$t
+  op
+  let ok = length(i(vmvco))
+  if ok = 0
+    set bad = 1
+  else
+    let vco_t = 1e6*i(vmvco)
+    echo "vrbias_temp: temp $t ib_vco $&vco_t uA"
+    if $t = 27
+      set vco_27 = "$&vco_t"
+    else
+      let dev = 100*(vco_t/$vco_27 - 1)
+      if abs(dev) > abs($worst_temp)
+        set worst_temp = "$&dev"
+      end
+    end
+  end
+end
+
 if $bad > 0
   echo "vrbias: an analysis did not converge"
   quit 1
@@ -108,6 +131,7 @@ end
 echo "ib_cp_ua = $cp_ua"
 echo "ib_cp_track_pct = $worst_track"
 echo "ib_vco_ua = $vco_ua"
+echo "ib_vco_temp_pct = $worst_temp"
 echo "ib_div_ua = $div_ua"
 echo "ib_bufi_ua = $bi_ua"
 echo "ib_bufq_ua = $bq_ua"

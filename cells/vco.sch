@@ -93,23 +93,23 @@ T {wire estimate: coupling cap to varactor} 590 930 0 0 0.2 0.2 {}
 C {devices/capa.sym} 750 950 0 0 {name=Cw4 m=1 value=5f footprint=1206 device="wire estimate"}
 C {devices/lab_pin.sym} 750 920 0 1 {name=lCw4p lab=vsn}
 C {devices/lab_pin.sym} 750 980 0 1 {name=lCw4m lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} -200 1400 0 0 {name=MR1 L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -200 1400 0 0 {name=MR1 L=0.5 W=320 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -180 1370 0 1 {name=lMR1d lab=vdd}
 C {devices/lab_pin.sym} -220 1400 0 0 {name=lMR1g lab=v0}
 C {devices/lab_pin.sym} -180 1430 0 1 {name=lMR1s lab=x1}
 C {devices/lab_pin.sym} -180 1400 0 1 {name=lMR1b lab=vss}
-T {W 40u L 0.5u near 2.5 uA: weak inversion, so its Vgs falls about 0.7 mV/K} -140 1380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 1400 0 0 {name=RL1 W=0.35 L=400 model=res_high_po spiceprefix=X mult=1}
+T {W 320u L 0.5u near 0.5 uA: deep weak inversion, so its Vgs falls about 1 mV/K} -140 1380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 300 1400 0 0 {name=RL1 W=0.35 L=240 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 1370 0 1 {name=lRL1p lab=x1}
 C {devices/lab_pin.sym} 300 1430 0 1 {name=lRL1m lab=vss}
 C {devices/lab_pin.sym} 280 1400 0 0 {name=lRL1b lab=vss}
-T {about 370 kohm: sets the current of MR1} 340 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} -200 1650 0 0 {name=MR2 L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {about 1.6 Mohm: sets the current of MR1} 340 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -200 1650 0 0 {name=MR2 L=0.5 W=640 nf=64 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} -180 1620 0 1 {name=lMR2d lab=vdd}
 C {devices/lab_pin.sym} -220 1650 0 0 {name=lMR2g lab=x1}
 C {devices/lab_pin.sym} -180 1680 0 1 {name=lMR2s lab=vb}
 C {devices/lab_pin.sym} -180 1650 0 1 {name=lMR2b lab=vss}
-T {W 40u L 0.5u near 50 uA: drives vb and sinks the coupling caps' charge at wake} -140 1630 0 0 0.2 0.2 {}
+T {W 640u L 0.5u near 55 uA: weak inversion for the slope of vb; drives vb and sinks the coupling caps' charge at wake} -140 1630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 300 1650 0 0 {name=RL2 W=1.41 L=21 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 1620 0 1 {name=lRL2p lab=vb}
 C {devices/lab_pin.sym} 300 1680 0 1 {name=lRL2m lab=vss}
@@ -123,11 +123,11 @@ C {devices/capa.sym} 750 1650 0 0 {name=Cw5 m=1 value=5f footprint=1206 device="
 C {devices/lab_pin.sym} 750 1620 0 1 {name=lCw5p lab=vb}
 C {devices/lab_pin.sym} 750 1680 0 1 {name=lCw5m lab=vss}
 T {wire estimate: vb to both RB} 790 1630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -200 1900 0 0 {name=RA W=0.35 L=35 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_xhigh_po.sym} -200 1900 0 0 {name=RA W=0.35 L=19.7 model=res_xhigh_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} -200 1870 0 1 {name=lRAp lab=vdd}
 C {devices/lab_pin.sym} -200 1930 0 1 {name=lRAm lab=v0}
 C {devices/lab_pin.sym} -220 1900 0 0 {name=lRAb lab=vss}
-T {v0 near 0.93 vdd, so vb = v0 - 2 Vgs rises about 0.9 mV/K and holds the tank against temperature} -160 1890 0 0 0.2 0.2 {}
+T {xhigh_po above high_po: v0 near 0.78 vdd rises with temperature, so vb = v0 - 2 Vgs rises about 1.5 mV/K and holds the tank} -160 1890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 300 1900 0 0 {name=RC W=0.35 L=520 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 300 1870 0 1 {name=lRCp lab=v0}
 C {devices/lab_pin.sym} 300 1930 0 1 {name=lRCm lab=vss}

@@ -82,12 +82,6 @@ C {devices/lab_pin.sym} 1180 -650 0 0 {name=l47 lab=en}
 C {devices/lab_pin.sym} 1220 -680 0 1 {name=l48 lab=vdd}
 C {devices/lab_pin.sym} 1220 -650 0 1 {name=l49 lab=vdd}
 T {corner-stable outputs, 50 uA} -300 -200 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MVCO L=2 W=8 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l50 lab=ib_vco}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l51 lab=nb}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l52 lab=vss}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l53 lab=vss}
-T {sinks from the vco pfet diode} 60 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=MDIV L=2 W=16 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l54 lab=ib_div}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l55 lab=pb}
@@ -174,6 +168,94 @@ C {devices/lab_pin.sym} 1180 400 0 0 {name=l112 lab=og}
 C {devices/lab_pin.sym} 1220 370 0 1 {name=l113 lab=vdd}
 C {devices/lab_pin.sym} 1220 400 0 1 {name=l114 lab=vdd}
 T {1:1 copy into the pump diode} 1260 380 0 0 0.2 0.2 {}
+T {oscillator reference: Vgs over R, within 6 % from -40 to 125 C} -300 1000 0 0 0 0.4 0.4 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 0 1150 0 0 {name=RT W=1.41 L=34.5 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 1120 0 1 {name=l125 lab=ra}
+C {devices/lab_pin.sym} 0 1180 0 1 {name=l126 lab=rn}
+C {devices/lab_pin.sym} -20 1150 0 0 {name=l127 lab=vss}
+T {about 51 kohm, tc1 -2.5e-3/K} 40 1140 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_nd.sym} 0 1300 0 0 {name=RN W=1 L=172 model=res_generic_nd spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 1270 0 1 {name=l128 lab=rn}
+C {devices/lab_pin.sym} 0 1330 0 1 {name=l129 lab=vss}
+C {devices/lab_pin.sym} -20 1300 0 0 {name=l130 lab=vss}
+T {about 21 kohm, tc1 +1.4e-3/K, half the corner spread of xhigh_po: narrows the spread of the current} 40 1290 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1150 0 0 {name=MT1 L=8 W=3.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 220 1120 0 1 {name=l131 lab=tb}
+C {devices/lab_pin.sym} 180 1150 0 0 {name=l132 lab=ra}
+C {devices/lab_pin.sym} 220 1180 0 1 {name=l133 lab=vss}
+C {devices/lab_pin.sym} 220 1150 0 1 {name=l134 lab=vss}
+T {W 3.6u L 8u near 12 uA: strong inversion, so its Vgs rises with temperature nearly as fast as RT + RN falls} 260 1130 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1550 0 0 {name=MT2 L=0.5 W=160 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 220 1520 0 1 {name=l135 lab=tp}
+C {devices/lab_pin.sym} 180 1550 0 0 {name=l136 lab=tb}
+C {devices/lab_pin.sym} 220 1580 0 1 {name=l137 lab=ra}
+C {devices/lab_pin.sym} 220 1550 0 1 {name=l138 lab=vss}
+T {lvt, W 160u L 0.5u: weak inversion, a low Vgs leaves MTP2 its headroom at ss, 1.71 V, -40 C} 260 1530 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1550 0 0 {name=MTP1 L=4 W=16 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 620 1580 0 1 {name=l139 lab=tp}
+C {devices/lab_pin.sym} 580 1550 0 0 {name=l140 lab=tp}
+C {devices/lab_pin.sym} 620 1520 0 1 {name=l141 lab=vdd}
+C {devices/lab_pin.sym} 620 1550 0 1 {name=l142 lab=vdd}
+T {lvt, W 128u L 4u: low Vsg in weak inversion for headroom, long for flicker} 660 1530 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1550 0 0 {name=MTP2 L=4 W=16 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1020 1580 0 1 {name=l143 lab=tb}
+C {devices/lab_pin.sym} 980 1550 0 0 {name=l144 lab=tp}
+C {devices/lab_pin.sym} 1020 1520 0 1 {name=l145 lab=vdd}
+C {devices/lab_pin.sym} 1020 1550 0 1 {name=l146 lab=vdd}
+T {matches MTP1} 1060 1530 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 1150 0 0 {name=MTOUT L=8 W=3.6 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1020 1120 0 1 {name=l147 lab=ib_vco}
+C {devices/lab_pin.sym} 980 1150 0 0 {name=l148 lab=rg}
+C {devices/lab_pin.sym} 1020 1180 0 1 {name=l149 lab=vss}
+C {devices/lab_pin.sym} 1020 1150 0 1 {name=l150 lab=vss}
+T {4 units of MT1: 49 uA from the vco pfet diode} 1060 1130 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 1400 1150 0 0 {name=RF W=0.35 L=30 model=res_xhigh_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1400 1120 0 1 {name=l181 lab=ra}
+C {devices/lab_pin.sym} 1400 1180 0 1 {name=l182 lab=rg}
+C {devices/lab_pin.sym} 1380 1150 0 0 {name=l183 lab=vss}
+T {about 200 kohm, no DC current} 1440 1140 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1300 0 0 {name=CFG model=cap_mim_m3_1 W=31.6 L=31.6 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 1270 0 1 {name=l184 lab=rg}
+C {devices/lab_pin.sym} 1400 1330 0 1 {name=l185 lab=vss}
+T {2 pF: with RF, filters the loop's noise off the oscillator above 400 kHz} 1440 1290 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1800 0 0 {name=MTOFFP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 1830 0 1 {name=l155 lab=tp}
+C {devices/lab_pin.sym} 580 1800 0 0 {name=l156 lab=en}
+C {devices/lab_pin.sym} 620 1770 0 1 {name=l157 lab=vdd}
+C {devices/lab_pin.sym} 620 1800 0 1 {name=l158 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1800 0 0 {name=MTOFFN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 1770 0 1 {name=l159 lab=tb}
+C {devices/lab_pin.sym} 980 1800 0 0 {name=l160 lab=enb}
+C {devices/lab_pin.sym} 1020 1830 0 1 {name=l161 lab=vss}
+C {devices/lab_pin.sym} 1020 1800 0 1 {name=l162 lab=vss}
+T {off with en low} 1060 1780 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 2050 0 0 {name=MSU1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 2080 0 1 {name=l163 lab=tb}
+C {devices/lab_pin.sym} 180 2050 0 0 {name=l164 lab=ts}
+C {devices/lab_pin.sym} 220 2020 0 1 {name=l165 lab=vdd}
+C {devices/lab_pin.sym} 220 2050 0 1 {name=l166 lab=vdd}
+T {start-up: lifts tb while ts is low} 260 2030 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2050 0 0 {name=MSU2 L=10 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 2020 0 1 {name=l167 lab=ts}
+C {devices/lab_pin.sym} 580 2050 0 0 {name=l168 lab=nb}
+C {devices/lab_pin.sym} 620 2080 0 1 {name=l169 lab=vss}
+C {devices/lab_pin.sym} 620 2050 0 1 {name=l170 lab=vss}
+T {about 0.25 uA from the core pulls ts low} 660 2030 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 2050 0 0 {name=MSU3 L=4 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1020 2080 0 1 {name=l171 lab=ts}
+C {devices/lab_pin.sym} 980 2050 0 0 {name=l172 lab=tp}
+C {devices/lab_pin.sym} 1020 2020 0 1 {name=l173 lab=vdd}
+C {devices/lab_pin.sym} 1020 2050 0 1 {name=l174 lab=vdd}
+T {1/8 of MTP1, 1.5 uA: lifts ts to vdd once the loop runs} 1060 2030 0 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 2050 0 0 {name=MSOFF L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 2080 0 1 {name=l175 lab=ts}
+C {devices/lab_pin.sym} 1380 2050 0 0 {name=l176 lab=en}
+C {devices/lab_pin.sym} 1420 2020 0 1 {name=l177 lab=vdd}
+C {devices/lab_pin.sym} 1420 2050 0 1 {name=l178 lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1550 0 0 {name=CCT model=cap_mim_m3_1 W=22.4 L=22.4 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1400 1520 0 1 {name=l179 lab=tb}
+C {devices/lab_pin.sym} 1400 1580 0 1 {name=l180 lab=vss}
+T {1.0 pF: dominant pole at tb, no noise peak near 10 MHz} 1440 1540 0 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1400 0 0 0 {name=Cw1 m=1 value=20f footprint=1206 device="wire estimate"}
 C {devices/lab_pin.sym} 1400 -30 0 1 {name=l115 lab=ib_vco}
 C {devices/lab_pin.sym} 1400 30 0 1 {name=l116 lab=vss}
