@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
-"""Jitter estimate of odilc from device noise; the model bench calls it, and main() runs it alone."""
+"""Decks and ngspice runs behind the jitter estimate from device noise; the sums are in model/jitter.py."""
 
+import importlib.util
 import os
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -11,36 +11,26 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from model import loop, measure, ngspice, noise  # noqa: E402
+from model import jitter, measure, ngspice, noise  # noqa: E402
 
 COIL = ROOT / "netlist" / "coil.spice"
 CELLS = ("vco", "bank", "cmldiv", "cp", "vrbias", "lpf", "tspc16", "pfd")
 
-F_REF = 150e6
-T_REF = 1 / F_REF
 TARGET_HZ = 4.8e9
-LOCK_V = 0.85
-
-# Icp = (8 + code) * Iu * (VDD / 1.8) * (12 kohm / R1), as the model bench builds its loops
-UNIT_A = 14e-6
-R1_DESIGN = 12e3
-VDD_DESIGN = 1.8
-
-# reference: a stated crystal oscillator, not simulated
-XO_FLOOR_DBC = -150.0
-XO_CORNER_HZ = 20e3
 
 # oscillator runs
-PRE_CODE = 8
-PRE_STEPS = 50
-PRE_RUN_S = 4e-9
-STEP_HZ = 47e6
 STEPS = 200
 SETTLE_S = 3e-9
 KICKS = 24
 KICK_CYCLES = 8
 KICK_CHARGE = 10e-15
 KICK_WIDTH = 4e-12
+
+# tail sensitivity: the tail current moved either way, at the osc bench's 50 steps a cycle
+TAIL_STEP_A = 50e-6
+TAIL_STEPS = 50
+TAIL_RUN_S = 7.5e-9
+TAIL_READ_S = 5e-9
 
 # block runs
 NOISE_FROM = 1e3
@@ -49,8 +39,8 @@ EDGE_NOISE_TO = 1e11
 EDGE_NOISE_AT = 1e9
 DEVICES_AT = 1e5
 SHUNT = "1e9"
-
-GRID = np.geomspace(1e3, 1e8, 501)
+TAIL_FROM = 1e3
+TAIL_TO = 1e8
 
 
 def setting(name):
@@ -178,24 +168,58 @@ quit
     return values, freq, psd, off_psd
 
 
-def device_shares(path):
-    """Each transistor's share of an ASCII raw file's noise at its first frequency, largest first."""
-    lines = path.read_text().splitlines()
+def device_spectra(path):
+    """Frequencies, total output PSD and each device's PSD of an ASCII raw file of a .noise run.
+
+    A device is a transistor or a resistor, by its hierarchical instance name. Their PSDs
+    must add up to the total, so that a kind of device that is not read shows as a failure.
+    """
+    lines = path.read_text().splitlines() if path.is_file() else []
     try:
         names = [line.split()[1] for line in lines[lines.index("Variables:") + 1:lines.index("Values:")]]
-    except (ValueError, IndexError) as error:
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        words = " ".join(lines[lines.index("Values:") + 1:]).split()
+    except (ValueError, IndexError, StopIteration) as error:
         raise RuntimeError(f"{path} is not an ASCII raw file") from error
-    values = " ".join(lines[lines.index("Values:") + 1:]).split()[1:len(names) + 1]
-    if len(values) != len(names):
+    if points < 1 or len(words) != points * (len(names) + 1):
         raise RuntimeError(f"{path} is cut short")
-    density = dict(zip(names, (float(value) ** 2 for value in values)))
-    devices = {name.removeprefix("onoise.m."): value for name, value in density.items()
-               if re.fullmatch(r"onoise\.m\.[^#]*\.msky130_fd_pr__[np]fet_01v8\w*", name)}
-    total = sum(devices.values())
-    if not total > 0:
+    try:
+        table = np.array(words, dtype=float).reshape(points, len(names) + 1)[:, 1:]
+    except ValueError as error:
+        raise RuntimeError(f"{path} holds a value that is no number") from error
+    columns = dict(zip(names, table.T))
+    if "frequency" not in columns or "onoise_spectrum" not in columns:
+        raise RuntimeError(f"{path} holds no frequency or onoise_spectrum")
+
+    # A kit resistor's body and heads are one device. The parts of a device's noise (.id,
+    # _thermal and the like) are not read: ngspice writes nan for some of an off switch's.
+    devices = {}
+    for name, values in columns.items():
+        transistor = re.fullmatch(r"onoise\.m\.(.+?)\.msky130_fd_pr__[np]fet\w*", name)
+        resistor = re.fullmatch(r"onoise_r\.(.+?)(\.rbody|\.rhead)?", name)
+        if resistor and name.endswith(("_thermal", "_1overf")):
+            resistor = None
+        match = transistor or resistor
+        if match:
+            if not np.all(np.isfinite(values)):
+                raise RuntimeError(f"{path}: {name} is not finite")
+            devices[match.group(1)] = devices.get(match.group(1), 0.0) + values**2
+    if not (np.all(np.isfinite(columns["frequency"])) and np.all(np.isfinite(columns["onoise_spectrum"]))):
+        raise RuntimeError(f"{path} holds a non-finite frequency or total")
+    total = columns["onoise_spectrum"] ** 2
+    if not devices or not np.all(total > 0):
         raise RuntimeError(f"{path} holds no device noise")
-    ranked = sorted(devices.items(), key=lambda item: -item[1])
-    return [(name.split(".msky130")[0], 100 * value / total) for name, value in ranked]
+    if np.any(np.abs(sum(devices.values()) / total - 1) > 0.05):
+        raise RuntimeError(f"{path}: the devices' noise does not add up to the total")
+    return columns["frequency"], total, devices
+
+
+def device_shares(path):
+    """Each device's share of an ASCII raw file's noise at its first frequency, largest first."""
+    _, _, devices = device_spectra(path)
+    first = {name: float(psd[0]) for name, psd in devices.items()}
+    total = sum(first.values())
+    return [(name, 100 * value / total) for name, value in sorted(first.items(), key=lambda item: -item[1])]
 
 
 # filter
@@ -252,7 +276,7 @@ xrst rst_src 0 0 vdd vdd rst_n sky130_fd_sc_hd__inv_1
 xfb vdd 0 clk rst_n fb tspc16
 
 * reference and feedback edges together, as in lock
-vref ref_src 0 pulse({vdd} 0 1n 100p 100p {T_REF / 2 - 100e-12:.4e} {T_REF:.4e})
+vref ref_src 0 pulse({vdd} 0 1n 100p 100p {jitter.T_REF / 2 - 100e-12:.4e} {jitter.T_REF:.4e})
 xref ref_src 0 0 vdd vdd ref sky130_fd_sc_hd__inv_2
 xfbin ref_src 0 0 vdd vdd fbin sky130_fd_sc_hd__inv_2
 cw_ref ref 0 20f
@@ -400,6 +424,14 @@ quit
 
 # oscillator
 
+def bias_lines():
+    """The osc bench's vrbias bias in place of the deck's ideal sources, as the model bench's tank runs take it."""
+    spec = importlib.util.spec_from_file_location("osc_bench", ROOT / "benches" / "osc.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module.BIAS
+
+
 def osc_deck(title, code, lock_v, body, control, klu=True):
     band = "\n".join(f"vd{k} d{k} 0 {{vdd*{int(code > k)}}}" for k in range(16))
     return head(title) + f""".include {COIL}
@@ -407,9 +439,8 @@ vddvco vddvco 0 {{vdd}}
 vddbank vddbank 0 {{vdd}}
 vdddiv vdddiv 0 {{vdd}}
 ven en 0 {{vdd}}
-vctrl vctrl 0 {lock_v}
-ibvco ibias 0 50u
-ibdiv vdddiv divbias 50u
+vctrl vctrl 0 {lock_v:.4f}
+{bias_lines()}
 xvco vddvco 0 p n ct_tail vctrl en ibias vco
 xbank p n d15 d14 d13 d12 d11 d10 d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 vddbank 0 bank
 xdiv vdddiv 0 p n ip in iq iqb divbias en cmldiv
@@ -432,31 +463,6 @@ cw_tn n 0 15f
 cw_ct ct 0 10f
 .ic v(p)=0.55 v(n)=0.45
 """
-
-
-def osc_frequency(folder, code, lock_v):
-    step = 1 / (TARGET_HZ * PRE_STEPS)
-    control = f"tran {step:.4e} {PRE_RUN_S:.4e} 0 {step:.4e}\nwrdata pre_{code}.txt v(p) v(n)"
-    run(folder, f"jitter_osc_pre{code}", osc_deck("odilc oscillator pre-run", code, lock_v, TANK, control))
-    data = ngspice.read_wrdata(folder / f"pre_{code}.txt", ["time", "v(p)", "v(n)"])
-    return measure.frequency(data["time"], data["v(p)"] - data["v(n)"], 0.0, t_start=PRE_RUN_S * 0.6)
-
-
-def band_code(folder, lock_v, tries=3):
-    """Band code nearest 4.8 GHz at the lock voltage; frequency falls as the code rises."""
-    freqs = {PRE_CODE: osc_frequency(folder, PRE_CODE, lock_v)}
-    code, step = PRE_CODE, STEP_HZ
-    for _ in range(tries - 1):
-        guess = int(np.clip(round(code + (freqs[code] - TARGET_HZ) / step), 0, 16))
-        if guess in freqs:
-            break
-        freqs[guess] = osc_frequency(folder, guess, lock_v)
-        step = (freqs[code] - freqs[guess]) / (guess - code)
-        if not step > 0:
-            raise RuntimeError(f"band codes {code} and {guess} do not step the frequency down")
-        code = guess
-    code = min(freqs, key=lambda c: abs(freqs[c] - TARGET_HZ))
-    return code, freqs[code]
 
 
 def kick_times(period):
@@ -482,22 +488,47 @@ def isf_runs(folder, code, lock_v, period):
     return times, waves
 
 
+def tail_runs(folder, code, lock_v, period):
+    """Tank frequency with the tail current moved down and up by TAIL_STEP_A, from one deck."""
+    step = period / TAIL_STEPS
+    lines = []
+    for name, extra in (("low", -TAIL_STEP_A), ("high", TAIL_STEP_A)):
+        lines += [f"alterparam tail_step={extra:.6e}", "reset", f"tran {step:.4e} {TAIL_RUN_S:.4e} 0 {step:.4e}",
+                  f"wrdata tail_{name}.txt v(p) v(n)", "destroy all"]
+    # the extra current goes into the centre tap beside the tail's own
+    body = TANK + ".param tail_step=0\nitail_step 0 ct dc {tail_step}\n"
+    run(folder, "jitter_osc_tail", osc_deck("odilc oscillator with the tail current moved", code, lock_v, body,
+                                            "\n".join(lines)))
+    found = {}
+    for name in ("low", "high"):
+        data = ngspice.read_wrdata(folder / f"tail_{name}.txt", ["time", "v(p)", "v(n)"])
+        found[name] = measure.frequency(data["time"], data["v(p)"] - data["v(n)"], 0.0, t_start=TAIL_READ_S)
+    return found["low"], found["high"]
+
+
 def osc_noise(folder, code, lock_v, bias, f0):
-    """Differential short-circuit noise current of the core, bank and divider input at each bias point.
+    """Differential short-circuit noise current of the core, bank and divider input at each bias point,
+    and the tail current's noise at the cycle's mean bias.
 
     The coil is left out because its inductance shorts p to n at DC; its loss is added from its model.
+    vft holds the tail's drain where the coil's centre tap would be, so the current through it is
+    the tail current with the noise of the mirror and of vrbias behind it.
     """
     body = ("vfp p 0 0 ac 1\nvfn n 0 0\nvft ct_tail 0 0\n"
-            "hp sp 0 vfp 1\nhn sn 0 vfn 1\n")
-    lines = []
+            "hp sp 0 vfp 1\nhn sn 0 vfn 1\nhtail stail 0 vft 1\n")
+    mean = bias.mean(axis=0)
+    lines = [f"alter vfp dc={mean[0]:.6f}", f"alter vfn dc={mean[1]:.6f}", f"alter vft dc={mean[2]:.6f}",
+             "op", "let tail_a = i(vft)", "echo figure tail_a $&tail_a",
+             f"noise v(stail) vfp dec 10 {TAIL_FROM:g} {TAIL_TO:g} 1", "setplot previous",
+             "set filetype=ascii", "write tail_noise.raw"]
     for k, (vp, vn, vct) in enumerate(bias):
         lines += [f"alter vfp dc={vp:.6f}", f"alter vfn dc={vn:.6f}", f"alter vft dc={vct:.6f}",
                   "noise v(sp,sn) vfp dec 2 1e5 1e7", "setplot previous",
                   f"wrdata low_{k}.txt onoise_spectrum",
                   f"noise v(sp,sn) vfp lin 2 {f0:.6e} {1.001 * f0:.6e}", "setplot previous",
                   f"wrdata high_{k}.txt onoise_spectrum"]
-    run(folder, "jitter_osc_noise", osc_deck("odilc oscillator noise at points of the cycle", code, lock_v,
-                                             body, "\n".join(lines), klu=False))
+    log = run(folder, "jitter_osc_noise", osc_deck("odilc oscillator noise at points of the cycle", code, lock_v,
+                                                   body, "\n".join(lines), klu=False))
     white, flicker = [], []
     for k in range(len(bias)):
         _, high = spectrum(folder / f"high_{k}.txt")
@@ -505,38 +536,17 @@ def osc_noise(folder, code, lock_v, bias, f0):
         # i_p - i_n carries twice the differential current that a kick from n to p injects
         white.append(high[0] / 4)
         flicker.append(noise.flicker_coefficient(freq, low / 4))
-    return np.array(white), np.array(flicker)
+    tail_freq, tail_psd, tail_devices = device_spectra(folder / "tail_noise.raw")
+    return np.array(white), np.array(flicker), (tail_freq, tail_psd, tail_devices), echoed(log, ["tail_a"])["tail_a"]
 
 
-def coil_noise(f0, temp_c):
-    """Differential noise current of the coil's series loss and substrate branches at f0."""
-    text = COIL.read_text()
+def oscillator(folder, code, lock_v, f_lock, temp_c, kick_code, kicks):
+    """Free-running phase PSD on jitter.GRID of the tank and of its tail (by name), with the oscillator's figures.
 
-    def value(pattern):
-        match = re.search(pattern, text, re.MULTILINE)
-        if not match:
-            raise RuntimeError(f"{COIL.name}: no match for {pattern}")
-        return float(match.group(1).replace("n", "e-9").replace("f", "e-15"))
-
-    half = value(r"^lhalf_p\s+\S+\s+\S+\s+([\d.]+n)")
-    coupling = value(r"^kcoil\s+\S+\s+\S+\s+([\d.]+)")
-    r_loss = value(r"^rloss_p\s+\S+\s+\S+\s+\S+\s+r=([\d.]+)")
-    tc1 = value(r"tc1=([\d.]+)")
-    tnom = value(r"tnom=([\d.]+)")
-    c_ox = value(r"^cox_p\s+\S+\s+\S+\s+([\d.]+f)")
-    r_sub = value(r"^rsub_p\s+\S+\s+\S+\s+([\d.]+)")
-
-    inductance = 2 * half * (1 + coupling)
-    series = 2 * r_loss * (1 + tc1 * (temp_c - tnom))
-    omega = 2 * np.pi * f0
-    loss = noise.resistor(series, temp_c) / (series**2 + (omega * inductance) ** 2)
-    to_ground = noise.resistor(r_sub, temp_c) * (omega * c_ox) ** 2 / (1 + (omega * c_ox * r_sub) ** 2)
-    return loss + 2 * to_ground / 4, inductance
-
-
-def oscillator(folder, lock_v, temp_c):
-    code, f_pre = band_code(folder, lock_v)
-    times, waves = isf_runs(folder, code, lock_v, 1 / f_pre)
+    kicks holds the kick times and the free and kicked runs (isf_runs) of band kick_code, which
+    give the impulse sensitivity, the cycle's bias points and osc_f_ghz.
+    """
+    times, waves = kicks
     free, kicked = waves["free"], waves["kicked"]
     t = free["time"]
     vd = free["v(p)"] - free["v(n)"]
@@ -548,87 +558,96 @@ def oscillator(folder, lock_v, temp_c):
                                              times, period)
     isf = shifts / KICK_CHARGE
     bias = np.column_stack([np.interp(times, t, free[name]) for name in ("v(p)", "v(n)", "v(ct)")])
-    white, flicker = osc_noise(folder, code, lock_v, bias, f0)
-    coil, inductance = coil_noise(f0, temp_c)
+    white, flicker, (tail_freq, tail_psd, tail_devices), tail_a = osc_noise(folder, code, lock_v, bias, f_lock)
+    coil, inductance = jitter.coil_noise(COIL.read_text(), f_lock, temp_c)
     white = white + coil
+
+    # the tail's noise split between vrbias and the rest (the mirror in the vco cell)
+    f_low, f_high = tail_runs(folder, code, lock_v, 1 / f_lock)
+    sensitivity = jitter.tail_sensitivity(f_low, f_high, TAIL_STEP_A)
+    reference = sum(psd for name, psd in tail_devices.items() if name.startswith("xbias."))
+    rest = sum(psd for name, psd in tail_devices.items() if not name.startswith("xbias."))
+    parts = jitter.split(tail_psd, {"tail_ref": reference, "tail": rest})
+    tail = {name: jitter.tail_phase(jitter.GRID, noise.resample(tail_freq, psd, jitter.GRID), sensitivity)
+            for name, psd in parts.items()}
+    at = int(np.argmin(np.abs(np.log(tail_freq / DEVICES_AT))))
+    ranked = sorted(tail_devices.items(), key=lambda item: -item[1][at])
+    (folder / "tail_devices.txt").write_text(
+        f"# share of the tail current's noise at {tail_freq[at]:.4g} Hz, percent\n"
+        + "".join(f"{name} {100 * psd[at] / sum(p[at] for p in tail_devices.values()):.2f}\n"
+                  for name, psd in ranked))
 
     swing = 0.5 * np.ptp(vd[t > SETTLE_S])
     q_max = swing / ((2 * np.pi * f0) ** 2 * inductance)
-    psd = noise.oscillator(GRID, phases, isf, white, flicker)
-    figures = {"osc_code": code, "osc_f_ghz": f0 / 1e9, "swing_v": swing,
+    psd = noise.oscillator(jitter.GRID, phases, isf, white, flicker)
+    figures = {"osc_code": code, "osc_lock_v": lock_v, "isf_code": kick_code, "osc_f_ghz": f0 / 1e9,
+               "swing_v": swing,
                "isf_rms": noise.isf_rms(phases, isf) * q_max, "isf_settle_pct": settle,
-               "osc_pn_1mhz_dbc": float(noise.ssb_dbc(noise.oscillator(1e6, phases, isf, white, flicker))[0])}
+               "osc_pn_1mhz_dbc": float(noise.ssb_dbc(noise.oscillator(1e6, phases, isf, white, flicker))[0]),
+               "tail_ma": tail_a * 1e3, "tail_khz_per_ua": sensitivity * 1e-6 / 1e3,
+               "tail_noise_na_1mhz": float(np.sqrt(noise.resample(tail_freq, tail_psd, [1e6])[0])) * 1e9,
+               "tail_ref_noise_pct_1mhz": float(100 * noise.resample(tail_freq, parts["tail_ref"], [1e6])[0]
+                                                / noise.resample(tail_freq, tail_psd, [1e6])[0])}
     np.savetxt(folder / "isf.txt", np.column_stack([phases, isf, white, flicker, bias]),
                header="phase_rad isf_rad_per_c white_a2_hz flicker_a2 v_p v_n v_ct")
-    return psd, figures
+    return psd, tail, figures
 
 
 # whole estimate
 
-def pump_code_of(loop_model, vdd):
-    scale = UNIT_A * (vdd / VDD_DESIGN) * (R1_DESIGN / loop_model.r1)
-    code = round(loop_model.icp / scale - 8)
-    if not 0 <= code <= 15:
-        raise ValueError(f"Icp {loop_model.icp * 1e6:.1f} uA is no pump code at {vdd} V")
-    return code
-
-
 class DeviceNoise:
-    """The device runs of one corner, made once; each loop then costs a pump run at its code and the sum."""
+    """Device runs of one corner: the edges once, the filter at each lock voltage, the pump at each
+    code and lock voltage, and the oscillator at each band and lock voltage, each made once."""
 
     def __init__(self, folder, vdd):
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         self.vdd = vdd
         ngspice.require_cells(setting("SIGNOFF_NETLIST"), CELLS)
-        temp_c = float(setting("SIGNOFF_TEMP"))
-
-        self.lpf = filter_noise(self.folder, LOCK_V)
+        self.temp_c = float(setting("SIGNOFF_TEMP"))
         self.edges = edge_transient(self.folder, vdd)
         self.edge_gates = edge_noise(self.folder, vdd)
-        self.osc_psd, self.osc_figures = oscillator(self.folder, LOCK_V, temp_c)
-        self.pumps = {}
+        self.runs = {}
 
-    def pump(self, code):
-        if code not in self.pumps:
-            folder = self.folder / f"pump_{code}"
-            folder.mkdir(exist_ok=True)
-            self.pumps[code] = pump_noise(folder, self.vdd, code, LOCK_V)
-        return self.pumps[code]
+    def once(self, key, make):
+        if key not in self.runs:
+            self.runs[key] = make()
+        return self.runs[key]
 
-    def estimate(self, loop_model, name="jitter", code=None):
-        """Jitter at 2.4 GHz with each source's share; writes NAME_figures.txt and NAME_phase_noise.txt."""
-        if code is None:
-            code = pump_code_of(loop_model, self.vdd)
-        pump, pump_freq, pump_psd, pump_off_psd = self.pump(code)
-        edges, gates = self.edges, self.edge_gates
+    def subfolder(self, name):
+        folder = self.folder / name
+        folder.mkdir(exist_ok=True)
+        return folder
 
-        # detector: reset pulse, static offset from the pump's mismatch, dead zone
-        reset = 0.5 * (edges["up_width"] + edges["dn_width"])
-        offset = noise.static_offset(reset, pump["i_source"], pump["i_sink"])
-        share = noise.pump_share(reset, T_REF, offset)
-        sigma = {edge: noise.edge_sigma(gates[edge][0], gates[edge][1], edges[f"{edge}_slew"], self.vdd)
-                 for edge in ("fb", "up", "dn")}
-        detector_sigma = np.sqrt(sigma["up"] ** 2 + sigma["dn"] ** 2)
-        edge_sigma = np.sqrt(sigma["fb"] ** 2 + detector_sigma**2)
-        dead_zone = max(edges["up_rise"], edges["dn_rise"])
-        gain = noise.detector_gain(reset, dead_zone, edge_sigma)
-        system = noise.with_detector_gain(loop_model, gain)
+    def filter(self, lock_v):
+        label = f"lpf_{lock_v * 1e3:.0f}mv"
+        return self.once(label, lambda: filter_noise(self.subfolder(label), lock_v))
 
-        sources = {
-            "ref": ("reference", noise.crystal(GRID, XO_FLOOR_DBC, XO_CORNER_HZ)),
-            # the units reach the output for a share of each period; between pulses only the
-            # off state's noise does, which the replica's path through its capacitor can set
-            "pump": ("pump", share * noise.resample(pump_freq, pump_psd, GRID)
-                     + (1 - share) * noise.resample(pump_freq, pump_off_psd, GRID)),
-            "r1": ("control", noise.resample(*self.lpf, GRID)),
-            "divider": ("reference", noise.edge_jitter(GRID, edge_sigma, F_REF)),
-            "osc": ("oscillator", self.osc_psd),
-        }
-        psds = noise.output_psd(system, GRID, sources)
-        total, shares = noise.budget(GRID, psds)
+    def pump(self, code, lock_v):
+        label = f"pump_{code}_{lock_v * 1e3:.0f}mv"
+        return self.once(label, lambda: pump_noise(self.subfolder(label), self.vdd, code, lock_v))
 
-        table = np.column_stack([GRID] + [noise.ssb_dbc(psds[source], divide=2) for source in psds]
+    def oscillator(self, band, lock_v, f_lock):
+        # The kick runs cost about three times the rest of an oscillator estimate, and the
+        # oscillator's own share of the jitter is under 1 %, so the first band's impulse
+        # sensitivity and bias points serve every band. The .noise and tail runs are the band's own.
+        label = f"osc_{band}_{lock_v * 1e3:.0f}mv"
+        kicks = self.once("kicks", lambda: (band, isf_runs(self.subfolder(label), band, lock_v, 1 / f_lock)))
+        return self.once(label, lambda: oscillator(self.subfolder(label), band, lock_v, f_lock, self.temp_c,
+                                                   *kicks))
+
+    def estimate(self, system, name, band, lock_v, f_lock, code):
+        """Jitter at 2.4 GHz of one loop at its band, lock voltage and pump code, with each source's share.
+
+        Writes NAME_figures.txt and NAME_phase_noise.txt.
+        """
+        values, pump_freq, pump_psd, pump_off_psd = self.pump(code, lock_v)
+        pump = dict(values, freq=pump_freq, on_psd=pump_psd, off_psd=pump_off_psd)
+        osc_psd, tail, osc_figures = self.oscillator(band, lock_v, f_lock)
+        total, shares, psds, edge = jitter.estimate(system, self.vdd, pump, self.edges, self.edge_gates,
+                                                    self.filter(lock_v), osc_psd, tail)
+
+        table = np.column_stack([jitter.GRID] + [noise.ssb_dbc(psds[source], divide=2) for source in psds]
                                 + [noise.ssb_dbc(sum(psds.values()), divide=2)])
         np.savetxt(self.folder / f"{name}_phase_noise.txt", table,
                    header="frequency_hz " + " ".join(f"{source}_dbc" for source in psds) + " total_dbc"
@@ -636,14 +655,14 @@ class DeviceNoise:
 
         figures = {"jitter_ps": total * 1e12}
         figures.update({f"jitter_{source}_pct": part for source, part in shares.items()})
-        figures.update(self.osc_figures)
+        figures.update(osc_figures)
         figures.update({
-            "kvco_mhz_v": loop_model.kvco / 1e6, "pump_code": code, "pump_bias_ua": pump["i_bias"] * 1e6,
-            "pump_source_ua": pump["i_source"] * 1e6, "pump_sink_ua": pump["i_sink"] * 1e6,
-            "pump_share_pct": 100 * share, "reset_ps": reset * 1e12, "offset_ps": offset * 1e12,
-            "dead_zone_ps": dead_zone * 1e12, "detector_gain": gain,
-            "divider_edge_fs": sigma["fb"] * 1e15, "detector_edge_fs": detector_sigma * 1e15,
-            "xo_floor_dbc": XO_FLOOR_DBC,
+            "kvco_mhz_v": system.kvco / 1e6, "pump_code": code, "pump_bias_ua": values["i_bias"] * 1e6,
+            "pump_source_ua": values["i_source"] * 1e6, "pump_sink_ua": values["i_sink"] * 1e6,
+            "pump_share_pct": 100 * edge["share"], "reset_ps": edge["reset"] * 1e12,
+            "offset_ps": edge["offset"] * 1e12, "dead_zone_ps": edge["dead_zone"] * 1e12,
+            "detector_gain": edge["gain"], "divider_edge_fs": edge["divider_sigma"] * 1e15,
+            "detector_edge_fs": edge["detector_sigma"] * 1e15, "xo_floor_dbc": jitter.XO_FLOOR_DBC,
         })
         bad = [figure for figure, value in figures.items() if not np.isfinite(value)]
         if bad:
@@ -651,33 +670,3 @@ class DeviceNoise:
         (self.folder / f"{name}_figures.txt").write_text(
             "".join(f"{figure} = {value:.6g}\n" for figure, value in figures.items()))
         return figures
-
-
-def estimate(folder, loop_model, vdd):
-    """Jitter at 2.4 GHz from device noise at this corner, with each source's share; an estimate."""
-    return DeviceNoise(folder, vdd).estimate(loop_model)
-
-
-def main():
-    folder = Path(setting("SIGNOFF_DIR")).resolve()
-    vdd = float(setting("SIGNOFF_VDD"))
-    figures = estimate(folder, loop.Loop(), vdd)
-    top = next(folder.glob("pump_*/pump_devices.txt")).read_text().splitlines()[1:4]
-    print(f"pump noise at {DEVICES_AT / 1e3:g} kHz by device (percent): {', '.join(top)}")
-    print(f"corner: {setting('SIGNOFF_CORNER')}, {vdd} V, {setting('SIGNOFF_TEMP')} C; "
-          f"loop of model/loop.py's nominal figures; reference stated as {XO_FLOOR_DBC:g} dBc/Hz "
-          f"with a 1/f^3 corner at {XO_CORNER_HZ / 1e3:g} kHz; device noise from .noise, so an estimate")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    print(f"cpu_s = {used.ru_utime + used.ru_stime + own.ru_utime + own.ru_stime:.1f}")
-    return 0
-
-
-if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (RuntimeError, ValueError, OSError) as error:
-        print(f"jitter bench failed: {error}", file=sys.stderr)
-        sys.exit(1)

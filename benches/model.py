@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench: loop bandwidth, phase margin, relock and temperature drift at one corner."""
+"""Model bench: loop bandwidth, phase margin, relock, temperature drift and jitter at one corner."""
 
 import importlib.util
 import os
@@ -14,16 +14,23 @@ from scipy.optimize import brentq
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from model import blocks, loop, measure, ngspice, oscfit, oscstart  # noqa: E402
+from model import blocks, jitter, loop, measure, ngspice, oscfit, oscstart  # noqa: E402
 
 OSC_DECK = ROOT / "benches" / "osc.sp"
 COIL = ROOT / "netlist" / "coil.spice"
 
 TARGETS = (4.70e9, 4.80e9, 4.90e9)
 CODES = list(range(17))
-PARK_V = 0.85
-SWEEP_V = tuple(float(v) for v in np.round(np.arange(0.45, 1.2501, 0.1), 2))
 TEMPERATURES = (-40.0, 125.0)
+
+# the logic parks the DAC at code 32 for every band search, and checks lock at codes 17 and 44
+PARK_CODE = 32
+WINDOW_CODES = (17, 44)
+PUMP_WINDOW = (0.45, 1.25)
+
+# the tank is swept a little past the window, so that lock voltages just outside it are simulated
+SWEEP_ENDS = (0.35, 1.35)
+SWEEP_STEP = 0.1
 LEAST_SWING_V = 0.2
 
 # codes either side of the predicted crossing that a park round runs at once
@@ -83,7 +90,7 @@ def write_osc_deck(folder, temp, groups):
             f".include {setting('SIGNOFF_HEADER')}",
             f".include {setting('SIGNOFF_NETLIST')}",
             f".include {COIL}",
-            f".param vctrl_v={PARK_V:.4f}",
+            f".param vctrl_v={min(groups):.4f}",
             f".temp {temp:g}"]
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "osc.sp"
@@ -92,7 +99,7 @@ def write_osc_deck(folder, temp, groups):
 
 
 def osc_label(volts):
-    return f"v{int(round(volts * 100)):03d}"
+    return f"v{int(round(volts * 1000)):04d}"
 
 
 def tank_frequency(path):
@@ -167,50 +174,70 @@ def park_codes(freqs, target, reach=PREDICT_REACH):
     return set(range(first, last + 1))
 
 
-def park_scan(oscillator, temps):
+def park_voltage(vdd):
+    """The DAC's park code as the ladder puts it out, a share of VDD."""
+    return round(PARK_CODE / 64 * vdd, 4)
+
+
+def sweep_grid():
+    """Control voltages of the tuning sweep, SWEEP_STEP apart between SWEEP_ENDS."""
+    low, high = SWEEP_ENDS
+    steps = int(round((high - low) / SWEEP_STEP))
+    return tuple(round(low + k * SWEEP_STEP, 4) for k in range(steps + 1))
+
+
+def park_scan(oscillator, temps, park_v):
     """{temp: {code: park frequency}} with every code that the band search could keep for a target."""
     while True:
         wanted = set()
         for temp in temps:
-            found = oscillator.at(temp, PARK_V)
+            found = oscillator.at(temp, park_v)
             for target in TARGETS:
-                wanted |= {(temp, PARK_V, code) for code in park_codes(found, target)}
+                wanted |= {(temp, park_v, code) for code in park_codes(found, target)}
         if not wanted:
-            return {temp: oscillator.at(temp, PARK_V) for temp in temps}
+            return {temp: oscillator.at(temp, park_v) for temp in temps}
         oscillator.run(wanted)
 
 
-def tuning_volts(tuning, targets, span=0.0):
-    """Sweep voltages that fix the lock voltage of each target, and the curve within span of it.
+def tuning_volts(tuning, targets, grid, span=0.0):
+    """Grid voltages that fix the lock voltage of each target, and the curve within span of it.
 
-    With PCHIP the curve between two sweep voltages follows from those two and one more either
-    side, and beyond the window from the three at that end. A Tuning through these voltages, the
-    window's ends among them, therefore gives the same lock voltages, slopes and frequencies there
-    as one through the whole sweep.
+    With PCHIP the curve between two grid voltages follows from those two and one more either
+    side (at an end of the grid, from the three there). A Tuning through these voltages therefore
+    gives the same lock voltages, slopes and frequencies there as one through the whole grid. A
+    target past the points run so far asks for the grid's end on that side, and past that end it
+    needs nothing more.
     """
-    grid = np.array(SWEEP_V)
-    wanted = {SWEEP_V[0], SWEEP_V[-1]}
+    grid = tuple(grid)
+    points = np.array(grid)
+    wanted = set()
     for target in targets:
-        lock = tuning.lock(target)
+        lock, _, end = tuning.reach(target)
+        if lock is None:
+            wanted.add(grid[0] if end == tuning.volts[0] else grid[-1])
+            continue
         for volts in (lock - span, lock, lock + span):
-            k = int(np.clip(np.searchsorted(grid, volts) - 1, 0, grid.size - 2))
-            wanted.update(SWEEP_V[max(k - 1, 0):k + 3])
+            k = int(np.clip(np.searchsorted(points, volts) - 1, 0, points.size - 2))
+            wanted.update(grid[max(k - 1, 0):k + 3])
     return wanted
 
 
-def sweep(oscillator, asks):
-    """{(temp, code): Tuning} for asks {(temp, code): (targets, span)}, from as few sweep voltages as fix them."""
-    volts = {}
-    for temp, code in asks:
-        parked = {PARK_V} if (temp, PARK_V, code) in oscillator.freqs else set()
-        volts[(temp, code)] = {SWEEP_V[0], SWEEP_V[-1]} | parked
+def sweep(oscillator, asks, grid, park_v):
+    """{(temp, code): Tuning} for asks {(temp, code): (targets, span)}, from as few grid voltages as fix them.
+
+    Each curve starts at the grid voltages either side of the park voltage.
+    """
+    if not grid[0] <= park_v < grid[-1]:
+        raise ValueError(f"the park voltage {park_v:.4f} V lies outside the sweep")
+    start = {max(v for v in grid if v <= park_v), min(v for v in grid if v > park_v)}
+    volts = {key: set(start) for key in asks}
     while True:
         oscillator.run({(temp, v, code) for (temp, code), chosen in volts.items() for v in chosen})
         tunings = {(temp, code): Tuning({v: oscillator.freqs[(temp, v, code)] for v in chosen})
                    for (temp, code), chosen in volts.items()}
         grown = False
         for key, (targets, span) in asks.items():
-            needed = tuning_volts(tunings[key], targets, span)
+            needed = tuning_volts(tunings[key], targets, grid, span)
             if not needed <= volts[key]:
                 volts[key] |= needed
                 grown = True
@@ -234,19 +261,38 @@ class Tuning:
             raise ValueError("frequency is not monotonic over the control window")
         self.curve = PchipInterpolator(self.volts, self.freqs)
 
+    def inside(self, volts):
+        if not self.volts[0] - 1e-9 <= volts <= self.volts[-1] + 1e-9:
+            raise ValueError(f"{volts:.4f} V lies beyond the sweep, {self.volts[0]:.2f} to {self.volts[-1]:.2f} V")
+        return volts
+
     def __call__(self, volts):
-        return float(self.curve(volts))
+        return float(self.curve(self.inside(volts)))
 
     def slope(self, volts):
-        return float(self.curve.derivative()(volts))
+        return float(self.curve.derivative()(self.inside(volts)))
 
-    def lock(self, target):
-        """Control voltage for the target; outside the window it extends the end slope."""
+    def reach(self, target):
+        """(lock voltage, 0, None) inside the sweep; beyond it (None, shortfall in Hz, the end voltage).
+
+        The frequency at each end is simulated, so a target past it lies past the end in truth as
+        well, and no curve is extended beyond the points.
+        """
+        if not np.isfinite(target):
+            raise ValueError("target must be finite")
         low, high = self.volts[0], self.volts[-1]
         if min(self.freqs) <= target <= max(self.freqs):
-            return brentq(lambda v: self(v) - target, low, high, xtol=1e-6)
-        end = low if abs(target - self.freqs[0]) < abs(target - self.freqs[-1]) else high
-        return end + (target - self(end)) / self.slope(end)
+            return brentq(lambda v: self(v) - target, low, high, xtol=1e-6), 0.0, None
+        ends = ((self.freqs[0], low), (self.freqs[-1], high))
+        freq, end = min(ends, key=lambda item: abs(target - item[0]))
+        return None, abs(target - freq), float(end)
+
+    def lock(self, target):
+        """Control voltage for the target, which must lie inside the sweep."""
+        lock, short, end = self.reach(target)
+        if lock is None:
+            raise ValueError(f"{target / 1e9:.4f} GHz lies {short / 1e6:.1f} MHz beyond the sweep's end at {end:.2f} V")
+        return lock
 
 
 def bench_module(name):
@@ -299,16 +345,37 @@ def trimmed_loop(tuning, target, vdd, filter_rc, pump_at, c2_at):
     return system, lock_v, code
 
 
+def drift_case(tuning, target, park_v, vdd, window):
+    """Lock voltage of a moved case, or where it is bounded when the target lies beyond the sweep.
+
+    Returns (volts counted, text). Past an end the lock voltage, if the loop can reach one at
+    all, lies between that end and the rail beyond it, so the rail is counted: the margin
+    printed is then never better than the truth.
+    """
+    low, high = window
+    lock, short, end = tuning.reach(target)
+    if lock is not None:
+        edge = "low" if lock - low < high - lock else "high"
+        return lock, f"lock {lock:.3f} V, {loop.drift_margin([lock], low, high) * 1e3:+.1f} mV from the {edge} edge"
+    rail = 0.0 if end < park_v else vdd
+    edge, nearest = ("low", low) if end < park_v else ("high", high)
+    return rail, (f"beyond the sweep, {short / 1e6:.1f} MHz short at {end:.2f} V, so more than "
+                  f"{abs(end - nearest) * 1e3:.0f} mV outside the {edge} edge; counted at the {rail:.2f} V rail, "
+                  f"{loop.drift_margin([rail], low, high) * 1e3:+.1f} mV")
+
+
 def main():
     run_dir = Path(setting("SIGNOFF_DIR")).resolve()
     corner = setting("SIGNOFF_CORNER")
     vdd = float(setting("SIGNOFF_VDD"))
     temp = float(setting("SIGNOFF_TEMP"))
     temps = sorted({temp, *TEMPERATURES})
+    park_v = park_voltage(vdd)
+    grid = sweep_grid()
 
     # band codes at every temperature, then the tuning of each code that the loop or the drift case uses
     oscillator = Oscillator(run_dir)
-    park = park_scan(oscillator, temps)
+    park = park_scan(oscillator, temps, park_v)
     asks = {}
     for target in TARGETS:
         targets, _ = asks.setdefault((temp, band_code(park[temp], target)), ([], trim_span(vdd)))
@@ -317,9 +384,23 @@ def main():
         for target in TARGETS:
             targets, _ = asks.setdefault((end, band_code(park[start], target)), ([], 0.0))
             targets.append(target)
-    tunings = sweep(oscillator, asks)
+    tunings = sweep(oscillator, asks, grid, park_v)
     print(f"corner: {corner}, {vdd} V, {temp:g} C")
+    print(f"band search parked at DAC code {PARK_CODE}, {park_v:.4f} V; sweep {grid[0]:.2f} to {grid[-1]:.2f} V")
     print(f"oscillator: {len(oscillator.freqs)} code and voltage points in {oscillator.rounds} rounds")
+
+    # lock window: the pump's compliance and the logic's check at its two DAC codes
+    thresholds = blocks.window_thresholds(run_dir, WINDOW_CODES)
+    (low_code, high_code) = WINDOW_CODES
+    logic = (thresholds[low_code]["ref_v"] + thresholds[low_code]["below_mv"] * 1e-3,
+             thresholds[high_code]["ref_v"] + thresholds[high_code]["above_mv"] * 1e-3)
+    window = loop.lock_window(PUMP_WINDOW, logic)
+    print(f"lock window: pump {PUMP_WINDOW[0]:.2f} to {PUMP_WINDOW[1]:.2f} V; logic below clear at code {low_code} "
+          f"(DAC {thresholds[low_code]['ref_v']:.4f} V, {low_code / 64 * vdd:.4f} V ideal, trips "
+          f"{thresholds[low_code]['below_mv']:+.2f} mV) and above clear at code {high_code} "
+          f"(DAC {thresholds[high_code]['ref_v']:.4f} V, {high_code / 64 * vdd:.4f} V ideal, trips "
+          f"{thresholds[high_code]['above_mv']:+.2f} mV), {logic[0]:.4f} to {logic[1]:.4f} V; "
+          f"window {window[0]:.4f} to {window[1]:.4f} V (wincmp deck)")
 
     # block figures at this corner; a deck not written yet leaves its allowance
     filter_rc = blocks.filter_values(run_dir)
@@ -352,18 +433,18 @@ def main():
           f"{startup * 1e9:.0f} ns ({startup_source})")
 
     # bandwidth and margin per band
-    bandwidths, margins, relocks, systems, pumps = [], [], [], [], []
+    bandwidths, margins, relocks, bands = [], [], [], []
     for target in TARGETS:
         code = band_code(park[temp], target)
         system, lock_v, pump = trimmed_loop(tunings[(temp, code)], target, vdd, filter_rc, pump_at,
                                             lambda pump, volts, band=code: c2_seen(band, pump, volts))
-        systems.append(system)
-        pumps.append(pump)
+        bands.append((target, code, lock_v, pump, system))
         bandwidths.append(loop.bandwidth(system))
         margins.append(loop.phase_margin(system))
         relocks.append(wake + loop.relock(system, release=release, c1_error=c1_error, c2_error=vdd / 128))
-        print(f"band {target / 1e9:.2f} GHz: code {code}, lock {lock_v:.3f} V, Kvco {system.kvco / 1e6:.1f} MHz/V, "
-              f"pump code {pump}, Icp {system.icp * 1e6:.0f} uA, crossover {loop.crossover(system) / 1e6:.2f} MHz")
+        print(f"band {target / 1e9:.2f} GHz: code {code} ({park[temp][code] / 1e9:.4f} GHz parked), lock {lock_v:.3f} V, "
+              f"Kvco {system.kvco / 1e6:.1f} MHz/V, pump code {pump}, Icp {system.icp * 1e6:.0f} uA, "
+              f"crossover {loop.crossover(system) / 1e6:.2f} MHz")
     print(f"pump current: {sources['pump current']}")
     print(f"loop delay: {LOOP_DELAY * 1e9:g} ns (allowance, not simulated here)")
 
@@ -372,26 +453,30 @@ def main():
     for start, end in ((TEMPERATURES[0], TEMPERATURES[1]), (TEMPERATURES[1], TEMPERATURES[0])):
         for target in TARGETS:
             code = band_code(park[start], target)
-            moved = tunings[(end, code)].lock(target)
-            drift.append(moved)
-            print(f"drift {start:g} to {end:g} C at {target / 1e9:.2f} GHz: code {code} "
-                  f"({park[start][code] / 1e9:.4f} GHz parked), lock {moved:.3f} V")
+            volts, text = drift_case(tunings[(end, code)], target, park_v, vdd, window)
+            drift.append(volts)
+            print(f"drift calibrated at {start:g} C, moved to {end:g} C, {target / 1e9:.2f} GHz: code {code} "
+                  f"({park[start][code] / 1e9:.4f} GHz parked at {park_v:.3f} V), {text}")
 
     for value in bandwidths:
         print(f"bw_mhz = {value / 1e6:.4f}")
     for value in margins:
         print(f"pm_deg = {value:.3f}")
     print(f"relock_us = {max(relocks) * 1e6:.4f}")
-    print(f"drift_margin_mv = {loop.drift_margin(drift) * 1e3:.2f}")
+    print(f"drift_margin_mv = {loop.drift_margin(drift, *window) * 1e3:.2f}")
 
-    # jitter from device noise, the device runs once and a pump run per code; an estimate
+    # jitter from device noise at each band's own code, lock voltage and pump code; an estimate
     device_noise = bench_module("jitter").DeviceNoise(run_dir / "jitter", vdd)
-    for target, system, pump in zip(TARGETS, systems, pumps):
-        figures = device_noise.estimate(system, name=f"jitter_{target / 1e9:.2f}", code=pump)
-        shares = ", ".join(f"{name[7:-4]} {value:.1f} %" for name, value in figures.items()
-                           if name.startswith("jitter_") and name.endswith("_pct"))
+    for target, code, lock_v, pump, system in bands:
+        figures = device_noise.estimate(system, f"jitter_{target / 1e9:.2f}", band=code, lock_v=lock_v,
+                                        f_lock=target, code=pump)
+        shares = ", ".join(f"{jitter.NAMES.get(name[7:-4], name[7:-4])} {value:.1f} %"
+                           for name, value in figures.items() if name.startswith("jitter_") and name.endswith("_pct"))
         print(f"jitter at {target / 1e9:.2f} GHz, estimate from device noise: {figures['jitter_ps']:.3f} ps rms "
-              f"({shares}), oscillator {figures['osc_pn_1mhz_dbc']:.1f} dBc/Hz at 1 MHz")
+              f"({shares}); band {code} at {lock_v:.3f} V, pump code {pump}; oscillator "
+              f"{figures['osc_pn_1mhz_dbc']:.1f} dBc/Hz at 1 MHz free-running; tail {figures['tail_ma']:.3f} mA, "
+              f"{figures['tail_khz_per_ua']:.1f} kHz/uA, {figures['tail_noise_na_1mhz']:.3f} nA/rtHz at 1 MHz "
+              f"({figures['tail_ref_noise_pct_1mhz']:.0f} % from vrbias)")
         print(f"jitter_ps = {figures['jitter_ps']:.4f}")
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)

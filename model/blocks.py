@@ -216,6 +216,67 @@ def spice_number(word):
     return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
 
 
+def window_thresholds(folder, codes):
+    """The window comparator at each DAC code: the DAC's output and where above and below trip from it.
+
+    Returns {code: {"ref_v", "above_mv", "below_mv"}}. The wincmp deck runs with its three
+    levels moved to the codes given (at most three), and without its decision and disable
+    transients, which give none of these figures.
+    """
+    codes = tuple(codes)
+    vdd = float(setting("SIGNOFF_VDD"))
+    found = corner_deck("wincmp", folder, wanted=("above_mv", "below_mv", "dac_ref_v"),
+                        edit=WindowLevels(codes, vdd))
+    if found is None:
+        raise RuntimeError("benches/wincmp.sp is missing")
+    levels = WindowLevels(codes, vdd).levels
+    figures = {}
+    for name in ("above_mv", "below_mv", "dac_ref_v"):
+        values = found[name]
+        if len(values) != len(levels):
+            raise ValueError(f"the wincmp deck printed {len(values)} values of {name}, not {len(levels)}")
+        figures[name] = values
+    result = {}
+    for k, code in enumerate(codes):
+        ref_v = figures["dac_ref_v"][k]
+        if abs(ref_v - code / 64 * vdd) > 0.5 * vdd / 64:
+            raise ValueError(f"the wincmp deck's DAC gave {ref_v:.4f} V at code {code}, not near {code / 64 * vdd:.4f} V")
+        result[code] = {"ref_v": ref_v, "above_mv": figures["above_mv"][k], "below_mv": figures["below_mv"][k]}
+    return result
+
+
+class WindowLevels:
+    """Edit of the wincmp deck: its threshold levels at the given DAC codes, and its transients cut."""
+
+    def __init__(self, codes, vdd):
+        if not 1 <= len(codes) <= 3 or not all(int(code) == code and 0 <= code <= 63 for code in codes):
+            raise ValueError(f"window codes must be one to three DAC codes, not {codes}")
+        # the deck rounds each level to a code, so the spare levels repeat the last code
+        self.codes = tuple(int(code) for code in codes)
+        self.levels = list(self.codes) + [self.codes[-1]] * (3 - len(self.codes))
+        self.vdd = vdd
+
+    def __hash__(self):
+        return hash((self.codes, self.vdd))
+
+    def __eq__(self, other):
+        return isinstance(other, WindowLevels) and (self.codes, self.vdd) == (other.codes, other.vdd)
+
+    def __call__(self, text):
+        lines = text.splitlines()
+        levels = [k for k, line in enumerate(lines) if re.fullmatch(r"\s*let levels\[\d\] = \S+\s*", line)]
+        loops = [k for k, line in enumerate(lines) if re.fullmatch(r"\s*while k < 3\s*", line)]
+        refs = [k for k, line in enumerate(lines) if re.fullmatch(r"\s*let refv = v\(ref\)\s*", line)]
+        nominal = [k for k, line in enumerate(lines) if re.fullmatch(r"\s*let nominal = v\(mm\) lt 0\.5\s*", line)]
+        if len(levels) != 3 or len(loops) != 2 or len(nominal) != 1 or not refs or refs[0] < loops[0]:
+            raise ValueError("the wincmp deck's threshold loop is not the one this edit knows")
+        for k, code in zip(levels, self.levels):
+            lines[k] = f"let levels[{lines[k].split('[')[1][0]}] = {code / 64 * self.vdd:.6f}"
+        lines[nominal[0]] = "let nominal = 0"
+        lines.insert(refs[0] + 1, "  echo dac_ref_v = $&refv")
+        return "\n".join(lines) + "\n"
+
+
 def precharge_error(folder):
     """Worst C1 error on wake after the precharge, from the decks that print one, in volts."""
     values, sources = [], []

@@ -233,11 +233,25 @@ def relock(loop, release=0.25e-9, c1_error=3e-3, c2_error=0.0, tolerance=ONE_DEG
     return worst
 
 
-def drift_margin(lock_voltages, low=0.45, high=1.25):
-    """Least distance of any lock voltage to the control window, negative when outside."""
+def lock_window(pump, logic):
+    """The narrower of the pump's compliance window and the logic's lock window, each (low, high) in volts."""
+    values = np.asarray([*pump, *logic], dtype=float)
+    if values.size != 4 or not np.all(np.isfinite(values)):
+        raise ValueError("window ends must be four finite numbers")
+    for name, (low, high) in (("pump", pump), ("logic", logic)):
+        if not high > low:
+            raise ValueError(f"the {name} window must have high above low")
+    low, high = max(pump[0], logic[0]), min(pump[1], logic[1])
+    if not high > low:
+        raise ValueError("the pump and logic windows do not overlap")
+    return float(low), float(high)
+
+
+def drift_margin(lock_voltages, low, high):
+    """Least distance of any lock voltage to the window's nearer edge, negative when outside."""
     volts = np.asarray(lock_voltages, dtype=float)
     if volts.size == 0 or not np.all(np.isfinite(volts)):
         raise ValueError("lock voltages must be finite and not empty")
-    if not high > low:
-        raise ValueError("window must have high above low")
+    if not (np.isfinite(low) and np.isfinite(high) and high > low):
+        raise ValueError("window must be finite with high above low")
     return float(np.min(np.minimum(volts - low, high - volts)))

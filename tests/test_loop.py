@@ -101,10 +101,24 @@ def test_pump_code():
     assert loop.pump_current(7) == pytest.approx(210e-6)
 
 
-def test_drift_margin_either_order():
-    assert loop.drift_margin([0.50, 1.22]) == pytest.approx(0.03)
-    assert loop.drift_margin([1.22, 0.50]) == pytest.approx(0.03)
-    assert loop.drift_margin([0.60, 1.30]) == pytest.approx(-0.05)
+def test_lock_window_takes_the_narrower_end_on_each_side():
+    # tt: the logic's low edge (code 17 less 14 mV) is inside the pump's, its high edge outside
+    assert loop.lock_window((0.45, 1.25), (0.4638, 1.2516)) == pytest.approx((0.4638, 1.25))
+    assert loop.lock_window((0.45, 1.25), (0.40, 1.20)) == pytest.approx((0.45, 1.20))
+    assert loop.lock_window((0.45, 1.25), (0.50, 1.10)) == pytest.approx((0.50, 1.10))
+
+
+def test_drift_margin_inside_either_order():
+    assert loop.drift_margin([0.50, 1.22], 0.45, 1.25) == pytest.approx(0.03)
+    assert loop.drift_margin([1.22, 0.50], 0.45, 1.25) == pytest.approx(0.03)
+    assert loop.drift_margin([0.90], 0.4638, 1.25) == pytest.approx(0.35)
+
+
+def test_drift_margin_outside_is_negative():
+    assert loop.drift_margin([0.60, 1.30], 0.45, 1.25) == pytest.approx(-0.05)
+    assert loop.drift_margin([0.455, 0.9], 0.4638, 1.25) == pytest.approx(-0.0088)
+    # a case beyond the sweep is counted at its rail
+    assert loop.drift_margin([0.0, 0.9], 0.4638, 1.25) == pytest.approx(-0.4638)
 
 
 # garbled input
@@ -123,8 +137,14 @@ def test_drift_margin_either_order():
     lambda: loop.relock(loop.Loop(), limit=0.3e-6),
     lambda: loop.pump_code(-150e6),
     lambda: loop.pump_current(16),
-    lambda: loop.drift_margin([]),
-    lambda: loop.drift_margin([0.8, float("nan")]),
+    lambda: loop.drift_margin([], 0.45, 1.25),
+    lambda: loop.drift_margin([0.8, float("nan")], 0.45, 1.25),
+    lambda: loop.drift_margin([0.8], 1.25, 0.45),
+    lambda: loop.drift_margin([0.8], float("nan"), 1.25),
+    lambda: loop.lock_window((0.45, 1.25), (float("nan"), 1.25)),
+    lambda: loop.lock_window((0.45, 1.25), (1.25, 0.46)),
+    lambda: loop.lock_window((0.45, 1.25), (1.30, 1.40)),
+    lambda: loop.lock_window((0.45, 1.25), (0.46,)),
 ])
 def test_garbled_input_raises(call):
     with pytest.raises(ValueError):

@@ -100,49 +100,164 @@ class Sweeper:
             self.freqs[(temp, volts, code)] = float(self.curves[code](volts))
 
 
+GRID_PARK = 0.9
+
+
+def test_park_voltage_and_grid():
+    bench = model_bench()
+    assert bench.park_voltage(1.8) == pytest.approx(0.90)
+    assert bench.park_voltage(1.71) == pytest.approx(0.855)
+    assert bench.park_voltage(1.89) == pytest.approx(0.945)
+    grid = bench.sweep_grid()
+    assert grid[0] == pytest.approx(0.35) and grid[-1] == pytest.approx(1.35)
+    assert 0.85 in grid and 0.95 in grid and len(grid) == 11
+
+
 @pytest.mark.parametrize("target, span", [
     (4.90e9, 0.1125),   # lock near the centre
-    (4.97e9, 0.1125),   # lock near the low end, trim step beyond it
-    (4.81e9, 0.0),      # lock near the high end
-    (5.20e9, 0.0),      # lock far below the window
-    (4.60e9, 0.0),      # lock far above the window
+    (4.97e9, 0.1125),   # lock near the low end, trim step inside the sweep
+    (4.77e9, 0.0),      # lock near the high end, past the window
+    (5.20e9, 0.0),      # far beyond the low end
+    (4.60e9, 0.0),      # far beyond the high end
 ])
 def test_sweep_gives_the_full_grid_figures(target, span):
     bench = model_bench()
+    grid = bench.sweep_grid()
     sweeper = Sweeper(bench, {5: curve})
-    sweeper.run({(27.0, bench.PARK_V, 5)})
-    tuning = bench.sweep(sweeper, {(27.0, 5): ([target], span)})[(27.0, 5)]
-    full = bench.Tuning({v: float(curve(v)) for v in bench.SWEEP_V})
+    sweeper.run({(27.0, GRID_PARK, 5)})
+    tuning = bench.sweep(sweeper, {(27.0, 5): ([target], span)}, grid, GRID_PARK)[(27.0, 5)]
+    full = bench.Tuning({v: float(curve(v)) for v in grid})
 
-    lock = full.lock(target)
-    assert tuning.lock(target) == pytest.approx(lock, abs=2e-6)
-    assert tuning.slope(lock) == pytest.approx(full.slope(lock), rel=1e-9)
-    for volts in (lock - span, lock + span):
-        assert tuning(volts) == pytest.approx(full(volts), rel=1e-12)
-    assert len(sweeper.freqs) < len(bench.SWEEP_V)
+    lock, short, end = full.reach(target)
+    found = tuning.reach(target)
+    if lock is None:
+        assert found[0] is None
+        assert found[1] == pytest.approx(short) and found[2] == end
+    else:
+        assert found[0] == pytest.approx(lock, abs=2e-6)
+        assert tuning.slope(lock) == pytest.approx(full.slope(lock), rel=1e-9)
+        for volts in (lock - span, lock + span):
+            assert tuning(volts) == pytest.approx(full(volts), rel=1e-12)
+    assert len(sweeper.freqs) < len(grid)
 
 
 @pytest.mark.parametrize("target", [5.20e9, 4.60e9, 4.88e9])
 def test_sweep_without_a_park_point_gives_the_full_grid_lock(target):
     bench = model_bench()
+    grid = bench.sweep_grid()
     sweeper = Sweeper(bench, {9: curve})
-    tuning = bench.sweep(sweeper, {(125.0, 9): ([target], 0.0)})[(125.0, 9)]
-    full = bench.Tuning({v: float(curve(v)) for v in bench.SWEEP_V})
-    assert tuning.lock(target) == pytest.approx(full.lock(target), abs=2e-6)
+    tuning = bench.sweep(sweeper, {(125.0, 9): ([target], 0.0)}, grid, GRID_PARK)[(125.0, 9)]
+    full = bench.Tuning({v: float(curve(v)) for v in grid})
+    assert tuning.reach(target)[0] == pytest.approx(full.reach(target)[0], abs=2e-6)
+    assert tuning.reach(target)[1] == pytest.approx(full.reach(target)[1])
 
 
 def test_tuning_volts_known_answer():
     bench = model_bench()
-    line = bench.Tuning({0.45: 5.0e9, 0.85: 4.9e9, 1.25: 4.8e9})
-    # 4.9 GHz locks at 0.85 V, on the interval from 0.75 V
-    assert bench.tuning_volts(line, [4.9e9]) == {0.45, 0.65, 0.75, 0.85, 0.95, 1.25}
-    # far below the window only the three low voltages shape the extension
-    assert bench.tuning_volts(line, [5.5e9]) == {0.45, 0.55, 0.65, 1.25}
+    grid = bench.sweep_grid()
+    line = bench.Tuning({0.35: 5.0e9, 0.85: 4.9e9, 1.35: 4.8e9})
+    # 4.905 GHz locks at 0.825 V, on the interval from 0.75 V
+    assert bench.tuning_volts(line, [4.905e9], grid) == {0.65, 0.75, 0.85, 0.95}
+    # beyond the sweep's end nothing more is needed
+    assert bench.tuning_volts(line, [5.5e9], grid) == {0.35}
+    assert bench.tuning_volts(line, [4.5e9], grid) == {1.35}
+    # beyond the points run so far, the grid's end on that side
+    near = bench.Tuning({0.75: 4.92e9, 0.85: 4.9e9, 0.95: 4.88e9})
+    assert bench.tuning_volts(near, [4.95e9], grid) == {0.35}
+    assert bench.tuning_volts(near, [4.85e9], grid) == {1.35}
+
+
+def test_tuning_gives_the_shortfall_beyond_the_sweep_and_never_extends_it():
+    bench = model_bench()
+    line = bench.Tuning({0.35: 5.0e9, 0.85: 4.9e9, 1.35: 4.8e9})
+    assert line.reach(4.9e9)[0] == pytest.approx(0.85, abs=1e-5)
+    assert line.reach(5.03e9) == (None, pytest.approx(30e6), 0.35)
+    assert line.reach(4.75e9) == (None, pytest.approx(50e6), 1.35)
+    for call in (lambda: line.lock(5.03e9), lambda: line(1.40), lambda: line.slope(0.30),
+                 lambda: line.reach(float("nan"))):
+        with pytest.raises(ValueError):
+            call()
+
+
+def test_drift_case_inside_outside_and_beyond():
+    bench = model_bench()
+    line = bench.Tuning({0.35: 5.0e9, 0.85: 4.9e9, 1.35: 4.8e9})
+    window = (0.4638, 1.25)
+    volts, text = bench.drift_case(line, 4.9e9, 0.9, 1.8, window)
+    assert volts == pytest.approx(0.85, abs=1e-5) and "high edge" not in text and "low edge" in text
+
+    # a real lock past the window's high edge
+    volts, text = bench.drift_case(line, 4.81e9, 0.9, 1.8, window)
+    assert volts > 1.25 and "-" in text.split("mV")[0]
+
+    # beyond the sweep: counted at the rail, never better than the end of the sweep
+    volts, text = bench.drift_case(line, 5.03e9, 0.9, 1.8, window)
+    assert volts == 0.0 and "30.0 MHz short at 0.35 V" in text
+    volts, text = bench.drift_case(line, 4.75e9, 0.9, 1.8, window)
+    assert volts == 1.8 and "50.0 MHz short at 1.35 V" in text
 
 
 def test_tuning_refuses_a_curve_that_turns():
     with pytest.raises(ValueError):
         model_bench().Tuning({0.45: 5.0e9, 0.85: 4.9e9, 1.25: 4.95e9})
+
+
+def test_window_levels_edit_the_comparator_deck():
+    deck = (ROOT / "benches" / "wincmp.sp").read_text()
+    text = blocks.WindowLevels((17, 44), 1.8)(deck)
+    lines = text.splitlines()
+    assert "let levels[0] = 0.478125" in lines
+    assert "let levels[1] = 1.237500" in lines and "let levels[2] = 1.237500" in lines
+    assert "let nominal = 0" in lines
+    ref = lines.index("  let refv = v(ref)")
+    assert lines[ref + 1] == "  echo dac_ref_v = $&refv"
+    assert text.count("echo dac_ref_v") == 1
+    assert blocks.WindowLevels((17, 44), 1.8) == blocks.WindowLevels((17, 44), 1.8)
+
+
+@pytest.mark.parametrize("text", [
+    "title\n.control\nlet levels[0] = 0.45\nwhile k < 3\nend\n.endc\n",     # no nominal switch, too few levels
+    (ROOT / "benches" / "wincmp.sp").read_text().replace("let nominal = v(mm) lt 0.5", "let nominal = 1"),
+    (ROOT / "benches" / "wincmp.sp").read_text().replace("let refv = v(ref)", "let refv = v(dac)"),
+])
+def test_window_levels_refuse_a_deck_they_cannot_edit(text):
+    with pytest.raises(ValueError):
+        blocks.WindowLevels((17, 44), 1.8)(text)
+
+
+def window_run(monkeypatch, found):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setattr(blocks, "corner_deck", lambda name, folder, params=None, wanted=(), edit=None: found)
+    return blocks.window_thresholds("run", (17, 44))
+
+
+def test_window_thresholds_known_answer(monkeypatch):
+    found = {"above_mv": [14.37, 14.22, 14.22], "below_mv": [-14.28, -14.23, -14.23],
+             "dac_ref_v": [0.478077, 1.23739, 1.23739]}
+    result = window_run(monkeypatch, found)
+    assert result[17] == {"ref_v": 0.478077, "above_mv": 14.37, "below_mv": -14.28}
+    assert result[44]["above_mv"] == 14.22
+
+
+@pytest.mark.parametrize("found", [
+    None,                                                                                     # no deck
+    {"above_mv": [14.37, 14.22], "below_mv": [-14.28, -14.23, -14.23], "dac_ref_v": [0.478, 1.237, 1.237]},
+    {"above_mv": [14.37, 14.22, 14.22], "below_mv": [-14.28, -14.23, -14.23], "dac_ref_v": [0.9, 1.237, 1.237]},
+])
+def test_window_thresholds_refuse_a_missing_or_garbled_figure(monkeypatch, found):
+    with pytest.raises((RuntimeError, ValueError)):
+        window_run(monkeypatch, found)
+
+
+def test_window_thresholds_fail_when_the_deck_prints_none(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks, "_runs", {})
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setattr(blocks.ngspice, "run_block_deck",
+                        lambda deck, folder, header, netlist, params=None, wanted=(): {"above_mv": [14.0] * 3})
+    with pytest.raises(ValueError):
+        blocks.window_thresholds(tmp_path, (17, 44))
 
 
 def test_release_sweep_cuts_the_toggle_check_and_shortens_the_runs():
@@ -248,9 +363,9 @@ def test_osc_deck_repeats_the_code_loop_for_each_voltage(tmp_path, monkeypatch):
     assert text[start:] == [
         ".control", "set num_threads=1",
         "alterparam vctrl_v=0.4500", "foreach c 5 8", "  alterparam code=$c", "  reset", "  tran 1p 7.5n 5n 3.5p",
-        "  wrdata v045_code_{$c}.txt vp vn", "  destroy all", "end",
+        "  wrdata v0450_code_{$c}.txt vp vn", "  destroy all", "end",
         "alterparam vctrl_v=1.2500", "foreach c 3", "  alterparam code=$c", "  reset", "  tran 1p 7.5n 5n 3.5p",
-        "  wrdata v125_code_{$c}.txt vp vn", "  destroy all", "end",
+        "  wrdata v1250_code_{$c}.txt vp vn", "  destroy all", "end",
         "quit", ".endc", ".end"]
 
 

@@ -7,7 +7,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from model import loop, noise  # noqa: E402
+from model import jitter, loop, noise  # noqa: E402
 
 spec = importlib.util.spec_from_file_location("jitter_bench", ROOT / "benches" / "jitter.py")
 bench = importlib.util.module_from_spec(spec)
@@ -210,16 +210,130 @@ def test_bench_reads_a_spectrum_and_rejects_a_garbled_one():
         bench.echoed("figure i_source 1e-4\n", ["i_source", "i_bias"])
 
 
-def test_pump_code_follows_the_model_bench():
-    system = loop.Loop(icp=(8 + 11) * 14e-6 * 1.71 / 1.8 * 12e3 / 13e3, r1=13e3)
-    assert bench.pump_code_of(system, 1.71) == 11
-    with pytest.raises(ValueError):
-        bench.pump_code_of(loop.Loop(icp=50e-6), 1.8)
-
-
 def test_pump_devices_ranked_and_garbled_raw_fails():
     ranked = bench.device_shares(CASES / "noise_devices_ascii.txt")
     assert [name for name, _ in ranked] == ["xcp.xmrn", "xcp.xmupo"]
     assert ranked[0][1] == pytest.approx(90.0) and ranked[1][1] == pytest.approx(10.0)
     with pytest.raises(RuntimeError):
         bench.device_shares(CASES / "noise_devices_garbled.txt")
+
+
+def test_device_spectra_by_device_and_group():
+    freq, total, devices = bench.device_spectra(CASES / "noise_tail_ascii.txt")
+    assert list(freq) == [1e3, 1e4, 1e5]
+    assert set(devices) == {"xbias.xmn1", "xbias.xrs", "xvco.xm4"}
+    assert devices["xbias.xrs"][0] == pytest.approx(2e-18)
+    assert devices["xbias.xmn1"] == pytest.approx([9e-18, 9e-19, 9e-20])
+    assert total[0] == pytest.approx(20e-18)
+    parts = jitter.split(total, {"tail_ref": devices["xbias.xmn1"] + devices["xbias.xrs"], "tail": devices["xvco.xm4"]})
+    assert parts["tail_ref"][0] == pytest.approx(11e-18) and parts["tail"][0] == pytest.approx(9e-18)
+    assert parts["tail"][2] / total[2] == pytest.approx(9 / 11.09, rel=1e-6)
+
+
+def garbled_raw(tmp_path, text):
+    path = tmp_path / "garbled.raw"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("edit", [
+    lambda text: text.replace("\t3.000000000000000e-09\n\t3.000000000000000e-09\n\t4.4721", "\t3.000000000000000e-09\n\t3.000000000000000e-09\n\t9.4721"),
+    lambda text: text.replace("onoise.m.xvco.xm4.msky130_fd_pr__pfet_01v8\t", "onoise.q.xvco.xq4\t"),
+    lambda text: text.rsplit("\n", 4)[0] + "\n",
+    lambda text: text.replace("1.000000000000000e+04", "nan", 1),
+    lambda text: text.replace("1.000000000000000e+04", "ten", 1),
+    lambda text: text.replace("onoise_spectrum", "outnoise"),
+    lambda text: text.split("Values:")[0],
+])
+def test_device_spectra_refuse_a_garbled_raw_file(tmp_path, edit):
+    text = (CASES / "noise_tail_ascii.txt").read_text()
+    with pytest.raises(RuntimeError):
+        bench.device_spectra(garbled_raw(tmp_path, edit(text)))
+
+
+def test_device_spectra_skip_a_nan_in_a_part_of_a_device(tmp_path):
+    # ngspice writes -nan for the .id part of some switches that are off
+    text = (CASES / "noise_tail_ascii.txt").read_text().splitlines()
+    row = text.index(" 0\t1.000000000000000e+03") + 8
+    text[row] = "\t-nan"
+    freq, total, devices = bench.device_spectra(garbled_raw(tmp_path, "\n".join(text) + "\n"))
+    assert devices["xvco.xm4"][0] == pytest.approx(9e-18)
+    text[row - 1] = "\t-nan"
+    with pytest.raises(RuntimeError):
+        bench.device_spectra(garbled_raw(tmp_path, "\n".join(text) + "\n"))
+
+
+def test_missing_deck_outputs_fail(tmp_path):
+    with pytest.raises(RuntimeError):
+        bench.device_spectra(tmp_path / "tail_noise.raw")
+    with pytest.raises(ValueError):
+        bench.spectrum(tmp_path / "low_0.txt")
+    with pytest.raises(RuntimeError):
+        bench.echoed("figure i_source 1e-4\n", ["tail_a"])
+
+
+# jitter sums
+
+def test_tail_phase_is_frequency_noise_over_f_squared():
+    # 1 nA/rtHz at -55 kHz/uA is 55 Hz/rtHz of frequency noise, 55^2 / f^2 of phase
+    psd = jitter.tail_phase([1e5, 1e6], 1e-18, -55e3 / 1e-6)
+    assert psd == pytest.approx([55.0**2 / 1e10, 55.0**2 / 1e12], rel=1e-9)
+    assert jitter.tail_sensitivity(4.8e9 + 2.75e6, 4.8e9 - 2.75e6, 50e-6) == pytest.approx(-55e9)
+
+
+@pytest.mark.parametrize("call", [
+    lambda: jitter.tail_phase([1e5], -1e-18, 5e10),
+    lambda: jitter.tail_phase([1e5], 1e-18, float("nan")),
+    lambda: jitter.tail_sensitivity(4.8e9, 4.81e9, 0.0),
+    lambda: jitter.split(np.array([1.0, 1.0]), {"a": np.array([0.5, 0.5]), "b": np.array([0.2, 0.5])}),
+    lambda: jitter.split(np.array([1.0]), {}),
+    lambda: jitter.coil_noise("* no coil here\n", 4.8e9, 27.0),
+])
+def test_garbled_jitter_input_fails(call):
+    with pytest.raises(ValueError):
+        call()
+
+
+def test_coil_noise_from_the_coil_model():
+    text = (ROOT / "netlist" / "coil.spice").read_text()
+    current, inductance = jitter.coil_noise(text, 4.8e9, 27.0)
+    assert 0.5e-9 < inductance < 5e-9
+    assert 0 < current < 1e-20
+
+
+EDGES = {"up_width": 360e-12, "dn_width": 368e-12, "fb_slew": 2e10, "up_slew": 3e10, "dn_slew": 3e10,
+         "up_rise": 70e-12, "dn_rise": 68e-12}
+GATES = {"fb": (1e-23, 20e-15), "up": (1e-23, 10e-15), "dn": (1e-23, 10e-15)}
+
+
+def sum_inputs(tail_scale=1.0):
+    pump = {"i_source": 207e-6, "i_sink": 208e-6, "freq": GRID, "on_psd": np.full(GRID.shape, 1e-22),
+            "off_psd": np.full(GRID.shape, 1e-24)}
+    control = (GRID, np.full(GRID.shape, 1e-16))
+    oscillator = 1e-2 / jitter.GRID**2
+    tail = {"tail_ref": tail_scale * 3e-3 / jitter.GRID**2, "tail": tail_scale * 1e-3 / jitter.GRID**2}
+    return pump, control, oscillator, tail
+
+
+def test_estimate_counts_every_source_once():
+    system = loop.Loop()
+    pump, control, oscillator, tail = sum_inputs()
+    total, shares, psds, edge = jitter.estimate(system, 1.8, pump, EDGES, GATES, control, oscillator, tail)
+    assert set(shares) == {"ref", "pump", "r1", "divider", "osc", "tail_ref", "tail"}
+    assert sum(shares.values()) == pytest.approx(100.0)
+    assert shares["tail_ref"] == pytest.approx(3 * shares["tail"], rel=1e-9)
+    assert edge["reset"] == pytest.approx(364e-12) and edge["gain"] == 1.0
+    assert total == pytest.approx(noise.budget(jitter.GRID, psds)[0])
+
+    # a tail with twice the noise adds its own part again
+    louder, louder_shares, _, _ = jitter.estimate(system, 1.8, pump, EDGES, GATES, control, oscillator,
+                                                  sum_inputs(2.0)[3])
+    tail_part = total**2 * (shares["tail_ref"] + shares["tail"]) / 100
+    assert louder**2 == pytest.approx(total**2 + tail_part, rel=1e-9)
+
+
+def test_estimate_refuses_a_missing_edge_figure():
+    pump, control, oscillator, tail = sum_inputs()
+    edges = {name: value for name, value in EDGES.items() if name != "up_rise"}
+    with pytest.raises(KeyError):
+        jitter.estimate(loop.Loop(), 1.8, pump, edges, GATES, control, oscillator, tail)

@@ -66,3 +66,45 @@ and the scratch drift estimate reads -732 mV. So this row's figure holds for a
 temperature-stable tail current only. The oscillator needs a tail reference that rises no
 faster than the coil's loss (about 20 % over the range) or an amplitude loop, and this bench
 needs its oscillator runs biased from vrbias, before the row speaks for the chip.
+
+## Park voltage and lock window as the logic sets them
+
+Until now this bench parked the band search at a fixed 0.85 V, judged the moved lock voltage
+against a fixed 0.45 to 1.25 V and extended the end slope past its sweep. The chip does
+otherwise, and the bench now follows it:
+
+- The logic parks the DAC at code 32 for every band search, which is VDD/2 (0.90, 0.855 and
+  0.945 V at tt, slow and fast). The bench parks there for the drift cases and for the loop
+  cases alike, and keeps the code whose park frequency is nearest the target.
+- The window is the narrower of the pump's 0.45 to 1.25 V and the logic's lock window. The
+  logic samples below with the DAC at code 17 and above with it at code 44, so its window
+  runs from the DAC's output at code 17 plus the comparator's below threshold to its output
+  at code 44 plus the above threshold. The bench reads these from the wincmp deck in the
+  same run, with the deck's three levels moved to codes 17 and 44 and its transients left
+  out.
+- The tank is swept from 0.35 to 1.35 V, so a lock voltage up to about 0.1 V outside the
+  window is simulated. A target beyond the frequency at a sweep end is printed as a
+  shortfall in MHz and counted at the rail beyond that end (0 V or VDD). If the loop can
+  lock at all, its lock voltage lies between that end and the rail, so the margin printed
+  is never better than the truth.
+
+Each drift case prints the calibration and move temperatures, the target, the code and its
+park frequency, the lock voltage or the shortfall, and the distance to the nearer edge.
+`loop.drift_margin` takes the window as arguments, and `loop.lock_window` picks it.
+
+| figure | tt, committed cells (run 2) | tt (run 3) | slow (run 4) | fast (run 5) |
+|---|---|---|---|---|
+| park voltage (V) | 0.900 | 0.900 | 0.855 | 0.945 |
+| logic window, code 17 + below to code 44 + above (V) | 0.4638 to 1.2516 | 0.4638 to 1.2516 | 0.4365 to 1.1938 | 0.4894 to 1.3116 |
+| window used (V) | 0.4638 to 1.2500 | 0.4638 to 1.2500 | 0.4500 to 1.1938 | 0.4894 to 1.2500 |
+| worst case | every case past the sweep: -40 to 125 C 31 to 37 MHz short at 0.35 V, 125 to -40 C 29 to 54 MHz short at 1.35 V | 125 to -40 C at 4.80 GHz, code 6, lock 1.048 V | 125 to -40 C at 4.90 GHz, code 1, lock 1.079 V | 125 to -40 C at 4.80 GHz, code 9, lock 1.041 V |
+| drift_margin_mv | -550.00 (counted at the rails) | 202.47 | 114.41 | 209.22 |
+
+The runs are those of the note "Jitter estimate from device noise" (section "Each band at
+its own lock point, with the tail"): run 1 is the bench before this change at tt on the committed tree, run 2 the
+same command after it, and runs 3 to 5 the three corners on the working tree's reworked tail
+reference (vrbias and vco as they stood at 06:15 UTC on 22 December, not committed yet).
+Run 1 printed -761.68 mV from lock voltages that it had extended to -0.312 and 1.896 V. On
+the committed cells every moved case leaves the sweep, because their tail current rises with
+temperature (the section above). With the reworked tail reference every case locks well
+inside the window.
