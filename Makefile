@@ -6,7 +6,7 @@ XHOME := $(CURDIR)/build/home
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 CONFIG := signoff/odilc.toml
-BENCHES := osc divider model loop
+BENCHES := osc oscstart divider model loop
 
 .PHONY: all netlists layout venv benches table test pytest signoff plots logic standby clean
 
@@ -39,7 +39,7 @@ $(VENV)/.done: requirements.txt
 # typical-corner benches side by side, one signoff sim each in its own folder, then the table
 # of their figures. The CPU minutes printed before each come from runs 12 (osc) and 15 (the
 # others) of the README at tt.
-BENCH_MINUTES := osc:10 divider:3 model:16 loop:45
+BENCH_MINUTES := osc:5 oscstart:1 divider:3 model:16 loop:45
 
 benches: netlists layout venv
 	@mkdir -p build/results
