@@ -330,7 +330,7 @@ cases through them before they were built. Its findings, each recomputed:
      - Rb is about 7 kohm with 1.0 pF coupling, and the channel bias settles 48 to
        76 ns after the oscillator is enabled, inside the pump's wake, which sets the
        wake time that relock uses.
-     - osc bench channel_settle_ns and cp bench wake_ns
+     - start-up bench channel_settle_ns and cp bench wake_ns
    * - RC-6
      - A PMOS-input amplifier in the pump cannot regulate at out = 1.25 V from 1.71 V,
        which leaves 0.46 V for threshold, overdrive and tail.
@@ -338,3 +338,68 @@ cases through them before they were built. Its findings, each recomputed:
      - Complementary inputs leave a dead band in mid window at ss, 1.71 V, -40 C,
        so both amplifiers use one native nfet pair instead (see L-2).
      - cp bench rows at every corner and its crossing runs
+
+Repairs after the second review of the built loop
+-------------------------------------------------
+
+A second review read the built loop with its runs and found that the oscillator lost its
+lock window over temperature, that the drift row and the jitter estimate did not look at the
+chip as it runs, and that the oscillator started too slowly when cold. Each finding below
+is repaired, and the run named in the last column shows it (runs as numbered in the README).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - B-1
+     - The oscillator's reference was the constant-gm core's current, which rose about
+       65 % from -40 to 125 C. The tail followed it, the swing grew, and the tank fell
+       about 120 MHz at a held code, so temp_drift read -762, -459 and -1318 mV.
+     - blocks the specification
+     - ib_vco comes from a Vgs-over-R loop of its own in vrbias (res_xhigh_po and
+       n-diffusion in series), within 6 % over temperature at every corner, and vb now
+       rises 1.49 mV/K for what is left (design note osc-temp-drift).
+     - bias bench row bias_vco_temp; model bench temp_drift at every corner, run 20
+   * - B-2
+     - The drift row parked at a fixed 0.85 V, took 0.45 to 1.25 V as the window and
+       extended the tuning curve's end slope past the sweep, which read lock voltages of
+       -0.31 and 1.90 V as if the tank could reach them.
+     - erodes a margin
+     - The band search parks at DAC code 32 (VDD/2), the window is the narrower of the
+       pump's and the logic's lock window (codes 17 and 44 with the comparator's trip
+       points from the same run), and a target past the sweep prints its shortfall in MHz
+       and counts at the rail (design note model-temp-drift).
+     - model bench drift lines; tests/test_loop.py and tests/test_model_bench.py
+   * - B-3
+     - The jitter estimate held the oscillator at 0.85 V with an ideal, noiseless 50 uA
+       bias and the tail's drain on a voltage source, so the tail reference's noise never
+       reached it. Counted, it gave 2.3 to 3.2 ps at tt against 1.5 ps.
+     - blocks the specification
+     - The estimate runs at each band's own lock voltage and pump code with vrbias in the
+       deck, reads the tail current's noise and the tank's sensitivity to it, and the new
+       reference filters its loop's noise above 400 kHz (design note noise-model).
+     - model bench jitter at every corner, run 20
+   * - B-4
+     - The oscillator took 55 ns to start at ss, 1.71 V, -40 C (53.2 ns at 1.89 V, and
+       52.5 ns at ff, 1.89 V, -40 C with the passives high) against 53 ns, because the
+       core's current fell when cold.
+     - erodes a margin
+     - The new reference holds its current when cold. The start-up has a bench of its own
+       with rows at the three cold cases; the passives-high case is run by the bench
+       from the fast corner's header, since signoff's at= cannot set the passives.
+     - start-up bench rows osc_startup_cold, osc_startup_cold_high and
+       osc_startup_fast_passives_high, run 20
+   * - B-5
+     - CI's total CPU (229 minutes) is over the 160 minutes in which a two-core machine
+       would finish within CI's limit.
+     - blocks landing on a two-core machine
+     - Not repaired: the release bench's phase runs are shorter, the start-up run left
+       the osc bench and the jitter's kick runs are shared by the three bands, but the
+       loop bench's whole deck and the flow still set most of the total (design note
+       ci-cpu; signoff/pending ci_cpu).
+     - CI's printed total, run 20
