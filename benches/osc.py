@@ -71,13 +71,15 @@ def deck_lines():
     return lines
 
 
-def write_deck(folder, vctrl, codes):
-    """Deck for one control voltage, looping over the given codes."""
+def write_deck(folder, vctrl, codes, margin=True):
+    """Deck for one control voltage, looping over the given codes, with the start-up margin check unless margin is false."""
     lines = deck_lines()
     loop = [k for k, line in enumerate(lines) if line.strip().startswith("foreach c ")]
     if len(loop) != 1:
         raise RuntimeError(f"{DECK} must hold exactly one code loop")
     lines[loop[0]] = "foreach c " + " ".join(str(c) for c in codes)
+    if not margin:
+        lines[:loop[0]] = without_margin(lines[:loop[0]])
 
     head = [lines[0], f".include {setting('SIGNOFF_HEADER')}"] + cell_includes() + [
         f".include {COIL}", f".param vctrl_v={vctrl:.4f}"]
@@ -85,6 +87,21 @@ def write_deck(folder, vctrl, codes):
     deck = folder / "osc.sp"
     deck.write_text("\n".join(head + lines[1:]) + "\n")
     return deck
+
+
+def without_margin(lines):
+    """The deck's lines before the code loop, less the start-up margin check."""
+    op = [k for k, line in enumerate(lines) if line.strip() == "op"]
+    if (len(op) != 1 or lines[op[0] - 1].strip() != "reset"
+            or not lines[op[0] - 2].strip().startswith("alterparam code=")):
+        raise RuntimeError(f"{DECK} must hold one margin check (alterparam, reset, op) before its code loop")
+    first = op[0] - 2
+    while lines[first - 1].lstrip().startswith("*"):
+        first -= 1
+    last = next((k for k in range(op[0], len(lines)) if lines[k].strip() == "destroy all"), None)
+    if last is None:
+        raise RuntimeError(f"{DECK} must end its margin check with destroy all")
+    return lines[:first] + lines[last + 1:]
 
 
 def measure_code(path, off_unit):
@@ -117,11 +134,11 @@ def measure_code(path, off_unit):
     return result
 
 
-def run_window(folder, vctrl, codes):
-    deck = write_deck(folder, vctrl, codes)
+def run_window(folder, vctrl, codes, margin=True):
+    deck = write_deck(folder, vctrl, codes, margin)
     log = ngspice.run(deck, folder, folder / "osc.log")
     found = {}
-    for name in ("startup_ratio", "pair_gm"):
+    for name in ("startup_ratio", "pair_gm") if margin else ():
         match = re.search(rf"^{name}\s+(\S+)", log, re.MULTILINE)
         if not match:
             raise RuntimeError(f"{folder}: no {name} in the log")
@@ -196,7 +213,7 @@ def main():
     code, vctrl = crossing_point(grid)
     local_v = (vctrl - SLOPE_STEP_V, vctrl + SLOPE_STEP_V)
     with ThreadPoolExecutor(JOBS) as pool:
-        jobs = [pool.submit(run_window, run_dir / f"local{k}", v, [code]) for k, v in enumerate(local_v)]
+        jobs = [pool.submit(run_window, run_dir / f"local{k}", v, [code], False) for k, v in enumerate(local_v)]
         local = [job.result() for job in jobs]
     local_slope = (local[1][1][code]["f"] - local[0][1][code]["f"]) / (local_v[1] - local_v[0])
 

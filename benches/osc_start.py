@@ -23,6 +23,11 @@ PASSIVES_HIGH = {
     "res_low__cap_low__lin.spice": "res_high__cap_high__lin.spice",
 }
 
+# The swing and the channel nodes still creep long after start-up (about 0.1 % and 2 mV from
+# 100 to 200 ns), so the stop sets the final swing. At 160 ns every run of the rows gives the
+# same startup_ns as the osc bench's 200 ns, which the model bench still falls back to.
+STOP = 160e-9
+
 
 def setting(name):
     value = os.environ.get(name)
@@ -45,7 +50,7 @@ def passives_high_header(folder):
 
 
 def start(folder, header=None):
-    deck = osc.write_startup_deck(folder)
+    deck = osc.write_startup_deck(folder, STOP)
     if header is not None:
         lines = deck.read_text().splitlines()
         own = f".include {setting('SIGNOFF_HEADER')}"

@@ -12,7 +12,7 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 LABELS = {"ref": "reference (stated XO)", "pump": "pump", "r1": "R1", "divider": "divider and PFD",
-          "osc": "oscillator", "total": "total"}
+          "osc": "oscillator", "tail_ref": "tail reference", "tail": "tail mirror", "total": "total"}
 
 
 def read_figures(path):

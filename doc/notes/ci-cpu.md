@@ -162,4 +162,152 @@ takes 13 to 26 s there against 3 to 5 s elsewhere, about 270 s of the two benche
 stepping comes from the dac cell: it stays without the comparator and with ideal ladder
 resistors, and goes without the dac. In the dac deck the transient half, which every static
 analysis carries, makes each stepping about four times as costly (3 s against 13 s for a
-sample at fast without it). The cause is not found yet.
+sample at fast without it). The cause is ngspice's Newton on the kit's nfet_01v8 of L 0.15 um
+when cold, not a floating node or a latch of the cell (attempt 7 below).
+
+## Attempt 7: the DAC, comparator and precharge benches
+
+### Why the fast corner steps gmin
+
+Every DC solution of the dac cell is unique: the code inverters, the leg inverters and the
+R-2R ladder have no loop, and the comparator has mirror loads and no latch. The stepping comes
+from the nfet_01v8 of L 0.15 um when it is driven on hard and its drain is far from ground at
+the start of Newton. The smallest case is one such nfet (W 3 um, gate at 1.89 V) with 20 kohm
+from its drain to 1.89 V. At ff or tt and -40 C, or at ff and -20 C, ngspice's direct Newton
+does not converge from its first guess within any iteration limit (we tried up to 5000), and
+the analysis falls back on dynamic gmin stepping, which finds 17.0 mV. At 0 C and above, at ss
+and -40 C, or with L 0.18 um, it converges in about ten iterations. From a start with the drain
+at or below 0.3 V (a .nodeset) it converges at -40 C too, and from a start at 0.9 V or above it
+fails. The device's I-V curve is smooth and monotonic there, so this is a Newton cycle of the
+model and ngspice's limiting, not a property of the circuit. A pfet leg of the same kind
+converged in every case we tried.
+
+In the cell, the cold nfets that meet this are the pull-downs of the low ladder legs (2 x 3 um)
+and the termination switch. In the dac bench the loop filter's hold switch is a third case: it
+is on, and its drain (bottom) sees nothing but C1, so at DC it is held by that switch alone. A
+lone nfet of the hold switch's size with a floating drain steps gmin at -40 C and converges
+directly with a .nodeset of its drain at 0 V. In a DC sweep every point starts from the
+last point's solution, but a point whose direct Newton fails restarts from ngspice's first guess,
+so once a point fails, most of the sweep's points step gmin.
+
+### Nodesets at ground, not kept
+
+We started every ladder leg at ground with a .nodeset (and the hold switch's drain in the dac
+bench). A nodeset only moves Newton's start, so no figure can move beyond the solver's
+tolerance, and it masks no second state, since there is none. We ran `signoff sim` of the dac
+and wincmp benches with `--corner tt`, `slow` and `fast` and `-j 1`, two runs at a time, on the
+tree of commit 9233ff0 and with the nodesets. Every figure of every run printed the same except
+one comparator sample at tt and one at slow (tt sample 3: above_mv 9.99244 against 9.99234 mV;
+slow sample 8: above_mv 18.7757 against 18.7756 mV), each moving by 0.1 uV, and dac_code0_v at
+slow (39.6867 against 39.6866 uV). Gmin steppings and CPU, summed over the nominal run and every
+sample of each run:
+
+| bench, corner | gmin steppings before | after | CPU before (s) | after (s) |
+|---|---|---|---|---|
+| dac, tt | 269 | 462 | 148 | 235 |
+| dac, slow | 76 | 140 | 90 | 192 |
+| dac, fast | 947 | 334 | 308 | 287 |
+| wincmp, tt | 341 | 1382 | 142 | 285 |
+| wincmp, slow | 824 | 2698 | 152 | 368 |
+| wincmp, fast | 4636 | 448 | 475 | 291 |
+
+The nodesets cut the stepping at fast by a factor of three to ten, but they raised it at tt and
+slow, where some samples then stepped gmin in every analysis (dac sample 1 at tt: 9 steppings
+without the nodesets and 86 with them). In that sample it was the nodesets of the transient
+half's legs that did it, although those legs sit at code 0 and so at ground: without them 18
+steppings remained, and with the hold switch's nodeset alone 9. The same subsets left a fast
+sample at 86. Why a start at ground hurts some samples at tt and slow was not found. Over the
+three corners the two benches took 1315 s before and 1658 s after, so the benches are unchanged.
+Note that the CPU figures of this table were taken with five to six other jobs on the eight
+cores of the machine, and the same deck varied with the load (the comparator's nominal run at
+fast took 26 s in one run and 43 s in another). The gmin counts do not depend on the load.
+
+### The precharge bench
+
+The precharge bench's cost is its one long transient (about 147 us of simulated time with a
+20 ns maximum step and every dither edge a breakpoint), not its two operating points, so the
+gmin stepping at fast costs it little. Its reltol stays at 1e-4 (see above), and we found no cut
+of it that keeps its figures. In the runs of this attempt (tree of commit 9233ff0, same load as
+above) the nominal run took 119 s at slow and the five samples 100 to 125 s each.
+
+
+## Attempt 6: the oscillator benches
+
+The osc bench runs five decks a corner. Each of the three window decks (0.45, 0.85 and 1.25 V)
+loads the circuit (about 1.2 s), checks the start-up margin at code 16 with an operating point
+and a 401-point AC sweep (0.3 s), and runs the 17 codes, each after a reset (0.5 s, since a
+reset parses the deck again) as a 7.5 ns transient at the 3.5 ps step. The two local decks
+run the crossing code 50 mV either side of the crossing. One transient at tt takes 2153
+timepoints at 3.4 Newton iterations a point and 10.3 s of analysis, 7.5 s of it in device
+loading (1868 equations, most of them the extracted bank), on this machine beside other
+runs. So the 53 transients are about
+90 % of the bench, and every one is read. The 51 window points give the frequencies behind
+cover, overlap, R-squared, the step and the crossing, and the least swing. The 48 with an
+off unit give switch_voltage, and the local pair gives kvco_local_mhz_per_v. Neither the
+5 ns settling nor the 2.5 ns window can be shortened without moving the frequencies
+(design note model-cpu), and the step stays.
+
+What the bench ran without reading was the margin check in the two local decks, since only
+the window decks' startup_ratio makes startup_margin. The local decks now leave it out,
+which saves about 0.8 s each, under 1 % of the bench. Every code's trace at tt is the same
+file, byte for byte, as before.
+
+We also tried setting the band code with `alter` on the code sources in place of
+`alterparam` and a reset, which would have saved the 58 resets (about 29 s a corner). Without
+the reset, the operating point of each transient starts from the last one's final solution
+and can settle on another state of the bias. At tt and 0.85 V, code 8 after code 0 ran with
+a tail of 5.8 mA instead of 3.5 mA over the window (ibias at 0.489 V instead of 0.574 V) and
+still had not settled. So the resets stay.
+
+The start-up bench runs one transient a run at a 5 ps step, six in CI (tt, slow, slow at
+-40 C, slow at -40 C and 1.89 V, and fast with its passives-high copy). It ran to 200 ns
+(40028 points), while the swing reaches 90 % within 43 ns of en at every run. The rest of the
+run sets only the references: the final swing (the largest |vd| over the last 10 ns) and the
+channel's final 2 ns average. Neither has settled at 200 ns. From 100 to 200 ns the swing
+still grows by 0.08 to 0.13 % and the channel moves 0.9 to 2.1 mV, so the stop moves both
+figures. startup_ns is the first sample at 90 % of the final swing, and that sample jumps
+by half a tank cycle (about 0.105 ns) when the reference moves enough. The 200 ns traces
+cut short at each stop gave:
+
+| run | 100 ns | 120 ns | 140 ns | 160 ns | 200 ns |
+|---|---|---|---|---|---|
+| tt | 34.77 / 62 | 34.77 / 62 | 34.88 / 60 | 34.88 / 60 | 34.88 / 60 |
+| slow | 39.16 / 68 | 39.27 / 72 | 39.27 / 68 | 39.27 / 68 | 39.27 / 66 |
+| slow, -40 C | 42.74 / 66 | 42.74 / 64 | 42.74 / 64 | 42.74 / 64 | 42.74 / 62 |
+| slow, -40 C, 1.89 V | 41.18 / 48 | 41.18 / 48 | 41.18 / 48 | 41.28 / 48 | 41.28 / 46 |
+| fast | 30.85 / 54 | 30.85 / 52 | 30.85 / 50 | 30.85 / 50 | 30.85 / 50 |
+| fast, passives high | 42.36 / 42 | 42.36 / 42 | 42.36 / 42 | 42.36 / 42 | 42.36 / 42 |
+
+Each entry is startup_ns (or startup_passives_high_ns) and then channel_settle_ns. The
+channel's check that the last quarter of the run has settled fails at 90 ns at slow, so
+100 ns is the shortest stop that works at all. The stop is now 160 ns, the shortest in
+10 ns steps at which neither startup_ns nor startup_passives_high_ns moves, and the runs take
+32029 points, 20 % fewer. Against the 112 to 218 s a run of the last CI, that is about 150 s. A 100 ns stop would
+halve the runs but put startup_ns one half cycle early at tt, slow and slow at 1.89 V, so
+it was not taken. The osc bench's T_STOP stays at 200 ns for the model bench, which falls
+back to it when its 80 ns start-up run has not settled. Up to 160 ns the new runs' traces are
+the same as the 200 ns ones, except for the last point. That point lies at exactly 160 ns and
+enters the channel's last average, so the runs gave channel_settle_ns of 68, 62 and 46 at
+slow, where the cut traces give 68, 64 and 48.
+
+| figure | tt before | tt after | slow before | slow after | fast before | fast after |
+|---|---|---|---|---|---|---|
+| startup_ns | 34.8775 | 34.8775 | 39.2725 | 39.2725 | 30.8475 | 30.8475 |
+| at -40 C (slow) | | | 42.7425 | 42.7425 | | |
+| at -40 C, 1.89 V (slow) | | | 41.2825 | 41.2825 | | |
+| startup_passives_high_ns | | | | | 42.3625 | 42.3625 |
+| channel_settle_ns | 60 | 60 | 66, 62, 46 | 68, 62, 46 | 50, 42 | 50, 42 |
+| start-up bench, cpu_s | 263.5 | 187.4 | 225.0, 221.6, 255.4 | 184.0, 159.0, 198.0 | 487.3 | 390.9 |
+| osc bench, cpu_s | 679.3 | 764.2 | | 726.8 | | 552.3 |
+
+Every figure of the osc bench at tt printed the same before and after, and at slow and fast
+every figure was that of the unchanged tree to the printed digit (cover_low 4.2679 and
+4.5774 GHz, cover_high 5.0407 and 5.1901 GHz, overlap 216.5 and 324.8 %, R-squared 0.99786
+and 0.99862, switch_voltage 1.445 and 1.672 V, tail 3.074 and 3.912 mA, startup_margin 2.32
+and 5.12). The CPU times carry the load of other runs on the machine (the osc bench took
+353 s at tt in the last CI against 679 s here), so the start-up bench's cut is better judged
+by its points than by its seconds. The runs were `signoff sim
+signoff/odilc.toml osc` and `oscstart` at tt, slow and fast, before on the tree of commit
+9233ff0 (the osc bench at tt only) and after with the change. signoff runs the cold rows'
+at= settings at every corner it is given, so the runs at fast also repeat fast at -40 C and
+1.89 V, which is the fast corner itself.

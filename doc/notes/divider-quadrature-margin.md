@@ -100,3 +100,28 @@ Two crossings were run with the same ten samples, before and now, through scratc
 | slow_cold (ss, 1.71 V, -40 C), ten samples | 13.04 deg | 8.85 deg | 45.72 to 54.67 % | 47.20 to 50.11 % |
 
 At fast_hot, cmldiv does not divide at all in sample 6 with either cml2cmos (0.12 V of ip to in swing after 16 ns), so the testbench fails there. At slow_cold, vrbias gives each buffer about 30 uA instead of 47 to 49 uA at tt and slow (sample 1), so the CML stage swings less and its edge depends on its tail current. Taking apart sample 6 now (+8.56 deg shared) puts +4.7 deg on the reference, tail and input pair of cml2cmos, +2.9 deg on vrbias and tspc16, and only -0.5 deg on cmldiv. Both crossings need their own work, on the bias at cold and on cmldiv at ff and 125 C.
+
+## Another draw: the tail reference's devices
+
+The oscillator's tail reference added its loop's devices to vrbias, which the divider testbench
+holds, so every sample draws a different mismatch again. In CI (the README's run 22) the
+worst of the ten samples at slow is 2.860 deg, against 2.016 deg before, and 2.574 and
+1.604 deg at tt and fast. The divider's bias currents (ib_div, ib_bufi, ib_bufq) did not
+move, so the circuit is the one above. A second seed shows that the draw moved and the
+design did not: `signoff sim signoff/odilc.toml divider --corner slow --seed 2` on the tree
+before the tail reference (commit a79df89) and on the tree with it (commit 9233ff0).
+
+| tree | seed | worst quadrature at slow | sigma over the ten samples | run |
+|---|---|---|---|---|
+| before the tail reference | 1 | 2.016 deg | | README's run 18 (CI) |
+| before the tail reference | 2 | 1.829 deg (sample 20005) | 0.420 deg | the command above |
+| with the tail reference | 1 | 2.860 deg | | README's run 22 (CI) |
+| with the tail reference | 2 | 1.885 deg (sample 20003) | 0.411 deg | the command above |
+
+The samples of the two trees are uncorrelated (seed 2, sample 20005 reads 1.829 and
+1.342 deg, sample 20003 0.506 and 1.885 deg), and the spread is the same. With a
+per-sample worst error whose sigma is about 0.42 deg over a mean near 1 deg, the worst of
+ten lies between about 1.8 and 2.9 deg depending on the draw, so the 2.860 deg of this draw
+is within 5 % of the limit without a change of circuit. The next cut is the one named
+above, more gate area in the first inverters of cml2cmos and in the clock devices of
+cmldiv, which costs buffer power and tank load.
