@@ -65,8 +65,11 @@ def setting(name):
 
 # oscillator runs
 
-def write_osc_deck(folder, temp, groups):
-    """The osc bench's deck at one temperature, its code loop repeated for each control voltage."""
+def write_osc_deck(folder, groups):
+    """The osc bench's deck, its code loop repeated for each temperature and control voltage of groups.
+
+    groups is {temp: {volts: codes}}. The deck's start-up margin check gives no frequency, so it goes.
+    """
     lines = bench_module("osc").deck_lines()
     first = [k for k, line in enumerate(lines) if line.strip().startswith("foreach c ")]
     if len(first) != 1:
@@ -74,32 +77,40 @@ def write_osc_deck(folder, temp, groups):
     last = blocks.block_end(lines, first[0])
     body = lines[first[0] + 1:last]
     writes = [k for k, line in enumerate(body) if re.match(r"\s*wrdata\s+code_\{\$c\}\.txt\s", line)]
-    if len(writes) != 1:
-        raise RuntimeError(f"{OSC_DECK} must write each code's trace once, as code_{{$c}}.txt")
+    resets = [k for k, line in enumerate(body) if line.strip() == "reset"]
+    if len(writes) != 1 or len(resets) != 1:
+        raise RuntimeError(f"{OSC_DECK} must reset and write each code's trace once, as code_{{$c}}.txt")
+    control = [k for k, line in enumerate(lines) if line.strip() == ".control"]
+    if len(control) != 1 or control[0] > first[0]:
+        raise RuntimeError(f"{OSC_DECK} must hold one .control block around its code loop")
+    settings = [line for line in lines[control[0] + 1:first[0]] if line.split()[:1] in (["set"], ["option"])]
 
-    # vctrl_v is a .param, so alterparam before the loop's own reset sets it for every code
+    # Each code's run takes its temperature after the reset, which would restore the
+    # deck's own .temp. vctrl_v is a .param, so alterparam before the loop sets it for every code.
     loops = []
-    for volts, codes in sorted(groups.items()):
-        text = list(body)
-        text[writes[0]] = text[writes[0]].replace("code_{$c}.txt", f"{osc_label(volts)}_code_{{$c}}.txt", 1)
-        loops += [f"alterparam vctrl_v={volts:.4f}", "foreach c " + " ".join(str(c) for c in sorted(codes))]
-        loops += text + [lines[last]]
+    for temp, by_volts in sorted(groups.items()):
+        for volts, codes in sorted(by_volts.items()):
+            text = list(body)
+            text[writes[0]] = text[writes[0]].replace("code_{$c}.txt", f"{osc_label(temp, volts)}_code_{{$c}}.txt", 1)
+            text.insert(resets[0] + 1, f"  option temp={temp:g}")
+            loops += [f"alterparam vctrl_v={volts:.4f}", "foreach c " + " ".join(str(c) for c in sorted(codes))]
+            loops += text + [lines[last]]
 
     # a later .temp overrides the header's own
     head = [lines[0],
             f".include {setting('SIGNOFF_HEADER')}",
             f".include {setting('SIGNOFF_NETLIST')}",
             f".include {COIL}",
-            f".param vctrl_v={min(groups):.4f}",
-            f".temp {temp:g}"]
+            f".param vctrl_v={min(min(by_volts) for by_volts in groups.values()):.4f}",
+            f".temp {min(groups):g}"]
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "osc.sp"
-    deck.write_text("\n".join(head + lines[1:first[0]] + loops + lines[last + 1:]) + "\n")
+    deck.write_text("\n".join(head + lines[1:control[0] + 1] + settings + loops + lines[last + 1:]) + "\n")
     return deck
 
 
-def osc_label(volts):
-    return f"v{int(round(volts * 1000)):04d}"
+def osc_label(temp, volts):
+    return f"t{temp:g}_v{int(round(volts * 1000)):04d}"
 
 
 def tank_frequency(path):
@@ -111,16 +122,16 @@ def tank_frequency(path):
     return measure.frequency(data["time"], vd, 0.0)
 
 
-def run_osc(folder, temp, groups):
-    """Frequency of each code at each control voltage of groups ({volts: codes}), one deck."""
-    deck = write_osc_deck(folder, temp, groups)
+def run_osc(folder, groups):
+    """Frequency of each (temp, volts, code) of groups ({temp: {volts: codes}}), one deck."""
+    deck = write_osc_deck(folder, groups)
     ngspice.run(deck, folder, folder / "osc.log")
-    return {(volts, code): tank_frequency(folder / f"{osc_label(volts)}_code_{code}.txt")
-            for volts, codes in groups.items() for code in codes}
+    return {(temp, volts, code): tank_frequency(folder / f"{osc_label(temp, volts)}_code_{code}.txt")
+            for temp, by_volts in groups.items() for volts, codes in by_volts.items() for code in codes}
 
 
 class Oscillator:
-    """Tank frequencies at this corner, simulated as they are asked for: one deck a temperature and round."""
+    """Tank frequencies at this corner, simulated as they are asked for: one deck a round."""
 
     def __init__(self, folder):
         self.folder = Path(folder)
@@ -136,9 +147,7 @@ class Oscillator:
         groups = {}
         for temp, volts, code in missing:
             groups.setdefault(temp, {}).setdefault(volts, set()).add(code)
-        for temp, by_volts in groups.items():
-            found = run_osc(self.folder / f"osc_t{temp:g}_round{self.rounds}", temp, by_volts)
-            self.freqs.update({(temp, volts, code): freq for (volts, code), freq in found.items()})
+        self.freqs.update(run_osc(self.folder / f"osc_round{self.rounds}", groups))
 
     def at(self, temp, volts):
         """{code: frequency} of the codes run at a temperature and control voltage."""
@@ -151,27 +160,42 @@ def park_codes(freqs, target, reach=PREDICT_REACH):
     freqs holds {code: park frequency} of the codes run so far, and frequency must fall as the
     code rises. Once the target lies between two neighbouring codes that have run, or beyond an
     end code that has run, no other code can be nearer, so the full scan would keep the same code.
+    With nothing run yet the end codes come first. A target beyond the codes run, short of an
+    end code, asks for the codes that 1/f^2 extrapolates to.
     """
-    ends = {CODES[0], CODES[-1]}
-    if not ends <= freqs.keys():
-        return ends - freqs.keys()
+    if not freqs:
+        return {CODES[0], CODES[-1]}
     codes = sorted(freqs)
     values = np.array([freqs[c] for c in codes], dtype=float)
     if not (np.all(np.isfinite(values)) and np.all(np.diff(values) < 0)) or not np.isfinite(target):
         raise ValueError("park frequency must be finite and fall as the band code rises")
-    if not values[-1] < target < values[0]:
-        return set()
+    if target >= values[0]:
+        if codes[0] == CODES[0]:
+            return set()
+        if len(codes) < 2:
+            return {CODES[0]}
+        guess = codes[0] + crossing_share(values[0], values[1], target) * (codes[1] - codes[0])
+        return set(range(max(CODES[0], int(np.floor(guess - reach))), codes[0]))
+    if target <= values[-1]:
+        if codes[-1] == CODES[-1]:
+            return set()
+        if len(codes) < 2:
+            return {CODES[-1]}
+        guess = codes[-2] + crossing_share(values[-2], values[-1], target) * (codes[-1] - codes[-2])
+        return set(range(codes[-1] + 1, min(CODES[-1], int(np.ceil(guess + reach))) + 1))
     k = int(np.nonzero(values >= target)[0][-1])
     low, high = codes[k], codes[k + 1]
     if high == low + 1:
         return set()
-
-    # 1/f^2 follows the tank capacitance, which rises by one unit a code
-    share = (target**-2 - values[k] ** -2) / (values[k + 1] ** -2 - values[k] ** -2)
-    guess = low + share * (high - low)
+    guess = low + crossing_share(values[k], values[k + 1], target) * (high - low)
     first = max(low + 1, int(np.floor(guess - reach)))
     last = min(high - 1, int(np.ceil(guess + reach)))
     return set(range(first, last + 1))
+
+
+def crossing_share(f_low, f_high, target):
+    """Where the target lies from f_low (0) to f_high (1) in 1/f^2, which follows the tank capacitance."""
+    return (target**-2 - f_low**-2) / (f_high**-2 - f_low**-2)
 
 
 def park_voltage(vdd):
@@ -186,17 +210,37 @@ def sweep_grid():
     return tuple(round(low + k * SWEEP_STEP, 4) for k in range(steps + 1))
 
 
-def park_scan(oscillator, temps, park_v):
-    """{temp: {code: park frequency}} with every code that the band search could keep for a target."""
+def park_scan(oscillator, temps, park_v, first):
+    """{temp: {code: park frequency}} with every code that the band search could keep for a target.
+
+    The end codes run at the first temperature only. Each other temperature starts from the codes
+    that the first asks for in its second round, since temperature moves the bands by a code or so.
+    """
     while True:
-        wanted = set()
+        asked = set()
+        for target in TARGETS:
+            asked |= park_codes(oscillator.at(first, park_v), target)
+        wanted = {(first, park_v, code) for code in asked}
         for temp in temps:
             found = oscillator.at(temp, park_v)
+            if temp == first or not oscillator.at(first, park_v):
+                continue
+            if not found:
+                lead = asked or {code for target in TARGETS for code in bracket(oscillator.at(first, park_v), target)}
+                wanted |= {(temp, park_v, code) for code in lead}
+                continue
             for target in TARGETS:
                 wanted |= {(temp, park_v, code) for code in park_codes(found, target)}
         if not wanted:
             return {temp: oscillator.at(temp, park_v) for temp in temps}
         oscillator.run(wanted)
+
+
+def bracket(freqs, target):
+    """The run codes whose park frequencies lie either side of the target, or the end code nearest it."""
+    above = [code for code, freq in freqs.items() if freq >= target]
+    below = [code for code, freq in freqs.items() if freq < target]
+    return {max(above)} if above and not below else {min(below)} if below and not above else {max(above), min(below)}
 
 
 def tuning_volts(tuning, targets, grid, span=0.0):
@@ -205,8 +249,9 @@ def tuning_volts(tuning, targets, grid, span=0.0):
     With PCHIP the curve between two grid voltages follows from those two and one more either
     side (at an end of the grid, from the three there). A Tuning through these voltages therefore
     gives the same lock voltages, slopes and frequencies there as one through the whole grid. A
-    target past the points run so far asks for the grid's end on that side, and past that end it
-    needs nothing more.
+    target past the points run so far asks for the voltages around the lock voltage that the end
+    pair of points extrapolates to, with the grid's end when that lies beyond it, and past the
+    grid's end it needs nothing more.
     """
     grid = tuple(grid)
     points = np.array(grid)
@@ -214,8 +259,13 @@ def tuning_volts(tuning, targets, grid, span=0.0):
     for target in targets:
         lock, _, end = tuning.reach(target)
         if lock is None:
-            wanted.add(grid[0] if end == tuning.volts[0] else grid[-1])
-            continue
+            if end in (grid[0], grid[-1]):
+                wanted.add(end)
+                continue
+            pair = slice(0, 2) if end == tuning.volts[0] else slice(-2, None)
+            volts, freqs = tuning.volts[pair], tuning.freqs[pair]
+            lock = float(np.clip(end + (target - tuning(end)) * (volts[1] - volts[0]) / (freqs[1] - freqs[0]),
+                                 grid[0], grid[-1]))
         for volts in (lock - span, lock, lock + span):
             k = int(np.clip(np.searchsorted(points, volts) - 1, 0, points.size - 2))
             wanted.update(grid[max(k - 1, 0):k + 3])
@@ -282,7 +332,8 @@ class Tuning:
             raise ValueError("target must be finite")
         low, high = self.volts[0], self.volts[-1]
         if min(self.freqs) <= target <= max(self.freqs):
-            return brentq(lambda v: self(v) - target, low, high, xtol=1e-6), 0.0, None
+            # to 1e-12 V, so that sweep points away from the crossing do not move it
+            return brentq(lambda v: self(v) - target, low, high, xtol=1e-12), 0.0, None
         ends = ((self.freqs[0], low), (self.freqs[-1], high))
         freq, end = min(ends, key=lambda item: abs(target - item[0]))
         return None, abs(target - freq), float(end)
@@ -364,6 +415,18 @@ def drift_case(tuning, target, park_v, vdd, window):
                   f"{loop.drift_margin([rail], low, high) * 1e3:+.1f} mV")
 
 
+def report_cpu(run_dir):
+    """CPU of every ngspice run into cpu_by_deck.txt, and a line for each kind of deck."""
+    rows = [(str(Path(deck).resolve().relative_to(run_dir)), seconds) for deck, seconds in ngspice.spent]
+    (run_dir / "cpu_by_deck.txt").write_text("".join(f"{seconds:8.1f}  {deck}\n" for deck, seconds in rows))
+    kinds = {}
+    for deck, seconds in rows:
+        count, total = kinds.get(Path(deck).stem, (0, 0.0))
+        kinds[Path(deck).stem] = (count + 1, total + seconds)
+    for kind, (count, total) in sorted(kinds.items(), key=lambda item: -item[1][1]):
+        print(f"cpu of {kind} decks: {total:.1f} s in {count} runs")
+
+
 def main():
     run_dir = Path(setting("SIGNOFF_DIR")).resolve()
     corner = setting("SIGNOFF_CORNER")
@@ -375,7 +438,7 @@ def main():
 
     # band codes at every temperature, then the tuning of each code that the loop or the drift case uses
     oscillator = Oscillator(run_dir)
-    park = park_scan(oscillator, temps, park_v)
+    park = park_scan(oscillator, temps, park_v, temp)
     asks = {}
     for target in TARGETS:
         targets, _ = asks.setdefault((temp, band_code(park[temp], target)), ([], trim_span(vdd)))
@@ -479,6 +542,7 @@ def main():
               f"({figures['tail_ref_noise_pct_1mhz']:.0f} % from vrbias)")
         print(f"jitter_ps = {figures['jitter_ps']:.4f}")
 
+    report_cpu(run_dir)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {cpu.ru_utime + cpu.ru_stime:.1f}")
     return 0

@@ -364,7 +364,7 @@ is repaired, and the run named in the last column shows it (runs as numbered in 
      - ib_vco comes from a Vgs-over-R loop of its own in vrbias (res_xhigh_po and
        n-diffusion in series), within 6 % over temperature at every corner, and vb now
        rises 1.49 mV/K for what is left (design note osc-temp-drift).
-     - bias bench row bias_vco_temp; model bench temp_drift at every corner, run 20
+     - bias bench row bias_vco_temp; model bench temp_drift at every corner, run 22
    * - B-2
      - The drift row parked at a fixed 0.85 V, took 0.45 to 1.25 V as the window and
        extended the tuning curve's end slope past the sweep, which read lock voltages of
@@ -383,7 +383,7 @@ is repaired, and the run named in the last column shows it (runs as numbered in 
      - The estimate runs at each band's own lock voltage and pump code with vrbias in the
        deck, reads the tail current's noise and the tank's sensitivity to it, and the new
        reference filters its loop's noise above 400 kHz (design note noise-model).
-     - model bench jitter at every corner, run 20
+     - model bench jitter at every corner, run 22
    * - B-4
      - The oscillator took 55 ns to start at ss, 1.71 V, -40 C (53.2 ns at 1.89 V, and
        52.5 ns at ff, 1.89 V, -40 C with the passives high) against 53 ns, because the
@@ -393,7 +393,7 @@ is repaired, and the run named in the last column shows it (runs as numbered in 
        with rows at the three cold cases; the passives-high case is run by the bench
        from the fast corner's header, since signoff's at= cannot set the passives.
      - start-up bench rows osc_startup_cold, osc_startup_cold_high and
-       osc_startup_fast_passives_high, run 20
+       osc_startup_fast_passives_high, run 22
    * - B-5
      - CI's total CPU (229 minutes) is over the 160 minutes in which a two-core machine
        would finish within CI's limit.
@@ -402,4 +402,4 @@ is repaired, and the run named in the last column shows it (runs as numbered in 
        the osc bench and the jitter's kick runs are shared by the three bands, but the
        loop bench's whole deck and the flow still set most of the total (design note
        ci-cpu; signoff/pending ci_cpu).
-     - CI's printed total, run 20
+     - CI's printed total, run 22

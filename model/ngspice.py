@@ -7,6 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
+# CPU seconds of each run of this process, as (deck, seconds)
+spent = []
+
 FATAL = re.compile(r"^\s*(error|fatal)\b|\bfailed\b|could not find|singular matrix|timestep too small|no such vector", re.IGNORECASE)
 
 
@@ -16,8 +19,11 @@ def run(deck, cwd=None, log=None):
     cwd = Path(cwd) if cwd else deck.parent
     log = Path(log) if log else deck.with_suffix(".log")
     with open(log, "w") as out:
-        status = subprocess.run(["ngspice", "-b", str(deck.resolve())], cwd=cwd,
-                                stdout=out, stderr=subprocess.STDOUT).returncode
+        process = subprocess.Popen(["ngspice", "-b", str(deck.resolve())], cwd=cwd,
+                                   stdout=out, stderr=subprocess.STDOUT)
+        _, wait_status, usage = os.wait4(process.pid, 0)
+        process.returncode = status = os.waitstatus_to_exitcode(wait_status)
+    spent.append((deck, usage.ru_utime + usage.ru_stime))
 
     text = log.read_text(errors="replace")
     bad = [line for line in text.splitlines()

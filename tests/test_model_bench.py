@@ -46,6 +46,47 @@ def test_park_scan_keeps_the_full_scan_code(bend):
         assert len(found) <= 8
 
 
+@pytest.mark.parametrize("shift", [-2.5, -1.0, 0.0, 0.6, 2.0])
+def test_park_scan_from_another_temperature_keeps_the_full_scan_code(shift):
+    bench = model_bench()
+    table = dict(zip(bench.CODES, tank(np.array(bench.CODES) + shift)))
+    for target in np.linspace(4.4e9, 5.3e9, 46):
+        seed = set().union(*(bench.park_codes(dict(zip([0, 16], tank([0, 16]))), t) for t in bench.TARGETS))
+        found = {code: table[code] for code in seed}
+        while True:
+            wanted = bench.park_codes(found, target)
+            if not wanted:
+                break
+            assert not wanted & found.keys()
+            found.update({code: table[code] for code in wanted})
+        assert bench.band_code(found, target) == bench.band_code(table, target)
+
+
+class ParkOscillator:
+    def __init__(self, tables):
+        self.tables, self.freqs, self.rounds = tables, {}, 0
+
+    def run(self, wanted):
+        self.rounds += 1
+        self.freqs.update({(temp, volts, code): self.tables[temp][code] for temp, volts, code in wanted})
+
+    def at(self, temp, volts):
+        return {code: f for (t, v, code), f in self.freqs.items() if t == temp and v == volts}
+
+
+def test_park_scan_runs_the_ends_at_the_first_temperature_only():
+    bench = model_bench()
+    tables = {temp: dict(zip(bench.CODES, tank(np.array(bench.CODES) + shift)))
+              for temp, shift in ((-40.0, -1.3), (27.0, 0.0), (125.0, 1.6))}
+    oscillator = ParkOscillator(tables)
+    park = bench.park_scan(oscillator, sorted(tables), 0.9, 27.0)
+    for temp, table in tables.items():
+        for target in bench.TARGETS:
+            assert bench.band_code(park[temp], target) == bench.band_code(table, target)
+    assert {0, 16} <= park[27.0].keys()
+    assert not {0, 16} & (park[-40.0].keys() | park[125.0].keys())
+
+
 def test_park_scan_known_answer():
     bench = model_bench()
     # code 10 sits at 4.7769 GHz and code 11 at 4.7400 GHz
@@ -161,10 +202,11 @@ def test_tuning_volts_known_answer():
     # beyond the sweep's end nothing more is needed
     assert bench.tuning_volts(line, [5.5e9], grid) == {0.35}
     assert bench.tuning_volts(line, [4.5e9], grid) == {1.35}
-    # beyond the points run so far, the grid's end on that side
+    # beyond the points run so far, around the lock voltage that the end pair extrapolates to
     near = bench.Tuning({0.75: 4.92e9, 0.85: 4.9e9, 0.95: 4.88e9})
-    assert bench.tuning_volts(near, [4.95e9], grid) == {0.35}
-    assert bench.tuning_volts(near, [4.85e9], grid) == {1.35}
+    assert bench.tuning_volts(near, [4.95e9], grid) == {0.45, 0.55, 0.65, 0.75}
+    assert bench.tuning_volts(near, [4.85e9], grid) == {0.95, 1.05, 1.15, 1.25}
+    assert bench.tuning_volts(near, [6.0e9], grid) == {0.35, 0.45, 0.55}
 
 
 def test_tuning_gives_the_shortfall_beyond_the_sweep_and_never_extends_it():
@@ -336,6 +378,7 @@ def test_pump_operating_points_refuses_a_deck_it_cannot_cut(text):
 
 
 OSC_LINES = ["odilc oscillator", ".param code=0", "vctrl vctrl 0 {vctrl_v}", ".control", "set num_threads=1",
+             "alterparam code=16", "reset", "op", "ac lin 401 3.5g 6.5g", "echo startup_ratio 1", "destroy all",
              "foreach c 0 1 2", "  alterparam code=$c", "  reset", "  tran 1p 7.5n 5n 3.5p",
              "  wrdata code_{$c}.txt vp vn", "  destroy all", "end", "quit", ".endc", ".end"]
 
@@ -353,30 +396,41 @@ def osc_deck(tmp_path, monkeypatch, lines, groups):
     monkeypatch.setattr(bench, "bench_module", lambda name: FakeOsc(lines))
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
-    return bench.write_osc_deck(tmp_path, 125.0, groups).read_text().splitlines()
+    return bench.write_osc_deck(tmp_path, groups).read_text().splitlines()
+
+
+def code_loop(temp, volts, codes):
+    return [f"alterparam vctrl_v={volts:.4f}", "foreach c " + codes, "  alterparam code=$c", "  reset",
+            f"  option temp={temp}", "  tran 1p 7.5n 5n 3.5p",
+            f"  wrdata t{temp}_v{int(round(volts * 1000)):04d}_code_{{$c}}.txt vp vn", "  destroy all", "end"]
 
 
 def test_osc_deck_repeats_the_code_loop_for_each_voltage(tmp_path, monkeypatch):
-    text = osc_deck(tmp_path, monkeypatch, OSC_LINES, {1.25: {3}, 0.45: {8, 5}})
+    text = osc_deck(tmp_path, monkeypatch, OSC_LINES, {125.0: {1.25: {3}, 0.45: {8, 5}}})
     assert ".temp 125" in text
     start = text.index(".control")
-    assert text[start:] == [
-        ".control", "set num_threads=1",
-        "alterparam vctrl_v=0.4500", "foreach c 5 8", "  alterparam code=$c", "  reset", "  tran 1p 7.5n 5n 3.5p",
-        "  wrdata v0450_code_{$c}.txt vp vn", "  destroy all", "end",
-        "alterparam vctrl_v=1.2500", "foreach c 3", "  alterparam code=$c", "  reset", "  tran 1p 7.5n 5n 3.5p",
-        "  wrdata v1250_code_{$c}.txt vp vn", "  destroy all", "end",
-        "quit", ".endc", ".end"]
+    assert text[start:] == ([".control", "set num_threads=1"] + code_loop(125, 0.45, "5 8")
+                            + code_loop(125, 1.25, "3") + ["quit", ".endc", ".end"])
+
+
+def test_osc_deck_runs_every_temperature_without_the_margin_check(tmp_path, monkeypatch):
+    text = osc_deck(tmp_path, monkeypatch, OSC_LINES, {125.0: {0.9: {4}}, -40.0: {0.9: {0, 16}}, 27.0: {0.85: {9}}})
+    assert ".temp -40" in text and ".param vctrl_v=0.8500" in text
+    assert not {"op", "reset", "alterparam code=16"} & set(text[:text.index("foreach c 0 16") - 1])
+    start = text.index(".control")
+    assert text[start:] == ([".control", "set num_threads=1"] + code_loop(-40, 0.9, "0 16") + code_loop(27, 0.85, "9")
+                            + code_loop(125, 0.9, "4") + ["quit", ".endc", ".end"])
 
 
 @pytest.mark.parametrize("lines", [
     [line for line in OSC_LINES if not line.startswith("foreach")],
     [line for line in OSC_LINES if "wrdata" not in line],
-    OSC_LINES[:10] + OSC_LINES[9:],
+    OSC_LINES[:16] + OSC_LINES[15:],
+    [line for line in OSC_LINES if line != "  reset"],
 ])
 def test_osc_deck_refuses_a_deck_it_cannot_repeat(tmp_path, monkeypatch, lines):
     with pytest.raises((RuntimeError, ValueError)):
-        osc_deck(tmp_path, monkeypatch, lines, {0.85: {8}})
+        osc_deck(tmp_path, monkeypatch, lines, {27.0: {0.85: {8}}})
 
 
 def test_pump_wake_runs_keep_only_the_enable_runs():

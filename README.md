@@ -14,7 +14,8 @@ divide-by-16 closes the loop. It runs from 1.8 V ±5 % over -40 to 125 °C.
                         │       tspc8 ─► div8        cml2cmos ◄═ Q ═╝
                         ▼                            I, Ib, Q, Qb to the serializer
                  odilc_ctrl (SystemVerilog): band[15:0], pump[3:0], dac[5:0], enables
- vrbias: pump current a*VDD/R_b (so Icp*R1 follows a resistor ratio), corner-stable bias for the rest
+ vrbias: pump current a*VDD/R_b (so Icp*R1 follows a resistor ratio), the oscillator's tail reference
+         flat over temperature (Vgs over R), corner-stable bias for the rest
 ```
 
 Band choice uses sixteen equal thermometer units of cap_mim_m3_1 with nfet_01v8
@@ -25,6 +26,16 @@ trim can predict codes. The fine varactor is nfet_01v8 gate capacitance on vctrl
 its channel AC-coupled from the tank and biased from a threshold-tracking source so that
 its C-V step stays put over temperature. Its capacitance rises with vctrl, so the
 oscillator's gain is negative and the detector's UP drives the pump's sink.
+
+The tank's frequency follows its tail current at about -55 MHz/mA, because the swing's low
+side comes within a few tens of mV of ground, where the pair is in triode for part of each
+cycle. The tail therefore takes its reference from a loop of its own in vrbias, in which a
+low-threshold nfet in strong inversion holds its Vgs across a res_xhigh_po and an
+n-diffusion resistor in series. Its Vgs rises with temperature nearly as fast as the
+resistance falls, so ib_vco stays within 6 % of its 27 °C value from -40 to 125 °C at every
+corner (bias_vco_temp). The loop's noise is filtered above 400 kHz before the tail mirror. The varactors' bias vb rises 1.49 mV/K to cancel most of what is
+left (the pair's and the coil's shares), so that a band calibrated cold still holds lock
+hot with its codes unchanged, and the other way round.
 
 The bank is the one drawn block (doc/plots/bank_layout.png). Its sixteen units sit in eight
 rows, one on each side of a tank bus of two met5 strips, so that every unit sees the same
@@ -61,76 +72,82 @@ same figures by block, with power, area, standby and margins.
 | 16 | `signoff sim signoff/odilc.toml flow` (the flow bench, `make flow`'s script) on the tree of commit 7b32b9c |
 | 17 | `make standby` (tt, slow and fast) on the tree of commit 2448602 (doc/standby.md) |
 | 18 | `bash .ci/run` with CI=true and an empty HOME in a clean clone of commit 9c8657c: odilc SIGNOFF OPEN (only the four pending rows fail, the three faults are caught), the bank's configuration SIGNOFF PASS (its layout fault caught) |
+| 20 | `bash .ci/run` with CI=true and an empty HOME in a clean clone of commit 143f914 (the tail reference); its benches' figures and CPU were read from their folders as they ended, and its end, with the verdict and total CPU, was not recorded |
+| 21 | `signoff sim signoff/odilc.toml loop --corner tt` on the tree of commit 9233ff0, beside three other benches' runs, on the slower machine of run 22 |
+| 22 | `bash .ci/run` with CI=true and an empty HOME in a clean clone of commit e098b03: odilc SIGNOFF OPEN (only the three pending rows model_agreement, step_placed and settle_drift fail, the three faults are caught), the bank's configuration SIGNOFF PASS (its layout fault caught) |
 
-The osc bench's figures are those of run 10, which runs 12 and 18 repeated. Runs are
-deterministic: run 18 gave every figure of runs 15 and 16 that CI makes again to the printed digit, except the flow's CPU time.
+Runs are deterministic: run 22 gave every figure of runs 20 and 21 to the printed digit,
+and run 18 every figure of runs 15 and 16 that CI makes again, except the CPU times.
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| cover_low (GHz) | at most 4.70 | 4.440 | 4.261 | 4.604 | osc bench, extracted bank, run 10 |
-| cover_high (GHz) | at least 4.90 | 5.138 | 5.003 | 5.239 | osc bench, extracted bank, run 10 |
-| band_overlap (% of a step) | at least 30 | 274 | 208 | 337 | osc bench, extracted bank, run 10 |
-| linearity (R-squared) | at least 0.99 | 0.9982 | 0.9978 | 0.9986 | osc bench, extracted bank, run 10 |
-| switch_voltage (V) | at most 1.95 | 1.556 | 1.482 | 1.637 | osc bench, extracted bank, run 10 |
-| osc_startup (ns) | at most 53 | 35.1 | 34.5 | 33.8 | osc bench, extracted bank, run 10 |
-| step_uniformity (%) | at most 10 | 1.72 | 1.72 | 1.72 | bank bench, extracted, run 10 |
-| bank.area_um2 (reported) | | 18,417 | | | bank configuration's lvs, run 12 |
-| bandwidth (MHz, at 4.70 / 4.80 / 4.90 GHz) | 2.1 to 3.9 | 2.86 / 2.75 / 2.93 | 2.90 / 2.81 / 2.86 | 2.87 / 2.90 / 2.91 | model bench, extracted bank, run 15 |
-| phase_margin (deg) | at least 55 | 59.5 | 58.8 | 58.3 | model bench, extracted bank, run 15 |
-| relock (us) | at most 2.0 at slow | 1.65 | 1.97 | 1.26 | model bench, extracted bank, run 15 |
-| temp_drift (mV) | at least 25 | -762 | -459 | -1318 | model bench, extracted bank, run 15: unmet, pending |
-| jitter (ps rms, estimate from device noise) | at most 1.5 | 0.636 | 0.843 | 0.520 | model bench, extracted bank, run 15 |
-| ref_spur (dBc, 8 seeds) | at most -42 | -91.8 to -81.0 | -103.0 to -80.8 | -91.1 to -82.5 | spur bench, extracted bank, run 15 |
-| quadrature (deg, worst of 10 seeds) | at most 3 | 1.863 | 2.016 | 1.142 | divider bench, schematic, run 15 |
-| duty_cycle (%, 10 seeds and 4 phases) | 48 to 52 | 49.11 to 49.92 | 50.51 to 51.45 | 48.46 to 49.08 | divider bench, schematic, run 15 |
-| lock_tt (ps) | at most 1.16 | 1.083 | | | whole transistor deck, extracted bank, run 15 |
-| lock_frequency (GHz) | 4.7995 to 4.8005 | 4.80009 | | | whole transistor deck, extracted bank, run 15 |
-| power (mW) | at most 36 | 29.06 | | | whole transistor deck, extracted bank (27.46), and the logic's gate netlist of kit cells in lock (1.61), run 15 |
-| wake_quiet (mV) | at most 3 | 0.684 | | | whole transistor deck, extracted bank, run 15 |
-| step_placed (ps from 30) | at most 3 | 5.69 | | | whole transistor deck, extracted bank, run 15: unmet, pending |
-| lock_settle (ps) | at most 1.16 | 0.548 | 0.280 | 0.114 | settling run, extracted bank, run 15 |
-| settle_drift (ps) | at most 1.16 | 1.88 (settling), 4.04 (whole) | 1.24 | 0.27 | loop bench, extracted bank, run 15: unmet at tt and slow, pending |
-| settle_step_placed (ps from 30) | at most 3 | 0.44 | 0.92 | 0.61 | settling run, extracted bank, run 15 |
-| lock_count | 32 | 32 on every edge | 32 | 32 | whole deck's probe, extracted bank, run 15 |
-| lock_sign | 1 | 1 | 1 | 1 | whole deck's probe, extracted bank, run 15 |
-| model_agreement (%) | at most 20 | 88.0 (whole), 17.0 (settling) | 20.9 | 12.8 | loop bench against the model, extracted bank, run 15: unmet at tt and slow, pending |
-| logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0 failures, 31 cases, 0 unknown | | | logic bench, RTL in Icarus around the plant model, run 15 |
-| slack_slow_setup, slack_slow_hold (ns) | at least 0 | 0.367, 0.589 | | | routed logic at the slow Liberty corner (ss, 1.60 V, 100 °C) with the 5 % derate, flow bench, run 16 |
-| slack_fast_setup, slack_fast_hold (ns) | at least 0 | 6.348, 0.143 | | | routed logic at the fast Liberty corner (ff, 1.95 V, -40 °C) with the 5 % derate, flow bench, run 16 |
-| derate (%) | at least 5 | 5.00 | | | the SDC's derates as the flow wrote them, run 16 |
-| route_violations, antenna_violations | 0, 0 | 0, 0 | | | detailed route and the final antenna check, run 16 |
-| logic area (um2, reported) | | 123,970 | | | die of the routed logic, 40 % full, run 16 |
+| cover_low (GHz) | at most 4.70 | 4.441 | 4.268 | 4.577 | osc bench, extracted bank, run 22 |
+| cover_high (GHz) | at least 4.90 | 5.137 | 5.041 | 5.190 | osc bench, extracted bank, run 22 |
+| band_overlap (% of a step) | at least 30 | 273 | 217 | 325 | osc bench, extracted bank, run 22 |
+| linearity (R-squared) | at least 0.99 | 0.9982 | 0.9979 | 0.9986 | osc bench, extracted bank, run 22 |
+| switch_voltage (V) | at most 1.95 | 1.557 | 1.445 | 1.672 | osc bench, extracted bank, run 22 |
+| osc_startup (ns) | at most 53 | 34.9 | 39.3 | 30.9 | start-up bench, run 22 |
+| osc_startup at ss, 1.71 V, -40 °C; ss, 1.89 V, -40 °C; ff, 1.89 V, -40 °C, passives high (ns) | at most 53 | | 42.7; 41.3 | 42.4 | start-up bench, run 22 |
+| bias_vco_temp (% of ib_vco at 27 °C, -40 to 125 °C) | within ±6 | +4.19 | +3.75 | +5.26 | bias bench, run 22 |
+| step_uniformity (%) | at most 10 | 1.72 | 1.72 | 1.72 | bank bench, extracted, run 22 |
+| bank.area_um2 (reported) | | 18,417 | | | bank configuration's lvs, run 22 |
+| bandwidth (MHz, at 4.70 / 4.80 / 4.90 GHz) | 2.1 to 3.9 | 2.94 / 3.00 / 2.92 | 2.90 / 2.90 / 2.84 | 2.90 / 2.95 / 2.89 | model bench, extracted bank, run 22 |
+| phase_margin (deg) | at least 55 | 59.0 | 59.1 | 57.5 | model bench, extracted bank, run 22 |
+| relock (us) | at most 2.0 at slow | 1.65 | 1.97 | 1.27 | model bench, extracted bank, run 22 |
+| temp_drift (mV) | at least 25 | 202 | 114 | 209 | model bench, extracted bank, parked at DAC code 32, run 22 |
+| jitter (ps rms, estimate from device noise, worst of the three bands) | at most 1.5 | 0.880 | 0.930 | 1.039 | model bench, extracted bank, run 22 |
+| ref_spur (dBc, worst of 8 seeds) | at most -42 | -76.2 | -74.7 | -78.3 | spur bench, extracted bank, run 22 |
+| quadrature (deg, worst of 10 seeds) | at most 3 | 2.574 | 2.860 | 1.604 | divider bench, schematic, run 22 |
+| duty_cycle (%, 10 seeds and 4 phases) | 48 to 52 | 49.21 to 49.81 | 50.64 to 51.40 | 48.49 to 48.91 | divider bench, schematic, run 22 |
+| lock_tt (ps) | at most 1.16 | 1.153 | | | whole transistor deck, extracted bank, run 22 |
+| lock_frequency (GHz) | 4.7995 to 4.8005 | 4.80009 | | | whole transistor deck, extracted bank, run 22 |
+| power (mW) | at most 36 | 29.15 | | | whole transistor deck, extracted bank (27.54), and the logic's gate netlist of kit cells in lock (1.61), run 22 |
+| wake_quiet (mV) | at most 3 | 0.669 | | | whole transistor deck, extracted bank, run 22 |
+| step_placed (ps from 30) | at most 3 | 6.36 | | | whole transistor deck, extracted bank, run 22: unmet, pending |
+| lock_settle (ps) | at most 1.16 | 0.552 | 0.265 | 0.088 | settling run, extracted bank, run 22 |
+| settle_drift (ps) | at most 1.16 | 1.90 (settling), 4.36 (whole) | 1.13 | 0.15 | loop bench, extracted bank, run 22: unmet at tt, pending |
+| settle_step_placed (ps from 30) | at most 3 | 0.40 | 1.40 | 1.20 | settling run, extracted bank, run 22 |
+| lock_count | 32 | 32 on every edge | 32 | 32 | whole deck's probe, extracted bank, run 22 |
+| lock_sign | 1 | 1 | 1 | 1 | whole deck's probe, extracted bank, run 22 |
+| model_agreement (%) | at most 20 | 94.5 (whole), 16.8 (settling) | 20.5 | 14.5 | loop bench against the model, extracted bank, run 22: unmet at tt and slow, pending |
+| logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0 failures, 31 cases, 0 unknown | | | logic bench, RTL in Icarus around the plant model, run 22 |
+| slack_slow_setup, slack_slow_hold (ns) | at least 0 | 0.367, 0.589 | | | routed logic at the slow Liberty corner (ss, 1.60 V, 100 °C) with the 5 % derate, flow bench, run 22 |
+| slack_fast_setup, slack_fast_hold (ns) | at least 0 | 6.348, 0.143 | | | routed logic at the fast Liberty corner (ff, 1.95 V, -40 °C) with the 5 % derate, flow bench, run 22 |
+| derate (%) | at least 5 | 5.00 | | | the SDC's derates as the flow wrote them, run 22 |
+| route_violations, antenna_violations | 0, 0 | 0, 0 | | | detailed route and the final antenna check, run 22 |
+| logic area (um2, reported) | | 123,971 | | | die of the routed logic, 40 % full, run 22 |
 
 The block benches' own rows (pfd skew, pulse, reset delay, zero-error charge and gain;
 pump current, mismatch, replica and dump offsets, trim headroom and wake; bias tracking,
-spread and start-up; filter R1, C1, C2 and hold switch; DAC codes, step error, dither,
+spread, the tail reference over temperature and start-up; filter R1, C1, C2 and hold switch; DAC codes, step error, dither,
 ripple, park switch and settling; comparator edges, centre and decision time; precharge
 error; release window and count; tspc8 and refbuf ratios and timing) were met at tt, slow
-and fast in run 15 (release_early binds at slow alone), all of them. The figures that matter most for the loop:
+and fast in run 22 (release_early binds at slow alone), all of them. The figures that matter
+most for the loop, the same as in run 15:
 
 | figure | tt | slow | fast | bench |
 |---|---|---|---|---|
-| up / dn steering skew (ps) | 4.48 / 2.66 | 4.44 / 4.82 | 4.21 / 2.53 | pfd, schematic, run 15 |
-| net charge at zero phase error (fC) | 0.22 | -0.05 | 0.03 | pfd, schematic, run 15 |
-| pump current at code 7 (uA) | 207.6 | 164.3 | 262.2 | cp, schematic, run 15 |
-| worst up/down mismatch over 0.45 to 1.25 V (%) | 0.55 | 1.06 | 1.35 | cp, schematic, run 15 |
-| pump wake (ns) | 109 | 151 | 78 | cp, schematic, run 15 |
-| release window (ps, feedback less reference) | -383.9 to -19.4 | -107.7 to +256.9 | -574.8 to -210.2 | release, schematic, run 15 |
-| precharge error on C1 (mV) | -0.96 | +0.57 | -1.38 | precharge, schematic, run 15 |
+| up / dn steering skew (ps) | 4.48 / 2.66 | 4.44 / 4.82 | 4.21 / 2.53 | pfd, schematic, run 22 |
+| net charge at zero phase error (fC) | 0.22 | -0.05 | 0.03 | pfd, schematic, run 22 |
+| pump current at code 7 (uA) | 207.6 | 164.3 | 262.2 | cp, schematic, run 22 |
+| worst up/down mismatch over 0.45 to 1.25 V (%) | 0.55 | 1.06 | 1.35 | cp, schematic, run 22 |
+| pump wake (ns) | 109 | 151 | 78 | cp, schematic, run 22 |
+| release window (ps, feedback less reference) | -383.9 to -19.4 | -107.7 to +256.9 | -574.8 to -210.2 | release, schematic, run 22 |
+| precharge error on C1 (mV) | -0.96 | +0.57 | -1.38 | precharge, schematic, run 22 |
 
-In run 15 the whole deck at tt started from band 7 at its pump-off lock voltage, gain about
--199 MHz/V, pump code 3. Its probe put the static error at -2.61 ps, and the step's first
-comparison came 27.37 ps after it, as placed. The error then fell far more slowly than the
-model's (doc/plots/lock_transient.png), with no undershoot, and was still falling when the
-run ended: the final mean was +3.07 ps, so the step measured from it is 24.31 ps
-(step_placed misses by 5.69 ps), and the spread over the last ten cycles is 1.083 ps. The
-same probe is the lock_count and lock_sign run at every corner: ten reference cycles of the
-whole deck from the lock voltage, 32 tank cycles on every feedback edge, and each comparison
-within 30 ps of the static error moving vctrl the correcting way.
+In run 22 the whole deck at tt started from band 7 at its pump-off lock voltage (0.7995 V),
+gain -198.1 MHz/V, pump code 3. Its probe put the static error at -2.92 ps, and the step's
+first comparison read +27.07 ps, 29.99 ps from it, as placed. The error then fell far more
+slowly than the model's (doc/plots/lock_transient.png), with no undershoot, and was still
+falling when the run ended: the final mean was +3.43 ps, so the step measured from it is
+23.64 ps (step_placed misses by 6.36 ps), and the spread over the last ten cycles is
+1.153 ps. The same probe is the lock_count and lock_sign run at every corner: ten reference
+cycles of the whole deck from the lock voltage, 32 tank cycles on every feedback edge, and
+each comparison within 30 ps of the static error moving vctrl the correcting way.
 
 The settling run holds vctrl at the whole deck's lock voltage. At tt and slow the error
-undershoots its lock point after the step and creeps back, so settle_drift and the model
-comparison miss there. The pump's trim loop is one cause: its replica capacitor, tied to
+undershoots its lock point after the step and creeps back, so settle_drift misses at tt and
+the model comparison at tt and slow (20.5 %, against 20). The pump's trim loop is one cause: its replica capacitor, tied to
 ground, makes pbias swing whenever vctrl moves, and the source units follow pbias for about
 30 reference cycles (design note loop-detector-gain). Tying that capacitor to out instead
 (run 14) met both rows at slow, but at tt the settling run undershot further and
@@ -138,7 +155,8 @@ settle_step_placed, met as drawn, missed by 0.46 ps, so the pump stays as drawn.
 
 Relock at slow is computed from the release window at slow (+256.9 ps worst in the release
 bench, 20 ps steps in the model bench's own run), the precharge error (0.57 mV) and the
-wake time, which is the logic's wait of 20 logic cycles (267 ns): 1.97 us, under 2 us. The
+wake time, which is the logic's wait of 20 logic cycles (267 ns): 1.967 us, under 2 us,
+counted from osc_en rather than from the wake request (signoff/pending, relock_inputs). The
 transistor standby run with the logic acting (run 17, doc/standby.md) read 1.826, 2.339 and
 1.206 us at tt, slow and fast, but its wake began about 160 mV below the parked voltage,
 because its deck did not start the DAC's own output filter at the parked code (design note
@@ -149,12 +167,18 @@ standby, 11.7, 10.3 and 18.3 mW of it in the CML-to-CMOS buffers, which have no 
 
 The jitter estimate adds the device noise of the pump (.noise at its lock voltage and code,
 both sides on for the fraction of the period its units reach the output, and both off for
-the rest), R1, the divider and detector edges, and the oscillator (.noise at 24 points of
-the cycle weighted by the impulse sensitivity function from 24 charge kicks in one
-transient) to a stated reference of -150 dBc/Hz. The pump gives most of it at every corner;
-most of that is the replica nfet of the trim loop. The detector's input inverters are not in
-its edge noise yet. doc/plots/phase_noise.png shows phase noise by source at tt and
-4.80 GHz from run 18's model bench (`make plots RUN=...` on its folder), and
+the rest), R1, the divider and detector edges, the oscillator (.noise at 24 points of the
+cycle weighted by the impulse sensitivity function from 24 charge kicks in one transient)
+and the tail current to a stated reference of -150 dBc/Hz. Each band's figure is taken at
+the band code, lock voltage and pump code that the model bench found for it at that corner.
+The tail enters the tank as common mode, so its noise (from the tail reference in vrbias and
+from the tail mirror) is read from the current through the tail's drain and turned into
+frequency noise by the tank's sensitivity to the tail current (-38 to -53 kHz/uA at tt,
+-62 to -74 kHz/uA at fast), which two short runs with 50 uA taken and added measure. The
+pump gives about half at tt and most at slow, and the tail about three quarters at fast,
+where the tank follows it most steeply (design note noise-model). The detector's input
+inverters are not in its edge noise yet. doc/plots/phase_noise.png shows phase noise by
+source at tt and 4.80 GHz from run 22's model bench (`make plots` on its folder), and
 doc/plots/lock_transient.png the whole deck's step from the same run.
 
 ## Commands
@@ -162,33 +186,42 @@ doc/plots/lock_transient.png the whole deck's step from the same run.
 | command | what it does |
 |---|---|
 | `make layout` | draws the bank from layout/bank.tcl in Magic (build/layout/bank.gds) |
-| `make` | netlists the leaf cells with xschem, draws the bank, builds the Python environment, runs the osc, divider, model and loop benches at the typical corner with `signoff sim` (about 75 minutes of CPU on one core, most of it the loop bench's whole transistor deck), then prints their figures and rows |
+| `make` | netlists the leaf cells with xschem, draws the bank, builds the Python environment, runs the osc, start-up, divider, model and loop benches at the typical corner side by side with `signoff sim`, each in its own folder (build/signoff/BENCH.tt), then prints their figures and rows; the loop bench's whole transistor deck sets its time (101 minutes of CPU at tt on run 22's machine, 45 in run 15) |
 | `make logic` | reads the control logic with Yosys (read_slang), then runs its cocotb bench and reset test in Icarus |
 | `make flow` | runs odilc_ctrl through the kit's OpenROAD flow (flow/flow.tcl, platform sky130hd, 75 MHz) into build/flow and prints its slack at the slow and fast corners with the 5 % derate, the derate, the route and antenna violations and the die area (flow/report.tcl); CI runs the same script as the flow bench |
 | `make standby` | standby and wake with the control logic's RTL in the loop (d_cosim) at tt, slow and fast side by side, then writes doc/standby.md from the runs, failed ones too; hours of CPU, so not in CI |
 | `make test` | CI: netlists, the bank's layout, pytest, then `signoff run` on every configuration in signoff/ (odilc.toml in front, bank.toml beside it) with the pending list printed |
-| `make plots` | the band field map, the plots drawn from the last signoff run's folders, and the bank's layout (KLayout in $PYTHON_EXE) |
+| `make plots` | the band field map, the plots drawn from a signoff run's folders (RUN, by default build/signoff/odilc/spec, which `make test` fills), and the bank's layout (KLayout in $PYTHON_EXE) |
 
-`make` prints each bench's CPU time from runs 12 and 15 before it starts it (osc 10 minutes,
-divider 3, model 16, loop 45) and its log's name (build/results/BENCH.tt.txt). The table at the end
-marks every missed row as a stretch row, as on the pending list, or as not on it. `make`
-fails only when a bench crashed or printed nothing, or when a row that is not on
+`make` prints each bench's CPU time at tt in run 22 before it starts them (osc 14 minutes,
+start-up 4, divider 6, model 43, loop 101) and its log's name
+(build/results/BENCH.tt.txt). The five benches share no results, so they run side by side,
+and on a machine of five cores or more `make` takes about the loop bench's time. The table at
+the end marks every missed row as a stretch row, as on the pending list, or as not on it.
+`make` fails only when a bench crashed or printed nothing, or when a row that is not on
 signoff/pending missed, and it names those rows. A miss that is on the pending list, such
-as temp_drift, is printed and does not fail it.
+as step_placed, is printed and does not fail it.
 
 `bash .ci/run` installs what CI needs and calls `make test`. It prints CI's wall time and
 its total CPU at the end.
 
 CI's time is set by the loop bench at tt, whose whole transistor deck runs 0.7 us at a
-5 ps step after its pre-runs and static-error probe, beside the settling run (the 0.7 us
-run alone took 1770 s of analysis in run 15), and by the control logic's flow, which needs
-about 24 minutes of CPU on one thread. signoff queues its jobs in the order of the limits
-file's rows, so `make test` gives signoff four jobs a core and the loop bench raises its
-own priority at tt where it may (root, as in CI; design note ci-cpu). Run 18 took 2253 s of
-wall time and 218 minutes of CPU on this 8-core machine; during it the flow bench's
-processes were given nice -5 by hand once it had started, to end the run sooner. That is
-over the 30-minute aim, and CI's total CPU is over the 160 minutes in which a two-core
-machine would finish (signoff/pending, ci_cpu, and design note ci-cpu).
+5 ps step after its pre-runs and static-error probe, beside the settling run, and by the
+control logic's flow, which runs on one thread. signoff queues its jobs in the order of the
+limits file's rows, so `make test` gives signoff four jobs a core and the loop bench raises
+its own priority at tt where it may (root, as in CI; design note ci-cpu).
+
+Run 22 took 6162 s of wall time and 565 minutes of CPU on a machine of eight processors
+that gave every process about 2.4 times the CPU seconds of run 20's machine for the same
+work (osc bench at tt 840 s against 353 s, model bench 2583 s against 984 s, flow 2567 s
+against 1227 s). Of the 565 minutes the loop bench took 171 (101 at tt), the model bench
+122, the spur bench 53, the flow 43, the osc bench 42, the start-up bench 23 and the divider
+19. Scaled to run 20's machine that is about 235 minutes, against 218 in run 18, because the
+start-up bench, the tail's noise runs and the bias rows came in. The cuts of this round (the
+release bench's phase runs, shorter start-up runs, the model bench's oscillator decks, made
+after run 22) save about 9 minutes of that machine's CPU. CI's total CPU is therefore still
+over the 160 minutes in which a two-core machine would finish (signoff/pending, ci_cpu, and
+design note ci-cpu).
 
 ## Tools
 
@@ -218,14 +251,14 @@ means that everything that failed is listed in signoff/pending.
 signoff/pending lists every row that is not met and every part of the specification that
 is not built, each with its reason, and CI prints it. In short:
 
-- temp_drift is unmet at every corner. The varactor's step now holds still, but the tail
-  current from vrbias rises about 60 % from -40 to 125 °C and moves the tank about 108 MHz.
 - After a phase step the transistor loop settles more slowly than the model, so
-  settle_drift (tt and slow), step_placed (tt) and model_agreement (tt and slow) miss. One
-  cause is found, the pump's trim loop (design note loop-detector-gain), but its fix made
-  settle_step_placed miss at tt and was not kept.
+  settle_drift (tt), step_placed (tt) and model_agreement (tt and slow) miss. The whole
+  deck does not start in lock, and one cause is found, the pump's trim loop (design note
+  loop-detector-gain), but its fix made settle_step_placed miss at tt and was not kept.
 - The standby run's wake started from a disturbed vctrl (its deck did not start the DAC's
   output filter at the parked code), so it has to be made again; and in standby the
   CML-to-CMOS buffers, which have no enable, draw most of 12.9 mW at tt.
-- The whole deck's static error against its probe, the model's relock inputs, misses at
-  the crossing corners, the flow's CPU and CI's CPU are open as the project's own items.
+- The whole deck's static error against its probe, the model's relock inputs (relock is
+  still counted from osc_en), misses at the crossing corners, the flow's CPU and CI's CPU
+  (565 minutes in run 22 on a slow machine, about 235 on run 20's) are open as the
+  project's own items.

@@ -14,12 +14,9 @@ in the README's results section; the ones named here are:
 
 | run | what was run |
 |---|---|
-| 10 | `signoff sim signoff/odilc.toml osc` at tt, slow and fast on the tree of commit af4e0ab (extracted bank) |
-| 12 | CI of commit 59a328f: the bank's configuration, whose lvs reports the bank's area |
-| 15 | `signoff sim signoff/odilc.toml` of the loop, model, divider, spur, logic and block benches, each at tt, slow and fast (logic at tt), on the tree of commit 2448602 |
-| 16 | `signoff sim signoff/odilc.toml flow` (the flow bench, which runs `make flow`'s script) on the tree of commit 7b32b9c |
+| 14 | `signoff sim signoff/odilc.toml` of the loop and model benches at tt, slow and fast with the pump's replica capacitor taken to out, an attempt that was not kept (design note loop-detector-gain) |
 | 17 | `make standby` on the tree of commit 2448602 |
-| 18 | CI of commit 9c8657c (`bash .ci/run` in a clean clone, empty HOME), which repeated every figure of runs 15 and 16 that it makes; the plots come from it |
+| 22 | CI of commit e098b03 (`bash .ci/run` in a clean clone, empty HOME), which made every figure of the oscillator, start-up, bias, loop, model, divider, spur, block, logic and flow benches below and the plots; odilc SIGNOFF OPEN (only model_agreement, step_placed and settle_drift fail, all on the pending list), the bank SIGNOFF PASS |
 
 The corners are tt (tt, 1.8 V, 27 °C), slow (ss, 1.71 V,
 125 °C, resistors and capacitors high) and fast (ff, 1.89 V, -40 °C, resistors and
@@ -36,7 +33,7 @@ capacitors low).
 | refbuf | reference buffer, divide-by-2 for the logic clock, the dividers' release on a reference edge | schematic |
 | pfd, cp | flip-flop detector with a reset delay, steering pump with a replica-biased dump buffer and a 4-bit current code | schematic |
 | lpf | R1 (res_high_po), C1 and C2 (cap_mim_m3_1) | schematic |
-| vrbias | pump current a x VDD / R_b and corner-stable currents for the rest | schematic |
+| vrbias | pump current a x VDD / R_b, the oscillator's tail reference (Vgs over R, flat within 6 % over temperature), corner-stable currents for the rest | schematic |
 | dac, wincmp | 6-bit R-2R DAC with a 1 us output filter and a park switch onto vctrl, window comparator at ±14 mV | schematic |
 | odilc_ctrl | control logic, SystemVerilog, 75 MHz | RTL in Icarus, gate netlist of kit cells, routed by the kit's OpenROAD flow |
 
@@ -132,92 +129,111 @@ same run and corner.
 
 | row | limit | tt | slow | fast | source, run |
 |---|---|---|---|---|---|
-| cover_low: lowest frequency the bands reach (GHz) | at most 4.70 | 4.440 | 4.261 | 4.604 | osc bench, extracted, run 10 |
-| cover_high: highest frequency the bands reach (GHz) | at least 4.90 | 5.138 | 5.003 | 5.239 | osc bench, extracted, run 10 |
-| band_overlap (% of a band step) | at least 30 | 274 | 208 | 337 | osc bench, extracted, run 10 |
-| linearity (R-squared of frequency against code) | at least 0.99 | 0.9982 | 0.9978 | 0.9986 | osc bench, extracted, run 10 |
-| switch_voltage (V, across an off switch) | at most 1.95 | 1.556 | 1.482 | 1.637 | osc bench, extracted, run 10 |
-| osc_startup (ns) | at most 53 | 35.1 | 34.5 | 33.8 | osc bench, extracted, run 10 |
-| step_uniformity (% of the mean step) | at most 10 | 1.72 | 1.72 | 1.72 | bank bench, extracted, run 10 |
+| cover_low: lowest frequency the bands reach (GHz) | at most 4.70 | 4.441 | 4.268 | 4.577 | osc bench, extracted, run 22 |
+| cover_high: highest frequency the bands reach (GHz) | at least 4.90 | 5.137 | 5.041 | 5.190 | osc bench, extracted, run 22 |
+| band_overlap (% of a band step) | at least 30 | 273 | 217 | 325 | osc bench, extracted, run 22 |
+| linearity (R-squared of frequency against code) | at least 0.99 | 0.9982 | 0.9979 | 0.9986 | osc bench, extracted, run 22 |
+| switch_voltage (V, across an off switch) | at most 1.95 | 1.557 | 1.445 | 1.672 | osc bench, extracted, run 22 |
+| osc_startup (ns) | at most 53 | 34.9 | 39.3 | 30.9 | start-up bench, extracted, run 22 |
+| osc_startup, cold: ss at 1.71 and 1.89 V, ff at 1.89 V with the passives high, all -40 °C (ns) | at most 53 | | 42.7, 41.3 | 42.4 | start-up bench, extracted, run 22 |
+| tail current (mA, code 8, 0.85 V) | | 3.455 | 3.074 | 3.912 | osc bench, extracted, run 22 |
+| bias_vco_temp: ib_vco from -40 to 125 °C against 27 °C (%) | within ±6 | +4.19 | +3.75 | +5.26 | bias bench, schematic, run 22 |
+| step_uniformity (% of the mean step) | at most 10 | 1.72 | 1.72 | 1.72 | bank bench, extracted, run 22 |
+
+The slow corner is the hot end (125 °C). There the tail draws 3.07 mA from 1.71 V (5.3 mW) and
+the free-running oscillator reads -114.7 dBc/Hz at 1 MHz from 4.80 GHz, against -115.1 dBc/Hz
+at tt (model bench, run 22). The tail reference adds 25.9 uA to the bias cell's current at tt
+(0.05 mW, from the bias bench's deck, design note osc-temp-drift).
 
 ### Loop
 
 | row | limit | tt | slow | fast | source, run |
 |---|---|---|---|---|---|
-| bandwidth (MHz, at 4.70 / 4.80 / 4.90 GHz) | 2.1 to 3.9 | 2.86 / 2.75 / 2.93 | 2.90 / 2.81 / 2.86 | 2.87 / 2.90 / 2.91 | model, extracted, run 15 |
-| phase_margin (deg, worst of the three) | at least 55 | 59.5 | 58.8 | 58.3 | model, extracted, run 15 |
-| relock (us) | at most 2.0 at slow | 1.65 | 1.97 | 1.26 | model, extracted, run 15 |
-| temp_drift (mV of vctrl margin over -40 to 125 °C) | at least 25 | -762 | -459 | -1318 | model, extracted, run 15: **unmet** |
-| jitter (ps rms, worst of the three frequencies) | at most 1.5 | 0.636 | 0.843 | 0.520 | model, extracted, run 15: an estimate from device noise |
-| ref_spur (dBc, 8 seeds) | at most -42 | -91.8 to -81.0 | -103.0 to -80.8 | -91.1 to -82.5 | spur bench, extracted, run 15 |
-| lock_tt: spread of the phase error in lock (ps) | at most 1.16 | 1.083 | | | whole transistor deck, extracted, run 15 |
-| lock_frequency (GHz) | 4.7995 to 4.8005 | 4.80009 | | | whole transistor deck, extracted, run 15 |
-| lock_settle: spread in lock after the step (ps) | at most 1.16 | 0.548 | 0.280 | 0.114 | settling run, extracted, run 15 |
-| lock_count (tank cycles a feedback cycle) | 32 | 32 | 32 | 32 | transistor probe, extracted, run 15 |
-| lock_sign (correction of the right sign) | 1 | 1 | 1 | 1 | transistor probe, extracted, run 15 |
-| model_agreement (% on a 30 ps phase step) | at most 20 | 88.0 whole deck, 17.0 settling run | 20.9 | 12.8 | loop bench against the model, extracted, run 15: **unmet** at tt and slow |
-| power (mW) | at most 36 | 29.06 | | | whole transistor deck, extracted, and the logic's gate netlist of kit cells, run 15 (below) |
+| bandwidth (MHz, at 4.70 / 4.80 / 4.90 GHz) | 2.1 to 3.9 | 2.94 / 3.00 / 2.92 | 2.90 / 2.90 / 2.84 | 2.90 / 2.95 / 2.89 | model, extracted, run 22 |
+| phase_margin (deg, worst of the three) | at least 55 | 59.0 | 59.1 | 57.5 | model, extracted, run 22 |
+| relock (us) | at most 2.0 at slow | 1.65 | 1.97 | 1.27 | model, extracted, run 22, counted from osc_en |
+| temp_drift (mV of vctrl margin over -40 to 125 °C) | at least 25 | 202 | 114 | 209 | model, extracted, run 22, parked at DAC code 32 |
+| jitter (ps rms, worst of the three frequencies) | at most 1.5 | 0.880 | 0.930 | 1.039 | model, extracted, run 22: an estimate from device noise |
+| ref_spur (dBc, worst of 8 seeds) | at most -42 | -76.2 | -74.7 | -78.3 | spur bench, extracted, run 22 |
+| lock_tt: spread of the phase error in lock (ps) | at most 1.16 | 1.153 | | | whole transistor deck, extracted, run 22 |
+| lock_frequency (GHz) | 4.7995 to 4.8005 | 4.80009 | | | whole transistor deck, extracted, run 22 |
+| lock_settle: spread in lock after the step (ps) | at most 1.16 | 0.552 | 0.265 | 0.088 | settling run, extracted, run 22 |
+| lock_count (tank cycles a feedback cycle) | 32 | 32 | 32 | 32 | transistor probe, extracted, run 22 |
+| lock_sign (correction of the right sign) | 1 | 1 | 1 | 1 | transistor probe, extracted, run 22 |
+| model_agreement (% on a 30 ps phase step) | at most 20 | 94.5 whole deck, 16.8 settling run | 20.5 | 14.5 | loop bench against the model, extracted, run 22: **unmet** at tt and slow |
+| power (mW) | at most 36 | 29.15 | | | whole transistor deck, extracted, and the logic's gate netlist of kit cells, run 22 (below) |
 
-The project's own rows on the same runs: settle_drift (at most 1.16 ps) reads 1.88 ps
-(settling run) and 4.04 ps (whole deck) at tt, 1.24 ps at slow and 0.27 ps at fast, and
-step_placed (the achieved step within 3 ps of 30 ps) misses by 5.69 ps in the whole deck at
-tt; both are unmet. settle_step_placed reads 0.44, 0.92 and 0.61 ps, and wake_quiet
-0.684 mV at tt (at most 3).
+The project's own rows on the same run: settle_drift (at most 1.16 ps) reads 1.90 ps
+(settling run) and 4.36 ps (whole deck) at tt, 1.13 ps at slow and 0.15 ps at fast, so it is
+unmet at tt, and step_placed (the achieved step within 3 ps of 30 ps) misses by 6.36 ps in
+the whole deck at tt. settle_step_placed reads 0.40, 1.40 and 1.20 ps, and wake_quiet
+0.669 mV at tt (at most 3).
+
+temp_drift is the least distance, over the three frequencies and both directions, from the
+lock voltage at one temperature end, with the band found at the other, to the nearer edge of
+the lock window. The band search parks vctrl at DAC code 32 (half the supply), and the window
+is the narrower of the pump's 0.45 to 1.25 V and the logic's lock check between DAC codes 17
+and 44 with the comparator's trip points (0.464 to 1.250 V at tt). The worst case at every
+corner is a band found at 125 °C and run at -40 °C.
 
 The random jitter is an estimate: ngspice has no periodic noise analysis and its devices
 are silent in a transient, so the figure adds the .noise of the pump, R1, the divider and
-detector edges and the oscillator (weighted by its impulse sensitivity function) through the
-model's transfers, with a stated reference of -150 dBc/Hz (doc/plots/phase_noise.png).
+detector edges, the oscillator (weighted by its impulse sensitivity function) and the tail
+current (through the tank's sensitivity to it) through the model's transfers, with a stated
+reference of -150 dBc/Hz. Each band is taken at its own code, lock voltage and pump code. At
+4.90 GHz the pump gives 49 % at tt and 78 % at slow, and the tail reference and mirror
+together 75 % at fast (run 22). doc/plots/phase_noise.png shows the sources at tt and
+4.80 GHz.
 
 ### Dividers and outputs
 
 | row | limit | tt | slow | fast | source, run |
 |---|---|---|---|---|---|
-| quadrature (deg, worst of 10 mismatch seeds) | at most 3 | 1.863 | 2.016 | 1.142 | divider bench, schematic, run 15 |
-| duty_cycle (%, 10 seeds, four phases) | 48 to 52 | 49.11 to 49.92 | 50.51 to 51.45 | 48.46 to 49.08 | divider bench, schematic, run 15 |
+| quadrature (deg, worst of 10 mismatch seeds) | at most 3 | 2.574 | 2.860 | 1.604 | divider bench, schematic, run 22 |
+| duty_cycle (%, 10 seeds, four phases) | 48 to 52 | 49.21 to 49.81 | 50.64 to 51.40 | 48.49 to 48.91 | divider bench, schematic, run 22 |
 
 ### Control logic
 
 | row | limit | figure | source, run |
 |---|---|---|---|
-| logic_bench: failures | 0 | 0 | cocotb bench, RTL in Icarus around the plant model, run 15 |
+| logic_bench: failures | 0 | 0 | cocotb bench, RTL in Icarus around the plant model, run 22 |
 | logic_cases | at least 6 | 31 | same |
-| logic_reset: unknown output bits | 0 | 0 | reset test in Icarus, run 15 |
+| logic_reset: unknown output bits | 0 | 0 | reset test in Icarus, run 22 |
 
 | row | limit | figure | source, run |
 |---|---|---|---|
-| slack_slow_setup (ns) | at least 0 | 0.367 | routed logic, slow Liberty corner (ss, 1.60 V, 100 °C), 5 % derate, flow bench, run 16 |
+| slack_slow_setup (ns) | at least 0 | 0.367 | routed logic, slow Liberty corner (ss, 1.60 V, 100 °C), 5 % derate, flow bench, run 22 |
 | slack_slow_hold (ns) | at least 0 | 0.589 | same |
-| slack_fast_setup (ns) | at least 0 | 6.348 | routed logic, fast Liberty corner (ff, 1.95 V, -40 °C), 5 % derate, run 16 |
+| slack_fast_setup (ns) | at least 0 | 6.348 | routed logic, fast Liberty corner (ff, 1.95 V, -40 °C), 5 % derate, run 22 |
 | slack_fast_hold (ns) | at least 0 | 0.143 | same |
-| derate (%) | at least 5 | 5.00 | the SDC as the flow wrote it, run 16 |
-| route_violations | 0 | 0 | detailed route, run 16 |
-| antenna_violations | 0 | 0 | final antenna check, run 16 |
+| derate (%) | at least 5 | 5.00 | the SDC as the flow wrote it, run 22 |
+| route_violations | 0 | 0 | detailed route, run 22 |
+| antenna_violations | 0 | 0 | final antenna check, run 22 |
 
 The kit has no Liberty view at the specification's slow and fast corners (1.71 V, 125 °C and
 1.89 V, -40 °C), so the flow times the nearest views beyond them.
 
 The block benches' own rows (detector, pump, bias, filter, DAC, comparator, precharge,
-release, tspc8 and refbuf), 54 of them, were met at every corner where they bind in run 15.
+release, tspc8 and refbuf) were met at every corner where they bind in run 22, every one of them.
 
 ## Power
 
 Supply power in lock at tt, from the loop bench's whole transistor deck (schematic blocks,
-extracted bank), averaged over its last ten reference cycles, run 15. The control logic is
+extracted bank), averaged over its last ten reference cycles, run 22. The control logic is
 not in that deck: its figure is the flow's synthesized netlist of kit cells simulated in
 lock at tt (benches/logic_power.py, which the loop bench runs and adds to its sum).
 
 | supply | blocks | mW |
 |---|---|---|
-| vdd_osc | oscillator, bank drivers | 6.43 |
-| vdd_div | CML divider | 6.82 |
+| vdd_osc | oscillator, bank drivers | 6.46 |
+| vdd_div | CML divider | 6.83 |
 | vdd_buf | the two CML-to-CMOS buffers and their 50 fF loads | 12.48 |
 | vdd_dig | tspc16, tspc8, refbuf, pfd | 0.54 |
 | vdd_cp | pump | 0.58 |
-| vdd_bias | vrbias | 0.52 |
+| vdd_bias | vrbias, with the oscillator's tail reference | 0.56 |
 | vdd_dac | DAC, window comparator | 0.09 |
 | logic | odilc_ctrl, gate netlist on transistors | 1.61 |
-| total | | 29.06, against at most 36 |
+| total | | 29.15, against at most 36 |
 
 The buffers draw most. Their inverter chains were doubled to hold quadrature within 3
 degrees at the slow corner, which added about 2.4 mW. The logic's 1.61 mW is mostly its
@@ -237,11 +253,11 @@ relock row and the block benches' figures.
 | precharge found (DAC codes) | 28.3125 | 30.0000 | 29.8750 | standby run, search on the schematic DAC, comparator and filter, run 17 |
 | vctrl parked less vctrl locked (mV) | +0.27 | -0.14 | -0.82 | same |
 | C1 parked less vctrl locked (mV) | +0.25 | -0.13 | -0.79 | same |
-| precharge error on C1 (mV, nominal) | -0.96 | +0.57 | -1.38 | precharge bench, schematic, run 15 |
+| precharge error on C1 (mV, nominal) | -0.96 | +0.57 | -1.38 | precharge bench, schematic, run 22 |
 | search time (us, logic time) | 123.1 | 123.1 | 123.1 | standby run, logic time, run 17 |
 | wake request to the DAC's release and the divider's (ns) | 306, 326 | 307, 326 | 306, 326 | standby run, whole core, extracted, run 17 |
 | relock (us) | 1.826 | 2.339 | 1.206 | standby run, whole core, extracted, run 17: **from a disturbed start, below** |
-| relock (us) | 1.65 | 1.97 | 1.26 | model, extracted, run 15 |
+| relock (us) | 1.65 | 1.97 | 1.27 | model, extracted, run 22, counted from osc_en |
 | standby power (mW) | 12.9 | 11.4 | 19.9 | standby run, whole core asleep, extracted, run 17 |
 | of which the CML-to-CMOS buffers (mW) | 11.7 | 10.3 | 18.3 | same |
 | of which bias, DAC and comparator, pump, oscillator, dig (mW) | 1.25 | 1.06 | 1.58 | same |
@@ -264,8 +280,8 @@ standby is not in these figures; in lock it is 1.61 mW (Power).
 
 | part | area | source, run |
 |---|---|---|
-| bank, drawn in Magic | 18,417 um2 | the bank configuration's lvs, run 12 |
-| odilc_ctrl, routed | 123,970 um2 (352 um square, 40 % full) | the flow bench's die, run 16 |
+| bank, drawn in Magic | 18,417 um2 | the bank configuration's lvs, run 22 |
+| odilc_ctrl, routed | 123,971 um2 (352 um square, 40 % full) | the flow bench's die, run 22 |
 
 The rest of the macro is schematic and has no drawn area yet.
 
@@ -277,21 +293,21 @@ within 5 % of their limit at some corner, from the runs above:
 
 | row | corner | figure | limit | margin | why it stays |
 |---|---|---|---|---|---|
-| cover_low | fast | 4.604 GHz | at most 4.70 | 2.0 % | The bank's range is set by its switched capacitance against the fixed tank. Both ends are tight: the fixed MIM is sized so that the bands reach as far past 4.90 GHz at slow as below 4.70 GHz at fast. Widening the range means a larger switched share of the tank, which lowers its Q at the top codes and the linearity of the band map, and the extracted bank's parasitics already took 17 % of the unit step (design note bank-extracted-range). |
-| cover_high | slow | 5.003 GHz | at least 4.90 | 2.1 % | As cover_low: the two ends are balanced against each other. |
-| relock | slow | 1.97 us | at most 2.0 | 1.7 % | Relock is the logic's wake wait (20 cycles, 267 ns, which covers the pump's 250 ns wake allowance), the release error at slow and the loop's settling from the precharge error, whose tail is set by R1 and C1. A shorter wait would leave the pump's wake allowance uncovered. |
+| cover_low | fast | 4.577 GHz | at most 4.70 | 2.6 % | The bank's range is set by its switched capacitance against the fixed tank. Both ends are tight: the fixed MIM is sized so that the bands reach as far past 4.90 GHz at slow as below 4.70 GHz at fast. Widening the range means a larger switched share of the tank, which lowers its Q at the top codes and the linearity of the band map, and the extracted bank's parasitics already took 17 % of the unit step (design note bank-extracted-range). |
+| cover_high | slow | 5.041 GHz | at least 4.90 | 2.9 % | As cover_low: the two ends are balanced against each other. |
+| relock | slow | 1.967 us | at most 2.0 | 1.7 % | Relock is the logic's wake wait (20 cycles, 267 ns, which covers the pump's wake), the release error at slow and the loop's settling from the precharge error, whose tail is set by R1 and C1. It is counted from osc_en; counted from the wake request it would read about 2.03 us, so the row is on the pending list (relock_inputs) until a faster wake is designed. |
+| quadrature | slow | 2.860 deg | at most 3 | 4.7 % | The figure is the worst of ten fixed-seed mismatch samples, and the tail reference's devices changed every sample's draw: the same circuit gave 2.016 deg before, and 1.829 and 1.885 deg with a second seed on the trees before and after (design note divider-quadrature-margin). The worst of ten lies between about 1.8 and 2.9 deg depending on the draw. A lasting cut needs more gate area in the buffers' first inverters and the divider's clock devices, which costs buffer power and tank load; it has not been made. |
+| lock_tt | tt | 1.153 ps | at most 1.16 | 0.6 % | The whole deck does not start in lock and its error is still falling when the run ends, so the spread over its last ten cycles carries the end of the lock transient (signoff/pending, static_phase_error). The deck's start is being reworked so that it starts settled; the figure is to be read again then. |
+| phase_margin | fast | 57.5 deg | at least 55 | 4.6 % | The loop's zero 1/(R1 C1) sits highest at fast, where res_high_po and the MIM are both low (R1 C1 is 26 % below tt), while the crossover stays near 1.8 MHz, because Icp x R1 follows a resistor ratio. A larger C1 would lower the zero at every corner (about 1.5 degrees for 10 % more C1, by the loop's equations, not run) at the cost of MIM area. It has not been made, and the loop delay in the model is still an allowance of 4.3 ns rather than a measured figure, which moves this margin too. |
 | pfd_dn_skew | slow | 4.82 ps | at most 5 | 3.6 % | The ratios of the final inverters were chosen for the least skew over tt, slow and fast together with the pump's gates as load (design note pfd-drive-skew): the dn pair reads 2.66 and 2.53 ps at tt and fast, and the up pair 4.48, 4.44 and 4.21 ps. A ratio that lowers the slow corner's dn skew raises it elsewhere, and pushing the crossings away from half supply costs skew. |
 | lpf_r1 | slow | 14.50 kohm | 9 to 15 | 16 % of half the window, 3.4 % of the limit | R1 is res_high_po: 12.09 kohm at tt, 14.50 at slow (resistors high) and 10.09 at fast (low), so the kit's spread alone spans most of the window. Moving the nominal down by 4 % would even the two ends at about 7 %, and would move the loop's zero and bandwidth at every corner with it; it has not been made. |
 | dac_code32 | slow | 0.855 V | 0.84 to 0.96 | 25 % of half the window, 1.8 % of the limit | The R-2R DAC is ratiometric to its supply, and the slow corner's supply is 1.71 V: code 32 is half of it. |
 | dac_code63 | slow | 1.683 V | at least 1.65 | 2.0 % | As dac_code32: code 63 is 63/64 of the 1.71 V supply. |
 | slack_slow_setup, slack_fast_hold | slow, fast | 0.367 ns, 0.143 ns | at least 0 | 2.8 % and 1.1 % of the 13.33 ns period | A slack's limit is zero, so its margin is taken against the clock period. The flow repairs setup and hold to 0.1 ns beyond zero at both corners, which covers the difference between its own timing and the final timing of each corner alone; the fast corner's hold slack is the flow's hold margin plus what the tree left. |
 
-Rows near their limits that are not within 5 %: lock_tt (1.083 ps of 1.16, 6.6 %),
-pfd_reset_delay at fast (159.8 ps, at least 150, 6.5 %), phase_margin at fast (58.3 deg,
-at least 55, 6.0 %), lpf_c2 at slow (1.699 pF, at most 1.8, 5.6 %) and duty_cycle at fast
-(48.46 %, 23 % of the ±2 % window). Quadrature was within 2 % of its 3 degrees at tt
-before the buffers' inverter chains were doubled; it now reads 2.016 degrees at worst, at
-slow (design note divider-quadrature-margin).
+Rows near their limits that are not within 5 %: pfd_reset_delay at fast (159.8 ps, at
+least 150), lpf_c2 at slow (1.699 pF, at most 1.8) and duty_cycle at fast (48.49 %, 25 % of
+the ±2 % window).
 
 ## Open rows
 
@@ -299,10 +315,9 @@ These rows are not met; signoff/pending holds each with its reason, and CI print
 
 | row | where | best figure | what is known |
 |---|---|---|---|
-| temp_drift | every corner | -459 mV at slow (at least 25) | The varactor's C-V step holds still over temperature, but the tail current from vrbias rises about 60 % from -40 to 125 °C and pulls the tank about 108 MHz. A tail reference flat over temperature or an amplitude loop is the next attempt. |
-| model_agreement | tt, slow | 17.0 % (settling run, tt), 20.9 % (slow); 88.0 % in the whole deck at tt | After a phase step the transistor loop settles more slowly than the linear model. |
-| settle_drift | tt, slow | 1.24 ps at slow, 1.88 ps (settling run) and 4.04 ps (whole deck) at tt | The same slow tail: the error is still moving when the runs end. |
-| step_placed | tt | 5.69 ps (4.05 ps with the attempt of run 14) | The same slow tail, in the whole deck. |
+| model_agreement | tt, slow | 16.8 % (settling run, tt), 20.5 % (slow); 94.5 % in the whole deck at tt (run 22) | After a phase step the transistor loop settles more slowly than the linear model, and the whole deck does not start in lock. |
+| settle_drift | tt | 1.90 ps (settling run) and 4.36 ps (whole deck), run 22 | The same slow tail: the error is still moving when the runs end. Met at slow (1.13 ps) and fast (0.15 ps). |
+| step_placed | tt | 6.36 ps in run 22 (4.05 ps with the attempt of run 14) | The same slow tail, in the whole deck. |
 
 Three attempts at the slow tail are recorded: the detector's matched input inverters (run
 8), a settling run with the pump's trim held still, and the pump's replica capacitor taken
@@ -311,5 +326,7 @@ settle_step_placed miss at tt (design note loop-detector-gain). Its cause is not
 these rows are not shown out of reach.
 
 The project's own open items are listed there too: the whole deck's static error against
-its probe, the model's relock inputs (the worst precharge sample rather than the nominal),
-misses at the crossing corners (ss at -40 °C and ff at 125 °C), and CI's CPU.
+its probe, the model's relock inputs (the worst precharge sample rather than the nominal,
+and relock counted from osc_en rather than the wake request), the standby run and the
+buffers' standby power, misses at the crossing corners (ss at -40 °C and ff at 125 °C), the
+flow's CPU and CI's CPU.

@@ -165,71 +165,100 @@ analysis carries, makes each stepping about four times as costly (3 s against 13
 sample at fast without it). The cause is ngspice's Newton on the kit's nfet_01v8 of L 0.15 um
 when cold, not a floating node or a latch of the cell (attempt 7 below).
 
-## Attempt 7: the DAC, comparator and precharge benches
+## Attempt 5: the model bench
 
-### Why the fast corner steps gmin
+The model bench took 984 s of CPU at tt in the CI of commit 143f914. We ran it at tt with a print of
+each ngspice run's CPU (`cpu_by_deck.txt` in its run folder, summed by kind of deck in the log)
+on the unchanged tree. The machine carried other jobs, so the run took 2167 s in all, about
+twice the CI's figure, but the shares hold:
 
-Every DC solution of the dac cell is unique: the code inverters, the leg inverters and the
-R-2R ladder have no loop, and the comparator has mirror loads and no latch. The stepping comes
-from the nfet_01v8 of L 0.15 um when it is driven on hard and its drain is far from ground at
-the start of Newton. The smallest case is one such nfet (W 3 um, gate at 1.89 V) with 20 kohm
-from its drain to 1.89 V. At ff or tt and -40 C, or at ff and -20 C, ngspice's direct Newton
-does not converge from its first guess within any iteration limit (we tried up to 5000), and
-the analysis falls back on dynamic gmin stepping, which finds 17.0 mV. At 0 C and above, at ss
-and -40 C, or with L 0.18 um, it converges in about ten iterations. From a start with the drain
-at or below 0.3 V (a .nodeset) it converges at -40 C too, and from a start at 0.9 V or above it
-fails. The device's I-V curve is smooth and monotonic there, so this is a Newton cycle of the
-model and ngspice's limiting, not a property of the circuit. A pfet leg of the same kind
-converged in every case we tried.
+| part | runs | CPU (s) | share |
+|---|---|---|---|
+| oscillator points: park scan at three temperatures | 6 decks, 28 points | 380 | 18 % |
+| oscillator points: tuning sweeps | 9 decks, 52 points | 626 | 29 % |
+| ISF pair, kicked and free (45 ns at 200 steps a cycle) | 2 | 585 | 27 % |
+| precharge deck | 1 | 157 | 7 % |
+| start-up run, 80 ns | 1 | 86 | 4 % |
+| release deck, phase sweep | 1 | 83 | 4 % |
+| tail sensitivity runs | 3 | 59 | 3 % |
+| cp decks: wake runs 25 s, band currents 29 s | 4 | 54 | 2 % |
+| output gates at their switching points, edge transient | 2 | 64 | 3 % |
+| varactor gates (settle_osc) | 3 | 39 | 2 % |
+| oscillator, pump and filter .noise runs, wincmp, vctrl load, lpf | 14 | 33 | 2 % |
 
-In the cell, the cold nfets that meet this are the pull-downs of the low ladder legs (2 x 3 um)
-and the termination switch. In the dac bench the loop filter's hold switch is a third case: it
-is on, and its drain (bottom) sees nothing but C1, so at DC it is held by that switch alone. A
-lone nfet of the hold switch's size with a floating drain steps gmin at -40 C and converges
-directly with a .nodeset of its drain at 0 V. In a DC sweep every point starts from the
-last point's solution, but a point whose direct Newton fails restarts from ngspice's first guess,
-so once a point fails, most of the sweep's points step gmin.
+Every ngspice run of the oscillator deck spends about 6 s reading the kit and the cells before
+it simulates anything, and the osc bench's start-up margin check (an operating point and a
+401-point AC sweep, which give no frequency) took another 4 s in each of the 15 decks. A
+point costs about 10 s. Of the 80 points, 20 were not among those that any figure reads: the
+end codes 0 and 16 at all three temperatures, a third code where a prediction fell near a
+whole code, and sweep voltages at the grid's end asked for by a lock voltage that lay past
+the two starting points.
 
-### Nodesets at ground, not kept
+We made three cuts:
 
-We started every ladder leg at ground with a .nodeset (and the hold switch's drain in the dac
-bench). A nodeset only moves Newton's start, so no figure can move beyond the solver's
-tolerance, and it masks no second state, since there is none. We ran `signoff sim` of the dac
-and wincmp benches with `--corner tt`, `slow` and `fast` and `-j 1`, two runs at a time, on the
-tree of commit 9233ff0 and with the nodesets. Every figure of every run printed the same except
-one comparator sample at tt and one at slow (tt sample 3: above_mv 9.99244 against 9.99234 mV;
-slow sample 8: above_mv 18.7757 against 18.7756 mV), each moving by 0.1 uV, and dac_code0_v at
-slow (39.6867 against 39.6866 uV). Gmin steppings and CPU, summed over the nominal run and every
-sample of each run:
+- One oscillator deck a round for all three temperatures, without the margin check. Each
+  code's run sets its temperature with `option temp` after its `reset`. A deck of codes 0
+  and 16 at -40 °C without the check, and one with `option temp=125` after each reset, wrote
+  the same traces to the byte as the bench's own decks at -40 and 125 °C. The tt run needed
+  4 decks in place of 15.
+- The end codes run at the bench's own temperature only. The other two temperatures start
+  from the codes predicted there, and a target past the codes run asks for the codes that
+  1/f² extrapolates to. In the sweep, a target past the points run asks for the voltages
+  around the lock voltage that the end pair extrapolates to, not for the grid's end. At tt
+  the bench ran 66 points in 4 rounds in place of 80 in 5, every one of them among the
+  earlier 80, and each gave the same frequency to the hertz.
+- The lock voltage is found to 1e-12 V. At 1e-6 V it depended on which other points the curve
+  held: on the 80 points of the first run, dropping the points no figure reads moved it by up
+  to 0.14 uV.
 
-| bench, corner | gmin steppings before | after | CPU before (s) | after (s) |
+Both tt runs below ran side by side on the loaded machine, the first on the unchanged tree
+(with the CPU print) and the second with the cuts:
+
+| part | CPU before (s) | CPU after (s) |
+|---|---|---|
+| oscillator points | 1234.5 (15 decks, 80 points) | 937.2 (4 decks, 66 points) |
+| the rest, unchanged | 1098.7 | 1149.0 |
+| cpu_s | 2333.2 | 2086.2 |
+
+The oscillator part fell by 24 %, about 11 % of the bench, or some 110 s a corner in CI. The
+rest moves by the machine's load alone. Every line that the bench prints is the same at tt,
+to the digit, save the count of points and rounds and the CPU lines, and so is every figure of the three
+jitter figure files.
+
+| figure | tt before | tt after | slow after | fast after |
 |---|---|---|---|---|
-| dac, tt | 269 | 462 | 148 | 235 |
-| dac, slow | 76 | 140 | 90 | 192 |
-| dac, fast | 947 | 334 | 308 | 287 |
-| wincmp, tt | 341 | 1382 | 142 | 285 |
-| wincmp, slow | 824 | 2698 | 152 | 368 |
-| wincmp, fast | 4636 | 448 | 475 | 291 |
+| bw_mhz | 2.9425, 2.9965, 2.9206 | 2.9425, 2.9965, 2.9206 | 2.9021, 2.8960, 2.8405 | 2.8989, 2.9543, 2.8937 |
+| pm_deg | 59.022, 59.626, 59.603 | 59.022, 59.626, 59.603 | 59.324, 59.325, 59.063 | 57.525, 58.385, 57.571 |
+| relock_us | 1.6533 | 1.6533 | 1.9667 | 1.2667 |
+| drift_margin_mv | 202.47 | 202.47 | 114.41 | 209.22 |
+| jitter_ps | 0.7706, 0.8339, 0.8802 | 0.7706, 0.8339, 0.8802 | 0.8879, 0.9192, 0.9295 | 0.9179, 0.9823, 1.0385 |
+| oscillator points, rounds | 80, 5 | 66, 4 | 59, 5 | 51, 5 |
+| cpu_s | 2333.2 | 2086.2 | 1574.3 | 2214.7 |
 
-The nodesets cut the stepping at fast by a factor of three to ten, but they raised it at tt and
-slow, where some samples then stepped gmin in every analysis (dac sample 1 at tt: 9 steppings
-without the nodesets and 86 with them). In that sample it was the nodesets of the transient
-half's legs that did it, although those legs sit at code 0 and so at ground: without them 18
-steppings remained, and with the hold switch's nodeset alone 9. The same subsets left a fast
-sample at 86. Why a start at ground hurts some samples at tt and slow was not found. Over the
-three corners the two benches took 1315 s before and 1658 s after, so the benches are unchanged.
-Note that the CPU figures of this table were taken with five to six other jobs on the eight
-cores of the machine, and the same deck varied with the load (the comparator's nominal run at
-fast took 26 s in one run and 43 s in another). The gmin counts do not depend on the load.
+The slow and fast runs, on the tree with the cuts, ran partly side by side. They match the
+unchanged tree's figures in CI to the digits known (slow: 2.902, 2.896 and 2.841 MHz, 1.967 us, 114.41 mV, 0.888
+to 0.930 ps; fast: 2.899, 2.954 and 2.894 MHz, 1.267 us, 209.22 mV, 0.918 to 1.039 ps). We did
+not run the unchanged tree at slow or fast on this machine, so their CPU before is the CI's
+(about 930 to 980 s a corner). Their CPU after carries the machine's load, as at tt: the fast
+run's ISF pair alone took 746 s.
 
-### The precharge bench
+The rest stays, for these reasons:
 
-The precharge bench's cost is its one long transient (about 147 us of simulated time with a
-20 ns maximum step and every dither edge a breakpoint), not its two operating points, so the
-gmin stepping at fast costs it little. Its reltol stays at 1e-4 (see above), and we found no cut
-of it that keeps its figures. In the runs of this attempt (tree of commit 9233ff0, same load as
-above) the nominal run took 119 s at slow and the five samples 100 to 125 s each.
-
+- The ISF pair: its step sets the tank's frequency, and fewer or closer kicks move the
+  oscillator's figures. Ending it at the last read window would save about one of its 217 periods.
+- The oscillator points: the 7.5 ns run and its 3.5 ps step set every tank frequency (design
+  note model-cpu and attempt 1).
+- The precharge deck gives the C1 error, which relock takes, from its whole search, standby
+  and wake.
+- The start-up run never sets the wake time, since a run that settles within 80 ns puts it
+  below the logic's 267 ns wake wait, but it gives the printed start-up time, so it stays.
+- The output gates' switching points: 51 of the deck's 55 s go to the DC sweeps, each point
+  through gmin stepping, and the meas interpolates between the sweep's points, so the sweep's
+  points stay. The .noise sweeps take the other 4 s.
+- The cp decks for the band currents: only the last of their ten code and voltage cases gives
+  icp_ua. A copy cut to that case gave the same 152.516 uA in 3.6 s against 9.6 s, but the
+  deck's other figures are then never set and ngspice reports them as errors, so the cut
+  needs a deck edit of its own. It would save about 15 s of the loaded run.
 
 ## Attempt 6: the oscillator benches
 
@@ -311,3 +340,89 @@ signoff/odilc.toml osc` and `oscstart` at tt, slow and fast, before on the tree 
 9233ff0 (the osc bench at tt only) and after with the change. signoff runs the cold rows'
 at= settings at every corner it is given, so the runs at fast also repeat fast at -40 C and
 1.89 V, which is the fast corner itself.
+
+## Attempt 7: the DAC, comparator and precharge benches
+
+### Why the fast corner steps gmin
+
+Every DC solution of the dac cell is unique: the code inverters, the leg inverters and the
+R-2R ladder have no loop, and the comparator has mirror loads and no latch. The stepping comes
+from the nfet_01v8 of L 0.15 um when it is driven on hard and its drain is far from ground at
+the start of Newton. The smallest case is one such nfet (W 3 um, gate at 1.89 V) with 20 kohm
+from its drain to 1.89 V. At ff or tt and -40 C, or at ff and -20 C, ngspice's direct Newton
+does not converge from its first guess within any iteration limit (we tried up to 5000), and
+the analysis falls back on dynamic gmin stepping, which finds 17.0 mV. At 0 C and above, at ss
+and -40 C, or with L 0.18 um, it converges in about ten iterations. From a start with the drain
+at or below 0.3 V (a .nodeset) it converges at -40 C too, and from a start at 0.9 V or above it
+fails. The device's I-V curve is smooth and monotonic there, so this is a Newton cycle of the
+model and ngspice's limiting, not a property of the circuit. A pfet leg of the same kind
+converged in every case we tried.
+
+In the cell, the cold nfets that meet this are the pull-downs of the low ladder legs (2 x 3 um)
+and the termination switch. In the dac bench the loop filter's hold switch is a third case: it
+is on, and its drain (bottom) sees nothing but C1, so at DC it is held by that switch alone. A
+lone nfet of the hold switch's size with a floating drain steps gmin at -40 C and converges
+directly with a .nodeset of its drain at 0 V. In a DC sweep every point starts from the
+last point's solution, but a point whose direct Newton fails restarts from ngspice's first guess,
+so once a point fails, most of the sweep's points step gmin.
+
+### Nodesets at ground, not kept
+
+We started every ladder leg at ground with a .nodeset (and the hold switch's drain in the dac
+bench). A nodeset only moves Newton's start, so no figure can move beyond the solver's
+tolerance, and it masks no second state, since there is none. We ran `signoff sim` of the dac
+and wincmp benches with `--corner tt`, `slow` and `fast` and `-j 1`, two runs at a time, on the
+tree of commit 9233ff0 and with the nodesets. Every figure of every run printed the same except
+one comparator sample at tt and one at slow (tt sample 3: above_mv 9.99244 against 9.99234 mV;
+slow sample 8: above_mv 18.7757 against 18.7756 mV), each moving by 0.1 uV, and dac_code0_v at
+slow (39.6867 against 39.6866 uV). Gmin steppings and CPU, summed over the nominal run and every
+sample of each run:
+
+| bench, corner | gmin steppings before | after | CPU before (s) | after (s) |
+|---|---|---|---|---|
+| dac, tt | 269 | 462 | 148 | 235 |
+| dac, slow | 76 | 140 | 90 | 192 |
+| dac, fast | 947 | 334 | 308 | 287 |
+| wincmp, tt | 341 | 1382 | 142 | 285 |
+| wincmp, slow | 824 | 2698 | 152 | 368 |
+| wincmp, fast | 4636 | 448 | 475 | 291 |
+
+The nodesets cut the stepping at fast by a factor of three to ten, but they raised it at tt and
+slow, where some samples then stepped gmin in every analysis (dac sample 1 at tt: 9 steppings
+without the nodesets and 86 with them). In that sample it was the nodesets of the transient
+half's legs that did it, although those legs sit at code 0 and so at ground: without them 18
+steppings remained, and with the hold switch's nodeset alone 9. The same subsets left a fast
+sample at 86. Why a start at ground hurts some samples at tt and slow was not found. Over the
+three corners the two benches took 1315 s before and 1658 s after, so the benches are unchanged.
+Note that the CPU figures of this table were taken with five to six other jobs on the eight
+cores of the machine, and the same deck varied with the load (the comparator's nominal run at
+fast took 26 s in one run and 43 s in another). The gmin counts do not depend on the load.
+
+### The precharge bench
+
+The precharge bench's cost is its one long transient (about 147 us of simulated time with a
+20 ns maximum step and every dither edge a breakpoint), not its two operating points, so the
+gmin stepping at fast costs it little. Its reltol stays at 1e-4 (see above), and we found no cut
+of it that keeps its figures. In the runs of this attempt (tree of commit 9233ff0, same load as
+above) the nominal run took 119 s at slow and the five samples 100 to 125 s each.
+
+## CI with the tail reference
+
+Run 22 of the README (CI of commit e098b03, before attempt 5 was committed) took 6162 s of
+wall time and 565 minutes of CPU. Its machine gave every process about 2.4 times the CPU
+seconds that run 20 (CI of commit 143f914) took for the same benches:
+
+| bench | run 20 (s) | run 22 (s) | ratio |
+|---|---|---|---|
+| osc at tt, slow, fast | 353, 333, 364 | 840, 808, 873 | 2.4 |
+| model at tt, slow, fast | 984, 869, 931 | 2583, 2244, 2507 | 2.6 |
+| loop at slow, fast | 856, 954 | 2001, 2159 | 2.3 |
+| flow | 1227 | 2567 | 2.1 |
+
+The loop bench at tt took 6088 s (its 0.7 us run 3525 s of analysis, against 1770 s in run
+15), the loop bench 171 minutes over the three corners, the model bench 122, the spur bench
+53, the flow 43, the osc bench 42, the start-up bench 23, the divider bench 19 and the rest
+about 89. Scaled by 2.4, run 22 is about 235 minutes on run 20's machine, against 218 in
+run 18: the start-up bench, the tail's noise and sensitivity runs and the bias rows came in.
+On run 22's machine the whole CI took 103 minutes of wall time on eight processors, so on
+two such processors it could not finish within 120 minutes.

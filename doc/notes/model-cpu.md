@@ -29,15 +29,23 @@ transients when only its current is wanted.
 
 ## Fix
 
-The bench now runs oscillator points on demand, one deck a temperature and round, with the
-code loop repeated for each control voltage. The park scan runs codes 0 and 16, predicts
-each target's code from 1/f² (linear in the code, since each code adds one capacitor unit),
-and runs the codes around the prediction until each target lies between two neighbouring
-codes that have run. The sweep starts from the window's ends and the park point, and adds
-the voltages that the current curve's lock voltages and trim steps lean on, until none is
-missing. With frequency falling as the code rises, both give the same code, lock voltage,
-slope and trim count as the full scan. On run 1's traces (below) the new scan picked the
-same codes and lock voltages to the microvolt, from 72 points in place of 168.
+The bench now runs oscillator points on demand, one deck a round, with the code loop
+repeated for each temperature and control voltage. Each code's run sets its temperature
+with `option temp` after its `reset`, since the reset would restore the deck's own `.temp`.
+The osc bench's start-up margin check (an operating point and a 401-point AC sweep) gives no
+frequency, so the model's decks leave it out.
+
+The park scan runs codes 0 and 16 at the bench's own temperature, predicts each target's
+code from 1/f² (linear in the code, since each code adds one capacitor unit), and runs the
+codes around the prediction until each target lies between two neighbouring codes that have
+run. The other two temperatures start from the codes predicted at the first, and a target
+beyond the codes run there asks for the codes that 1/f² extrapolates to. The sweep starts from
+the two grid voltages either side of the park voltage and adds the voltages that the current
+curve's lock voltages and trim steps lean on, until none is missing. A target beyond the
+points run asks for the voltages around the lock voltage that the end pair extrapolates to.
+With frequency falling as the code rises, both give the same code, lock voltage, slope and
+trim count as the full scan. The lock voltage is found to 1e-12 V, so that sweep points
+away from the crossing do not move it (at 1e-6 V they moved it by up to 0.14 uV).
 
 The block decks the model bench runs are cut to what it reads. The release deck loses its
 toggle check, each phase stops at 17 ns, and its step limit is raised from 5 to 20 ps. The
@@ -93,8 +101,9 @@ precharge 124 s).
 
 ## What is left
 
-The oscillator points (72 at tt) and the jitter runs are now the largest parts, about 350 s
-and 280 s of run 2's wall time, then the precharge deck. Each oscillator point is a 7.5 ns run at
+The oscillator points (66 at tt, in 4 decks) and the ISF pair are now the largest parts, about
+45 % and 27 % of the bench's CPU, then the precharge deck (design note ci-cpu, attempt 5, has
+the CPU of every run). Each oscillator point is a 7.5 ns run at
 a 3.5 ps step, of which the last 2.5 ns are measured. A shorter run would move every tank
 frequency, because the tank has not settled by then. We ran the osc deck at tt, 27 °C and
 0.85 V for 20 ns at codes 0, 8 and 16 (run 5) and measured the frequency over windows:

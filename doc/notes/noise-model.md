@@ -159,6 +159,24 @@ take at a corner.
 | 2 | the same command after this change, on the committed cells |
 | 3, 4, 5 | the same command at tt, slow and fast after this change, on the working tree's vrbias and vco of 06:15 UTC on 22 December (the reworked tail reference, not committed yet) |
 
+### As committed
+
+The cells as committed add RF and CFG to the reference (the tail reference above, filtered
+above 400 kHz), and the kick pair now runs once a corner. In CI (the README's run 22) the
+estimate reads:
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| jitter_ps at 4.70 / 4.80 / 4.90 GHz | 0.771 / 0.834 / 0.880 | 0.888 / 0.919 / 0.930 | 0.918 / 0.982 / 1.039 |
+| largest shares at 4.90 GHz (%) | pump 48.6, tail reference 28.8, tail mirror 19.1 | pump 78.2 | tail reference 46.8, tail mirror 28.0 |
+| tail current noise at 1 MHz (nA/rtHz) | 0.355 | 0.317 | 0.401 |
+| model bench cpu_s | 984 | 869 | 931 |
+
+The filter takes the tail current's noise at 1 MHz from 0.867 to 0.355 nA/rtHz at tt, and the
+estimate meets the row at every corner with at least 0.46 ps to spare. The pump is again the
+largest source at tt and slow. At fast the tail still gives three quarters, because the
+tank follows the tail most steeply there (-62 to -74 kHz/uA).
+
 ## Limits
 
 - The pump dominates at every corner, and inside the pump the replica branch's nfet unit

@@ -147,7 +147,9 @@ vrbias: startup_ns (en to 90 % of the final swing) and channel_settle_ns (en unt
 channel nodes' 2 ns averages stay within 5 mV of their final value). At tt, slow and fast
 the channel settled 62, 76 and 48 ns after en, that is 27 to 42 ns after the swing reached
 90 %. The settling adds to relock, because the varactor's capacitance follows the channel
-voltage, so the relock model must include it.
+voltage, so the relock model must include it. The start-up bench, which now holds both figures, ends its
+run at 160 ns, where every row's startup_ns is that of the 200 ns run (design note ci-cpu,
+attempt 6).
 
 ## Bias current
 
