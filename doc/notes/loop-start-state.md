@@ -20,8 +20,10 @@ the loop bench at tt, read after the run), with the step placed at the fourth re
 vctrl's mean settles near 788.6 mV within the first 100 ns and hardly moves after, while C1
 falls 9.4 mV over the run, about 280 fC off the 30 pF capacitor through the integral path.
 This is the "final mean still falling" of step_placed and the slow tail behind
-model_agreement at tt: the model starts with C1 at vctrl, and the deck does not. The offset
-is the DC shift of vctrl under the tank's swing through the varactors' gates, which the
-pump-off start runs, measured before the divider's release, do not see. A start in lock
+model_agreement at tt: the model starts with C1 at vctrl, and the deck does not. The offset is
+there within the first cycle, as the tank's swing grows, so it is likely the swing coupled
+through the varactors' gates onto vctrl (not yet shown by a run without the varactors). The
+start runs find the preset that puts the tank at 4.8 GHz, and C1 takes that preset, not the
+lower mean that vctrl then holds. A start in lock
 needs C1 at the mean vctrl that the loop holds, and the step only after C1 less vctrl's mean
 has settled; that is the next change to the loop bench.
