@@ -68,7 +68,8 @@ def setting(name):
 def write_osc_deck(folder, groups):
     """The osc bench's deck, its code loop repeated for each temperature and control voltage of groups.
 
-    groups is {temp: {volts: codes}}. The deck's start-up margin check gives no frequency, so it goes.
+    groups is {temp: {volts: codes}}. The deck's start-up margin check gives no frequency, so it
+    goes, as in the osc bench's own local decks.
     """
     lines = bench_module("osc").deck_lines()
     first = [k for k, line in enumerate(lines) if line.strip().startswith("foreach c ")]
@@ -83,7 +84,7 @@ def write_osc_deck(folder, groups):
     control = [k for k, line in enumerate(lines) if line.strip() == ".control"]
     if len(control) != 1 or control[0] > first[0]:
         raise RuntimeError(f"{OSC_DECK} must hold one .control block around its code loop")
-    settings = [line for line in lines[control[0] + 1:first[0]] if line.split()[:1] in (["set"], ["option"])]
+    settings = bench_module("osc").without_margin(lines[control[0] + 1:first[0]])
 
     # Each code's run takes its temperature after the reset, which would restore the
     # deck's own .temp. vctrl_v is a .param, so alterparam before the loop sets it for every code.

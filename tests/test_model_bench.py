@@ -384,8 +384,9 @@ OSC_LINES = ["odilc oscillator", ".param code=0", "vctrl vctrl 0 {vctrl_v}", ".c
 
 
 class FakeOsc:
-    def __init__(self, lines):
+    def __init__(self, lines, real):
         self.lines = lines
+        self.without_margin = real.without_margin
 
     def deck_lines(self):
         return list(self.lines)
@@ -393,7 +394,8 @@ class FakeOsc:
 
 def osc_deck(tmp_path, monkeypatch, lines, groups):
     bench = model_bench()
-    monkeypatch.setattr(bench, "bench_module", lambda name: FakeOsc(lines))
+    real = bench.bench_module("osc")
+    monkeypatch.setattr(bench, "bench_module", lambda name: FakeOsc(lines, real))
     monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
     return bench.write_osc_deck(tmp_path, groups).read_text().splitlines()

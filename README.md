@@ -86,9 +86,9 @@ and run 18 every figure of runs 15 and 16 that CI makes again, except the CPU ti
 | band_overlap (% of a step) | at least 30 | 273 | 217 | 325 | osc bench, extracted bank, run 22 |
 | linearity (R-squared) | at least 0.99 | 0.9982 | 0.9979 | 0.9986 | osc bench, extracted bank, run 22 |
 | switch_voltage (V) | at most 1.95 | 1.557 | 1.445 | 1.672 | osc bench, extracted bank, run 22 |
-| osc_startup (ns) | at most 53 | 34.9 | 39.3 | 30.9 | start-up bench, run 22 |
-| osc_startup at ss, 1.71 V, -40 °C; ss, 1.89 V, -40 °C; ff, 1.89 V, -40 °C, passives high (ns) | at most 53 | | 42.7; 41.3 | 42.4 | start-up bench, run 22 |
-| bias_vco_temp (% of ib_vco at 27 °C, -40 to 125 °C) | within ±6 | +4.19 | +3.75 | +5.26 | bias bench, run 22 |
+| osc_startup (ns) | at most 53 | 34.9 | 39.3 | 30.9 | start-up bench, extracted bank, run 22 |
+| osc_startup at ss, 1.71 V, -40 °C; ss, 1.89 V, -40 °C; ff, 1.89 V, -40 °C, passives high (ns) | at most 53 | | 42.7; 41.3 | 42.4 | start-up bench, extracted bank, run 22 |
+| bias_vco_temp (% of ib_vco at 27 °C, -40 to 125 °C) | within ±6 | +4.19 | +3.75 | +5.26 | bias bench, schematic, run 22 |
 | step_uniformity (%) | at most 10 | 1.72 | 1.72 | 1.72 | bank bench, extracted, run 22 |
 | bank.area_um2 (reported) | | 18,417 | | | bank configuration's lvs, run 22 |
 | bandwidth (MHz, at 4.70 / 4.80 / 4.90 GHz) | 2.1 to 3.9 | 2.94 / 3.00 / 2.92 | 2.90 / 2.90 / 2.84 | 2.90 / 2.95 / 2.89 | model bench, extracted bank, run 22 |

@@ -214,7 +214,7 @@ The kit has no Liberty view at the specification's slow and fast corners (1.71 V
 1.89 V, -40 °C), so the flow times the nearest views beyond them.
 
 The block benches' own rows (detector, pump, bias, filter, DAC, comparator, precharge,
-release, tspc8 and refbuf) were met at every corner where they bind in run 22, every one of them.
+release, tspc8 and refbuf), schematic blocks, were met at every corner where they bind in run 22, every one of them.
 
 ## Power
 
@@ -315,9 +315,9 @@ These rows are not met; signoff/pending holds each with its reason, and CI print
 
 | row | where | best figure | what is known |
 |---|---|---|---|
-| model_agreement | tt, slow | 16.8 % (settling run, tt), 20.5 % (slow); 94.5 % in the whole deck at tt (run 22) | After a phase step the transistor loop settles more slowly than the linear model, and the whole deck does not start in lock. |
-| settle_drift | tt | 1.90 ps (settling run) and 4.36 ps (whole deck), run 22 | The same slow tail: the error is still moving when the runs end. Met at slow (1.13 ps) and fast (0.15 ps). |
-| step_placed | tt | 6.36 ps in run 22 (4.05 ps with the attempt of run 14) | The same slow tail, in the whole deck. |
+| model_agreement | tt, slow | 16.8 % (settling run, tt), 20.5 % (slow); 94.5 % in the whole deck at tt (loop bench against the model, extracted, run 22) | After a phase step the transistor loop settles more slowly than the linear model, and the whole deck does not start in lock. |
+| settle_drift | tt | 1.90 ps (settling run) and 4.36 ps (whole deck), extracted, run 22 | The same slow tail: the error is still moving when the runs end. Met at slow (1.13 ps) and fast (0.15 ps). |
+| step_placed | tt | 6.36 ps, whole deck, extracted, run 22 (4.05 ps with the attempt of run 14) | The same slow tail, in the whole deck. |
 
 Three attempts at the slow tail are recorded: the detector's matched input inverters (run
 8), a settling run with the pump's trim held still, and the pump's replica capacitor taken
