@@ -38,8 +38,8 @@ simulate at a 5 ps step, so the run is split in two.
    them, so the RTL itself is unchanged. The band and the lock voltage come from the loop bench's
    calibration runs at the corner, the pump code from its gain, and vctrl and C1 start where the
    search parked them. The run sleeps for one dither period (where the standby power is read),
-   then the pin drops and the logic wakes the oscillator, waits its wake cycles, releases the DAC
-   and the divider and closes the loop, at a 5 ps maximum step.
+   then the pin drops and the logic wakes the oscillator, waits its wake cycles (the WAKE register,
+   12 at reset), releases the DAC and the divider and closes the loop, at a 5 ps maximum step.
 
 Relock is defined as in the model's relock row: the time from the wake request to the first
 feedback edge after which every phase error stays within 1 degree of 2.4 GHz (1.157 ps) of the

@@ -766,7 +766,9 @@ module odilc_ctrl #(
             window_low    <= 6'd17;
             window_high   <= 6'd44;
             span          <= 8'd80;
-            wake_cycles   <= 8'd20;
+            // 156.7 ns at 4.90 GHz, the tuning range's fastest clock, which covers the
+            // pump's 155 ns wake row
+            wake_cycles   <= 8'd12;
             clear_lost    <= 1'b0;
             ref_clear     <= 1'b0;
         end else begin

@@ -25,14 +25,14 @@ STATE_NAMES = ["IDLE", "START", "SEARCH", "PREDICT", "TRIM", "SOLVE", "CLOSE", "
 # precharge waits and the wake rule, as the DAC and the pump were built
 COARSE_WAIT, EDGE_WAIT = 768, 512
 PRECHARGE_CYCLES = 6 * COARSE_WAIT + 9 * EDGE_WAIT
-WAKE_MIN_NS = 250.0
+WAKE_MIN_NS = 155.0
 PRECHARGE_BUDGET_MV = 8.0
 
 # registers
 REG_CONTROL, REG_BAND, REG_PUMP, REG_DAC, REG_STATUS, REG_COUNT, REG_KVCO, REG_PREDICT = range(8)
 REG_KCONST, REG_LOCK_LOW, REG_LOCK_HIGH, REG_WINDOW, REG_SPAN, REG_WAKE = range(8, 14)
 KCONST = 3456
-WAKE_DEFAULT = 20
+WAKE_DEFAULT = 12
 LOCK_LOW, LOCK_HIGH = 150, 325
 
 OUTPUTS = ["band", "pump", "dac", "park", "hold", "pump_en", "osc_en", "bias_en", "cmp_en",

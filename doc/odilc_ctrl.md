@@ -118,9 +118,12 @@ On wake (standby released), WAKE turns the oscillator and the pump on together a
 DAC parked and the divider held for the number of cycles in the WAKE register. It then
 releases the DAC and requests the divider's release one cycle later, and refbuf enables the
 detector on the next reference edge. The wait must cover the pump's wake (the cp_wake row
-allows 250 ns) and the oscillator's start-up with its varactor bias (under 100 ns), so it
-resets to 20 cycles (267 ns). 19 cycles is the least that meets 250 ns at 75 MHz, and a
-smaller value written to WAKE breaks that rule. The sequencer then goes straight to ACQUIRE,
+allows 155 ns, and the pump takes 151 ns at slow) and the oscillator's start-up with its
+varactor bias (under 100 ns), so it resets to 12 cycles. That is 160 ns at 4.80 GHz and
+156.7 ns at 4.90 GHz, where the logic clock is fastest. 11 cycles would give 146.7 ns at
+4.80 GHz, short of the pump's wake at slow, and a value under 12 written to WAKE breaks the
+rule. Every cycle taken off the wait comes straight off relock, which is counted from the
+wake request. The sequencer then goes straight to ACQUIRE,
 so neither calibration runs again (see the note "Wake waits for the pump and the
 oscillator").
 
@@ -199,7 +202,7 @@ read returns the addressed register combinationally.
 | 10 | LOCK_HIGH | rw | 8:0 highest accepted lock position, eighths | 325 |
 | 11 | WINDOW | rw | 5:0 low code, 13:8 high code of the lock window check | 0x2c11 |
 | 12 | SPAN | rw | 7:0 eighths of a DAC code per band step, for the first estimate | 80 |
-| 13 | WAKE | rw | 7:0 logic cycles from osc_en and pump_en to the DAC's release on wake | 20 |
+| 13 | WAKE | rw | 7:0 logic cycles from osc_en and pump_en to the DAC's release on wake | 12 |
 
 With the band override set, the search is skipped and the trim straddles code 32; with the
 pump override set, the pump output comes from PUMP while the trim still runs and checks the
@@ -238,7 +241,7 @@ and the precharge waits, because the plant's filters set them.
 | case | build | what is checked |
 |---|---|---|
 | cold_480_tt_real | real | DAC parked at 32 with the pump off at start-up, band nearest 1024, pump code by the model's rule, lock at the plant's lock voltage, count 4096 +-1, lock held |
-| standby_480_tt_real | real | as above, then standby: COARSE, FINE, CENTRE and SLEEP in that order, oscillator and pump off and divider held in SLEEP, codes kept, hold within 1/16 LSB + 0.5 mV of vctrl less the centre offset, C1 and vctrl within 8 mV of the locked vctrl after 40 us, WAKE at 20 after reset, oscillator and pump on in the same cycle, the DAC released exactly WAKE cycles later and at least 250 ns, the divider after it, no calibration on wake, lock regained with the same codes |
+| standby_480_tt_real | real | as above, then standby: COARSE, FINE, CENTRE and SLEEP in that order, oscillator and pump off and divider held in SLEEP, codes kept, hold within 1/16 LSB + 0.5 mV of vctrl less the centre offset, C1 and vctrl within 8 mV of the locked vctrl after 40 us, WAKE at 12 after reset, oscillator and pump on in the same cycle, the DAC released exactly WAKE cycles later and at least 155 ns, the divider after it, no calibration on wake, lock regained with the same codes |
 | cold_470_tt, cold_480_tt, cold_490_tt | short | cold start to lock at 4.70, 4.80 and 4.90 GHz |
 | cold_470_slow, cold_490_slow, cold_470_fast, cold_490_fast | short | the same on the slow and fast tuning lines |
 | unreachable_420, unreachable_550 | short | targets below and above every band: cal_fail, pump never on, lock never reported |
@@ -266,7 +269,7 @@ logic.failures, logic.cases, logic.checks, logic.unknown_outputs and logic.cpu_s
 
 From one run of `signoff sim signoff/odilc.toml logic --corner tt`, on the plant model: 31
 cases ran with 401 checks and no failure, the reset test found no unknown output bit in 208
-checks, and the bench took 188.8 s of CPU. In the real-size cold start at 4.80 GHz the
+checks, and the bench took 129.0 s of CPU. In the real-size cold start at 4.80 GHz the
 calibration ended 3.94 ms after reset and lock was reported at 4.81 ms (the bench polls every
 64 cycles, 0.85 us), on band 8 with pump code 6.
 
@@ -275,11 +278,11 @@ In the standby cases the hold position is read from the DAC register, and C1 is 
 
 | standby case | edges over and under the DAC (mV) | vctrl in lock (V) | hold (sixteenths) | C1 (V) | C1 error (mV) | wake wait (ns) |
 |---|---|---|---|---|---|---|
-| standby_480_tt_real | 14, 14 | 0.87909 | 501 | 0.88066 | +1.57 | 266.7 |
-| standby_480_tt_offset | 20, 8 | 0.87909 | 497 | 0.87363 | -5.46 | 266.7 |
-| standby_480_tt_wide | 20, 20 | 0.87909 | 500 | 0.87891 | -0.19 | 266.7 |
+| standby_480_tt_real | 14, 14 | 0.87909 | 501 | 0.88066 | +1.57 | 160.0 |
+| standby_480_tt_offset | 20, 8 | 0.87909 | 497 | 0.87363 | -5.46 | 160.0 |
+| standby_480_tt_wide | 20, 20 | 0.87909 | 500 | 0.87891 | -0.19 | 160.0 |
 | standby_470_slow | 18, 18 | 0.96250 | 576 | 0.96188 | -0.63 | 435.7 |
-| standby_490_fast | 12, 12 | 0.97514 | 528 | 0.97453 | -0.61 | 261.2 |
+| standby_490_fast | 12, 12 | 0.97514 | 528 | 0.97453 | -0.61 | 156.7 |
 
 Every case with equal edges stays within a sixteenth of an LSB (1.76 mV at 1.8 V) whatever the
 half-width. The case with both edges 6 mV up lands 5.46 mV low, the 6 mV centre offset less

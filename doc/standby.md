@@ -23,8 +23,8 @@ simulate at a 5 ps step, so the run is split in two.
    them, so the RTL itself is unchanged. The band and the lock voltage come from the loop bench's
    calibration runs at the corner, the pump code from its gain, and vctrl and C1 start where the
    search parked them. The run sleeps for one dither period (where the standby power is read),
-   then the pin drops and the logic wakes the oscillator, waits its wake cycles, releases the DAC
-   and the divider and closes the loop, at a 5 ps maximum step.
+   then the pin drops and the logic wakes the oscillator, waits its wake cycles (the WAKE register,
+   12 at reset), releases the DAC and the divider and closes the loop, at a 5 ps maximum step.
 
 Relock is defined as in the model's relock row: the time from the wake request to the first
 feedback edge after which every phase error stays within 1 degree of 2.4 GHz (1.157 ps) of the
@@ -36,7 +36,9 @@ every core supply over one dither period while asleep. The logic's own power is 
 The runs were made by `make standby` on the tree of commit 2448602, one `signoff sim` of
 benches/standby.toml at tt, slow and fast side by side. The model's relock is the model
 bench's at the same corner (run 15 of the README). A cell reads "not reached" where the run
-failed or had not printed that figure.
+failed or had not printed that figure. The logic of that tree waited 20 cycles (267 ns)
+from the wake to the DAC's release, 107 ns longer than the wait at reset now, and the runs
+have not been repeated since.
 
 | corner | band | pump | precharge (LSB) | vctrl locked (V) | vctrl parked (V) | standby power (uW) | relock (us) | model relock (us) | first error (ps) | vctrl move at release (mV) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
