@@ -37,9 +37,9 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # typical-corner benches side by side, one signoff sim each in its own folder, then the table
-# of their figures. The CPU minutes printed before each are those of run 22 of the README at tt,
+# of their figures. The CPU minutes printed before each are those of run 22 of the README at tt (the loop bench's of run 23),
 # on a machine about 2.4 times slower than run 20's.
-BENCH_MINUTES := osc:14 oscstart:4 divider:6 model:43 loop:101
+BENCH_MINUTES := osc:14 oscstart:4 divider:6 model:43 loop:148
 
 benches: netlists layout venv
 	@mkdir -p build/results

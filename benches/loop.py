@@ -41,9 +41,20 @@ T_FIRST_EDGE = 2e-9
 T_RESET_DROP = 11e-9
 T_TUNE = 16e-9
 T_PRE = 31e-9
-T_RUN = 0.7e-6
 T_SETTLE = 1.0e-6
 VCTRL_AVERAGE = 1e-9
+
+# The long runs of the whole deck hold the divider eight reference cycles longer, so that the
+# tank, vctrl and C1 have settled with the pump on before the first comparison. The same eight
+# cycles are added to the run's end, and the hold runs find the preset that puts the settled
+# tank on 4.8 GHz.
+HOLD_CYCLES = 8
+T_HOLD_DROP = T_RESET_DROP + HOLD_CYCLES * T_REF
+T_RUN = 0.7e-6 + HOLD_CYCLES * T_REF
+HOLD_RUNS = 3
+HOLD_TOLERANCE = 20e3
+SETTLED_WINDOW = 20e-9
+SETTLED_C1_V = 0.2e-3
 
 # whole-deck pre-runs: at the oscillator-alone lock voltage, then start runs towards lock
 # until one is within the tolerance, each step at most LARGEST_STEP_V
@@ -60,6 +71,9 @@ TEN_CYCLES = 10
 # the probe's comparisons within this of its static error must each move vctrl the correcting way
 SMALL_ERROR_PS = 30.0
 
+# the settling deck's frequency step from phase lock
+FREQ_STEP_HZ = 1e6
+
 # the detector's pulses start about 0.4 ns after the later edge and last about as long; the
 # step of vctrl is read once the pump's transient is over
 PUMP_SETTLED = 2e-9
@@ -70,8 +84,9 @@ FIT_OFFSETS_V = (-0.1, -0.05, 0.0, 0.05, 0.1)
 CELLS = ("vco", "bank", "cmldiv", "cml2cmos", "tspc16", "tspc8", "refbuf", "pfd", "cp", "lpf", "vrbias", "dac",
          "wincmp")
 SUPPLIES = ["vosc", "vdiv", "vbuf", "vdig", "vcp", "vbias", "vdac"]
-WHOLE_PROBES = ["v(xdut.ref)", "v(xdut.fb)", "v(xdut.tp)", "v(xdut.tn)", "v(xdut.vctrl)", "v(xdut.xlpf.zero)",
-                "v(xdut.up)", "v(i)", "v(xdut.pfd_en)", "v(xdut.div_rst_n)"] + [f"i({name})" for name in SUPPLIES]
+WHOLE_PROBES = (["v(xdut.ref)", "v(xdut.fb)", "v(xdut.tp)", "v(xdut.tn)", "v(xdut.vctrl)", "v(xdut.xlpf.zero)",
+                "v(xdut.up)", "v(i)", "v(xdut.pfd_en)", "v(xdut.div_rst_n)", "v(xdut.ci)", "v(xdut.cib)"]
+                + [f"v(xdut.xfb.q{k})" for k in range(1, 5)] + [f"i({name})" for name in SUPPLIES])
 SETTLE_PROBES = ["v(ref)", "v(fb)", "v(vctrl)", "v(xlpf.zero)", "v(up)", "v(pfd_en)", "v(div_rst_n)", "v(phase)"]
 
 
@@ -98,11 +113,11 @@ def reference_pwl(t_stop, shift, t_from, extra=()):
     return " ".join(f"{t:.9e} {{vdd*{level:g}}}" for t, level in points)
 
 
-def stimulus(t_stop, shift, t_from, extra, params):
+def stimulus(t_stop, shift, t_from, extra, params, t_drop=T_RESET_DROP):
     values = " ".join(f"{name}={value:.9g}" for name, value in params.items())
     return (f".param {values}\n"
             f"vref_src ref_src 0 PWL({reference_pwl(t_stop, shift, t_from, extra)})\n"
-            f"vrst_src rst_src 0 PWL(0 {{vdd}} {T_RESET_DROP:.6e} {{vdd}} {T_RESET_DROP + EDGE:.6e} 0)\n")
+            f"vrst_src rst_src 0 PWL(0 {{vdd}} {t_drop:.6e} {{vdd}} {t_drop + EDGE:.6e} 0)\n")
 
 
 def control(name, probes, t_stop, max_step):
@@ -133,6 +148,7 @@ class Corner:
         self.header = blocks.setting("SIGNOFF_HEADER")
         self.netlist = blocks.setting("SIGNOFF_NETLIST")
         self.band = DEFAULT_BAND
+        self.pump_code = 0
 
     def execute(self, name, text, probes):
         deck = self.folder / f"{name}.spice"
@@ -143,9 +159,10 @@ class Corner:
 
     # whole transistor deck
 
-    def whole(self, name, t_stop, vctrl, pump_on, shift=0.0, t_from=None, extra=(), pump_code=0):
+    def whole(self, name, t_stop, vctrl, pump_on, shift=0.0, t_from=None, extra=(), pump_code=0,
+              t_drop=T_RESET_DROP, lift=0.0):
         t_from = t_stop if t_from is None else t_from
-        params = {"band_code": self.band, "pump_code": pump_code, "vctrl_preset": vctrl,
+        params = {"band_code": self.band, "pump_code": pump_code, "vctrl_preset": vctrl, "vctrl_lift": lift,
                   "pump_on": pump_on, "tank_cm": TANK_CM}
         text = (f"* odilc whole loop, {name} run\n"
                 f".include {self.header}\n"
@@ -153,16 +170,17 @@ class Corner:
                 f".include {ROOT}/netlist/coil.spice\n"
                 f".include {ROOT}/netlist/odilc_top.spice\n"
                 f".include {ROOT}/benches/loop.sp\n"
-                + stimulus(t_stop, shift, t_from, extra, params)
+                + stimulus(t_stop, shift, t_from, extra, params, t_drop)
                 + ".option klu method=trap\n"
                 + control(name, WHOLE_PROBES, t_stop, T_STEP))
         return Wave(self.execute(name, text, WHOLE_PROBES), self.vdd, "xdut.")
 
     # behavioural oscillator and divider around the transistor loop blocks
 
-    def settle(self, name, t_stop, fit, pump_on, shift=0.0, t_from=None, extra=(), pump_code=0, phi0=0.0):
+    def settle(self, name, t_stop, fit, pump_on, shift=0.0, t_from=None, extra=(), pump_code=0, phi0=0.0,
+               preset_offset=0.0):
         t_from = t_stop if t_from is None else t_from
-        params = {"pump_code": pump_code, "pump_on": pump_on, "vctrl_preset": fit.v_lock,
+        params = {"pump_code": pump_code, "pump_on": pump_on, "vctrl_preset": fit.v_lock + preset_offset,
                   "f_lock": F_LOCK, "v_lock": fit.v_lock, "k1": fit.coefficients[0],
                   "k2": fit.coefficients[1], "k3": fit.coefficients[2], "u_low": fit.u_low,
                   "u_high": fit.u_high, "c_var": fit.c_var, "phi0": phi0, "latency": fit.latency}
@@ -221,6 +239,36 @@ class Wave:
     def frequency(self, t_start):
         return measure.frequency(self.time, self.tank(), 0.0, t_start=t_start)
 
+    def frequency_between(self, t_start, t_end):
+        rises = self.tank_rises()
+        rises = rises[(rises >= t_start) & (rises <= t_end)]
+        if rises.size < 3:
+            raise RuntimeError(f"fewer than three tank cycles from {t_start * 1e9:.1f} to {t_end * 1e9:.1f} ns")
+        return (rises.size - 1) / (rises[-1] - rises[0])
+
+    def before_step(self):
+        """Tank, vctrl and C1 over the window that ends just before the first comparison.
+
+        The first comparison's pulses start after the later of its two edges, so the window
+        ends 0.2 ns before the earlier one.
+        """
+        fb, errors = self.errors()
+        t_end = min(fb[0], fb[0] - errors[0]) - 0.2e-9
+        t_start = t_end - SETTLED_WINDOW
+        middle = t_start + SETTLED_WINDOW / 2
+        vctrl = lockrun.window_average(self.time, self["vctrl"], t_end, SETTLED_WINDOW)
+        c1 = lockrun.window_average(self.time, self["xlpf.zero"], t_end, SETTLED_WINDOW)
+        return {"t_end": t_end, "f": self.frequency_between(t_start, t_end),
+                "drift": self.frequency_between(middle, t_end) - self.frequency_between(t_start, middle),
+                "vctrl": vctrl, "c1": c1}
+
+    def divider_latency(self):
+        """Tank to the first feedback edge after the release, each edge paired with its cause."""
+        tank_to_i, i_to_feedback = blocks.paired_divider_latency(
+            self.time, self.tank(), self["ci"] - self["cib"], self["i"], self["div_rst_n"], self["fb"],
+            [self[f"xfb.q{k}"] for k in range(1, 5)])
+        return tank_to_i + i_to_feedback
+
     def vctrl(self, t_end, width=VCTRL_AVERAGE):
         return lockrun.window_average(self.time, self["vctrl"], t_end, width)
 
@@ -242,8 +290,7 @@ class Start:
         self.release_error = errors[0]
         self.first_edge = fb[0]
         self.f_free = wave.frequency(t_start=self.t_release)
-        self.divider_latency = (lockrun.stage_delay(wave.tank_rises(), wave.edges("i"))
-                                + lockrun.stage_delay(wave.edges("i"), wave.edges("fb")))
+        self.divider_latency = wave.divider_latency()
         print(f"{name}: {self.f_free / 1e9:.6f} GHz at {vctrl:.4f} V, "
               f"release error {self.release_error * 1e12:.1f} ps, divider latency {self.divider_latency * 1e12:.0f} ps")
 
@@ -293,6 +340,111 @@ def whole_start(corner, centre, kvco_guess):
                        f"after {EXTRA_POINTS + 2} start runs")
 
 
+class Hold:
+    """The long runs' start: the whole deck from a preset, pump on, divider held eight cycles longer.
+
+    Up to the first comparison a hold run is the probe and the long run at the same preset,
+    so its release error is theirs.
+    """
+
+    def __init__(self, corner, name, vctrl, lift):
+        t_stop = T_PRE + HOLD_CYCLES * T_REF
+        wave = corner.whole(name, t_stop, vctrl, 1, pump_code=corner.pump_code, t_drop=T_HOLD_DROP, lift=lift)
+        self.vctrl, self.lift = vctrl, lift
+        self.t_release, self.t_enable = wave.release()
+        fb, errors = wave.errors()
+        self.release_error = errors[0]
+        self.first_edge = fb[0]
+        self.settled = wave.before_step()
+        self.f_free = self.settled["f"]
+        self.divider_latency = wave.divider_latency()
+        settled = self.settled
+        print(f"{name}: {self.f_free / 1e9:.6f} GHz at {vctrl:.5f} V (vctrl {lift * 1e3:+.2f} mV) over the {SETTLED_WINDOW * 1e9:g} ns before "
+              f"the first comparison (drift {settled['drift'] / 1e3:+.1f} kHz), vctrl {settled['vctrl'] * 1e3:.2f} mV, "
+              f"C1 {settled['c1'] * 1e3:.2f} mV, release error {self.release_error * 1e12:.1f} ps, "
+              f"divider latency {self.divider_latency * 1e12:.0f} ps")
+
+    shift_for = Start.shift_for
+
+
+class Preset:
+    """Preset between hold runs: the secant's voltage, its release error interpolated."""
+
+    def __init__(self, holds, vctrl, slope):
+        self.vctrl = vctrl
+        near = holds[-1]
+        self.lift = near.lift
+        self.t_release, self.t_enable, self.first_edge = near.t_release, near.t_enable, near.first_edge
+        self.divider_latency = near.divider_latency
+        self.f_free = near.f_free + slope * (vctrl - near.vctrl)
+        self.release_error = near.release_error
+        if len(holds) > 1 and holds[-2].vctrl != near.vctrl:
+            per_volt = (near.release_error - holds[-2].release_error) / (near.vctrl - holds[-2].vctrl)
+            self.release_error += per_volt * (vctrl - near.vctrl)
+        print(f"preset: {vctrl:.5f} V, {self.f_free / 1e9:.6f} GHz and release error "
+              f"{self.release_error * 1e12:.1f} ps from the last two hold runs")
+
+    shift_for = Start.shift_for
+
+
+def hold_search(corner, centre, fit_points, c1, c2):
+    """Preset and lift for the long runs.
+
+    The first hold run starts vctrl at C1 and measures the charge that the varactor gates
+    take as the swing grows (C1 and vctrl below the preset before the first comparison).
+    The later ones lift vctrl by that charge over C2, so that little of it comes off C1, and
+    step the preset by the secant of the settled tank's frequency against vctrl's mean until
+    the tank is within HOLD_TOLERANCE of 4.8 GHz. When the runs are spent the secant's next
+    preset is taken, with the release error interpolated from the last two runs.
+
+    The whole deck runs off the oscillator alone by a near constant frequency (the divider's
+    load), so the first run's offset places the lock on the oscillator's own tuning curve, and
+    the pump code of the later runs comes from the curve's slope there. The gain returned is
+    the secant from the first run to the last, tens of millivolts apart.
+    """
+    volts, freqs = [p["v"] for p in fit_points], [p["f"] for p in fit_points]
+    corner.pump_code = loop.pump_code(abs(lockrun.lock_point(volts, freqs, F_LOCK, reach=0.05)[1]))
+    first = Hold(corner, "hold0", centre, 0.0)
+    settled = first.settled
+    offset = first.f_free - F_LOCK
+    predicted, kvco_guess = lockrun.lock_point(volts, freqs, F_LOCK - offset, reach=0.1)
+    corner.pump_code = loop.pump_code(abs(kvco_guess))
+    print(f"hold0: the whole deck runs {offset / 1e6:+.3f} MHz off the oscillator alone, which reaches "
+          f"{(F_LOCK - offset) / 1e9:.6f} GHz at {predicted:.4f} V with {kvco_guess / 1e6:.1f} MHz/V, "
+          f"so the later runs take pump code {corner.pump_code}")
+    lift = (c1 * (centre - settled["c1"]) + c2 * (centre - settled["vctrl"])) / c2
+    print(f"hold0: the tank's start takes {(c1 * (centre - settled['c1']) + c2 * (centre - settled['vctrl'])) * 1e15:.1f} "
+          f"fC off C1 and C2, so vctrl starts {lift * 1e3:.2f} mV above C1")
+
+    slope, points = kvco_guess, [(settled["vctrl"], first.f_free)]
+    guess = round(settled["vctrl"] + float(np.clip((F_LOCK - first.f_free) / slope, -LARGEST_STEP_V,
+                                                   LARGEST_STEP_V)), 6)
+    holds = []
+    for k in range(1, HOLD_RUNS):
+        if not WINDOW_V[0] <= guess <= WINDOW_V[1]:
+            raise RuntimeError(f"band {corner.band} needs vctrl near {guess:.3f} V for {F_LOCK / 1e9} GHz")
+        hold = Hold(corner, f"hold{k}", guess, lift)
+        holds.append(hold)
+        points.append((hold.settled["vctrl"], hold.f_free))
+        (v_a, f_a), (v_b, f_b) = points[-2:]
+        if abs(v_b - v_a) > 1e-5 and np.sign((f_b - f_a) / (v_b - v_a)) == np.sign(kvco_guess):
+            slope = (f_b - f_a) / (v_b - v_a)
+        if abs(hold.f_free - F_LOCK) <= HOLD_TOLERANCE:
+            return hold, gain(points, kvco_guess)
+        guess = round(hold.vctrl + float(np.clip((F_LOCK - hold.f_free) / slope, -LARGEST_STEP_V, LARGEST_STEP_V)), 6)
+    if not WINDOW_V[0] <= guess <= WINDOW_V[1]:
+        raise RuntimeError(f"band {corner.band} needs vctrl near {guess:.3f} V for {F_LOCK / 1e9} GHz")
+    return Preset(holds, guess, slope), gain(points, kvco_guess)
+
+
+def gain(points, guess):
+    """Secant from the first hold run to the last, or the guess while they lie close."""
+    (v_a, f_a), (v_b, f_b) = points[0], points[-1]
+    if abs(v_b - v_a) < MIN_SECANT_V or np.sign((f_b - f_a) / (v_b - v_a)) != np.sign(guess):
+        return guess
+    return (f_b - f_a) / (v_b - v_a)
+
+
 def probe_static(wave, r1c2, f_lock):
     """Static error from the placed comparisons, with their errors and control-voltage jumps."""
     fb, errors = wave.errors()
@@ -322,15 +474,16 @@ def model_for(kvco, icp, filter_rc, c2_seen, latency):
                      delay=loop.loop_delay(F_REF, latency))
 
 
-def compare(label, model, edges, errors, start_error, freq_error, offset, path):
-    """Model against one run, from the start state that the preset and the tuning curve give."""
-    volts = freq_error / model.kvco
-    predicted = loop.response(model, [volts, volts, start_error], errors.size)
-    agreement = lockrun.step_agreement(errors, predicted, offset)
+def compare(label, model, edges, errors, start, offset, path, peak=False):
+    """Model against one run from its start state: C1 and vctrl off lock in the model's volts
+    (above lock is fast) and the first comparison's error less offset, the static error."""
+    predicted = loop.response(model, start, errors.size)
+    agree = lockrun.peak_agreement if peak else lockrun.step_agreement
+    agreement = agree(errors, predicted, offset)
     np.savetxt(path, np.column_stack([edges, errors, predicted + offset]),
                header="feedback_edge_s phase_error_s model_s")
-    print(f"{label}: model from measured figures, start {start_error * 1e12:.2f} ps and "
-          f"{freq_error / 1e3:+.1f} kHz, agreement {agreement:.2f} %")
+    print(f"{label}: model from C1 {start[0] * 1e3:+.3f} mV, vctrl {start[1] * 1e3:+.3f} mV off lock and "
+          f"{start[2] * 1e12:.2f} ps, agreement {agreement:.2f} % of its {'largest' if peak else 'first'} error")
     return agreement
 
 
@@ -357,7 +510,8 @@ def probe_run(corner, start, pump_code, r1c2, kvco):
     """
     t_stop = max(start.first_edge + (TEN_CYCLES + 0.5) * T_REF, start.t_enable + (len(PROBE_PS) + 1) * T_REF)
     wave = corner.whole("probe", t_stop, start.vctrl, 1, shift=start.shift_for(0.0), t_from=start.t_enable,
-                        extra=[-error for error in PROBE_PS], pump_code=pump_code)
+                        extra=[-error for error in PROBE_PS], pump_code=pump_code, t_drop=T_HOLD_DROP,
+                        lift=start.lift)
     static, errors, jumps = probe_static(wave, r1c2, start.f_free)
     print(f"probe: static error {static * 1e12:.2f} ps")
     sign = lockrun.probe_correction(kvco, errors, jumps, static, SMALL_ERROR_PS * 1e-12)
@@ -368,14 +522,16 @@ def probe_run(corner, start, pump_code, r1c2, kvco):
     return {"static": static, "sign": sign, "counts": counts, "pfd_latency": pfd_latency(wave)}
 
 
-def whole_run(corner, start, pump_code, r1c2, kvco):
-    """Static error probe, then the long run from a step off the loop's own static error."""
-    probe = probe_run(corner, start, pump_code, r1c2, kvco)
-    placed = probe["static"] + STEP_PS * 1e-12
+def whole_run(corner, start, pump_code, static):
+    """The long run from a settled start, its first comparison placed 30 ps off the static error given.
+
+    The whole deck's own probe runs beside it, so the step is placed off the settling run's
+    static error, and the probe's own figure is compared with it afterwards.
+    """
+    placed = static + STEP_PS * 1e-12
     run = corner.whole("run", T_RUN, start.vctrl, 1, shift=start.shift_for(placed), t_from=start.t_enable,
-                       pump_code=pump_code)
-    return {"wave": run, "static": probe["static"], "placed": placed, "pfd_latency": probe["pfd_latency"],
-            "probe": probe}
+                       pump_code=pump_code, t_drop=T_HOLD_DROP, lift=start.lift)
+    return {"wave": run, "placed": placed}
 
 
 def band_and_fit(corner):
@@ -396,11 +552,11 @@ def band_and_fit(corner):
     return band, fine
 
 
-def settle_run(corner, fit, pump_code, r1c2, t_enable):
-    """Settling run: a pump-off start and a static error probe, then 1 us from a 30 ps step off that error.
+def settle_probe(corner, fit, pump_code, r1c2, t_enable):
+    """Settling deck's pump-off start and static error probe.
 
-    The refbuf and its stimulus are those of the whole deck, so the detector is enabled
-    at the same time as in the whole deck's start run.
+    The refbuf and its stimulus are those of the whole deck, with the divider released at
+    T_RESET_DROP, so the detector is enabled at t_enable.
     """
     phase = N_DIV * F_REF * (fit.latency - T_FIRST_EDGE) % N_DIV
     start = corner.settle("settle_start", t_enable + 1.5 * T_REF, fit, 0, phi0=phase)
@@ -412,11 +568,18 @@ def settle_run(corner, fit, pump_code, r1c2, t_enable):
                           phi0=(phase + F_LOCK * unplaced) % N_DIV)
     static, _, _ = probe_static(probe, r1c2, F_LOCK)
     print(f"settle: unplaced error {unplaced * 1e12:.2f} ps, static error {static * 1e12:.2f} ps")
+    return {"phase": phase, "unplaced": unplaced, "static": static, "pfd_latency": pfd_latency(probe)}
 
-    placed = static + STEP_PS * 1e-12
-    run = corner.settle("settle", T_SETTLE, fit, 1, pump_code=pump_code,
-                        phi0=(phase - F_LOCK * (placed - unplaced)) % N_DIV)
-    return {"wave": run, "static": static, "placed": placed, "pfd_latency": pfd_latency(probe)}
+
+def settle_run(corner, fit, pump_code, base, name, step_ps=0.0, freq_hz=0.0):
+    """1 us of the settling deck from a phase step of step_ps off the static error, or from phase
+    lock with the tank freq_hz off 4.8 GHz (vctrl and C1 moved by freq_hz over the fit's gain)."""
+    placed = base["static"] + step_ps * 1e-12
+    offset = freq_hz / fit.kvco
+    run = corner.settle(name, T_SETTLE, fit, 1, pump_code=pump_code, preset_offset=offset,
+                        phi0=(base["phase"] - F_LOCK * (placed - base["unplaced"])) % N_DIV)
+    return {"wave": run, "static": base["static"], "placed": placed, "freq": freq_hz,
+            "pfd_latency": base["pfd_latency"]}
 
 
 def main():
@@ -440,16 +603,19 @@ def main():
     centre = lockrun.lock_point([p["v"] for p in fit_points], [p["f"] for p in fit_points], F_LOCK, reach=0.05)[0]
     print(f"band {band}: {F_LOCK / 1e9} GHz at {centre:.4f} V by the oscillator alone")
 
-    # whole deck: lock voltage from pump-off runs, then the start at it
-    start, kvco = whole_start(corner, centre, fit_points_slope(fit_points))
-    v_lock = start.vctrl
-    if abs(kvco) < 1e6:
-        raise RuntimeError(f"the oscillator barely tunes: {kvco / 1e6:.2f} MHz/V")
-    pump_code = loop.pump_code(abs(kvco))
-    print(f"whole deck: band {band}, lock {v_lock:.4f} V, gain {kvco / 1e6:.1f} MHz/V, pump code {pump_code}")
+    # whole deck: the preset that holds the settled tank on 4.8 GHz with the pump on at the
+    # code that the oscillator's own gain gives, which every run of the whole deck keeps
+    if abs(fit_points_slope(fit_points)) < 1e6:
+        raise RuntimeError(f"the oscillator barely tunes: {fit_points_slope(fit_points) / 1e6:.2f} MHz/V")
+    r1, c1, c2_filter = blocks.filter_values(corner.folder)
+    c2_guess = (c2_filter + oscfit.Fit(fit_points, F_LOCK, 0.0).c_var
+                + blocks.control_load(corner.folder, centre, loop.pump_code(abs(fit_points_slope(fit_points)))))
+    start, kvco = hold_search(corner, centre, fit_points, c1, c2_guess)
+    v_lock, pump_code = start.vctrl, corner.pump_code
+    print(f"whole deck: band {band}, preset {v_lock:.4f} V, gain {kvco / 1e6:.1f} MHz/V from the hold runs, "
+          f"pump code {pump_code} (code {loop.pump_code(abs(kvco))} for that gain)")
 
     # figures of the blocks at the corner
-    r1, c1, c2_filter = blocks.filter_values(corner.folder)
     c_load = blocks.control_load(corner.folder, v_lock, pump_code)
     icp, icp_source = blocks.pump_current(corner.folder, pump_code, v_lock, corner.vdd, r1)
     alone = oscfit.Fit(fit_points, F_LOCK, start.divider_latency)
@@ -474,17 +640,27 @@ def main():
         except (RuntimeError, ValueError, OSError) as error:
             failures.append(f"{name} run: {error}")
 
+    # The settling deck releases its divider HOLD_CYCLES earlier than the long runs of the whole deck.
+    settle_enable = start.t_enable - HOLD_CYCLES * T_REF
+    collect("settle_probe", lambda: settle_probe(corner, fit, pump_code, r1c2, settle_enable))
+    stimuli = {"settle": {"step_ps": STEP_PS}, "settle_minus": {"step_ps": -STEP_PS},
+               "settle_freq": {"freq_hz": FREQ_STEP_HZ}}
+    jobs = {}
+    if "settle_probe" in results:
+        base = results["settle_probe"]
+        jobs.update({name: (lambda name=name, args=args: settle_run(corner, fit, pump_code, base, name, **args))
+                     for name, args in stimuli.items()})
+        if corner.name == "tt":
+            jobs["whole"] = lambda: whole_run(corner, start, pump_code, base["static"])
+    jobs["probe"] = lambda: probe_run(corner, start, pump_code, r1c2, kvco)
     if corner.name == "tt":
-        with ThreadPoolExecutor(2) as pool:
-            jobs = {"whole": pool.submit(whole_run, corner, start, pump_code, r1c2, kvco),
-                    "settle": pool.submit(settle_run, corner, fit, pump_code, r1c2, start.t_enable)}
-            for name, job in jobs.items():
-                collect(name, job.result)
-        if "whole" in results:
-            results["probe"] = results["whole"]["probe"]
+        with ThreadPoolExecutor(len(jobs)) as pool:
+            futures = {name: pool.submit(job) for name, job in jobs.items()}
+            for name, future in futures.items():
+                collect(name, future.result)
     else:
-        collect("settle", lambda: settle_run(corner, fit, pump_code, r1c2, start.t_enable))
-        collect("probe", lambda: probe_run(corner, start, pump_code, r1c2, kvco))
+        for name, job in jobs.items():
+            collect(name, job)
 
     # probe run: counts, correction and the deck's own static error
     if "probe" in results:
@@ -492,19 +668,25 @@ def main():
         figures += [("div_count", int(count)) for count in probe["counts"]]
         figures += [("correction_sign", probe["sign"]), ("probe_static_ps", probe["static"] * 1e12)]
 
-    # settling run
-    if "settle" in results:
-        settle = results["settle"]
+    # settling runs: a step of +30 ps and of -30 ps off the static error, and 1 MHz from phase lock
+    settle_icp, _ = blocks.pump_current(corner.folder, pump_code, fit.v_lock, corner.vdd, r1)
+    settle_model = model_for(fit.kvco, settle_icp, (r1, c1, c2_filter), c2_filter + fit.c_var + c_load,
+                             fit.latency + results["settle_probe"]["pfd_latency"]) if "settle_probe" in results else None
+    for name in stimuli:
+        if name not in results:
+            continue
+        settle = results[name]
         fb, errors = settle["wave"].errors()
-        settle_icp, _ = blocks.pump_current(corner.folder, pump_code, fit.v_lock, corner.vdd, r1)
-        settle_model = model_for(fit.kvco, settle_icp, (r1, c1, c2_filter), c2_filter + fit.c_var + c_load,
-                                 fit.latency + settle["pfd_latency"])
-        drift, step = settle_figures("settle", errors, T_REF, settle_model)
-        figures += [("settle_residual_ps", lockrun.residual(errors) * 1e12), ("settle_drift_ps", drift * 1e12),
-                    ("settle_step_ps", step * 1e12), ("settle_step_miss_ps", step_miss_ps(step)),
-                    ("settle_vctrl_end_v", settle["wave"].vctrl(settle["wave"].time[-1]))]
-        agreements.append(compare("settle", settle_model, fb, errors, settle["placed"] - settle["static"], 0.0,
-                                  settle["static"], corner.folder / "settle_phase_error.txt"))
+        if name == "settle":
+            drift, step = settle_figures("settle", errors, T_REF, settle_model)
+            figures += [("settle_residual_ps", lockrun.residual(errors) * 1e12), ("settle_drift_ps", drift * 1e12),
+                        ("settle_step_ps", step * 1e12), ("settle_step_miss_ps", step_miss_ps(step)),
+                        ("settle_vctrl_end_v", settle["wave"].vctrl(settle["wave"].time[-1]))]
+        volts = settle["freq"] / settle_model.kvco
+        agreement = compare(name, settle_model, fb, errors, [volts, volts, settle["placed"] - settle["static"]],
+                            settle["static"], corner.folder / f"{name}_phase_error.txt", peak=settle["freq"] != 0)
+        figures.append((f"{name}_agreement_pct", agreement))
+        agreements.append(agreement)
 
     # whole deck at tt
     if "whole" in results:
@@ -517,12 +699,25 @@ def main():
         t_window = fb[last][0] - T_REF
         window = run.time >= t_window
         powers = {name: -corner.vdd * np.mean(run.data[f"i({name})"][window]) * 1e3 for name in SUPPLIES}
-        whole_model = model_for(kvco, icp, (r1, c1, c2_filter), c2_seen,
-                                start.divider_latency + whole["pfd_latency"])
+        pfd_delay = results["probe"]["pfd_latency"] if "probe" in results else pfd_latency(run)
+        whole_model = model_for(kvco, icp, (r1, c1, c2_filter), c2_seen, start.divider_latency + pfd_delay)
         drift, step = settle_figures("whole", errors, T_REF, whole_model)
-        print(f"whole: first comparison {errors[0] * 1e12:.2f} ps, static error from the probe "
-              f"{whole['static'] * 1e12:.2f} ps, final mean {np.mean(errors[-TEN_CYCLES:]) * 1e12:.2f} ps")
-        figures += [("wake_step_mv", wake_step * 1e3), ("residual_ps", lockrun.residual(errors) * 1e12),
+
+        # start state against the run's own lock: vctrl's mean over the last ten cycles
+        before = run.before_step()
+        v_end = lockrun.window_average(run.time, run["vctrl"], run.time[-1], run.time[-1] - t_window)
+        sign = float(np.sign(kvco))
+        static = results["probe"]["static"] if "probe" in results else whole["placed"] - STEP_PS * 1e-12
+        print(f"whole: before the first comparison C1 less vctrl {(before['c1'] - before['vctrl']) * 1e3:+.3f} mV, "
+              f"tank {(before['f'] - F_LOCK) / 1e3:+.1f} kHz off 4.8 GHz, drift {before['drift'] / 1e3:+.1f} kHz; "
+              f"lock {v_end * 1e3:.2f} mV at the end")
+        print(f"whole: first comparison {errors[0] * 1e12:.2f} ps, placed {whole['placed'] * 1e12:.2f} ps off the "
+              f"settling run's static error, the whole deck's probe reads {static * 1e12:.2f} ps, "
+              f"final mean {np.mean(errors[-TEN_CYCLES:]) * 1e12:.2f} ps")
+        figures += [("start_c1_mv", abs(before["c1"] - before["vctrl"]) * 1e3),
+                    ("start_tank_khz", abs(before["f"] - F_LOCK) / 1e3),
+                    ("start_drift_khz", abs(before["drift"]) / 1e3),
+                    ("wake_step_mv", wake_step * 1e3), ("residual_ps", lockrun.residual(errors) * 1e12),
                     ("static_error_ps", np.mean(errors[-TEN_CYCLES:]) * 1e12), ("step_ps", step * 1e12),
                     ("step_miss_ps", step_miss_ps(step)),
                     ("settle_drift_ps", drift * 1e12), ("vctrl_end_v", run.vctrl(run.time[-1])),
@@ -535,8 +730,10 @@ def main():
         powers["vlogic"] = logic["logic_power_mw"]
         figures += [(f"power_{name[1:]}_mw", value) for name, value in powers.items()]
         figures.append(("power_mw", sum(powers.values())))
-        agreements.append(compare("whole", whole_model, fb, errors, whole["placed"] - whole["static"],
-                                  start.f_free - F_LOCK, whole["static"], corner.folder / "phase_error.txt"))
+        state = [sign * (before["c1"] - v_end), sign * (before["vctrl"] - v_end), errors[0] - static]
+        agreement = compare("whole", whole_model, fb, errors, state, static, corner.folder / "phase_error.txt")
+        figures.append(("whole_agreement_pct", agreement))
+        agreements.append(agreement)
 
     if agreements:
         figures.append(("step_err_pct", lockrun.worst(agreements)))

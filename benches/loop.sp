@@ -76,5 +76,7 @@ xldiv8 div8 0 0 vdd_stim vdd_stim ldiv8_y sky130_fd_sc_hd__inv_1
 xlabove above 0 0 vdd_stim vdd_stim labove_y sky130_fd_sc_hd__inv_1
 xlbelow below 0 0 vdd_stim vdd_stim lbelow_y sky130_fd_sc_hd__inv_1
 
-* start: control voltage preset and a small kick on the tank
-.ic v(xdut.vctrl)={vctrl_preset} v(xdut.tp)={tank_cm+0.05} v(xdut.tn)={tank_cm-0.05}
+* start: C1 at the preset, vctrl lifted by the charge that the varactor gates take as the
+* tank's swing grows, and a small kick on the tank
+.ic v(xdut.xlpf.zero)={vctrl_preset} v(xdut.vctrl)={vctrl_preset+vctrl_lift}
++ v(xdut.tp)={tank_cm+0.05} v(xdut.tn)={tank_cm-0.05}

@@ -5,6 +5,7 @@ import importlib.util
 import os
 import re
 import resource
+import subprocess
 import sys
 from pathlib import Path
 
@@ -44,16 +45,14 @@ F_REF = 150e6
 COUNT_HZ = F_REF / 1024
 TRIM_DAC_CODES = 8
 
-# Icp * R1 follows VDD through the V/R bias; the pump unit is 14 uA against R1 = 12 kohm at 1.8 V
+# the logic's gain trim counts against the design's pump unit of 14 uA at 1.8 V
 UNIT_A = 14e-6
-R1_DESIGN = 12e3
 VDD_DESIGN = 1.8
 
-# allowances, not simulated here
-LOOP_DELAY = 4.3e-9
-STARTUP_S = 0.1e-6
+# mismatch seeds of the precharge's C1 error, as the precharge bench's mismatch row draws them
+PRECHARGE_SEEDS = (1, 2, 3, 4, 5)
 
-WAKE_CYCLES = 20  # the logic's wake register at reset, 267 ns
+WAKE_BENCH = ROOT / "benches" / "wake_count.sv"
 
 
 def setting(name):
@@ -358,7 +357,7 @@ def oscillator_startup(run_dir):
     """Start-up to 90 % of the final swing after osc_en, from the oscillator bench's own start-up deck."""
     bench = bench_module("osc")
     if not hasattr(bench, "write_startup_deck"):
-        return STARTUP_S, "allowance (the oscillator bench has no start-up run)"
+        raise RuntimeError("the oscillator bench has no start-up deck")
 
     stops = (STARTUP_STOP_S, bench.T_STOP)
     for stop in stops:
@@ -382,7 +381,49 @@ def trim_span(vdd):
     return TRIM_DAC_CODES / 2 * vdd / 64
 
 
-def trimmed_loop(tuning, target, vdd, filter_rc, pump_at, c2_at):
+def logic_wake_cycles(folder):
+    """Logic clock edges from the wake request to osc_en, the DAC's release and the divider's, from the RTL.
+
+    benches/wake_count.sv runs odilc_ctrl in Icarus from SLEEP with its registers at reset, so
+    the WAKE register's reset value and the synchronizer are those of the RTL.
+    """
+    folder = Path(folder).resolve() / "wake_count"
+    folder.mkdir(parents=True, exist_ok=True)
+    sources = [str(WAKE_BENCH)] + sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(folder / "wake_count.vvp")] + sources,
+                           capture_output=True, text=True)
+    if build.returncode != 0:
+        raise RuntimeError(f"iverilog failed on the wake count: {build.stderr.strip()[-500:]}")
+    run = subprocess.run(["vvp", "-n", str(folder / "wake_count.vvp")], capture_output=True, text=True, cwd=folder)
+    (folder / "wake_count.log").write_text(run.stdout + run.stderr)
+    found = ngspice.figures(run.stdout)
+    names = ("wake_cycles_reset", "osc_en_cycles", "dac_release_cycles", "divider_release_cycles")
+    if run.returncode != 0 or "error" in run.stdout.lower() or any(len(found.get(name, [])) != 1 for name in names):
+        raise RuntimeError(f"the wake count gave no cycles: {run.stdout.strip()[-300:]}")
+    return {name: int(found[name][0]) for name in names}
+
+
+def wake_timeline(cycles, refbuf, first_feedback, pump_wake, startup):
+    """Times from the wake request to the loop's first comparison, and that comparison's time.
+
+    The request to drop the divider's reset leaves the logic on a clock edge, refbuf releases
+    the divider on the next rising reference edge (counted as a whole reference period), and the
+    first compared feedback edge follows the release. The oscillator and the pump start on
+    osc_en, and a loop that closes before either has woken is counted from its wake.
+    """
+    clock = 2 / F_REF
+    times = {"osc_en": cycles["osc_en_cycles"] * clock,
+             "dac_release": cycles["dac_release_cycles"] * clock,
+             "divider_request": cycles["divider_release_cycles"] * clock}
+    times["divider_release"] = times["divider_request"] + 1 / F_REF + refbuf
+    times["first_comparison"] = times["divider_release"] + first_feedback
+    times["pump_awake"] = times["osc_en"] + pump_wake
+    times["oscillator_started"] = times["osc_en"] + startup
+    close = max(times["first_comparison"], times["pump_awake"], times["oscillator_started"])
+    return times, close
+
+
+def trimmed_loop(tuning, target, vdd, filter_rc, pump_at, c2_at, delay):
     """Loop after the gain trim: the logic counts at DAC codes 8 apart around the lock voltage."""
     lock_v = tuning.lock(target)
     half = trim_span(vdd)
@@ -393,7 +434,7 @@ def trimmed_loop(tuning, target, vdd, filter_rc, pump_at, c2_at):
     code = loop.pump_code(kvco_seen, unit=UNIT_A)
     r1, c1, _ = filter_rc
     system = loop.Loop(icp=pump_at(code, lock_v), kvco=abs(tuning.slope(lock_v)), r1=r1, c1=c1,
-                       c2=c2_at(code, lock_v), n=32, f_ref=F_REF, delay=LOOP_DELAY)
+                       c2=c2_at(code, lock_v), n=32, f_ref=F_REF, delay=delay)
     return system, lock_v, code
 
 
@@ -453,8 +494,10 @@ def main():
     print(f"band search parked at DAC code {PARK_CODE}, {park_v:.4f} V; sweep {grid[0]:.2f} to {grid[-1]:.2f} V")
     print(f"oscillator: {len(oscillator.freqs)} code and voltage points in {oscillator.rounds} rounds")
 
-    # lock window: the pump's compliance and the logic's check at its two DAC codes
-    thresholds = blocks.window_thresholds(run_dir, WINDOW_CODES)
+    # lock window: the pump's compliance and the logic's check at its two DAC codes; the wincmp
+    # deck's third level is the precharge deck's lock code, for the precharge's mismatch
+    levels = WINDOW_CODES + (blocks.precharge_lock_code(vdd),)
+    thresholds = blocks.window_thresholds(run_dir, levels)
     (low_code, high_code) = WINDOW_CODES
     logic = (thresholds[low_code]["ref_v"] + thresholds[low_code]["below_mv"] * 1e-3,
              thresholds[high_code]["ref_v"] + thresholds[high_code]["above_mv"] * 1e-3)
@@ -466,51 +509,65 @@ def main():
           f"{thresholds[high_code]['above_mv']:+.2f} mV), {logic[0]:.4f} to {logic[1]:.4f} V; "
           f"window {window[0]:.4f} to {window[1]:.4f} V (wincmp deck)")
 
-    # block figures at this corner; a deck not written yet leaves its allowance
+    # every model input from a deck run here at this corner
     filter_rc = blocks.filter_values(run_dir)
     r1, c1, c2_filter = filter_rc
-    print(f"filter: R1 {r1 / 1e3:.3f} kohm, C1 {c1 * 1e12:.3f} pF, C2 {c2_filter * 1e12:.3f} pF, lpf deck")
-    release, release_source = blocks.release_error(run_dir)
-    c1_error, c1_source = blocks.precharge_error(run_dir)
-    pump_wake, wake_source = blocks.pump_wake(run_dir)
-    sources = {}
+    print(f"filter: R1 {r1 / 1e3:.3f} kohm, C1 {c1 * 1e12:.3f} pF, C2 {c2_filter * 1e12:.3f} pF (lpf deck)")
+    tank_to_i, i_to_feedback = blocks.divider_latency(run_dir)
+    detector = blocks.pfd_latency(run_dir)
+    delay = loop.loop_delay(F_REF, tank_to_i + i_to_feedback + detector)
+    print(f"loop delay: {delay * 1e9:.3f} ns, half a reference period, tank to I {tank_to_i * 1e12:.0f} ps and "
+          f"I to feedback {i_to_feedback * 1e12:.0f} ps paired by count (divider deck), reference to UP "
+          f"{detector * 1e12:.0f} ps (pfd deck)")
+    release = blocks.release_error(run_dir)
+    first_feedback = blocks.first_feedback(run_dir)
+    refbuf = blocks.refbuf_latency(run_dir)
+    pump_wake = blocks.pump_wake(run_dir)
+    startup, startup_source = oscillator_startup(run_dir)
+    precharge = blocks.precharge_errors(run_dir, levels, vdd, PRECHARGE_SEEDS)
+    cycles = logic_wake_cycles(run_dir)
+    print(f"release error {release * 1e12:.0f} ps and first compared feedback edge {first_feedback * 1e9:.3f} ns "
+          f"after the release (release deck); refbuf release {refbuf * 1e12:.0f} ps after its reference edge "
+          f"(refbuf deck); pump wake {pump_wake * 1e9:.0f} ns (cp deck); oscillator start-up {startup * 1e9:.0f} ns "
+          f"({startup_source})")
+    print(f"C1 error {precharge['c1_nominal'] * 1e3:+.2f} mV and C2 error {precharge['c2_nominal'] * 1e3:+.2f} mV "
+          f"on wake (precharge deck); worst of seeds {', '.join(str(seed) for seed in PRECHARGE_SEEDS)} is seed "
+          f"{precharge['seed']}, window centre moved {precharge['shift'] * 1e3:+.2f} mV (wincmp deck), so C1 "
+          f"{precharge['c1'] * 1e3:+.2f} mV and C2 {precharge['c2'] * 1e3:+.2f} mV")
+    print(f"logic from the wake request (odilc_ctrl in Icarus, WAKE register {cycles['wake_cycles_reset']} at reset): "
+          f"osc_en at clock edge {cycles['osc_en_cycles']}, DAC released at {cycles['dac_release_cycles']}, "
+          f"divider reset request dropped at {cycles['divider_release_cycles']}")
 
     def pump_at(code, volts):
-        icp, sources["pump current"] = blocks.pump_current(run_dir, code, volts, vdd, r1)
-        return icp
+        return blocks.pump_current(run_dir, code, volts)[0]
 
     def c2_seen(band, code, volts):
         gates = oscfit.run(run_dir / f"gates_{band}", setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST"),
                            band, [round(volts, 4)])[0]["c_var"]
         load = blocks.control_load(run_dir, volts, code)
-        print(f"  C2 as vctrl sees it: filter {c2_filter * 1e12:.3f}, varactor gates {gates * 1e12:.3f}, "
-              f"pump, DAC switch, comparator and wiring {load * 1e12:.3f} pF")
+        print(f"  C2 as vctrl sees it: filter {c2_filter * 1e12:.3f}, varactor gates {gates * 1e12:.3f} (settle_osc deck), "
+              f"pump, DAC switch, comparator and wiring {load * 1e12:.3f} pF (vctrl_load deck)")
         return c2_filter + gates + load
 
-    startup, startup_source = oscillator_startup(run_dir)
-
-    # the oscillator and the pump start together on wake, and the loop closes after the logic's
-    # wake wait at the earliest, so the slowest of the three sets the wake time
-    wake = max(pump_wake, startup, WAKE_CYCLES / (F_REF / 2))
-    print(f"relock inputs: release error {release * 1e12:.0f} ps ({release_source}), C1 error {c1_error * 1e3:.2f} mV "
-          f"({c1_source}), pump wake {pump_wake * 1e9:.0f} ns ({wake_source}), oscillator start-up "
-          f"{startup * 1e9:.0f} ns ({startup_source})")
+    times, close = wake_timeline(cycles, refbuf, first_feedback, pump_wake, startup)
+    print("wake request to: " + ", ".join(f"{name.replace('_', ' ')} {value * 1e9:.0f} ns" for name, value in times.items())
+          + f"; loop closes at {close * 1e9:.0f} ns")
 
     # bandwidth and margin per band
     bandwidths, margins, relocks, bands = [], [], [], []
     for target in TARGETS:
         code = band_code(park[temp], target)
         system, lock_v, pump = trimmed_loop(tunings[(temp, code)], target, vdd, filter_rc, pump_at,
-                                            lambda pump, volts, band=code: c2_seen(band, pump, volts))
+                                            lambda pump, volts, band=code: c2_seen(band, pump, volts), delay)
         bands.append((target, code, lock_v, pump, system))
         bandwidths.append(loop.bandwidth(system))
         margins.append(loop.phase_margin(system))
-        relocks.append(wake + loop.relock(system, release=release, c1_error=c1_error, c2_error=vdd / 128))
+        settling = loop.relock(system, release=release, c1_error=precharge["c1"], c2_error=precharge["c2"])
+        relocks.append(close + settling)
         print(f"band {target / 1e9:.2f} GHz: code {code} ({park[temp][code] / 1e9:.4f} GHz parked), lock {lock_v:.3f} V, "
-              f"Kvco {system.kvco / 1e6:.1f} MHz/V, pump code {pump}, Icp {system.icp * 1e6:.0f} uA, "
-              f"crossover {loop.crossover(system) / 1e6:.2f} MHz")
-    print(f"pump current: {sources['pump current']}")
-    print(f"loop delay: {LOOP_DELAY * 1e9:g} ns (allowance, not simulated here)")
+              f"Kvco {system.kvco / 1e6:.1f} MHz/V, pump code {pump}, Icp {system.icp * 1e6:.1f} uA (cp deck), "
+              f"C2 {system.c2 * 1e12:.3f} pF, crossover {loop.crossover(system) / 1e6:.2f} MHz, settling "
+              f"{settling * 1e6:.3f} us after the loop closes")
 
     # calibrated at one temperature end, moved to the other with codes held
     drift = []

@@ -165,6 +165,24 @@ def step_agreement(errors, predicted, offset):
     return float(100 * np.max(np.abs(errors - offset - predicted)) / abs(predicted[0]))
 
 
+def peak_agreement(errors, predicted, offset):
+    """Largest gap of the run from the model, in percent of the model's largest error.
+
+    For a start without a phase step (a frequency step from phase lock), where the model's
+    start error is zero.
+    """
+    errors = _finite("errors", errors, 2)
+    predicted = _finite("predicted", predicted, 2)
+    if errors.shape != predicted.shape:
+        raise ValueError("run and model must have the same number of edges")
+    if not np.isfinite(offset):
+        raise ValueError("offset must be finite")
+    peak = np.max(np.abs(predicted))
+    if peak == 0:
+        raise ValueError("a model that never leaves lock has no agreement")
+    return float(100 * np.max(np.abs(errors - offset - predicted)) / peak)
+
+
 def static_error(errors, jumps):
     """Error at which the pump leaves no net charge, from the control voltage jumps at each comparison.
 
@@ -192,7 +210,11 @@ def static_error(errors, jumps):
 
 
 def stage_delay(inputs, outputs):
-    """Mean delay from each output edge back to the latest input edge before it."""
+    """Mean delay from each output edge back to the latest input edge before it.
+
+    Right only for a stage faster than its input's period: a longer delay reads modulo that
+    period. counted_delay pairs the edges by count instead.
+    """
     inputs = _finite("input edges", inputs, 1)
     outputs = _finite("output edges", outputs, 1)
     before = np.searchsorted(inputs, outputs, side="right") - 1
@@ -200,6 +222,42 @@ def stage_delay(inputs, outputs):
     if not np.any(keep):
         raise ValueError("no output edge follows an input edge")
     return float(np.mean(outputs[keep] - inputs[before[keep]]))
+
+
+def latest_before(time, edges):
+    """The latest of edges at or before time."""
+    edges = _finite("edges", edges, 1)
+    if not np.isfinite(time):
+        raise ValueError("time must be finite")
+    k = np.searchsorted(edges, time, side="right") - 1
+    if k < 0:
+        raise ValueError(f"no edge comes before {time * 1e9:.3f} ns")
+    return float(edges[k])
+
+
+def counted_delay(inputs, outputs, first, count, ratio=1):
+    """Mean delay of each output edge from the input edge that the count says made it.
+
+    first is the time of the first counted input edge, which counts as 1. Output edge m
+    (from 0) comes on input edge count + m * ratio, so a delay longer than an input period
+    reads in full.
+    """
+    inputs = _finite("input edges", inputs, 1)
+    outputs = _finite("output edges", outputs, 1)
+    if np.any(np.diff(inputs) <= 0) or np.any(np.diff(outputs) <= 0):
+        raise ValueError("edges must increase")
+    if int(count) != count or count < 1 or int(ratio) != ratio or ratio < 1:
+        raise ValueError("count and ratio must be whole and positive")
+    start = np.nonzero(np.isclose(inputs, first, rtol=0.0, atol=1e-15))[0]
+    if start.size != 1:
+        raise ValueError(f"no input edge at {first * 1e9:.4f} ns to count from")
+    paired = start[0] + int(count) - 1 + int(ratio) * np.arange(outputs.size)
+    if paired[-1] >= inputs.size:
+        raise ValueError("the input edges end before the count reaches the last output edge")
+    delays = outputs - inputs[paired]
+    if np.any(delays <= 0):
+        raise ValueError("an output edge comes before the input edge that the count pairs it with")
+    return float(np.mean(delays))
 
 
 def worst(values):

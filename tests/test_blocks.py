@@ -1,6 +1,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
@@ -40,52 +41,172 @@ def test_worst_of_in_either_order():
 
 
 def test_release_error_takes_the_worst_side(tmp_path, monkeypatch):
-    def deck(name, folder, params=None, wanted=(), edit=None):
+    def deck(name, folder, params=None, wanted=(), edit=None, sample=None):
         return {"release_early_ps": [-310.0], "release_late_ps": [120.0]}
 
     monkeypatch.setattr(blocks, "corner_deck", deck)
-    assert blocks.release_error(tmp_path) == (pytest.approx(310e-12), "release deck")
+    assert blocks.release_error(tmp_path) == pytest.approx(310e-12)
 
-    def swapped(name, folder, params=None, wanted=(), edit=None):
+    def swapped(name, folder, params=None, wanted=(), edit=None, sample=None):
         return {"release_early_ps": [120.0], "release_late_ps": [-310.0]}
 
     monkeypatch.setattr(blocks, "corner_deck", swapped)
-    assert blocks.release_error(tmp_path)[0] == pytest.approx(310e-12)
+    assert blocks.release_error(tmp_path) == pytest.approx(310e-12)
 
 
-def test_missing_decks_leave_the_allowance(tmp_path, monkeypatch):
-    monkeypatch.setattr(blocks, "corner_deck", lambda *args, **kwargs: None)
-    monkeypatch.setattr(blocks, "prints", lambda *args: False)
-    assert blocks.release_error(tmp_path) == (blocks.RELEASE_S, "allowance (no release deck)")
-    assert blocks.precharge_error(tmp_path)[0] == blocks.C1_ERROR_V
-    assert blocks.pump_wake(tmp_path)[0] == blocks.PUMP_WAKE_S
-    icp, source = blocks.pump_current(tmp_path, 7, 0.85, 1.8, 12e3)
-    assert icp == pytest.approx(210e-6)
-    assert source.startswith("allowance")
-    with pytest.raises(RuntimeError):
-        blocks.filter_values(tmp_path)
+def no_decks(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks, "BENCHES", tmp_path)
+    monkeypatch.setattr(blocks, "_runs", {})
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
 
 
-def test_precharge_error_is_the_worst_of_the_decks(tmp_path, monkeypatch):
-    figures = {"precharge": {"c1_error_mv": [-1.9], "c1_standby_mv": [7.0]}, "wincmp": {"precharge_err_mv": [0.8]},
-               "dac": {"precharge_err_mv": [1.2]}}
-    monkeypatch.setattr(blocks, "prints", lambda *args: True)
-    monkeypatch.setattr(blocks, "corner_deck", lambda name, *args, **kwargs: figures[name])
-    assert blocks.precharge_error(tmp_path) == (pytest.approx(1.9e-3), "precharge deck and wincmp deck and dac deck")
-    figures["precharge"]["c1_error_mv"] = [0.5]
-    assert blocks.precharge_error(tmp_path)[0] == pytest.approx(1.2e-3)
-    figures["dac"] = {"offset_mv": [4.0]}
+INPUTS = [
+    lambda folder: blocks.filter_values(folder),
+    lambda folder: blocks.control_load(folder, 0.85, 7),
+    lambda folder: blocks.pump_current(folder, 7, 0.85),
+    lambda folder: blocks.pump_wake(folder),
+    lambda folder: blocks.release_error(folder),
+    lambda folder: blocks.first_feedback(folder),
+    lambda folder: blocks.refbuf_latency(folder),
+    lambda folder: blocks.pfd_latency(folder),
+    lambda folder: blocks.divider_latency(folder),
+    lambda folder: blocks.window_thresholds(folder, (17, 44, 30)),
+    lambda folder: blocks.precharge_errors(folder, (17, 44, 30), 1.8, (1, 2)),
+]
+
+
+@pytest.mark.parametrize("figure", INPUTS)
+def test_a_missing_deck_fails(tmp_path, monkeypatch, figure):
+    no_decks(tmp_path / "benches", monkeypatch)
+    with pytest.raises(RuntimeError, match="is missing"):
+        figure(tmp_path / "run")
+
+
+@pytest.mark.parametrize("figure", INPUTS)
+def test_a_changed_echo_fails(tmp_path, monkeypatch, figure):
+    # the real decks, each printing a figure of a name that no input reads
+    monkeypatch.setattr(blocks, "_runs", {})
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    (tmp_path / "header.spice").write_text(".param MC_MM_SWITCH=0\n.option seed=1\n")
+    monkeypatch.setattr(blocks.ngspice, "run_block_deck",
+                        lambda deck, folder, header, netlist, params=None, wanted=(): {"renamed_figure": [1.0]})
     with pytest.raises(ValueError):
-        blocks.precharge_error(tmp_path)
+        figure(tmp_path / "run")
 
 
-def test_prints_reads_the_deck():
-    assert blocks.prints("lpf", "c2_pf")
-    assert not blocks.prints("lpf", "icp_ua")
-    assert not blocks.prints("nokit", "c2_pf")
+def test_precharge_error_takes_the_worst_seed(tmp_path, monkeypatch):
+    def deck(name, folder, params=None, wanted=(), edit=None, sample=None):
+        if name == "precharge":
+            return {"c1_error_mv": [-0.96], "c2_error_mv": [-0.97]}
+        centre = {None: 0.0, 1: 3.45, 2: 4.27, 3: -3.85}[sample]
+        return {"above_mv": [14.0, 14.0, 14.0 + centre], "below_mv": [-14.0, -14.0, -14.0 + centre],
+                "dac_ref_v": [17 / 64 * 1.8, 44 / 64 * 1.8, 30 / 64 * 1.8]}
+
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setattr(blocks, "corner_deck", deck)
+    found = blocks.precharge_errors(tmp_path, (17, 44, 30), 1.8, (1, 2, 3))
+    assert found["seed"] == 2
+    assert found["c1"] == pytest.approx(-5.23e-3)
+    assert found["c2"] == pytest.approx(-5.24e-3)
+    assert found["c1_nominal"] == pytest.approx(-0.96e-3)
+    with pytest.raises(ValueError):
+        blocks.precharge_errors(tmp_path, (17, 44, 31), 1.8, (1,))
+
+
+def test_precharge_wake_echoes_c2():
+    text = blocks.precharge_wake((blocks.BENCHES / "precharge.sp").read_text())
+    lines = text.splitlines()
+    c1 = lines.index("let c1_error_mv = (c1_wake - lock_v) * 1000")
+    assert lines[c1 + 1:c1 + 3] == ["meas tran c2_wake avg v(vctrl) from=$&t_from to=$&t_end",
+                                    "let c2_error_mv = (c2_wake - lock_v) * 1000"]
+    assert lines[lines.index("echo c1_error_mv = $&c1_error_mv") + 1] == "echo c2_error_mv = $&c2_error_mv"
+    with pytest.raises(ValueError):
+        blocks.precharge_wake("title\n.control\necho c1_error_mv = $&c1_error_mv\n.endc\n")
+
+
+def test_mismatch_header_switches_mismatch_on_with_the_seed(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.option seed=1 \n.temp 27\n")
+    text = blocks.mismatch_header(header, 4, tmp_path / "run").read_text()
+    assert ".param MC_MM_SWITCH=1" in text and ".param MC_PR_SWITCH=0" in text
+    assert ".option seed=4 " in text
+    with pytest.raises(ValueError):
+        blocks.mismatch_header(header, 0, tmp_path)
+    header.write_text(".param MC_MM_SWITCH=1\n.option seed=1\n")
+    with pytest.raises(ValueError):
+        blocks.mismatch_header(header, 2, tmp_path)
+
+
+def test_divider_and_detector_edits_know_their_decks():
+    divider = blocks.divider_latency_run((blocks.BENCHES / "divider.sp").read_text()).splitlines()
+    run = divider.index("run")
+    assert divider[run - 1] == f"stop when time > {blocks.DIVIDER_STOP_S:g}"
+    assert divider[run + 1].startswith("wrdata latency.txt v(in_p)")
+    assert divider.index("xfbinv2 fb_mid 0 0 vdd_cnt vdd_cnt fb_pfd sky130_fd_sc_hd__clkinv_4") < divider.index(".control")
+    pfd = blocks.pfd_latency_run((blocks.BENCHES / "pfd.sp").read_text()).splitlines()
+    assert pfd.index("echo pfd_latency_ps = $&pfd_latency_ps") < pfd.index("echo up_upb_skew_ps = $&up_upb_skew_ps")
+    with pytest.raises(ValueError):
+        blocks.divider_latency_run("title\n.control\nrun\n.endc\n")
+    with pytest.raises(ValueError):
+        blocks.pfd_latency_run("title\n.control\necho up_upb_skew_ps = 1\n.endc\n")
 
 
 def test_garbled_deck_output_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(blocks, "corner_deck", lambda *args, **kwargs: {"release_early_ps": [], "release_late_ps": []})
     with pytest.raises(ValueError):
         blocks.release_error(tmp_path)
+
+
+def ripple_divider(stage=100e-12, out=200e-12, cml=30e-12, buffer=184e-12):
+    """Waveforms of a tank, CML divider, I buffer and tspc16 released in state 5, on a 1 ps grid."""
+    time = np.arange(0.0, 13e-9, 1e-12)
+    period = 1 / 4.8e9
+
+    def square(rises, falls, high=1.8):
+        wave = np.zeros_like(time)
+        for rise, fall in zip(rises, falls):
+            wave[(time >= rise) & (time < fall)] = high
+        return wave
+
+    tank = np.sin(2 * np.pi * time / period)
+    toggle_rises = np.arange(0, 70, 2) * period + cml
+    toggle = square(toggle_rises, toggle_rises + period) - 0.9
+    clock_rises = toggle_rises + buffer
+    clock = square(clock_rises, clock_rises + period)
+    release = square([3.5e-9], [1.0])
+
+    # each counted I edge steps the count down; stage k follows stage k - 1 rising
+    counted = clock_rises[clock_rises > 3.5e-9 + 20e-12]
+    bits = [[(0.0, (5 >> k) & 1)] for k in range(4)]
+    state = 5
+    for edge in counted:
+        new = (state - 1) % 16
+        for k in range(4):
+            if (new >> k) & 1 != (state >> k) & 1:
+                bits[k].append((edge + (k + 1) * stage, (new >> k) & 1))
+        state = new
+    stages = []
+    for changes in bits:
+        wave = np.zeros_like(time)
+        for (start, level), (end, _) in zip(changes, changes[1:] + [(1.0, 0)]):
+            wave[(time >= start) & (time < end)] = 1.8 * level
+        stages.append(wave)
+    q4_falls = [at for (at, level) in bits[3][1:] if level == 0]
+    feedback = square(np.array(q4_falls) + out, np.array(q4_falls) + out + 8 / 2.4e9)
+    return time, tank, toggle, clock, release, feedback, stages
+
+
+def test_divider_latency_is_paired_with_its_cause():
+    tank_to_i, i_to_feedback = blocks.paired_divider_latency(*ripple_divider())
+    assert tank_to_i == pytest.approx(214e-12, abs=1.5e-12)
+    assert i_to_feedback == pytest.approx(600e-12, abs=1.5e-12)
+
+
+def test_divider_latency_fails_on_another_preset(monkeypatch):
+    monkeypatch.setattr(blocks, "FIRST_FEEDBACK_COUNT", 13)
+    with pytest.raises(ValueError, match="preset"):
+        blocks.paired_divider_latency(*ripple_divider())

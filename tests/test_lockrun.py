@@ -198,6 +198,29 @@ def test_static_error_refuses_garbled_input(errors, jumps):
 
 # delays and worst cases
 
+def test_counted_delay_reads_a_delay_past_the_input_period():
+    clock = 0.5 + np.arange(40) * 0.4167
+    first = clock[2]
+    made = clock[2 + 13] + 0.604
+    assert lockrun.counted_delay(clock, [made], first, 14) == pytest.approx(0.604)
+    assert lockrun.stage_delay(clock, [made]) == pytest.approx(0.604 - 0.4167)
+    assert lockrun.counted_delay(clock, [made, made + 16 * 0.4167], first, 14, ratio=16) == pytest.approx(0.604)
+    with pytest.raises(ValueError):
+        lockrun.counted_delay(clock, [made], first + 0.1, 14)          # no edge at first
+    with pytest.raises(ValueError):
+        lockrun.counted_delay(clock, [made], first, 16)                # paired edge after the output
+    with pytest.raises(ValueError):
+        lockrun.counted_delay(clock, [made, made + 7.0], first, 14, ratio=30)   # count runs past the edges
+
+
+def test_latest_before():
+    edges = np.array([1.0, 2.0, 3.0])
+    assert lockrun.latest_before(2.5, edges) == 2.0
+    assert lockrun.latest_before(2.0, edges) == 2.0
+    with pytest.raises(ValueError):
+        lockrun.latest_before(0.5, edges)
+
+
 def test_stage_delay():
     inputs = np.arange(10) * 1.0
     assert lockrun.stage_delay(inputs, inputs[2:] + 0.3) == pytest.approx(0.3)

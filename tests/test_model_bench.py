@@ -269,7 +269,12 @@ def test_window_levels_refuse_a_deck_they_cannot_edit(text):
 
 def window_run(monkeypatch, found):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    monkeypatch.setattr(blocks, "corner_deck", lambda name, folder, params=None, wanted=(), edit=None: found)
+    def deck(name, folder, params=None, wanted=(), edit=None, sample=None):
+        if found is None:
+            raise RuntimeError("benches/wincmp.sp is missing")
+        return found
+
+    monkeypatch.setattr(blocks, "corner_deck", deck)
     return blocks.window_thresholds("run", (17, 44))
 
 
@@ -311,6 +316,10 @@ def test_release_sweep_cuts_the_toggle_check_and_shortens_the_runs():
     assert "toggle_ratio" not in text
     assert "release_early_ps" in text and "release_late_ps" in text
     assert "if bad > 0" in text
+    lines = [line.strip() for line in text.splitlines()]
+    error = lines.index("let error = t_fb - t_cmp")
+    assert lines[error + 1:error + 3] == ["let first_fb_ps = (t_fb - t_rel) * 1e12", 'echo "first_fb_ps = $&first_fb_ps"']
+    assert lines.index("end", error) < lines.index("if bad > 0")
 
 
 GARBLED_RELEASE = [
@@ -319,6 +328,7 @@ GARBLED_RELEASE = [
     "title\n.control\nwhile count < 8\ntran 5p 24n 10n 5p\nend\nif bad > 0\nend\n.endc\n",    # late start
     "title\n.control\nwhile count < 8\ntran 5p 12n 0 5p\nend\nif bad > 0\nend\n.endc\n",      # ends too soon
     "title\n.control\nwhile count < 8\nlet x = 1\nend\nif bad > 0\nend\n.endc\n",             # no transient
+    "title\n.control\nwhile count < 8\ntran 5p 24n 0 5p\nend\nif bad > 0\nend\n.endc\n",      # no error taken
 ]
 
 
@@ -453,3 +463,28 @@ def test_pump_wake_runs_refuse_a_list_they_cannot_cut(line):
     text = f"title\n.control\n{line}\nforeach name $wake_names\nend\n.endc\n"
     with pytest.raises(ValueError):
         blocks.pump_wake_runs(text)
+
+
+def test_wake_count_follows_the_rtl(tmp_path):
+    cycles = model_bench().logic_wake_cycles(tmp_path)
+    wait = cycles["wake_cycles_reset"]
+    assert cycles["osc_en_cycles"] == 3
+    assert cycles["dac_release_cycles"] == cycles["osc_en_cycles"] + wait
+    assert cycles["divider_release_cycles"] == cycles["dac_release_cycles"] + 1
+
+
+def test_wake_timeline_waits_for_the_slowest_start():
+    bench = model_bench()
+    cycles = {"osc_en_cycles": 3, "dac_release_cycles": 23, "divider_release_cycles": 24}
+    times, close = bench.wake_timeline(cycles, refbuf=0.3e-9, first_feedback=6.9e-9, pump_wake=150e-9, startup=60e-9)
+    assert times["divider_release"] == pytest.approx(24 * 2 / 150e6 + 1 / 150e6 + 0.3e-9)
+    assert close == pytest.approx(times["divider_release"] + 6.9e-9)
+    _, slow_pump = bench.wake_timeline(cycles, refbuf=0.3e-9, first_feedback=6.9e-9, pump_wake=400e-9, startup=60e-9)
+    assert slow_pump == pytest.approx(3 * 2 / 150e6 + 400e-9)
+
+
+def test_oscillator_start_up_without_its_deck_fails(monkeypatch):
+    bench = model_bench()
+    monkeypatch.setattr(bench, "bench_module", lambda name: object())
+    with pytest.raises(RuntimeError):
+        bench.oscillator_startup(Path("run"))

@@ -186,7 +186,7 @@ doc/plots/lock_transient.png the whole deck's step from the same run.
 | command | what it does |
 |---|---|
 | `make layout` | draws the bank from layout/bank.tcl in Magic (build/layout/bank.gds) |
-| `make` | netlists the leaf cells with xschem, draws the bank, builds the Python environment, runs the osc, start-up, divider, model and loop benches at the typical corner side by side with `signoff sim`, each in its own folder (build/signoff/BENCH.tt), then prints their figures and rows; the loop bench's whole transistor deck sets its time (101 minutes of CPU at tt on run 22's machine, 45 in run 15) |
+| `make` | netlists the leaf cells with xschem, draws the bank, builds the Python environment, runs the osc, start-up, divider, model and loop benches at the typical corner side by side with `signoff sim`, each in its own folder (build/signoff/BENCH.tt), then prints their figures and rows; the loop bench's whole transistor deck sets its time (148 minutes of CPU at tt in run 23 with its five runs side by side, 101 in run 22 on the same machine) |
 | `make logic` | reads the control logic with Yosys (read_slang), then runs its cocotb bench and reset test in Icarus |
 | `make flow` | runs odilc_ctrl through the kit's OpenROAD flow (flow/flow.tcl, platform sky130hd, 75 MHz) into build/flow and prints its slack at the slow and fast corners with the 5 % derate, the derate, the route and antenna violations and the die area (flow/report.tcl); CI runs the same script as the flow bench |
 | `make standby` | standby and wake with the control logic's RTL in the loop (d_cosim) at tt, slow and fast side by side, then writes doc/standby.md from the runs, failed ones too; hours of CPU, so not in CI |
