@@ -75,6 +75,9 @@ same figures by block, with power, area, standby and margins.
 | 20 | `bash .ci/run` with CI=true and an empty HOME in a clean clone of commit 143f914 (the tail reference); its benches' figures and CPU were read from their folders as they ended, and its end, with the verdict and total CPU, was not recorded |
 | 21 | `signoff sim signoff/odilc.toml loop --corner tt` on the tree of commit 9233ff0, beside three other benches' runs, on the slower machine of run 22 |
 | 22 | `bash .ci/run` with CI=true and an empty HOME in a clean clone of commit e098b03: odilc SIGNOFF OPEN (only the three pending rows model_agreement, step_placed and settle_drift fail, the three faults are caught), the bank's configuration SIGNOFF PASS (its layout fault caught) |
+| 23 | `signoff sim signoff/odilc.toml loop --corner tt` on the tree of commit fcdcc4e with the loop bench's first form of the settled start (hold runs with vctrl lifted, the pump code from the oscillator alone's slope at its own lock voltage, the divider's latency paired with the latest edge before), beside other runs on the same machine |
+| 24 | `signoff sim signoff/odilc.toml loop --corner slow` on the tree of commit 38494ca with the loop bench of commit 4a47e12 less its divider latency by count (the pump code already taken where the whole deck locks) |
+| 25 | `bash .ci/run` with CI=true and an empty HOME in a clean clone of commit 4a47e12 |
 
 Runs are deterministic: run 22 gave every figure of runs 20 and 21 to the printed digit,
 and run 18 every figure of runs 15 and 16 that CI makes again, except the CPU times.
@@ -99,17 +102,18 @@ and run 18 every figure of runs 15 and 16 that CI makes again, except the CPU ti
 | ref_spur (dBc, worst of 8 seeds) | at most -42 | -76.2 | -74.7 | -78.3 | spur bench, extracted bank, run 22 |
 | quadrature (deg, worst of 10 seeds) | at most 3 | 2.574 | 2.860 | 1.604 | divider bench, schematic, run 22 |
 | duty_cycle (%, 10 seeds and 4 phases) | 48 to 52 | 49.21 to 49.81 | 50.64 to 51.40 | 48.49 to 48.91 | divider bench, schematic, run 22 |
-| lock_tt (ps) | at most 1.16 | 1.153 | | | whole transistor deck, extracted bank, run 22 |
-| lock_frequency (GHz) | 4.7995 to 4.8005 | 4.80009 | | | whole transistor deck, extracted bank, run 22 |
-| power (mW) | at most 36 | 29.15 | | | whole transistor deck, extracted bank (27.54), and the logic's gate netlist of kit cells in lock (1.61), run 22 |
-| wake_quiet (mV) | at most 3 | 0.669 | | | whole transistor deck, extracted bank, run 22 |
-| step_placed (ps from 30) | at most 3 | 6.36 | | | whole transistor deck, extracted bank, run 22: unmet, pending |
-| lock_settle (ps) | at most 1.16 | 0.552 | 0.265 | 0.088 | settling run, extracted bank, run 22 |
-| settle_drift (ps) | at most 1.16 | 1.90 (settling), 4.36 (whole) | 1.13 | 0.15 | loop bench, extracted bank, run 22: unmet at tt, pending |
-| settle_step_placed (ps from 30) | at most 3 | 0.40 | 1.40 | 1.20 | settling run, extracted bank, run 22 |
+| lock_tt (ps) | at most 1.16 | 0.300 | | | whole transistor deck from a settled start, extracted bank, run 23 |
+| lock_frequency (GHz) | 4.7995 to 4.8005 | 4.79998 | | | whole transistor deck, extracted bank, run 23 |
+| power (mW) | at most 36 | 29.18 | | | whole transistor deck, extracted bank (27.58), and the logic's gate netlist of kit cells in lock (1.61), run 23 |
+| wake_quiet (mV) | at most 3 | 0.515 | | | whole transistor deck, extracted bank, run 23 |
+| start_settled_c1 (mV), start_settled_tank (kHz) | at most 0.2, at most 20 | 0.084, 2.8 | | | whole transistor deck, the 20 ns before its step, run 23 |
+| step_placed (ps from 30) | at most 3 | 1.31 | | | whole transistor deck, extracted bank, run 23 |
+| lock_settle (ps) | at most 1.16 | 0.381 | 0.377 | 0.088 | settling run, extracted bank, runs 23, 24 and 22 |
+| settle_drift (ps) | at most 1.16 | 1.48 (settling), 1.06 (whole) | 1.31 | 0.15 | loop bench, extracted bank, runs 23, 24 and 22: unmet at tt and slow, pending |
+| settle_step_placed (ps from 30) | at most 3 | 0.42 | 1.34 | 1.20 | settling run, extracted bank, runs 23, 24 and 22 |
 | lock_count | 32 | 32 on every edge | 32 | 32 | whole deck's probe, extracted bank, run 22 |
 | lock_sign | 1 | 1 | 1 | 1 | whole deck's probe, extracted bank, run 22 |
-| model_agreement (%) | at most 20 | 94.5 (whole), 16.8 (settling) | 20.5 | 14.5 | loop bench against the model, extracted bank, run 22: unmet at tt and slow, pending |
+| model_agreement (%, +30 ps, -30 ps and 1 MHz steps) | at most 20 | 18.6 (whole); 21.3, 18.4, 22.2 (settling) | 23.8, 26.6, 30.3 | 14.5 (+30 ps only) | loop bench against the model, extracted bank, runs 23, 24 and 22: unmet at tt and slow, pending |
 | logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0 failures, 31 cases, 0 unknown | | | logic bench, RTL in Icarus around the plant model, run 22 |
 | slack_slow_setup, slack_slow_hold (ns) | at least 0 | 0.367, 0.589 | | | routed logic at the slow Liberty corner (ss, 1.60 V, 100 °C) with the 5 % derate, flow bench, run 22 |
 | slack_fast_setup, slack_fast_hold (ns) | at least 0 | 6.348, 0.143 | | | routed logic at the fast Liberty corner (ff, 1.95 V, -40 °C) with the 5 % derate, flow bench, run 22 |
@@ -135,29 +139,42 @@ most for the loop, the same as in run 15:
 | release window (ps, feedback less reference) | -383.9 to -19.4 | -107.7 to +256.9 | -574.8 to -210.2 | release, schematic, run 22 |
 | precharge error on C1 (mV) | -0.96 | +0.57 | -1.38 | precharge, schematic, run 22 |
 
-In run 22 the whole deck at tt started from band 7 at its pump-off lock voltage (0.7995 V),
-gain -198.1 MHz/V, pump code 3. Its probe put the static error at -2.92 ps, and the step's
-first comparison read +27.07 ps, 29.99 ps from it, as placed. The error then fell far more
-slowly than the model's (doc/plots/lock_transient.png), with no undershoot, and was still
-falling when the run ended: the final mean was +3.43 ps, so the step measured from it is
-23.64 ps (step_placed misses by 6.36 ps), and the spread over the last ten cycles is
-1.153 ps. The same probe is the lock_count and lock_sign run at every corner: ten reference
-cycles of the whole deck from the lock voltage, 32 tank cycles on every feedback edge, and
-each comparison within 30 ps of the static error moving vctrl the correcting way.
+In run 23 the whole deck at tt started settled. Its long runs hold the divider eight
+reference cycles longer than before, with the pump on, and three hold runs (the long run up
+to its first comparison) found the preset: C1 at 0.78925 V and vctrl 13.17 mV above it, the
+charge that the varactor gates take as the tank's swing grows. Over the 20 ns before the
+first comparison C1 sat 0.08 mV above vctrl's mean and the tank 2.8 kHz above 4.8 GHz
+(start_settled_c1 and start_settled_tank). The step was placed 30 ps off the settling run's
+static error (-1.19 ps), the whole deck's own probe running beside it (-1.58 ps). The run
+ended in lock at 789.19 mV with a final mean of -2.52 ps, so the step measured from it is
+31.31 ps (step_placed 1.31 ps, 6.36 ps in run 22), the spread over the last ten cycles is
+0.30 ps (1.153 ps) and settle_drift 1.06 ps (4.36 ps). The model, started from the run's
+measured C1 and vctrl against its own lock voltage, follows it within 18.6 % (94.5 %). The
+same probe is the lock_count and lock_sign run at every corner: ten reference cycles of the
+whole deck from the settled start, 32 tank cycles on every feedback edge, and each comparison
+within 30 ps of the static error moving vctrl the correcting way.
 
-The settling run holds vctrl at the whole deck's lock voltage. At tt and slow the error
-undershoots its lock point after the step and creeps back, so settle_drift misses at tt and
-the model comparison at tt and slow (20.5 %, against 20). The pump's trim loop is one cause: its replica capacitor, tied to
-ground, makes pbias swing whenever vctrl moves, and the source units follow pbias for about
-30 reference cycles (design note loop-detector-gain). Tying that capacitor to out instead
-(run 14) met both rows at slow, but at tt the settling run undershot further and
-settle_step_placed, met as drawn, missed by 0.46 ps, so the pump stays as drawn.
+The settling runs hold vctrl at the whole deck's lock voltage, with a behavioural oscillator
+and divider. model_agreement is now judged on three of them at every corner: a +30 ps and a
+-30 ps phase step, and a 1 MHz frequency step from phase lock, the last against the model's
+largest error. Run 23 gave 21.3, 18.4 and 22.2 % at tt and run 24 23.8, 26.6 and 30.3 % at
+slow, so the row stays pending, and the settling run's settle_drift reads 1.48 ps at tt and
+1.31 ps at slow. The pump's trim loop is one cause: its replica capacitor, tied to ground,
+makes pbias swing whenever vctrl moves, and the source units follow pbias for about 30
+reference cycles (design note loop-detector-gain). Tying that capacitor to out instead (run
+14) met both rows at slow, but at tt the settling run undershot further and
+settle_step_placed, met as drawn, missed by 0.46 ps, so the pump stays as drawn. Runs 23 and
+24 took the divider's latency as each edge paired with the latest edge before it (0.18 ns at
+tt); the loop bench now pairs edges by count (0.80 ns at tt), which moves the settling deck's
+behavioural divider and the model's delay (design note loop-start-state).
 
-Relock at slow is computed from the release window at slow (+256.9 ps worst in the release
-bench, 20 ps steps in the model bench's own run), the precharge error (0.57 mV) and the
-wake time, which is the logic's wait of 20 logic cycles (267 ns): 1.967 us, under 2 us,
-counted from osc_en rather than from the wake request (signoff/pending, relock_inputs). The
-transistor standby run with the logic acting (run 17, doc/standby.md) read 1.826, 2.339 and
+Relock is counted from the wake request. The model bench runs the control logic's RTL in
+Icarus for the cycles from the pin to the DAC's release and the divider's (the WAKE register
+now resets to 12 cycles, matched to the pump's 151 ns wake at slow), then adds a reference
+period, the refbuf's release latency and the first feedback period from its own decks, with
+the release window, the precharge error of the worst of five comparator draws and a loop
+delay from its own divider and detector decks (design note model-relock-inputs). The
+transistor standby run with the logic acting (run 17, doc/standby.md, with the old 20-cycle wake wait) read 1.826, 2.339 and
 1.206 us at tt, slow and fast, but its wake began about 160 mV below the parked voltage,
 because its deck did not start the DAC's own output filter at the parked code (design note
 standby-wake-start), so it does not check the model's figure yet. The same runs found the

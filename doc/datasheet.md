@@ -17,6 +17,8 @@ in the README's results section; the ones named here are:
 | 14 | `signoff sim signoff/odilc.toml` of the loop and model benches at tt, slow and fast with the pump's replica capacitor taken to out, an attempt that was not kept (design note loop-detector-gain) |
 | 17 | `make standby` on the tree of commit 2448602 |
 | 22 | CI of commit e098b03 (`bash .ci/run` in a clean clone, empty HOME), which made every figure of the oscillator, start-up, bias, loop, model, divider, spur, block, logic and flow benches below and the plots; odilc SIGNOFF OPEN (only model_agreement, step_placed and settle_drift fail, all on the pending list), the bank SIGNOFF PASS |
+| 23 | the loop bench at tt on the first form of the settled start (README, runs) |
+| 24 | the loop bench at slow on the wake wait of 12 cycles and the settled start (README, runs) |
 
 The corners are tt (tt, 1.8 V, 27 °C), slow (ss, 1.71 V,
 125 °C, resistors and capacitors high) and fast (ff, 1.89 V, -40 °C, resistors and
@@ -79,7 +81,7 @@ and the register block are:
 | 9, 10 | LOCK_LOW, LOCK_HIGH | accepted lock positions, eighths | 150, 325 |
 | 11 | WINDOW | DAC codes of the lock window check | 0x2c11 |
 | 12 | SPAN | eighths of a DAC code per band step | 80 |
-| 13 | WAKE | logic cycles from osc_en to the DAC's release on wake | 20 |
+| 13 | WAKE | logic cycles from osc_en to the DAC's release on wake | 12 |
 
 The bit fields and the sequencer's states are described in the control logic's own
 document (odilc_ctrl, Registers and States).
@@ -110,7 +112,7 @@ Bias, DAC, comparator and logic stay on, and so do the CML-to-CMOS buffers, whic
 have no enable and draw most of the standby power (Standby and wake).
 
 **Wake.** Releasing standby turns the oscillator and the pump on, waits WAKE logic cycles
-(267 ns by default, which covers the pump's wake), releases the DAC and the dividers, and
+(12 cycles by default, 160 ns at 4.80 GHz, which covers the pump's wake of at most 155 ns), releases the DAC and the dividers, and
 returns to lock detection. Band, pump and precharge codes are kept, so neither calibration
 runs.
 
@@ -155,19 +157,23 @@ at tt (model bench, run 22). The tail reference adds 25.9 uA to the bias cell's 
 | temp_drift (mV of vctrl margin over -40 to 125 °C) | at least 25 | 202 | 114 | 209 | model, extracted, run 22, parked at DAC code 32 |
 | jitter (ps rms, worst of the three frequencies) | at most 1.5 | 0.880 | 0.930 | 1.039 | model, extracted, run 22: an estimate from device noise |
 | ref_spur (dBc, worst of 8 seeds) | at most -42 | -76.2 | -74.7 | -78.3 | spur bench, extracted, run 22 |
-| lock_tt: spread of the phase error in lock (ps) | at most 1.16 | 1.153 | | | whole transistor deck, extracted, run 22 |
-| lock_frequency (GHz) | 4.7995 to 4.8005 | 4.80009 | | | whole transistor deck, extracted, run 22 |
+| lock_tt: spread of the phase error in lock (ps) | at most 1.16 | 0.300 | | | whole transistor deck from a settled start, extracted, run 23 |
+| lock_frequency (GHz) | 4.7995 to 4.8005 | 4.79998 | | | whole transistor deck, extracted, run 23 |
 | lock_settle: spread in lock after the step (ps) | at most 1.16 | 0.552 | 0.265 | 0.088 | settling run, extracted, run 22 |
 | lock_count (tank cycles a feedback cycle) | 32 | 32 | 32 | 32 | transistor probe, extracted, run 22 |
 | lock_sign (correction of the right sign) | 1 | 1 | 1 | 1 | transistor probe, extracted, run 22 |
-| model_agreement (% on a 30 ps phase step) | at most 20 | 94.5 whole deck, 16.8 settling run | 20.5 | 14.5 | loop bench against the model, extracted, run 22: **unmet** at tt and slow |
+| model_agreement (% on +30 ps, -30 ps and 1 MHz steps) | at most 20 | 18.6 whole deck; 21.3, 18.4 and 22.2 settling runs | 23.8, 26.6 and 30.3 | 14.5 (+30 ps only) | loop bench against the model, extracted, runs 23 (tt), 24 (slow) and 22 (fast): **unmet** at tt and slow |
 | power (mW) | at most 36 | 29.15 | | | whole transistor deck, extracted, and the logic's gate netlist of kit cells, run 22 (below) |
 
-The project's own rows on the same run: settle_drift (at most 1.16 ps) reads 1.90 ps
-(settling run) and 4.36 ps (whole deck) at tt, 1.13 ps at slow and 0.15 ps at fast, so it is
-unmet at tt, and step_placed (the achieved step within 3 ps of 30 ps) misses by 6.36 ps in
-the whole deck at tt. settle_step_placed reads 0.40, 1.40 and 1.20 ps, and wake_quiet
-0.669 mV at tt (at most 3).
+The project's own rows: the whole deck now starts settled (C1 0.08 mV from vctrl's mean and
+the tank 2.8 kHz from 4.8 GHz over the 20 ns before its step, rows start_settled_c1 and
+start_settled_tank), and in run 23 step_placed (the achieved step within 3 ps of 30 ps) reads
+1.31 ps and the whole deck's settle_drift 1.06 ps (at most 1.16 ps), both met. The settling
+runs' settle_drift reads 1.48 ps at tt (run 23), 1.31 ps at slow (run 24) and 0.15 ps at fast
+(run 22), so it is unmet at tt and slow. settle_step_placed reads 0.42, 1.34 and 1.20 ps and
+wake_quiet 0.515 mV at tt (at most 3). Runs 23 and 24 took the divider's latency as each edge
+paired with the latest edge before it; the loop bench now pairs edges by count, which moves
+the settling runs and the model's delay.
 
 temp_drift is the least distance, over the three frequencies and both directions, from the
 lock voltage at one temperature end, with the band found at the other, to the nearer edge of
@@ -297,8 +303,7 @@ within 5 % of their limit at some corner, from the runs above:
 | cover_high | slow | 5.041 GHz | at least 4.90 | 2.9 % | As cover_low: the two ends are balanced against each other. |
 | relock | slow | 1.967 us | at most 2.0 | 1.7 % | Relock is the logic's wake wait (20 cycles, 267 ns, which covers the pump's wake), the release error at slow and the loop's settling from the precharge error, whose tail is set by R1 and C1. It is counted from osc_en; counted from the wake request it would read about 2.03 us, so the row is on the pending list (relock_inputs) until a faster wake is designed. |
 | quadrature | slow | 2.860 deg | at most 3 | 4.7 % | The figure is the worst of ten fixed-seed mismatch samples, and the tail reference's devices changed every sample's draw: the same circuit gave 2.016 deg before, and 1.829 and 1.885 deg with a second seed on the trees before and after (design note divider-quadrature-margin). The worst of ten lies between about 1.8 and 2.9 deg depending on the draw. A lasting cut needs more gate area in the buffers' first inverters and the divider's clock devices, which costs buffer power and tank load; it has not been made. |
-| lock_tt | tt | 1.153 ps | at most 1.16 | 0.6 % | The whole deck does not start in lock and its error is still falling when the run ends, so the spread over its last ten cycles carries the end of the lock transient (signoff/pending, static_phase_error). The deck's start is being reworked so that it starts settled; the figure is to be read again then. |
-| phase_margin | fast | 57.5 deg | at least 55 | 4.6 % | The loop's zero 1/(R1 C1) sits highest at fast, where res_high_po and the MIM are both low (R1 C1 is 26 % below tt), while the crossover stays near 1.8 MHz, because Icp x R1 follows a resistor ratio. A larger C1 would lower the zero at every corner (about 1.5 degrees for 10 % more C1, by the loop's equations, not run) at the cost of MIM area. It has not been made, and the loop delay in the model is still an allowance of 4.3 ns rather than a measured figure, which moves this margin too. |
+| phase_margin | fast | 57.5 deg | at least 55 | 4.6 % | The loop's zero 1/(R1 C1) sits highest at fast, where res_high_po and the MIM are both low (R1 C1 is 26 % below tt), while the crossover stays near 1.8 MHz, because Icp x R1 follows a resistor ratio. A larger C1 would lower the zero at every corner (about 1.5 degrees for 10 % more C1, by the loop's equations, not run) at the cost of MIM area. It has not been made. The model's loop delay is now measured by the model bench's own divider and detector decks (4.59 ns at tt and 4.96 ns at slow against the old 4.3 ns allowance), which lowers this margin by a few tenths of a degree. |
 | pfd_dn_skew | slow | 4.82 ps | at most 5 | 3.6 % | The ratios of the final inverters were chosen for the least skew over tt, slow and fast together with the pump's gates as load (design note pfd-drive-skew): the dn pair reads 2.66 and 2.53 ps at tt and fast, and the up pair 4.48, 4.44 and 4.21 ps. A ratio that lowers the slow corner's dn skew raises it elsewhere, and pushing the crossings away from half supply costs skew. |
 | lpf_r1 | slow | 14.50 kohm | 9 to 15 | 16 % of half the window, 3.4 % of the limit | R1 is res_high_po: 12.09 kohm at tt, 14.50 at slow (resistors high) and 10.09 at fast (low), so the kit's spread alone spans most of the window. Moving the nominal down by 4 % would even the two ends at about 7 %, and would move the loop's zero and bandwidth at every corner with it; it has not been made. |
 | dac_code32 | slow | 0.855 V | 0.84 to 0.96 | 25 % of half the window, 1.8 % of the limit | The R-2R DAC is ratiometric to its supply, and the slow corner's supply is 1.71 V: code 32 is half of it. |
@@ -315,18 +320,18 @@ These rows are not met; signoff/pending holds each with its reason, and CI print
 
 | row | where | best figure | what is known |
 |---|---|---|---|
-| model_agreement | tt, slow | 16.8 % (settling run, tt), 20.5 % (slow); 94.5 % in the whole deck at tt (loop bench against the model, extracted, run 22) | After a phase step the transistor loop settles more slowly than the linear model, and the whole deck does not start in lock. |
-| settle_drift | tt | 1.90 ps (settling run) and 4.36 ps (whole deck), extracted, run 22 | The same slow tail: the error is still moving when the runs end. Met at slow (1.13 ps) and fast (0.15 ps). |
-| step_placed | tt | 6.36 ps, whole deck, extracted, run 22 (4.05 ps with the attempt of run 14) | The same slow tail, in the whole deck. |
+| model_agreement | tt, slow | 18.6 % (whole deck, tt, met); settling runs 21.3, 18.4 and 22.2 % at tt (run 23) and 23.8, 26.6 and 30.3 % at slow (run 24), on +30 ps, -30 ps and 1 MHz steps | The whole deck, started settled, follows the model; the settling runs, with a behavioural oscillator and divider, settle more slowly than the model after a step, most at slow. |
+| settle_drift | tt, slow | 1.48 ps (settling run, tt, run 23), 1.31 ps (slow, run 24); the whole deck reads 1.06 ps, met | The same slow tail. The linear model of the tt loop itself reads 1.76 ps by this measure 102 comparisons after a 30 ps step, so the row asks for runs that end well past the loop's own tail. Met at fast (0.15 ps, run 22). |
 
-Three attempts at the slow tail are recorded: the detector's matched input inverters (run
-8), a settling run with the pump's trim held still, and the pump's replica capacitor taken
+Four attempts at the slow tail are recorded: the detector's matched input inverters (run
+8), a settling run with the pump's trim held still, the pump's replica capacitor taken
 to out (run 14), which met model_agreement and settle_drift at slow but made
-settle_step_placed miss at tt (design note loop-detector-gain). Its cause is not found, so
-these rows are not shown out of reach.
+settle_step_placed miss at tt (design note loop-detector-gain), and the whole deck started
+settled (run 23, design note loop-start-state), which met step_placed and brought the whole
+deck within the model's 20 %. The settling runs' tail is not explained, so these rows are
+not shown out of reach.
 
 The project's own open items are listed there too: the whole deck's static error against
-its probe, the model's relock inputs (the worst precharge sample rather than the nominal,
-and relock counted from osc_en rather than the wake request), the standby run and the
+its probe, the standby run and the
 buffers' standby power, misses at the crossing corners (ss at -40 °C and ff at 125 °C), the
 flow's CPU and CI's CPU.
