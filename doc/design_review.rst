@@ -403,3 +403,55 @@ is repaired, and the run named in the last column shows it (runs as numbered in 
        loop bench's whole deck and the flow still set most of the total (design note
        ci-cpu; signoff/pending ci_cpu).
      - CI's printed total, run 22
+
+The same review read the transistor loop against its model and the relock count, and found
+four faults there. The first two are repaired; the settling runs' tail stays open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - B-6
+     - The whole deck did not start in lock: C1 started at the pump-off preset while
+       vctrl's mean sat about 9 mV below it from the first cycle, and the step came at
+       22 ns with the tank still settling, so C1's walk to the lock voltage was read as
+       the loop's response (model_agreement 94.5 %, step_placed 6.36 ps).
+     - hides a fault
+     - The long runs hold the divider eight reference cycles longer, hold runs find the
+       preset with vctrl lifted by the charge the tank's start takes, the run checks C1
+       and the tank over the 20 ns before its step, and the model starts from the run's
+       measured state (design note loop-start-state).
+     - rows start_settled_c1 and start_settled_tank; tests/test_hold_search.py; run 23:
+       18.6 %, step_placed 1.31 ps, lock_tt 0.30 ps
+   * - B-7
+     - The model's loop delay (4.3 ns), C2 error (VDD/128) and fallbacks for a missing
+       deck were fixed values, and the divider latency was read modulo an I period
+       (0.18 ns against 0.80 ns).
+     - erodes a margin
+     - Every input comes from a deck that the model bench runs at the corner, a missing
+       deck fails, and divider edges are paired by count (design note
+       model-relock-inputs).
+     - tests/test_blocks.py, tests/test_model_bench.py, tests/test_lockrun.py; run 25
+   * - B-8
+     - Relock was counted from osc_en; counted from the wake request it read about
+       2.05 us at slow against 2.0 us.
+     - blocks the specification
+     - Relock is counted from the wake request with the logic's cycles from an Icarus
+       run, and the wake wait resets to 12 cycles, matched to the pump's 151 ns wake at
+       slow, with cp_wake tightened to 155 ns and rows at two crossings (design note
+       logic-wake-wait).
+     - model bench relock at slow and cp bench rows cp_wake, cp_wake_cold and
+       cp_wake_hot, run 25
+   * - B-9
+     - The settling runs, judged now on +30 ps, -30 ps and 1 MHz steps, disagree with the
+       model by 21 to 22 % at tt and 24 to 30 % at slow.
+     - erodes a margin
+     - Not repaired: the whole deck agrees once it starts settled, so the remaining gap
+       lies in the settling deck or the pump's trim loop (signoff/pending,
+       model_agreement and settle_drift).
+     - runs 23 and 24
