@@ -360,6 +360,8 @@ DIVIDER_STOP_S = 13e-9
 
 # tspc16 is released in state 5 and out rises on the step from 8 to 7, the 14th counted I edge
 FIRST_FEEDBACK_COUNT = 14
+# the first I edge after the release that can race the reset's release through the counter
+RELEASE_RACE_S = 0.1e-9
 DIVIDER_PROBES = ["v(in_p)", "v(in_n)", "v(ip)", "v(in)", "v(ck_i)", "v(rst_n)", "v(fb_pfd)",
                   "v(xcnt.q1)", "v(xcnt.q2)", "v(xcnt.q3)", "v(xcnt.q4)"]
 
@@ -430,15 +432,23 @@ def paired_divider_latency(time, tank, toggle, clock, release, feedback, stages)
     # I to feedback by count, and the same edge found back through the ripple
     q1 = both(stages[0], half)
     first = lockrun.latest_before(q1[q1 > released[0]][0], clock_edges)
-    i_to_feedback = lockrun.counted_delay(clock_edges, [first_feedback], first, FIRST_FEEDBACK_COUNT)
     rippled = lockrun.latest_before(first_feedback, edges(stages[3], "fall"))
     for stage in stages[2::-1]:
         rippled = lockrun.latest_before(rippled, edges(stage))
     rippled = lockrun.latest_before(rippled, clock_edges)
-    if abs(first_feedback - rippled - i_to_feedback) > 1e-12:
+
+    # An I edge just after the release can toggle q1 without being the counter's first: one
+    # 20 ps after it did so in the loop bench's hold run at tt, and the count then starts on
+    # the edge after it.
+    starts = [first]
+    if first - released[0] < RELEASE_RACE_S:
+        starts.append(float(clock_edges[clock_edges > first][0]))
+    counted = [lockrun.counted_delay(clock_edges, [first_feedback], start, FIRST_FEEDBACK_COUNT) for start in starts]
+    matches = [delay for delay in counted if abs(first_feedback - rippled - delay) <= 1e-12]
+    if not matches:
         raise ValueError(f"the counter's ripple gives {(first_feedback - rippled) * 1e12:.0f} ps from I to feedback, "
-                         f"the count {i_to_feedback * 1e12:.0f} ps: its preset is not the count this bench knows")
-    return tank_to_i, i_to_feedback
+                         f"the count {counted[0] * 1e12:.0f} ps: its preset is not the count this bench knows")
+    return tank_to_i, matches[0]
 
 
 def pfd_latency_run(text):
