@@ -177,10 +177,11 @@ def ripple_divider(stage=100e-12, out=200e-12, cml=30e-12, buffer=184e-12):
     toggle = square(toggle_rises, toggle_rises + period) - 0.9
     clock_rises = toggle_rises + buffer
     clock = square(clock_rises, clock_rises + period)
-    release = square([3.5e-9], [1.0])
+    # released 147 ps before an I edge, clear of the race that blocks.RELEASE_RACE_S allows for
+    release = square([3.4e-9], [1.0])
 
     # each counted I edge steps the count down; stage k follows stage k - 1 rising
-    counted = clock_rises[clock_rises > 3.5e-9 + 20e-12]
+    counted = clock_rises[clock_rises > 3.4e-9 + 20e-12]
     bits = [[(0.0, (5 >> k) & 1)] for k in range(4)]
     state = 5
     for edge in counted:
