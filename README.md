@@ -77,7 +77,7 @@ same figures by block, with power, area, standby and margins.
 | 22 | `bash .ci/run` with CI=true and an empty HOME in a clean clone of commit e098b03: odilc SIGNOFF OPEN (only the three pending rows model_agreement, step_placed and settle_drift fail, the three faults are caught), the bank's configuration SIGNOFF PASS (its layout fault caught) |
 | 23 | `signoff sim signoff/odilc.toml loop --corner tt` on the tree of commit fcdcc4e with the loop bench's first form of the settled start (hold runs with vctrl lifted, the pump code from the oscillator alone's slope at its own lock voltage, the divider's latency paired with the latest edge before), beside other runs on the same machine |
 | 24 | `signoff sim signoff/odilc.toml loop --corner slow` on the tree of commit 38494ca with the loop bench of commit 4a47e12 less its divider latency by count (the pump code already taken where the whole deck locks) |
-| 25 | `bash .ci/run` with CI=true and an empty HOME in a clean clone of commit 4a47e12 |
+| 25 | `bash .ci/run` with CI=true and an empty HOME in a clean clone of commit 0c725a4 |
 
 Runs are deterministic: run 22 gave every figure of runs 20 and 21 to the printed digit,
 and run 18 every figure of runs 15 and 16 that CI makes again, except the CPU times.

@@ -98,3 +98,10 @@ at tt where the paired figure is 804 ps (a 31 ns run of the whole deck at tt, ba
 The loop bench's hold runs take the paired figure for the model and the settling deck's
 behavioural divider, so the settling runs and the model comparisons of run 23 are to be read
 again.
+
+The first CI of this form (commit 4a47e12) stopped in the loop bench at tt: in the first hold
+run the counter's ripple gave 589 ps from the I clock to the feedback edge and the count
+1007 ps, one I period more. The release came 20 ps before an I edge, which toggled q1 but was
+not the counter's first counted edge. The pairing now takes the next I edge as the first when
+the one found lies within 0.1 ns of the release, and still fails when neither start agrees with
+the ripple. That CI was stopped there and started again on commit 0c725a4 (run 25).
