@@ -94,9 +94,9 @@ and run 18 every figure of runs 15 and 16 that CI makes again, except the CPU ti
 | bias_vco_temp (% of ib_vco at 27 °C, -40 to 125 °C) | within ±6 | +4.19 | +3.75 | +5.26 | bias bench, schematic, run 22 |
 | step_uniformity (%) | at most 10 | 1.72 | 1.72 | 1.72 | bank bench, extracted, run 22 |
 | bank.area_um2 (reported) | | 18,417 | | | bank configuration's lvs, run 22 |
-| bandwidth (MHz, at 4.70 / 4.80 / 4.90 GHz) | 2.1 to 3.9 | 2.94 / 3.00 / 2.92 | 2.90 / 2.90 / 2.84 | 2.90 / 2.95 / 2.89 | model bench, extracted bank, run 22 |
-| phase_margin (deg) | at least 55 | 59.0 | 59.1 | 57.5 | model bench, extracted bank, run 22 |
-| relock (us) | at most 2.0 at slow | 1.65 | 1.97 | 1.27 | model bench, extracted bank, run 22 |
+| bandwidth (MHz, at 4.70 / 4.80 / 4.90 GHz) | 2.1 to 3.9 | 2.95 / 3.01 / 2.93 | 2.93 / 2.92 / 2.86 | 2.90 / 2.96 / 2.89 | model bench, extracted bank, run 25 |
+| phase_margin (deg) | at least 55 | 58.8 | 58.7 | 57.5 | model bench, extracted bank, loop delay from its own decks, run 25 |
+| relock (us, from the wake request) | at most 2.0 at slow | 1.62 | 1.95 | 1.23 | model bench, extracted bank, run 25 |
 | temp_drift (mV) | at least 25 | 202 | 114 | 209 | model bench, extracted bank, parked at DAC code 32, run 22 |
 | jitter (ps rms, estimate from device noise, worst of the three bands) | at most 1.5 | 0.880 | 0.930 | 1.039 | model bench, extracted bank, run 22 |
 | ref_spur (dBc, worst of 8 seeds) | at most -42 | -76.2 | -74.7 | -78.3 | spur bench, extracted bank, run 22 |

@@ -16,6 +16,7 @@ in the README's results section; the ones named here are:
 |---|---|
 | 14 | `signoff sim signoff/odilc.toml` of the loop and model benches at tt, slow and fast with the pump's replica capacitor taken to out, an attempt that was not kept (design note loop-detector-gain) |
 | 17 | `make standby` on the tree of commit 2448602 |
+| 25 | CI of commit 0c725a4 (`bash .ci/run` in a clean clone, empty HOME), for the model bench's figures named here |
 | 22 | CI of commit e098b03 (`bash .ci/run` in a clean clone, empty HOME), which made every figure of the oscillator, start-up, bias, loop, model, divider, spur, block, logic and flow benches below and the plots; odilc SIGNOFF OPEN (only model_agreement, step_placed and settle_drift fail, all on the pending list), the bank SIGNOFF PASS |
 | 23 | the loop bench at tt on the first form of the settled start (README, runs) |
 | 24 | the loop bench at slow on the wake wait of 12 cycles and the settled start (README, runs) |
@@ -151,9 +152,9 @@ at tt (model bench, run 22). The tail reference adds 25.9 uA to the bias cell's 
 
 | row | limit | tt | slow | fast | source, run |
 |---|---|---|---|---|---|
-| bandwidth (MHz, at 4.70 / 4.80 / 4.90 GHz) | 2.1 to 3.9 | 2.94 / 3.00 / 2.92 | 2.90 / 2.90 / 2.84 | 2.90 / 2.95 / 2.89 | model, extracted, run 22 |
-| phase_margin (deg, worst of the three) | at least 55 | 59.0 | 59.1 | 57.5 | model, extracted, run 22 |
-| relock (us) | at most 2.0 at slow | 1.65 | 1.97 | 1.27 | model, extracted, run 22, counted from osc_en |
+| bandwidth (MHz, at 4.70 / 4.80 / 4.90 GHz) | 2.1 to 3.9 | 2.95 / 3.01 / 2.93 | 2.93 / 2.92 / 2.86 | 2.90 / 2.96 / 2.89 | model, extracted, run 25 |
+| phase_margin (deg, worst of the three) | at least 55 | 58.8 | 58.7 | 57.5 | model, extracted, run 25 |
+| relock (us) | at most 2.0 at slow | 1.62 | 1.95 | 1.23 | model, extracted, run 25, counted from the wake request |
 | temp_drift (mV of vctrl margin over -40 to 125 °C) | at least 25 | 202 | 114 | 209 | model, extracted, run 22, parked at DAC code 32 |
 | jitter (ps rms, worst of the three frequencies) | at most 1.5 | 0.880 | 0.930 | 1.039 | model, extracted, run 22: an estimate from device noise |
 | ref_spur (dBc, worst of 8 seeds) | at most -42 | -76.2 | -74.7 | -78.3 | spur bench, extracted, run 22 |
@@ -263,7 +264,7 @@ relock row and the block benches' figures.
 | search time (us, logic time) | 123.1 | 123.1 | 123.1 | standby run, logic time, run 17 |
 | wake request to the DAC's release and the divider's (ns) | 306, 326 | 307, 326 | 306, 326 | standby run, whole core, extracted, run 17 |
 | relock (us) | 1.826 | 2.339 | 1.206 | standby run, whole core, extracted, run 17: **from a disturbed start, below** |
-| relock (us) | 1.65 | 1.97 | 1.27 | model, extracted, run 22, counted from osc_en |
+| relock (us) | 1.62 | 1.95 | 1.23 | model, extracted, run 25, counted from the wake request |
 | standby power (mW) | 12.9 | 11.4 | 19.9 | standby run, whole core asleep, extracted, run 17 |
 | of which the CML-to-CMOS buffers (mW) | 11.7 | 10.3 | 18.3 | same |
 | of which bias, DAC and comparator, pump, oscillator, dig (mW) | 1.25 | 1.06 | 1.58 | same |
@@ -301,7 +302,7 @@ within 5 % of their limit at some corner, from the runs above:
 |---|---|---|---|---|---|
 | cover_low | fast | 4.577 GHz | at most 4.70 | 2.6 % | The bank's range is set by its switched capacitance against the fixed tank. Both ends are tight: the fixed MIM is sized so that the bands reach as far past 4.90 GHz at slow as below 4.70 GHz at fast. Widening the range means a larger switched share of the tank, which lowers its Q at the top codes and the linearity of the band map, and the extracted bank's parasitics already took 17 % of the unit step (design note bank-extracted-range). |
 | cover_high | slow | 5.041 GHz | at least 4.90 | 2.9 % | As cover_low: the two ends are balanced against each other. |
-| relock | slow | 1.967 us | at most 2.0 | 1.7 % | Relock is the logic's wake wait (20 cycles, 267 ns, which covers the pump's wake), the release error at slow and the loop's settling from the precharge error, whose tail is set by R1 and C1. It is counted from osc_en; counted from the wake request it would read about 2.03 us, so the row is on the pending list (relock_inputs) until a faster wake is designed. |
+| relock | slow | 1.947 us | at most 2.0 | 2.7 % | Relock is counted from the wake request: the logic's 12-cycle wake wait (matched to the pump's 151 ns wake at slow), the divider's release, the first comparison at 227 ns, then the loop's settling from the release error (259 ps) and the worst of five comparator draws on the precharge (1.29 mV), whose tail is set by R1 and C1. A wake wait matched to a faster pump wake (about 100 ns with small gate capacitors in the pump's source switches, tried in scratch decks, design note logic-wake-wait) would take about 53 ns more off; it would slow the pump's trim loop and has not been made. |
 | quadrature | slow | 2.860 deg | at most 3 | 4.7 % | The figure is the worst of ten fixed-seed mismatch samples, and the tail reference's devices changed every sample's draw: the same circuit gave 2.016 deg before, and 1.829 and 1.885 deg with a second seed on the trees before and after (design note divider-quadrature-margin). The worst of ten lies between about 1.8 and 2.9 deg depending on the draw. A lasting cut needs more gate area in the buffers' first inverters and the divider's clock devices, which costs buffer power and tank load; it has not been made. |
 | phase_margin | fast | 57.5 deg | at least 55 | 4.6 % | The loop's zero 1/(R1 C1) sits highest at fast, where res_high_po and the MIM are both low (R1 C1 is 26 % below tt), while the crossover stays near 1.8 MHz, because Icp x R1 follows a resistor ratio. A larger C1 would lower the zero at every corner (about 1.5 degrees for 10 % more C1, by the loop's equations, not run) at the cost of MIM area. It has not been made. The model's loop delay is now measured by the model bench's own divider and detector decks (4.59 ns at tt and 4.96 ns at slow against the old 4.3 ns allowance), which lowers this margin by a few tenths of a degree. |
 | pfd_dn_skew | slow | 4.82 ps | at most 5 | 3.6 % | The ratios of the final inverters were chosen for the least skew over tt, slow and fast together with the pump's gates as load (design note pfd-drive-skew): the dn pair reads 2.66 and 2.53 ps at tt and fast, and the up pair 4.48, 4.44 and 4.21 ps. A ratio that lowers the slow corner's dn skew raises it elsewhere, and pushing the crossings away from half supply costs skew. |
