@@ -98,7 +98,7 @@ and run 18 every figure of runs 15 and 16 that CI makes again, except the CPU ti
 | phase_margin (deg) | at least 55 | 58.8 | 58.7 | 57.5 | model bench, extracted bank, loop delay from its own decks, run 25 |
 | relock (us, from the wake request) | at most 2.0 at slow | 1.62 | 1.95 | 1.23 | model bench, extracted bank, run 25 |
 | temp_drift (mV) | at least 25 | 202 | 114 | 209 | model bench, extracted bank, parked at DAC code 32, run 22 |
-| jitter (ps rms, estimate from device noise, worst of the three bands) | at most 1.5 | 0.880 | 0.930 | 1.039 | model bench, extracted bank, run 22 |
+| jitter (ps rms, estimate from device noise, worst of the three bands) | at most 1.5 | 0.882 | 0.933 | 1.039 | model bench, extracted bank, run 25 |
 | ref_spur (dBc, worst of 8 seeds) | at most -42 | -76.2 | -74.7 | -78.3 | spur bench, extracted bank, run 22 |
 | quadrature (deg, worst of 10 seeds) | at most 3 | 2.574 | 2.860 | 1.604 | divider bench, schematic, run 22 |
 | duty_cycle (%, 10 seeds and 4 phases) | 48 to 52 | 49.21 to 49.81 | 50.64 to 51.40 | 48.49 to 48.91 | divider bench, schematic, run 22 |

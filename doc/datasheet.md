@@ -156,7 +156,7 @@ at tt (model bench, run 22). The tail reference adds 25.9 uA to the bias cell's 
 | phase_margin (deg, worst of the three) | at least 55 | 58.8 | 58.7 | 57.5 | model, extracted, run 25 |
 | relock (us) | at most 2.0 at slow | 1.62 | 1.95 | 1.23 | model, extracted, run 25, counted from the wake request |
 | temp_drift (mV of vctrl margin over -40 to 125 °C) | at least 25 | 202 | 114 | 209 | model, extracted, run 22, parked at DAC code 32 |
-| jitter (ps rms, worst of the three frequencies) | at most 1.5 | 0.880 | 0.930 | 1.039 | model, extracted, run 22: an estimate from device noise |
+| jitter (ps rms, worst of the three frequencies) | at most 1.5 | 0.882 | 0.933 | 1.039 | model, extracted, run 25: an estimate from device noise |
 | ref_spur (dBc, worst of 8 seeds) | at most -42 | -76.2 | -74.7 | -78.3 | spur bench, extracted, run 22 |
 | lock_tt: spread of the phase error in lock (ps) | at most 1.16 | 0.300 | | | whole transistor deck from a settled start, extracted, run 23 |
 | lock_frequency (GHz) | 4.7995 to 4.8005 | 4.79998 | | | whole transistor deck, extracted, run 23 |
