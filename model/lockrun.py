@@ -148,21 +148,27 @@ def achieved_step(errors, cycles=10):
     return float(errors[0] - np.mean(errors[-cycles:]))
 
 
-def step_agreement(errors, predicted, offset):
-    """Largest gap of the run from the model, in percent of the model's start error.
-
-    errors are the run's errors and predicted the model's, which has no static error,
-    so offset (the static error known before the run) is added to the model.
-    """
+def _gap(errors, predicted, offset):
+    """Largest distance of the run's errors from the model's, offset added to the model."""
     errors = _finite("errors", errors, 2)
     predicted = _finite("predicted", predicted, 2)
     if errors.shape != predicted.shape:
         raise ValueError("run and model must have the same number of edges")
     if not np.isfinite(offset):
         raise ValueError("offset must be finite")
+    return errors, predicted, float(np.max(np.abs(errors - offset - predicted)))
+
+
+def step_agreement(errors, predicted, offset):
+    """Largest gap of the run from the model, in percent of the model's start error.
+
+    errors are the run's errors and predicted the model's, which has no static error,
+    so offset (the static error known before the run) is added to the model.
+    """
+    errors, predicted, gap = _gap(errors, predicted, offset)
     if predicted[0] == 0 or errors[0] == offset:
         raise ValueError("a step of zero has no agreement")
-    return float(100 * np.max(np.abs(errors - offset - predicted)) / abs(predicted[0]))
+    return float(100 * gap / abs(predicted[0]))
 
 
 def peak_agreement(errors, predicted, offset):
@@ -171,16 +177,11 @@ def peak_agreement(errors, predicted, offset):
     For a start without a phase step (a frequency step from phase lock), where the model's
     start error is zero.
     """
-    errors = _finite("errors", errors, 2)
-    predicted = _finite("predicted", predicted, 2)
-    if errors.shape != predicted.shape:
-        raise ValueError("run and model must have the same number of edges")
-    if not np.isfinite(offset):
-        raise ValueError("offset must be finite")
+    _, predicted, gap = _gap(errors, predicted, offset)
     peak = np.max(np.abs(predicted))
     if peak == 0:
         raise ValueError("a model that never leaves lock has no agreement")
-    return float(100 * np.max(np.abs(errors - offset - predicted)) / peak)
+    return float(100 * gap / peak)
 
 
 def static_error(errors, jumps):
