@@ -53,6 +53,10 @@ T_HOLD_DROP = T_RESET_DROP + HOLD_CYCLES * T_REF
 T_RUN = 0.7e-6 + HOLD_CYCLES * T_REF
 HOLD_RUNS = 3
 HOLD_TOLERANCE = 20e3
+# A preset off the last hold run moves the tank's phase at the first comparison by its time
+# times the relative frequency step. Beyond this the divider's release may land on another
+# tank edge, so one more hold run is made.
+RELEASE_DRIFT = 4e-12
 SETTLED_WINDOW = 20e-9
 SETTLED_C1_V = 0.2e-3
 
@@ -367,8 +371,18 @@ class Hold:
     shift_for = Start.shift_for
 
 
+def release_drift(hold, f_new):
+    """Move of the first comparison's error when the tank runs at f_new instead of the hold's frequency.
+
+    The release comes on a fixed reference edge while the tank's edges arrive earlier by its
+    elapsed time times the relative frequency step. Hold pairs of run 25 at tt and slow moved
+    by 2.4 and -7.9 ps against 2.8 and -9.0 ps from this, the early start-up running slower.
+    """
+    return -hold.first_edge * (f_new - hold.f_free) / F_LOCK
+
+
 class Preset:
-    """Preset between hold runs: the secant's voltage, its release error interpolated."""
+    """Preset after the last hold run: the secant's voltage, its release error moved by the tank's phase."""
 
     def __init__(self, holds, vctrl, slope):
         self.vctrl = vctrl
@@ -377,12 +391,9 @@ class Preset:
         self.t_release, self.t_enable, self.first_edge = near.t_release, near.t_enable, near.first_edge
         self.divider_latency = near.divider_latency
         self.f_free = near.f_free + slope * (vctrl - near.vctrl)
-        self.release_error = near.release_error
-        if len(holds) > 1 and holds[-2].vctrl != near.vctrl:
-            per_volt = (near.release_error - holds[-2].release_error) / (near.vctrl - holds[-2].vctrl)
-            self.release_error += per_volt * (vctrl - near.vctrl)
+        self.release_error = near.release_error + release_drift(near, self.f_free)
         print(f"preset: {vctrl:.5f} V, {self.f_free / 1e9:.6f} GHz and release error "
-              f"{self.release_error * 1e12:.1f} ps from the last two hold runs")
+              f"{self.release_error * 1e12:.1f} ps from the last hold run")
 
     shift_for = Start.shift_for
 
@@ -394,8 +405,9 @@ def hold_search(corner, centre, fit_points, c1, c2):
     take as the swing grows (C1 and vctrl below the preset before the first comparison).
     The later ones lift vctrl by that charge over C2, so that little of it comes off C1, and
     step the preset by the secant of the settled tank's frequency against vctrl's mean until
-    the tank is within HOLD_TOLERANCE of 4.8 GHz. When the runs are spent the secant's next
-    preset is taken, with the release error interpolated from the last two runs.
+    the tank is within HOLD_TOLERANCE of 4.8 GHz. The secant's next preset is taken without a
+    further run when it moves the first comparison by at most RELEASE_DRIFT, and when the runs
+    are spent, with the release error moved by the tank's phase (release_drift).
 
     The whole deck runs off the oscillator alone by a near constant frequency (the divider's
     load), so the first run's offset places the lock on the oscillator's own tuning curve, and
@@ -432,6 +444,11 @@ def hold_search(corner, centre, fit_points, c1, c2):
         if abs(hold.f_free - F_LOCK) <= HOLD_TOLERANCE:
             return hold, gain(points, kvco_guess)
         guess = round(hold.vctrl + float(np.clip((F_LOCK - hold.f_free) / slope, -LARGEST_STEP_V, LARGEST_STEP_V)), 6)
+        drift = release_drift(hold, hold.f_free + slope * (guess - hold.vctrl))
+        if abs(drift) <= RELEASE_DRIFT:
+            print(f"hold{k}: the preset moves the first comparison by {drift * 1e12:+.2f} ps, "
+                  f"within {RELEASE_DRIFT * 1e12:g} ps, so no further hold run")
+            break
     if not WINDOW_V[0] <= guess <= WINDOW_V[1]:
         raise RuntimeError(f"band {corner.band} needs vctrl near {guess:.3f} V for {F_LOCK / 1e9} GHz")
     return Preset(holds, guess, slope), gain(points, kvco_guess)
@@ -630,7 +647,7 @@ def main():
           f"whole deck's {fit.v_lock:.4f} V")
     r1c2 = r1 * c2_seen
 
-    # the runs: side by side at tt, one at a time elsewhere; a run that fails leaves the others' figures
+    # the runs side by side, one ngspice thread each; a run that fails leaves the others' figures
     figures, agreements, failures = [], [], []
     results = {}
 
@@ -654,13 +671,12 @@ def main():
             jobs["whole"] = lambda: whole_run(corner, start, pump_code, base["static"])
     jobs["probe"] = lambda: probe_run(corner, start, pump_code, r1c2, kvco)
     if corner.name == "tt":
-        with ThreadPoolExecutor(len(jobs)) as pool:
-            futures = {name: pool.submit(job) for name, job in jobs.items()}
-            for name, future in futures.items():
-                collect(name, future.result)
-    else:
-        for name, job in jobs.items():
-            collect(name, job)
+        # the control logic is not in the whole deck: its gate netlist runs in lock beside it
+        jobs["logic"] = lambda: logic_power_bench().logic_power(corner.folder / "logic", corner.header, corner.vdd)
+    with ThreadPoolExecutor(len(jobs)) as pool:
+        futures = {name: pool.submit(job) for name, job in jobs.items()}
+        for name, future in futures.items():
+            collect(name, future.result)
 
     # probe run: counts, correction and the deck's own static error
     if "probe" in results:
@@ -724,12 +740,13 @@ def main():
                     ("f_vco_ghz", run.frequency(t_start=t_window) / 1e9)]
         # The control logic is not in the whole deck: its power comes from the flow's gate
         # netlist simulated in lock at this corner (benches/logic_power.py), and joins the sum.
-        logic = logic_power_bench().logic_power(corner.folder / "logic", corner.header, corner.vdd)
-        print(f"logic: {logic['logic_power_mw']:.4f} mW from the synthesized netlist in lock "
-              f"({logic['logic_active_cells']} moving cells, {logic['logic_quiet_flops']} quiet flip-flops)")
-        powers["vlogic"] = logic["logic_power_mw"]
-        figures += [(f"power_{name[1:]}_mw", value) for name, value in powers.items()]
-        figures.append(("power_mw", sum(powers.values())))
+        if "logic" in results:
+            logic = results["logic"]
+            print(f"logic: {logic['logic_power_mw']:.4f} mW from the synthesized netlist in lock "
+                  f"({logic['logic_active_cells']} moving cells, {logic['logic_quiet_flops']} quiet flip-flops)")
+            powers["vlogic"] = logic["logic_power_mw"]
+            figures += [(f"power_{name[1:]}_mw", value) for name, value in powers.items()]
+            figures.append(("power_mw", sum(powers.values())))
         state = [sign * (before["c1"] - v_end), sign * (before["vctrl"] - v_end), errors[0] - static]
         agreement = compare("whole", whole_model, fb, errors, state, static, corner.folder / "phase_error.txt")
         figures.append(("whole_agreement_pct", agreement))

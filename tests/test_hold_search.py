@@ -93,3 +93,22 @@ def test_peak_agreement_takes_the_models_largest_error():
     assert lockrun.peak_agreement(errors, predicted, 2e-12) == pytest.approx(10.0)
     with pytest.raises(ValueError):
         lockrun.peak_agreement(errors, np.zeros(4), 0.0)
+
+
+def test_a_near_preset_takes_no_further_hold_and_moves_the_release_error(bench):
+    # the oscillator alone 5 % low in slope: the second hold misses by a few hundred kHz
+    corner = Corner(lambda v: 4.8e9 - 198e6 * (v - 0.7900), lambda v: -60e-12)
+    start, _ = bench.hold_search(corner, 0.8163, alone(4.8e9, 0.8163, -190e6), c1=30e-12, c2=1.9e-12)
+    near = corner.holds[-1]
+    miss = corner.line(near[0] - max(corner.draw - near[1], 0.0) * corner.share) - bench.F_LOCK
+    assert bench.HOLD_TOLERANCE < abs(miss) <= bench.RELEASE_DRIFT * bench.F_LOCK / 75e-9
+    assert len(corner.holds) == 2
+    assert start.vctrl == pytest.approx(0.7900, abs=2e-6)
+    # the tank's edges come later by 75 ns times the relative step
+    assert start.release_error == pytest.approx(-60e-12 + 75e-9 * miss / bench.F_LOCK, abs=2e-15)
+
+
+def test_a_far_preset_takes_a_further_hold(bench):
+    corner = Corner(lambda v: 4.8e9 - 198e6 * (v - 0.7900), lambda v: -60e-12)
+    bench.hold_search(corner, 0.8163, alone(4.8e9, 0.8163, -150e6), c1=30e-12, c2=1.9e-12)
+    assert len(corner.holds) == 3
