@@ -88,8 +88,9 @@ plots: venv layout
 	$(PYTHON_EXE) layout/plot.py build/layout/bank.gds doc/plots/bank_layout.png
 
 # every configuration in signoff/, the locked limits files aside. odilc's runs in front with
-# four jobs a core, so that the whole-deck run, which signoff queues behind the sampled
-# benches, starts early; the others run beside it and print when they end.
+# six jobs a core, so that the whole-deck run, which signoff queues behind 61 runs of the
+# sampled benches, starts once 13 of them have ended (about 265 MB a job, commands included);
+# the others run beside it and print when they end.
 OTHER_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 
 test: netlists layout venv pytest
@@ -102,7 +103,7 @@ test: netlists layout venv pytest
 	  signoff run -j $$(nproc) $$config > $$log 2>&1 & jobs="$$jobs $$!:$$config:$$log"; \
 	done; \
 	echo "--- signoff run $(CONFIG)"; \
-	signoff run -j $$(( 4 * $$(nproc) )) $(CONFIG) || status=1; \
+	signoff run -j $$(( 6 * $$(nproc) )) $(CONFIG) || status=1; \
 	for job in $$jobs; do \
 	  pid=$${job%%:*}; rest=$${job#*:}; \
 	  wait $$pid || status=1; \

@@ -485,10 +485,10 @@ def fit_points_slope(points):
 
 # the comparison model
 
-def model_for(kvco, icp, filter_rc, c2_seen, latency):
+def model_for(kvco, icp, filter_rc, c2_seen, latency, trim):
     r1, c1, _ = filter_rc
     return loop.Loop(icp=icp, kvco=abs(kvco), r1=r1, c1=c1, c2=c2_seen, n=N_DIV, f_ref=F_REF,
-                     delay=loop.loop_delay(F_REF, latency))
+                     delay=loop.loop_delay(F_REF, latency), **trim.loop_fields())
 
 
 def compare(label, model, edges, errors, start, offset, path, peak=False):
@@ -642,6 +642,9 @@ def main():
     print(f"vctrl load: varactor gates {fit.c_var * 1e12:.3f} pF, pump, DAC switch, comparator and wiring "
           f"{c_load * 1e12:.3f} pF, C2 as vctrl sees it {c2_seen * 1e12:.3f} pF")
     print(f"pump: {icp * 1e6:.1f} uA at code {pump_code} and {v_lock:.3f} V, {icp_source}")
+    # the pump's trim loop at the pump code and preset (cp_trim deck), beside the runs below
+    trim_side = ThreadPoolExecutor(1)
+    trim_future = trim_side.submit(blocks.pump_trim, corner.folder, pump_code, v_lock)
     print(f"behavioural oscillator: gain {fit.kvco / 1e6:.1f} MHz/V, cubic misfit {fit.misfit / 1e3:.1f} kHz, "
           f"divider latency {fit.latency * 1e12:.0f} ps, lock {alone.v_lock:.4f} V alone, moved to the "
           f"whole deck's {fit.v_lock:.4f} V")
@@ -678,6 +681,14 @@ def main():
         for name, future in futures.items():
             collect(name, future.result)
 
+    collect("trim", trim_future.result)
+    trim_side.shutdown()
+    trim = results.get("trim")
+    if trim is not None:
+        print(f"pump trim: {trim.gain * 1e12:.4f} and {trim.next * 1e12:.4f} fC/mV at the first two comparisons "
+              f"after a step of vctrl, poles {', '.join(f'{pole:.4f}' for pole in trim.poles())} a cycle, "
+              f"{trim.total() * 1e12:.3f} fC/mV in all, misfit {trim.misfit * 1e12:.4f} fC/mV (cp_trim deck)")
+
     # probe run: counts, correction and the deck's own static error
     if "probe" in results:
         probe = results["probe"]
@@ -687,9 +698,10 @@ def main():
     # settling runs: a step of +30 ps and of -30 ps off the static error, and 1 MHz from phase lock
     settle_icp, _ = blocks.pump_current(corner.folder, pump_code, fit.v_lock, corner.vdd, r1)
     settle_model = model_for(fit.kvco, settle_icp, (r1, c1, c2_filter), c2_filter + fit.c_var + c_load,
-                             fit.latency + results["settle_probe"]["pfd_latency"]) if "settle_probe" in results else None
+                             fit.latency + results["settle_probe"]["pfd_latency"],
+                             trim) if "settle_probe" in results and trim is not None else None
     for name in stimuli:
-        if name not in results:
+        if name not in results or settle_model is None:
             continue
         settle = results[name]
         fb, errors = settle["wave"].errors()
@@ -705,7 +717,7 @@ def main():
         agreements.append(agreement)
 
     # whole deck at tt
-    if "whole" in results:
+    if "whole" in results and trim is not None:
         whole = results["whole"]
         run = whole["wave"]
         fb, errors = run.errors()
@@ -716,7 +728,7 @@ def main():
         window = run.time >= t_window
         powers = {name: -corner.vdd * np.mean(run.data[f"i({name})"][window]) * 1e3 for name in SUPPLIES}
         pfd_delay = results["probe"]["pfd_latency"] if "probe" in results else pfd_latency(run)
-        whole_model = model_for(kvco, icp, (r1, c1, c2_filter), c2_seen, start.divider_latency + pfd_delay)
+        whole_model = model_for(kvco, icp, (r1, c1, c2_filter), c2_seen, start.divider_latency + pfd_delay, trim)
         drift, step = settle_figures("whole", errors, T_REF, whole_model)
 
         # start state against the run's own lock: vctrl's mean over the last ten cycles

@@ -423,8 +423,12 @@ def wake_timeline(cycles, refbuf, first_feedback, pump_wake, startup):
     return times, close
 
 
-def trimmed_loop(tuning, target, vdd, filter_rc, pump_at, c2_at, delay):
-    """Loop after the gain trim: the logic counts at DAC codes 8 apart around the lock voltage."""
+def trimmed_loop(tuning, target, vdd, filter_rc, pump_at, c2_at, delay, pump_trim_at):
+    """Loop after the gain trim: the logic counts at DAC codes 8 apart around the lock voltage.
+
+    The pump's own trim loop, which answers a move of vctrl, is another matter: pump_trim_at
+    gives its state at the pump code and lock voltage.
+    """
     lock_v = tuning.lock(target)
     half = trim_span(vdd)
     counts = round(abs(tuning(lock_v + half) - tuning(lock_v - half)) / COUNT_HZ)
@@ -434,7 +438,8 @@ def trimmed_loop(tuning, target, vdd, filter_rc, pump_at, c2_at, delay):
     code = loop.pump_code(kvco_seen, unit=UNIT_A)
     r1, c1, _ = filter_rc
     system = loop.Loop(icp=pump_at(code, lock_v), kvco=abs(tuning.slope(lock_v)), r1=r1, c1=c1,
-                       c2=c2_at(code, lock_v), n=32, f_ref=F_REF, delay=delay)
+                       c2=c2_at(code, lock_v), n=32, f_ref=F_REF, delay=delay,
+                       **pump_trim_at(code, lock_v).loop_fields())
     return system, lock_v, code
 
 
@@ -541,6 +546,13 @@ def main():
     def pump_at(code, volts):
         return blocks.pump_current(run_dir, code, volts)[0]
 
+    def pump_trim_at(code, volts):
+        trim = blocks.pump_trim(run_dir, code, volts)
+        print(f"  pump trim: {trim.gain * 1e12:.4f} and {trim.next * 1e12:.4f} fC/mV at the first two comparisons "
+              f"after a step of vctrl, poles {', '.join(f'{pole:.4f}' for pole in trim.poles())} a cycle, misfit "
+              f"{trim.misfit * 1e12:.4f} fC/mV (cp_trim deck)")
+        return trim
+
     def c2_seen(band, code, volts):
         gates = oscfit.run(run_dir / f"gates_{band}", setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST"),
                            band, [round(volts, 4)])[0]["c_var"]
@@ -558,7 +570,8 @@ def main():
     for target in TARGETS:
         code = band_code(park[temp], target)
         system, lock_v, pump = trimmed_loop(tunings[(temp, code)], target, vdd, filter_rc, pump_at,
-                                            lambda pump, volts, band=code: c2_seen(band, pump, volts), delay)
+                                            lambda pump, volts, band=code: c2_seen(band, pump, volts), delay,
+                                            pump_trim_at)
         bands.append((target, code, lock_v, pump, system))
         bandwidths.append(loop.bandwidth(system))
         margins.append(loop.phase_margin(system))

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model import lockrun, measure, ngspice
+from model import lockrun, measure, ngspice, trim
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -111,6 +111,12 @@ def pump_current(folder, code, vout, vdd=None, r1=None):
     """
     found = corner_deck("cp", folder, {"code": code, "vout": vout}, ("icp_ua",), edit=pump_operating_points)
     return one(found, "icp_ua", "cp") * 1e-6, "cp deck"
+
+
+def pump_trim(folder, code, vout):
+    """The trim loop's extra charge after a step of the pump's output, fitted: the cp_trim deck."""
+    found = corner_deck("cp_trim", folder, {"code": code, "vout": vout}, ("trim_q_fc", "trim_dv_mv"))
+    return trim.fit(np.array(found["trim_q_fc"]) * 1e-15, one(found, "trim_dv_mv", "cp_trim") * 1e-3)
 
 
 def pump_operating_points(text):

@@ -20,16 +20,25 @@ class Loop:
     n: float = 32
     f_ref: float = 150e6
     delay: float = 4.3e-9
+    # the pump's trim loop, as the charge that a step of vctrl adds to the comparisons after it
+    trim_gain: float = 0.0
+    trim_next: float = 0.0
+    trim_pole_sum: float = 0.0
+    trim_pole_product: float = 0.0
 
     def __post_init__(self):
         for field in fields(self):
             value = getattr(self, field.name)
             if not (isinstance(value, (int, float, np.floating, np.integer)) and np.isfinite(value)):
                 raise ValueError(f"{field.name} must be a finite number, not {value!r}")
+            if field.name.startswith("trim_"):
+                continue
             if value < 0 or (value == 0 and field.name != "delay"):
                 raise ValueError(f"{field.name} must be positive, not {value}")
         if self.delay < self.period / 2:
             raise ValueError("delay must hold at least the half period of PFD sampling")
+        if self.trimmed and np.any(np.abs(np.roots([1.0, -self.trim_pole_sum, self.trim_pole_product])) >= 1):
+            raise ValueError("the trim's poles must lie inside the unit circle")
 
     @property
     def period(self):
@@ -39,6 +48,10 @@ class Loop:
     def latency(self):
         """Divider, PFD and pump delay, the loop delay less the sampling half period."""
         return self.delay - self.period / 2
+
+    @property
+    def trimmed(self):
+        return self.trim_gain != 0 or self.trim_next != 0
 
     @property
     def zero(self):
@@ -63,11 +76,41 @@ def _frequencies(freq):
     return freq
 
 
-def impedance(loop, freq):
+def filter_impedance(loop, freq):
     """Filter impedance Z = (R1 + 1/sC1) || 1/sC2."""
     s = 2j * np.pi * _frequencies(freq)
     series = loop.r1 + 1.0 / (s * loop.c1)
     return series / (1.0 + s * loop.c2 * series)
+
+
+def trim_admittance(loop, freq):
+    """Current that the pump's trim loop adds to vctrl per volt of vctrl, Y = f_ref H(z) (1 - 1/z) exp(-s latency).
+
+    The trim's charge q[k] answers the steps d[k] of v(C2) from one reference edge to the
+    next (_trim_update), so with z = exp(sT) its transfer is
+    H(z) = (gain + (next - sum gain)/z) / (1 - sum/z + product/z^2), and a charge q at each
+    edge is a mean current f_ref q below the reference. The charge lands one latency after
+    the edge, as the pump's does. Below the trim's poles Y is s times H(1), the sum of its
+    charges per volt: a negative capacitance on vctrl.
+    """
+    freq = _frequencies(freq)
+    if not loop.trimmed:
+        return np.zeros_like(freq, dtype=complex)
+    s = 2j * np.pi * freq
+    back = np.exp(-s * loop.period)
+    h = ((loop.trim_gain + (loop.trim_next - loop.trim_pole_sum * loop.trim_gain) * back)
+         / (1.0 - loop.trim_pole_sum * back + loop.trim_pole_product * back**2))
+    return loop.f_ref * h * (1.0 - back) * np.exp(-s * loop.latency)
+
+
+def trim_factor(loop, freq):
+    """Z_seen / Z = 1 / (1 - Z Y): vctrl's impedance with the trim's current beside the filter."""
+    return 1.0 / (1.0 - filter_impedance(loop, freq) * trim_admittance(loop, freq))
+
+
+def impedance(loop, freq):
+    """Impedance at vctrl, the filter's with the pump's trim loop beside it (trim_factor)."""
+    return filter_impedance(loop, freq) * trim_factor(loop, freq)
 
 
 def open_loop(loop, freq):
@@ -97,10 +140,11 @@ def phase_margin(loop):
     """180 degrees plus the phase of G at crossover, in degrees.
 
     The phase is summed from its factors so that the delay never wraps:
-    -180 + atan(f/fz) - atan(f/fp) - 360 f Td.
+    -180 + atan(f/fz) - atan(f/fp) - 360 f Td, and the phase of the trim's factor, which
+    stays within a few degrees.
     """
     f = crossover(loop)
-    lead = np.arctan(f / loop.zero) - np.arctan(f / loop.pole)
+    lead = np.arctan(f / loop.zero) - np.arctan(f / loop.pole) + np.angle(trim_factor(loop, f))
     return float(np.degrees(lead) - 360.0 * f * loop.delay)
 
 
@@ -141,29 +185,63 @@ def pump_current(code, unit=14e-6):
 # sampling as half a reference period inside the loop delay.
 
 def _transition(loop):
-    """State [v(C1), v(C2), error] from just before one reference edge to just before the next."""
+    """State [v(C1), v(C2), error] from just before one reference edge to just before the next.
+
+    A trimmed loop carries three more states: v(C2) at the edge before and the trim's two.
+    """
     if loop.latency >= loop.period:
         raise ValueError("the sampled view needs a latency shorter than a reference period")
     a = 1.0 / (loop.r1 * loop.c1)
     b = 1.0 / (loop.r1 * loop.c2)
     g = loop.kvco / (loop.n * loop.f_ref)
-    flow = np.array([[-a, a, 0.0],
-                     [b, -b, 0.0],
-                     [0.0, -g, 0.0]])
+    size = 6 if loop.trimmed else 3
+    flow = np.zeros((size, size))
+    flow[:3, :3] = [[-a, a, 0.0],
+                    [b, -b, 0.0],
+                    [0.0, -g, 0.0]]
 
-    # charge Icp * error lands on C2 one latency after the edge
-    kick = np.zeros((3, 3))
+    # charge Icp * error, and the trim's charge, land on C2 one latency after the edge
+    kick = np.zeros((size, size))
     kick[1, 2] = loop.icp / loop.c2
+    if loop.trimmed:
+        kick[1, 4] = 1.0 / loop.c2
 
     before = expm(flow * loop.latency)
     after = expm(flow * (loop.period - loop.latency))
-    return after @ (before + kick)
+    if not loop.trimmed:
+        return after @ (before + kick)
+    return after @ (before + kick) @ _trim_update(loop)
+
+
+def _trim_update(loop):
+    """The trim's states at an edge, from the step of v(C2) since the edge before.
+
+    The trim's charge q[k] answers the steps d[k] of v(C2) as
+    q[k] = sum q[k-1] - product q[k-2] + gain d[k] + (next - sum gain) d[k-1],
+    so a single step d gives gain d, next d and then the recurrence. States 4 and 5 hold
+    q and the part of the next charge that is known already.
+    """
+    total, product = loop.trim_pole_sum, loop.trim_pole_product
+    first, second = loop.trim_gain, loop.trim_next - loop.trim_pole_sum * loop.trim_gain
+    update = np.eye(6)
+    update[3] = [0.0, 1.0, 0.0, 0.0, 0.0, 0.0]
+    update[4] = [0.0, first, 0.0, -first, total, 1.0]
+    update[5] = [0.0, second, 0.0, -second, -product, 0.0]
+    return update
+
+
+def _full_state(loop, start):
+    """A start of three states, with the trim at rest at the start's v(C2)."""
+    if not loop.trimmed:
+        return start
+    return np.concatenate([start, [start[1], 0.0, 0.0]])
 
 
 def _run(loop, state, cycles):
     if int(cycles) != cycles or cycles < 1:
         raise ValueError("cycles must be a positive integer")
     step = _transition(loop)
+    state = _full_state(loop, state)
     errors = np.empty(int(cycles))
     for k in range(int(cycles)):
         errors[k] = state[2]
@@ -200,6 +278,8 @@ def closed_loop_poles(loop):
     poles = np.linalg.eigvals(_transition(loop))
     if np.any(np.abs(poles) >= 1):
         raise ValueError("loop is unstable")
+    # the edge's copy of v(C2) in a trimmed loop has a pole at zero
+    poles = poles[np.abs(poles) > 0]
     tau = -loop.period / np.log(np.abs(poles))
     ring = np.abs(np.angle(poles)) / (2 * np.pi * loop.period)
     order = np.argsort(-tau)

@@ -225,7 +225,7 @@ its total CPU at the end.
 CI's time is set by the loop bench at tt, whose whole transistor deck runs 0.7 us at a
 5 ps step after its pre-runs and static-error probe, beside the settling run, and by the
 control logic's flow, which runs on one thread. signoff queues its jobs in the order of the
-limits file's rows, so `make test` gives signoff four jobs a core and the loop bench raises
+limits file's rows, so `make test` gives signoff six jobs a core and the loop bench raises
 its own priority at tt where it may (root, as in CI; design note ci-cpu).
 
 Run 22 took 6162 s of wall time and 565 minutes of CPU on a machine of eight processors

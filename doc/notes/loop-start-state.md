@@ -105,3 +105,41 @@ run the counter's ripple gave 589 ps from the I clock to the feedback edge and t
 not the counter's first counted edge. The pairing now takes the next I edge as the first when
 the one found lies within 0.1 ns of the release, and still fails when neither start agrees with
 the ripple. That CI was stopped there and started again on commit 0c725a4 (run 25).
+
+## The extra loop gain is the pump's trim loop
+
+The review saw the whole deck fall faster than the model in its first 100 ns, as if the loop
+gain were about 10 % higher. We read the charge of each comparison from the saved waves of run
+25 (the whole deck at tt and the nine settling runs), as C1 times the zero node's change plus C2
+as vctrl sees it times vctrl's change, from the middle of one reference period to the middle of
+the next (1 ns averages). Against the error of the comparison in between, that charge is not
+the cp deck's current times the error. After the +30 ps step at tt the ratio climbs from 212 to
+295 uA over the first seven comparisons against 166 uA from the cp deck, then falls through
+zero as the error nears its static value. The whole deck's probe, which starts settled and
+places single errors, reads 166.6 uA for its first comparison, so the pump's gain itself is right.
+
+The excess charge follows vctrl's move away from its own recent mean. We fitted it as
+g (v - m) with m a first-order lag of vctrl of tau reference periods, per run:
+
+| run | Icp, cp deck (uA) | free fit (uA) | excess rms (fC) | best tau (periods) | g (fC/mV) | rms after (fC) |
+|---|---|---|---|---|---|---|
+| whole deck, tt, +30 ps | 166.0 | 237.5 | 0.733 | 6 | 0.531 | 0.115 |
+| settling, tt, +30 ps | 166.0 | 236.5 | 0.688 | 6 | 0.564 | 0.151 |
+| settling, tt, -30 ps | 166.0 | 203.3 | 0.533 | 5 | 0.547 | 0.115 |
+| settling, tt, 1 MHz | 166.0 | 153.9 | 0.338 | 6 | 0.447 | 0.247 |
+| settling, slow, +30 ps | 131.3 | 204.4 | 0.806 | 10 | 0.454 | 0.069 |
+| settling, slow, -30 ps | 131.3 | 204.3 | 0.806 | 10 | 0.453 | 0.079 |
+| settling, slow, 1 MHz | 131.3 | 175.4 | 0.353 | 8 | 0.463 | 0.044 |
+| settling, fast, +30 ps | 192.2 | 224.1 | 0.435 | 3 | 0.725 | 0.107 |
+| settling, fast, -30 ps | 192.2 | 255.2 | 0.522 | 5 | 0.553 | 0.190 |
+| settling, fast, 1 MHz | 192.2 | 301.7 | 0.399 | 20 | 0.328 | 0.124 |
+
+A charge that follows vctrl itself (no lag) does not fit (0.550 fC left of 0.733 in the whole
+deck). The sign adds to the pump's charge while vctrl moves, so it is extra loop gain for the
+first few comparisons, and it then pulls the other way as the trim catches up, which is the
+slow ringing at slow (its lag of about ten periods is the longest). This is the trim loop that
+design note loop-detector-gain found holding pbias against the replica node. The same term is
+in the whole deck and in the settling runs, so the settled start does not remove it, and it is
+what the model lacks in all three stimuli. The fit was made by a short script over the saved
+waves that is not in the repository; the cp transfer deck that gives the trim state at every
+corner is the model's input (design note loop-trim-state).
