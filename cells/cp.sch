@@ -359,8 +359,8 @@ C {devices/lab_pin.sym} 20 2250 0 1 {name=l223 lab=vss}
 T {replica of the code switches} 60 2230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 2250 0 0 {name=CREP model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 2220 0 1 {name=l224 lab=rep}
-C {devices/lab_pin.sym} 400 2280 0 1 {name=l225 lab=vss}
-T {2.9 pF: dominant pole of the trim loop} 460 2230 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 400 2280 0 1 {name=l225 lab=repf}
+T {2.9 pF: dominant pole of the trim loop; its lower plate on the replica follower, so vctrl's moves need no replica current} 460 2230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 2250 0 0 {name=MTT L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 2220 0 1 {name=l226 lab=tt}
 C {devices/lab_pin.sym} 780 2250 0 0 {name=l227 lab=ibias}
@@ -439,3 +439,63 @@ C {devices/capa.sym} 2000 2800 0 0 {name=Cw6 m=1 value=20f footprint=1206 device
 C {devices/lab_pin.sym} 2000 2770 0 1 {name=l272 lab=ibias}
 C {devices/lab_pin.sym} 2000 2830 0 1 {name=l273 lab=vss}
 T {nfet gate line across the units} 2040 2790 0 0 0.2 0.2 {}
+
+T {replica follower: a copy of the dump buffer that drives only CREP, so rep rides on out and pbias need not charge it} -300 3350 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 3500 0 0 {name=MFT L=2 W=4 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 3470 0 1 {name=lf162 lab=ft}
+C {devices/lab_pin.sym} -20 3500 0 0 {name=lf163 lab=ibias}
+C {devices/lab_pin.sym} 20 3530 0 1 {name=lf164 lab=vss}
+C {devices/lab_pin.sym} 20 3500 0 1 {name=lf165 lab=vss}
+T {2 Iu tail} 60 3480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 400 3500 0 0 {name=MFN1 L=0.8 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 3470 0 1 {name=lf166 lab=f1}
+C {devices/lab_pin.sym} 380 3500 0 0 {name=lf167 lab=out}
+C {devices/lab_pin.sym} 420 3530 0 1 {name=lf168 lab=ft}
+C {devices/lab_pin.sym} 420 3500 0 1 {name=lf169 lab=vss}
+T {native: Vgs near 0 V, so one pair covers 0.45 to 1.25 V} 460 3480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 800 3500 0 0 {name=MFN2 L=0.8 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 3470 0 1 {name=lf170 lab=f2}
+C {devices/lab_pin.sym} 780 3500 0 0 {name=lf171 lab=repf}
+C {devices/lab_pin.sym} 820 3530 0 1 {name=lf172 lab=ft}
+C {devices/lab_pin.sym} 820 3500 0 1 {name=lf173 lab=vss}
+T {feedback input} 860 3480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 3500 0 0 {name=MFS1 L=1 W=16 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 3470 0 1 {name=lf174 lab=vdd}
+C {devices/lab_pin.sym} 1180 3500 0 0 {name=lf175 lab=pamp}
+C {devices/lab_pin.sym} 1220 3530 0 1 {name=lf176 lab=f1}
+C {devices/lab_pin.sym} 1220 3500 0 1 {name=lf177 lab=vdd}
+T {2 Iu load source} 1260 3480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 3500 0 0 {name=MFS2 L=1 W=16 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 3470 0 1 {name=lf178 lab=vdd}
+C {devices/lab_pin.sym} 1580 3500 0 0 {name=lf179 lab=pamp}
+C {devices/lab_pin.sym} 1620 3530 0 1 {name=lf180 lab=f2}
+C {devices/lab_pin.sym} 1620 3500 0 1 {name=lf181 lab=vdd}
+T {2 Iu load source} 1660 3480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 3650 0 0 {name=MFC1 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 3620 0 1 {name=lf182 lab=f1}
+C {devices/lab_pin.sym} -20 3650 0 0 {name=lf183 lab=vcas}
+C {devices/lab_pin.sym} 20 3680 0 1 {name=lf184 lab=fm}
+C {devices/lab_pin.sym} 20 3650 0 1 {name=lf185 lab=vdd}
+T {lvt cascode, Iu at balance} 60 3630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 3650 0 0 {name=MFC2 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 3620 0 1 {name=lf186 lab=f2}
+C {devices/lab_pin.sym} 380 3650 0 0 {name=lf187 lab=vcas}
+C {devices/lab_pin.sym} 420 3680 0 1 {name=lf188 lab=repf}
+C {devices/lab_pin.sym} 420 3650 0 1 {name=lf189 lab=vdd}
+T {lvt cascode, Iu at balance} 460 3630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 3650 0 0 {name=MFM1 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 3620 0 1 {name=lf190 lab=fm}
+C {devices/lab_pin.sym} 780 3650 0 0 {name=lf191 lab=fm}
+C {devices/lab_pin.sym} 820 3680 0 1 {name=lf192 lab=vss}
+C {devices/lab_pin.sym} 820 3650 0 1 {name=lf193 lab=vss}
+T {one unit: mirror of the folded branch} 860 3630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 3650 0 0 {name=MFM2 L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 3620 0 1 {name=lf194 lab=repf}
+C {devices/lab_pin.sym} 1180 3650 0 0 {name=lf195 lab=fm}
+C {devices/lab_pin.sym} 1220 3680 0 1 {name=lf196 lab=vss}
+C {devices/lab_pin.sym} 1220 3650 0 1 {name=lf197 lab=vss}
+T {one unit} 1260 3630 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1600 3350 0 0 {name=Cw7 m=1 value=10f footprint=1206 device="wire estimate"}
+C {devices/lab_pin.sym} 1600 3320 0 1 {name=lf268 lab=repf}
+C {devices/lab_pin.sym} 1600 3380 0 1 {name=lf269 lab=vss}
+T {follower route to CREP} 1640 3340 0 0 0.2 0.2 {}

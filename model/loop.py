@@ -25,6 +25,8 @@ class Loop:
     trim_next: float = 0.0
     trim_pole_sum: float = 0.0
     trim_pole_product: float = 0.0
+    # what each comparison keeps per volt of vctrl once the trim has settled
+    trim_level: float = 0.0
 
     def __post_init__(self):
         for field in fields(self):
@@ -51,7 +53,7 @@ class Loop:
 
     @property
     def trimmed(self):
-        return self.trim_gain != 0 or self.trim_next != 0
+        return self.trim_gain != 0 or self.trim_next != 0 or self.trim_level != 0
 
     @property
     def zero(self):
@@ -84,14 +86,15 @@ def filter_impedance(loop, freq):
 
 
 def trim_admittance(loop, freq):
-    """Current that the pump's trim loop adds to vctrl per volt of vctrl, Y = f_ref H(z) (1 - 1/z) exp(-s latency).
+    """Current that the pump's trim loop adds to vctrl per volt of vctrl, Y = f_ref (H(z) (1 - 1/z) + level) exp(-s latency).
 
     The trim's charge q[k] answers the steps d[k] of v(C2) from one reference edge to the
     next (_trim_update), so with z = exp(sT) its transfer is
     H(z) = (gain + (next - sum gain)/z) / (1 - sum/z + product/z^2), and a charge q at each
     edge is a mean current f_ref q below the reference. The charge lands one latency after
     the edge, as the pump's does. Below the trim's poles Y is s times H(1), the sum of its
-    charges per volt: a negative capacitance on vctrl.
+    charges per volt: a negative capacitance on vctrl. The settled level adds a charge in
+    proportion to v(C2) itself at every edge, a conductance of f_ref times the level.
     """
     freq = _frequencies(freq)
     if not loop.trimmed:
@@ -100,7 +103,7 @@ def trim_admittance(loop, freq):
     back = np.exp(-s * loop.period)
     h = ((loop.trim_gain + (loop.trim_next - loop.trim_pole_sum * loop.trim_gain) * back)
          / (1.0 - loop.trim_pole_sum * back + loop.trim_pole_product * back**2))
-    return loop.f_ref * h * (1.0 - back) * np.exp(-s * loop.latency)
+    return loop.f_ref * (h * (1.0 - back) + loop.trim_level) * np.exp(-s * loop.latency)
 
 
 def trim_factor(loop, freq):
@@ -205,6 +208,7 @@ def _transition(loop):
     kick[1, 2] = loop.icp / loop.c2
     if loop.trimmed:
         kick[1, 4] = 1.0 / loop.c2
+        kick[1, 1] += loop.trim_level / loop.c2
 
     before = expm(flow * loop.latency)
     after = expm(flow * (loop.period - loop.latency))

@@ -32,6 +32,27 @@ def test_fit_known_answer(known):
     assert found.misfit < 1e-6 * np.max(np.abs(known.response(30)))
 
 
+def test_fit_separates_the_settled_level():
+    # the pump as run with its replica follower at tt: a short reply, then the output's own slope
+    known = trim.Trim(gain=-1.6e-14, next=-1.0e-15, pole_sum=0.3, pole_product=0.02, level=-1.0e-15)
+    step = 3e-3
+    found = trim.fit(known.response(30) * step, step)
+    assert found.level == pytest.approx(known.level, rel=1e-5)
+    assert found.gain == pytest.approx(known.gain, rel=1e-5)
+    assert found.total() == pytest.approx(known.total(), rel=1e-4)
+
+
+def test_fit_takes_noise_under_the_floor():
+    # a reply ten times the floor, with noise of a fifth of the floor every fourth comparison
+    known = trim.Trim(gain=1e-13, next=2e-14, pole_sum=0.4, pole_product=0.04, level=-2e-15)
+    charges = known.response(30)
+    charges[::4] += 0.2 * trim.FLOOR
+    found = trim.fit(charges * 3e-3, 3e-3)
+    assert found.misfit <= trim.FLOOR
+    assert np.all(np.abs(found.poles()) < 1)
+    assert found.gain == pytest.approx(known.gain, rel=0.05)
+
+
 def test_fit_reads_a_falling_step_the_same():
     found = trim.fit(-TT.response(30) * 3e-3, -3e-3)
     assert found.gain == pytest.approx(TT.gain, rel=1e-6)
@@ -44,6 +65,8 @@ def test_fit_reads_a_falling_step_the_same():
     (TT.response(30) * 3e-3, 0.0),                    # no step
     (np.zeros(30), 3e-3),                             # no charge
     (1e-16 * 1.05 ** np.arange(30), 3e-3),            # grows
+    (TT.response(30)[::-1] * 3e-3, 3e-3),             # has not settled
+    (1e-13 * np.sin(np.arange(30) * 2.0), 3e-3),       # rings without decay
 ])
 def test_fit_refuses_garbled_responses(charges, step):
     with pytest.raises(ValueError):
@@ -68,20 +91,23 @@ def brute_force(system, start, cycles):
     flow = np.array([[-a, a, 0], [b, -b, 0], [0, -g, 0]])
     before, after = expm(flow * system.latency), expm(flow * (system.period - system.latency))
     shape = trim.response(system.trim_gain, system.trim_next, system.trim_pole_sum, system.trim_pole_product, cycles)
+    shape = shape + system.trim_level
     state, last, steps, errors = np.array(start, dtype=float), start[1], [], []
     for k in range(cycles):
         errors.append(state[2])
         steps.append(state[1] - last)
         last = state[1]
-        charge = sum(shape[j] * steps[k - j] for j in range(k + 1))
+        # a trim at rest at the start's v(C2) already keeps its settled level for it
+        charge = sum(shape[j] * steps[k - j] for j in range(k + 1)) + system.trim_level * start[1]
         state = before @ state
         state[1] += (system.icp * errors[-1] + charge) / system.c2
         state = after @ state
     return np.array(errors)
 
 
-def test_trimmed_loop_matches_the_sum_over_earlier_steps():
-    system = loop.Loop(**TT.loop_fields())
+@pytest.mark.parametrize("known", [TT, trim.Trim(gain=-1.7e-14, next=-1e-15, pole_sum=0.2, pole_product=0.01, level=-1e-15)])
+def test_trimmed_loop_matches_the_sum_over_earlier_steps(known):
+    system = loop.Loop(**known.loop_fields())
     assert system.trimmed
     for start in ([0.0, 0.0, -30e-12], [5e-3, 5e-3, 0.0], [2e-3, -1e-3, 1e-11]):
         assert loop.response(system, start, 150) == pytest.approx(brute_force(system, start, 150), abs=1e-18)
