@@ -710,8 +710,12 @@ def main():
             figures += [("settle_residual_ps", lockrun.residual(errors) * 1e12), ("settle_drift_ps", drift * 1e12),
                         ("settle_step_ps", step * 1e12), ("settle_step_miss_ps", step_miss_ps(step)),
                         ("settle_vctrl_end_v", settle["wave"].vctrl(settle["wave"].time[-1]))]
+        # The model starts from the run's state at its first comparison, as for the whole deck:
+        # C1 and vctrl as preset (the detector is held until then) and the error as measured,
+        # since the tank of the frequency step runs off 4.8 GHz from the start and its first
+        # comparison lands a few ps from where it was placed (settle_step_placed holds the placing).
         volts = settle["freq"] / settle_model.kvco
-        agreement = compare(name, settle_model, fb, errors, [volts, volts, settle["placed"] - settle["static"]],
+        agreement = compare(name, settle_model, fb, errors, [volts, volts, errors[0] - settle["static"]],
                             settle["static"], corner.folder / f"{name}_phase_error.txt", peak=settle["freq"] != 0)
         figures.append((f"{name}_agreement_pct", agreement))
         agreements.append(agreement)
