@@ -451,7 +451,44 @@ four faults there. The first two are repaired; the settling runs' tail stays ope
      - The settling runs, judged now on +30 ps, -30 ps and 1 MHz steps, disagree with the
        model by 21 to 22 % at tt and 24 to 30 % at slow.
      - erodes a margin
-     - Not repaired: the whole deck agrees once it starts settled, so the remaining gap
-       lies in the settling deck or the pump's trim loop (signoff/pending,
-       model_agreement and settle_drift).
-     - runs 23 and 24
+     - Partly repaired by B-10: the phase steps at slow and fast now agree within 2 to
+       11 %, the whole deck at tt within 1.9 %. The frequency step, whose first comparison
+       lands 3 to 3.5 ps off phase lock, and the settling runs at tt stay open
+       (signoff/pending, model_agreement, settle_drift and step_placed).
+     - runs 23, 24, 28 and 29
+
+The model with the pump's trim state found a fault that the earlier model hid, and CI's
+time-out one more.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - B-10
+     - The pump's trim loop charged the replica's 2.9 pF through the source units' gate
+       line whenever vctrl moved, so each move of vctrl added 1.66, 2.71 and 1.14 fC/mV
+       to the comparisons after it at tt, slow and fast: a negative capacitance beside
+       C2 (about 2 pF). With it in the model the bandwidth read 4.2 to 5.5 MHz at tt and
+       5.0 to 5.2 MHz at slow and the phase margin 38.7 degrees at slow, the ringing of
+       the settling runs at slow.
+     - blocks the specification
+     - The replica capacitor sits on a follower of out (a copy of the dump buffer), so
+       the replica node rides on out: the trim's charge fell to -0.02, -0.05 and
+       -0.01 fC/mV, with the pump's wake at 112, 148 and 81 ns. The model carries the
+       trim's measured response at every corner (design note loop-trim-state). The
+       capacitor on the dump node itself was tried first and slowed the wake to 324 ns.
+     - cp_trim deck in the loop and model benches; tests/test_trim.py; runs 26 to 28
+   * - B-11
+     - CI of commit fa48de9 did not finish within 120 minutes: the loop bench at tt,
+       whose whole deck waits for its hold runs, ends last.
+     - blocks landing
+     - A hold run fewer when the preset moves the first comparison by at most 4 ps, the
+       loop bench's runs side by side at every corner, and six signoff jobs a core so
+       that the loop bench starts early (design note ci-cpu, attempt 8). CI's total CPU
+       stays over 160 minutes (signoff/pending, ci_cpu).
+     - tests/test_hold_search.py; runs 28 and 30

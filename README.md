@@ -48,7 +48,9 @@ The detector drives each of the pump's steering pairs from its flip-flop's Q alo
 through an inverter and a transmission gate of matched delay, so that the complements
 cross within 5 ps. Its ref and fb inputs are rebuilt beside it by the same two kit clock
 inverters, so that both flip-flops see the same edge. The pump's replica amplifier and dump buffer use native nfet input
-pairs, which regulate over the whole 0.45 to 1.25 V window at every corner. tspc16 resets
+pairs, which regulate over the whole 0.45 to 1.25 V window at every corner. The replica's
+2.9 pF sits on a follower of the output, so that a move of vctrl needs no replica current and
+the source units' gate line stays put (design note loop-trim-state). tspc16 resets
 to a count two I cycles ahead, which absorbs the divider's release latency at the slow
 corner. Before standby the logic finds the precharge by searching both edges of the
 window comparator against a DAC output filtered inside the DAC, then parks the DAC on
@@ -78,99 +80,126 @@ same figures by block, with power, area, standby and margins.
 | 23 | `signoff sim signoff/odilc.toml loop --corner tt` on the tree of commit fcdcc4e with the loop bench's first form of the settled start (hold runs with vctrl lifted, the pump code from the oscillator alone's slope at its own lock voltage, the divider's latency paired with the latest edge before), beside other runs on the same machine |
 | 24 | `signoff sim signoff/odilc.toml loop --corner slow` on the tree of commit 38494ca with the loop bench of commit 4a47e12 less its divider latency by count (the pump code already taken where the whole deck locks) |
 | 25 | `bash .ci/run` with CI=true and an empty HOME in a clean clone of commit 0c725a4 |
+| 26 | `signoff sim signoff/odilc.toml` of the loop bench at slow and fast and of the model bench at tt, slow and fast, on the tree of commit eebdd64 (the pump's trim state in the model, the pump as drawn) |
+| 27 | `signoff sim signoff/odilc.toml cp` at tt, slow and fast with the replica capacitor on the dump node (a scratch edit, not kept) and with the replica follower (commit d55f762), and the cp_trim deck of each through the model's fit (design note loop-trim-state) |
+| 28 | `bash .ci/run` with CI=true and an empty HOME in a clean clone of commit d55f762 (the replica follower): 2841 s of wall time and 335 minutes of CPU on eight processors; odilc SIGNOFF FAIL for step_placed, not yet on the pending list, besides the pending rows model_agreement and settle_drift (the three faults caught), the bank's configuration SIGNOFF PASS |
+| 29 | `signoff sim signoff/odilc.toml loop` at tt, slow and fast on the tree of commit bfbf52c (the settling runs' model started from each run's first measured error) |
+| 30 | `bash .ci/run` with CI=true and an empty HOME in a clean clone of commit COMMIT30 |
 
 Runs are deterministic: run 22 gave every figure of runs 20 and 21 to the printed digit,
-and run 18 every figure of runs 15 and 16 that CI makes again, except the CPU times.
+and run 18 every figure of runs 15 and 16 that CI makes again, except the CPU times. The
+flow's slack differs between runs 22 and 28, and the control logic's RTL changed between
+them (the wake wait of 12 cycles).
 
 | row | limit | tt | slow | fast | source |
 |---|---|---|---|---|---|
-| cover_low (GHz) | at most 4.70 | 4.441 | 4.268 | 4.577 | osc bench, extracted bank, run 22 |
-| cover_high (GHz) | at least 4.90 | 5.137 | 5.041 | 5.190 | osc bench, extracted bank, run 22 |
-| band_overlap (% of a step) | at least 30 | 273 | 217 | 325 | osc bench, extracted bank, run 22 |
-| linearity (R-squared) | at least 0.99 | 0.9982 | 0.9979 | 0.9986 | osc bench, extracted bank, run 22 |
-| switch_voltage (V) | at most 1.95 | 1.557 | 1.445 | 1.672 | osc bench, extracted bank, run 22 |
-| osc_startup (ns) | at most 53 | 34.9 | 39.3 | 30.9 | start-up bench, extracted bank, run 22 |
-| osc_startup at ss, 1.71 V, -40 °C; ss, 1.89 V, -40 °C; ff, 1.89 V, -40 °C, passives high (ns) | at most 53 | | 42.7; 41.3 | 42.4 | start-up bench, extracted bank, run 22 |
-| bias_vco_temp (% of ib_vco at 27 °C, -40 to 125 °C) | within ±6 | +4.19 | +3.75 | +5.26 | bias bench, schematic, run 22 |
-| step_uniformity (%) | at most 10 | 1.72 | 1.72 | 1.72 | bank bench, extracted, run 22 |
-| bank.area_um2 (reported) | | 18,417 | | | bank configuration's lvs, run 22 |
-| bandwidth (MHz, at 4.70 / 4.80 / 4.90 GHz) | 2.1 to 3.9 | 2.95 / 3.01 / 2.93 | 2.93 / 2.92 / 2.86 | 2.90 / 2.96 / 2.89 | model bench, extracted bank, run 25 |
-| phase_margin (deg) | at least 55 | 58.8 | 58.7 | 57.5 | model bench, extracted bank, loop delay from its own decks, run 25 |
-| relock (us, from the wake request) | at most 2.0 at slow | 1.62 | 1.95 | 1.23 | model bench, extracted bank, run 25 |
-| temp_drift (mV) | at least 25 | 202 | 114 | 209 | model bench, extracted bank, parked at DAC code 32, run 22 |
-| jitter (ps rms, estimate from device noise, worst of the three bands) | at most 1.5 | 0.882 | 0.933 | 1.039 | model bench, extracted bank, run 25 |
-| ref_spur (dBc, worst of 8 seeds) | at most -42 | -76.2 | -74.7 | -78.3 | spur bench, extracted bank, run 22 |
-| quadrature (deg, worst of 10 seeds) | at most 3 | 2.574 | 2.860 | 1.604 | divider bench, schematic, run 22 |
-| duty_cycle (%, 10 seeds and 4 phases) | 48 to 52 | 49.21 to 49.81 | 50.64 to 51.40 | 48.49 to 48.91 | divider bench, schematic, run 22 |
-| lock_tt (ps) | at most 1.16 | 0.300 | | | whole transistor deck from a settled start, extracted bank, run 23 |
-| lock_frequency (GHz) | 4.7995 to 4.8005 | 4.79998 | | | whole transistor deck, extracted bank, run 23 |
-| power (mW) | at most 36 | 29.18 | | | whole transistor deck, extracted bank (27.58), and the logic's gate netlist of kit cells in lock (1.61), run 23 |
-| wake_quiet (mV) | at most 3 | 0.515 | | | whole transistor deck, extracted bank, run 23 |
-| start_settled_c1 (mV), start_settled_tank (kHz) | at most 0.2, at most 20 | 0.084, 2.8 | | | whole transistor deck, the 20 ns before its step, run 23 |
-| step_placed (ps from 30) | at most 3 | 1.31 | | | whole transistor deck, extracted bank, run 23 |
-| lock_settle (ps) | at most 1.16 | 0.381 | 0.377 | 0.088 | settling run, extracted bank, runs 23, 24 and 22 |
-| settle_drift (ps) | at most 1.16 | 1.48 (settling), 1.06 (whole) | 1.31 | 0.15 | loop bench, extracted bank, runs 23, 24 and 22: unmet at tt and slow, pending |
-| settle_step_placed (ps from 30) | at most 3 | 0.42 | 1.34 | 1.20 | settling run, extracted bank, runs 23, 24 and 22 |
-| lock_count | 32 | 32 on every edge | 32 | 32 | whole deck's probe, extracted bank, run 22 |
-| lock_sign | 1 | 1 | 1 | 1 | whole deck's probe, extracted bank, run 22 |
-| model_agreement (%, +30 ps, -30 ps and 1 MHz steps) | at most 20 | 18.6 (whole); 21.3, 18.4, 22.2 (settling) | 23.8, 26.6, 30.3 | 14.5 (+30 ps only) | loop bench against the model, extracted bank, runs 23, 24 and 22: unmet at tt and slow, pending |
-| logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0 failures, 31 cases, 0 unknown | | | logic bench, RTL in Icarus around the plant model, run 22 |
-| slack_slow_setup, slack_slow_hold (ns) | at least 0 | 0.367, 0.589 | | | routed logic at the slow Liberty corner (ss, 1.60 V, 100 °C) with the 5 % derate, flow bench, run 22 |
-| slack_fast_setup, slack_fast_hold (ns) | at least 0 | 6.348, 0.143 | | | routed logic at the fast Liberty corner (ff, 1.95 V, -40 °C) with the 5 % derate, flow bench, run 22 |
-| derate (%) | at least 5 | 5.00 | | | the SDC's derates as the flow wrote them, run 22 |
-| route_violations, antenna_violations | 0, 0 | 0, 0 | | | detailed route and the final antenna check, run 22 |
-| logic area (um2, reported) | | 123,971 | | | die of the routed logic, 40 % full, run 22 |
+| cover_low (GHz) | at most 4.70 | 4.441 | 4.268 | 4.577 | osc bench, extracted bank, run 28 |
+| cover_high (GHz) | at least 4.90 | 5.137 | 5.041 | 5.190 | osc bench, extracted bank, run 28 |
+| band_overlap (% of a step) | at least 30 | 273 | 217 | 325 | osc bench, extracted bank, run 28 |
+| linearity (R-squared) | at least 0.99 | 0.9982 | 0.9979 | 0.9986 | osc bench, extracted bank, run 28 |
+| switch_voltage (V) | at most 1.95 | 1.557 | 1.445 | 1.672 | osc bench, extracted bank, run 28 |
+| osc_startup (ns) | at most 53 | 34.9 | 39.3 | 30.9 | start-up bench, extracted bank, run 28 |
+| osc_startup at ss, 1.71 V, -40 °C; ss, 1.89 V, -40 °C; ff, 1.89 V, -40 °C, passives high (ns) | at most 53 | | 42.7; 41.3 | 42.4 | start-up bench, extracted bank, run 28 |
+| bias_vco_temp (% of ib_vco at 27 °C, -40 to 125 °C) | within ±6 | +4.19 | +3.75 | +5.26 | bias bench, schematic, run 28 |
+| step_uniformity (%) | at most 10 | 1.72 | 1.72 | 1.72 | bank bench, extracted, run 28 |
+| bank.area_um2 (reported) | | 18,417 | | | bank configuration's lvs, run 28 |
+| bandwidth (MHz, at 4.70 / 4.80 / 4.90 GHz) | 2.1 to 3.9 | 2.93 / 3.00 / 2.93 | 2.91 / 2.91 / 2.84 | 2.90 / 2.96 / 2.89 | model bench with the pump's trim state, extracted bank, run 28 |
+| phase_margin (deg) | at least 55 | 58.8 | 58.3 | 57.4 | model bench with the pump's trim state, extracted bank, loop delay from its own decks, run 28 |
+| relock (us, from the wake request) | at most 2.0 at slow | 1.62 | 1.95 | 1.22 | model bench, extracted bank, run 28 |
+| temp_drift (mV) | at least 25 | 202 | 114 | 209 | model bench, extracted bank, parked at DAC code 32, run 28 |
+| jitter (ps rms, estimate from device noise, worst of the three bands) | at most 1.5 | 0.869 | 0.890 | 1.037 | model bench, extracted bank, run 28 |
+| ref_spur (dBc, worst of 8 seeds) | at most -42 | -76.4 | -74.7 | -78.4 | spur bench, extracted bank, run 28 |
+| quadrature (deg, worst of 10 seeds) | at most 3 | 2.574 | 2.860 | 1.604 | divider bench, schematic, run 28 |
+| duty_cycle (%, 10 seeds and 4 phases) | 48 to 52 | 49.21 to 49.81 | 50.64 to 51.40 | 48.49 to 48.91 | divider bench, schematic, run 28 |
+| lock_tt (ps) | at most 1.16 | 0.341 | | | whole transistor deck from a settled start, extracted bank, run 28 |
+| lock_frequency (GHz) | 4.7995 to 4.8005 | 4.79997 | | | whole transistor deck, extracted bank, run 28 |
+| power (mW) | at most 36 | 29.28 | | | whole transistor deck, extracted bank (27.68), and the logic's gate netlist of kit cells in lock (1.61), run 28 |
+| wake_quiet (mV) | at most 3 | 0.510 | | | whole transistor deck, extracted bank, run 28 |
+| start_settled_c1 (mV), start_settled_tank (kHz) | at most 0.2, at most 20 | 0.109, 12.1 | | | whole transistor deck, the 20 ns before its step, run 28 |
+| step_placed (ps from 30) | at most 3 | 3.18 | | | whole transistor deck, extracted bank, run 28: unmet, pending |
+| lock_settle (ps) | at most 1.16 | 0.610 | 0.219 | 0.110 | settling run, extracted bank, run 28 |
+| settle_drift (ps) | at most 1.16 | 2.45 (settling), 1.43 (whole) | 1.28 | 0.27 | loop bench, extracted bank, run 28: unmet at tt and slow, pending |
+| settle_step_placed (ps from 30) | at most 3 | 2.82 | 1.67 | 1.58 | settling run, extracted bank, run 28 |
+| lock_count | 32 | 32 on every edge | 32 | 32 | whole deck's probe, extracted bank, run 28 |
+| lock_sign | 1 | 1 | 1 | 1 | whole deck's probe, extracted bank, run 28 |
+| model_agreement (%, +30 ps, -30 ps and 1 MHz steps) | at most 20 | 1.9 (whole); 16.4, 10.0, 36.1 (settling) | 2.1, 2.5, 4.7 | 6.5, 10.9, 24.4 | loop bench against the model with the pump's trim state, extracted bank, run 29 (the whole deck also in run 28): unmet on the frequency step at tt and fast, pending |
+| logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0 failures, 31 cases, 0 unknown | | | logic bench, RTL in Icarus around the plant model, run 28 |
+| slack_slow_setup, slack_slow_hold (ns) | at least 0 | 0.466, 0.622 | | | routed logic at the slow Liberty corner (ss, 1.60 V, 100 °C) with the 5 % derate, flow bench, run 28 |
+| slack_fast_setup, slack_fast_hold (ns) | at least 0 | 6.383, 0.154 | | | routed logic at the fast Liberty corner (ff, 1.95 V, -40 °C) with the 5 % derate, flow bench, run 28 |
+| derate (%) | at least 5 | 5.00 | | | the SDC's derates as the flow wrote them, run 28 |
+| route_violations, antenna_violations | 0, 0 | 0, 0 | | | detailed route and the final antenna check, run 28 |
+| logic area (um2, reported) | | 123,971 | | | die of the routed logic, 40 % full, run 28 |
 
 The block benches' own rows (pfd skew, pulse, reset delay, zero-error charge and gain;
 pump current, mismatch, replica and dump offsets, trim headroom and wake; bias tracking,
 spread, the tail reference over temperature and start-up; filter R1, C1, C2 and hold switch; DAC codes, step error, dither,
 ripple, park switch and settling; comparator edges, centre and decision time; precharge
 error; release window and count; tspc8 and refbuf ratios and timing) were met at tt, slow
-and fast in run 22 (release_early binds at slow alone), all of them. The figures that matter
-most for the loop, the same as in run 15:
+and fast in run 28 (release_early binds at slow alone), all of them. The figures that matter
+most for the loop:
 
 | figure | tt | slow | fast | bench |
 |---|---|---|---|---|
-| up / dn steering skew (ps) | 4.48 / 2.66 | 4.44 / 4.82 | 4.21 / 2.53 | pfd, schematic, run 22 |
-| net charge at zero phase error (fC) | 0.22 | -0.05 | 0.03 | pfd, schematic, run 22 |
-| pump current at code 7 (uA) | 207.6 | 164.3 | 262.2 | cp, schematic, run 22 |
-| worst up/down mismatch over 0.45 to 1.25 V (%) | 0.55 | 1.06 | 1.35 | cp, schematic, run 22 |
-| pump wake (ns) | 109 | 151 | 78 | cp, schematic, run 22 |
-| release window (ps, feedback less reference) | -383.9 to -19.4 | -107.7 to +256.9 | -574.8 to -210.2 | release, schematic, run 22 |
-| precharge error on C1 (mV) | -0.96 | +0.57 | -1.38 | precharge, schematic, run 22 |
+| up / dn steering skew (ps) | 4.48 / 2.66 | 4.44 / 4.82 | 4.21 / 2.53 | pfd, schematic, run 28 |
+| net charge at zero phase error (fC) | 0.20 | -0.07 | 0.01 | pfd, schematic, run 28 |
+| pump current at code 7 (uA) | 207.6 | 164.3 | 262.2 | cp, schematic, run 28 |
+| worst up/down mismatch over 0.45 to 1.25 V (%) | 0.55 | 1.06 | 1.35 | cp, schematic, run 28 |
+| pump wake (ns) | 112 | 148 | 81 | cp, schematic, run 28 |
+| pump trim: charge a step of vctrl adds in all, 4.80 GHz band (fC/mV) | -0.019 | -0.047 | -0.006 | cp_trim deck in the loop bench, run 28 (1.66, 2.71 and 1.14 before the replica follower) |
+| release window (ps, feedback less reference) | -383.9 to -19.4 | -107.7 to +256.9 | -574.8 to -210.2 | release, schematic, run 28 |
+| precharge error on C1 (mV) | -0.96 | +0.57 | -1.38 | precharge, schematic, run 28 |
 
-In run 23 the whole deck at tt started settled. Its long runs hold the divider eight
-reference cycles longer than before, with the pump on, and three hold runs (the long run up
-to its first comparison) found the preset: C1 at 0.78925 V and vctrl 13.17 mV above it, the
-charge that the varactor gates take as the tank's swing grows. Over the 20 ns before the
-first comparison C1 sat 0.08 mV above vctrl's mean and the tank 2.8 kHz above 4.8 GHz
-(start_settled_c1 and start_settled_tank). The step was placed 30 ps off the settling run's
-static error (-1.19 ps), the whole deck's own probe running beside it (-1.58 ps). The run
-ended in lock at 789.19 mV with a final mean of -2.52 ps, so the step measured from it is
-31.31 ps (step_placed 1.31 ps, 6.36 ps in run 22), the spread over the last ten cycles is
-0.30 ps (1.153 ps) and settle_drift 1.06 ps (4.36 ps). The model, started from the run's
-measured C1 and vctrl against its own lock voltage, follows it within 18.6 % (94.5 %). The
-same probe is the lock_count and lock_sign run at every corner: ten reference cycles of the
-whole deck from the settled start, 32 tank cycles on every feedback edge, and each comparison
-within 30 ps of the static error moving vctrl the correcting way.
+The whole deck at tt starts settled (run 23, design note loop-start-state). Its long runs
+hold the divider eight reference cycles longer than the release alone needs, with the pump
+on, and hold runs (the long run up to its first comparison) find the preset; in run 28 two
+did: C1 at 0.78922 V and vctrl 13.05 mV above it, the charge that the varactor gates take as
+the tank's swing grows. Over the 20 ns before the first comparison C1 sat 0.11 mV above
+vctrl's mean and the tank 12.1 kHz above 4.8 GHz (start_settled_c1 and start_settled_tank).
+The step was placed 30 ps off the settling run's static error (+0.59 ps), the whole deck's
+own probe running beside it (-0.92 ps). The run ended in lock at 789.19 mV with a final mean
+of -2.70 ps, so the step measured from it is 33.18 ps (step_placed 3.18 ps, unmet; 1.31 ps
+in run 23): the final mean still holds about 1.7 ps of the loop's slow tail, and the two
+static errors differ by 1.5 ps. The spread over the last ten cycles is 0.34 ps and
+settle_drift 1.43 ps. The model, started from the run's measured C1 and vctrl against its
+own lock voltage, follows it within 1.9 % (18.6 % in run 23). The same probe is the
+lock_count and lock_sign run at every corner: ten reference cycles of the whole deck from
+the settled start, 32 tank cycles on every feedback edge, and each comparison within 30 ps
+of the static error moving vctrl the correcting way.
+
+The pump's trim loop was in the loop's dynamics until run 28. It holds the replica node at
+out by moving pbias, and the replica's 2.9 pF sat from that node to ground, so whenever
+vctrl moved the replica had to charge it through pbias, and every source unit carried the
+same relative error while its switch was on. The cp_trim deck measures what a 3 mV step of
+the pump's output adds to each comparison after it, and the model now carries that response
+(design note loop-trim-state). With the pump as drawn it came to 1.66, 2.71 and 1.14 fC/mV
+in all at tt, slow and fast, against about 2 pF of C2: a negative capacitance that, in the
+model, put the bandwidth at 4.2 to 5.5 MHz at tt and 5.0 to 5.2 MHz at slow and the phase
+margin at 38.7 degrees at slow (run 26), the ringing that the settling runs at slow had
+shown. The replica's capacitor now sits on a follower of out, a copy of the dump buffer, so
+that the replica node rides on out and pbias stays put: the trim's charge fell to -0.02,
+-0.05 and -0.01 fC/mV, and the model rows came back (bandwidth 2.84 to 3.00 MHz, phase
+margin 57.4 degrees at worst, run 28). A first try with the capacitor on the dump node itself
+slowed the pump's wake to 324 ns at slow, since the dump node takes the units' current while
+they are off.
 
 The settling runs hold vctrl at the whole deck's lock voltage, with a behavioural oscillator
-and divider. model_agreement is now judged on three of them at every corner: a +30 ps and a
+and divider. model_agreement is judged on three of them at every corner: a +30 ps and a
 -30 ps phase step, and a 1 MHz frequency step from phase lock, the last against the model's
-largest error. Run 23 gave 21.3, 18.4 and 22.2 % at tt and run 24 23.8, 26.6 and 30.3 % at
-slow, so the row stays pending, and the settling run's settle_drift reads 1.48 ps at tt and
-1.31 ps at slow. The pump's trim loop is one cause: its replica capacitor, tied to ground,
-makes pbias swing whenever vctrl moves, and the source units follow pbias for about 30
-reference cycles (design note loop-detector-gain). Tying that capacitor to out instead (run
-14) met both rows at slow, but at tt the settling run undershot further and
-settle_step_placed, met as drawn, missed by 0.46 ps, so the pump stays as drawn. Runs 23 and
-24 took the divider's latency as each edge paired with the latest edge before it (0.18 ns at
-tt); the loop bench now pairs edges by count (0.80 ns at tt), which moves the settling deck's
-behavioural divider and the model's delay (design note loop-start-state).
+largest error. Run 29 starts the model from each run's first measured error, as for the
+whole deck, since the frequency step's first comparison lands 3 to 3.5 ps off phase lock
+(the tank runs 1 MHz off from the start). At slow all three then agree within 4.7 %, at
+fast the phase steps within 10.9 % and the frequency step within 24.4 %, and at tt 16.4,
+10.0 and 36.1 %. At tt the +30 ps and the frequency step carry the same dip of about 5 ps
+against the model at 400 to 500 ns, which the -30 ps step does not, so the settling deck
+answers small errors of one sign differently there; at fast all three runs end about
+1.9 ps below the settling probe's static error. The whole deck at tt, with the transistor
+oscillator and dividers, shows neither (1.9 %). model_agreement, settle_drift (2.45 ps in
+the settling run and 1.43 ps in the whole deck at tt, 1.28 ps at slow, 0.27 ps at fast) and
+step_placed stay pending (design note loop-trim-state).
 
 Relock is counted from the wake request. The model bench runs the control logic's RTL in
 Icarus for the cycles from the pin to the DAC's release and the divider's (the WAKE register
-now resets to 12 cycles, matched to the pump's 151 ns wake at slow), then adds a reference
+now resets to 12 cycles, matched to the pump's wake at slow, 151 ns then and 148 ns with the replica follower in run 28), then adds a reference
 period, the refbuf's release latency and the first feedback period from its own decks, with
 the release window, the precharge error of the worst of five comparator draws and a loop
 delay from its own divider and detector decks (design note model-relock-inputs). The
@@ -195,8 +224,9 @@ frequency noise by the tank's sensitivity to the tail current (-38 to -53 kHz/uA
 pump gives about half at tt and most at slow, and the tail about three quarters at fast,
 where the tank follows it most steeply (design note noise-model). The detector's input
 inverters are not in its edge noise yet. doc/plots/phase_noise.png shows phase noise by
-source at tt and 4.80 GHz from run 22's model bench (`make plots` on its folder), and
-doc/plots/lock_transient.png the whole deck's step from the same run.
+source at tt and 4.80 GHz from run 28's model bench (`make plots` on its folder), and
+doc/plots/lock_transient.png the whole deck's step from the same run, with the model started
+from the run's own state beside it.
 
 ## Commands
 
@@ -228,17 +258,17 @@ control logic's flow, which runs on one thread. signoff queues its jobs in the o
 limits file's rows, so `make test` gives signoff six jobs a core and the loop bench raises
 its own priority at tt where it may (root, as in CI; design note ci-cpu).
 
-Run 22 took 6162 s of wall time and 565 minutes of CPU on a machine of eight processors
-that gave every process about 2.4 times the CPU seconds of run 20's machine for the same
-work (osc bench at tt 840 s against 353 s, model bench 2583 s against 984 s, flow 2567 s
-against 1227 s). Of the 565 minutes the loop bench took 171 (101 at tt), the model bench
-122, the spur bench 53, the flow 43, the osc bench 42, the start-up bench 23 and the divider
-19. Scaled to run 20's machine that is about 235 minutes, against 218 in run 18, because the
-start-up bench, the tail's noise runs and the bias rows came in. The cuts of this round (the
-release bench's phase runs, shorter start-up runs, the model bench's oscillator decks, made
-after run 22) save about 9 minutes of that machine's CPU. CI's total CPU is therefore still
-over the 160 minutes in which a two-core machine would finish (signoff/pending, ci_cpu, and
-design note ci-cpu).
+Run 30, CI of the commit these figures come from, took CI30_WALL s of wall time and
+CI30_CPU minutes of CPU on eight processors of about run 20's speed (run 28, the commit
+before, 2841 s and 335 minutes). In run 28 the loop bench took 139 minutes of CPU (68 at
+tt), the model bench 63, the spur bench 25, the flow 23, the osc bench 19, the start-up bench
+10 and the divider 9; the whole deck at tt started 12 minutes in and ran 2035 s. Run 22 took
+6162 s of wall time and 565 minutes of CPU on a machine that gave every process about 2.4
+times the CPU seconds of run 20's, and the project's CI of commit fa48de9 did not finish
+within its 120 minutes (signoff's spec check took 7095 s), so the loop bench now skips a
+hold run when the preset moves the first comparison by at most 4 ps and starts earlier
+under six jobs a core (attempt 8 of design note ci-cpu). CI's total CPU is still over the
+160 minutes in which a two-core machine would finish (signoff/pending, ci_cpu).
 
 ## Tools
 
@@ -268,14 +298,13 @@ means that everything that failed is listed in signoff/pending.
 signoff/pending lists every row that is not met and every part of the specification that
 is not built, each with its reason, and CI prints it. In short:
 
-- After a phase step the transistor loop settles more slowly than the model, so
-  settle_drift (tt), step_placed (tt) and model_agreement (tt and slow) miss. The whole
-  deck does not start in lock, and one cause is found, the pump's trim loop (design note
-  loop-detector-gain), but its fix made settle_step_placed miss at tt and was not kept.
+- The pump's trim loop, which the model now carries, was out of the loop's dynamics only
+  once its replica capacitor moved onto a follower of out (design note loop-trim-state).
+  The whole deck then follows the model within 1.9 %, but the settling runs still miss
+  model_agreement on the frequency step, and settle_drift (tt and slow) and step_placed (tt)
+  read the loop's own slow tail at the end of runs that stop before it has died away.
 - The standby run's wake started from a disturbed vctrl (its deck did not start the DAC's
   output filter at the parked code), so it has to be made again; and in standby the
   CML-to-CMOS buffers, which have no enable, draw most of 12.9 mW at tt.
-- The whole deck's static error against its probe, the model's relock inputs (relock is
-  still counted from osc_en), misses at the crossing corners, the flow's CPU and CI's CPU
-  (565 minutes in run 22 on a slow machine, about 235 on run 20's) are open as the
-  project's own items.
+- The whole deck's static error against its probe, misses at the crossing corners, the
+  flow's CPU and CI's CPU (335 minutes in run 28) are open as the project's own items.

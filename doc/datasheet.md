@@ -16,10 +16,11 @@ in the README's results section; the ones named here are:
 |---|---|
 | 14 | `signoff sim signoff/odilc.toml` of the loop and model benches at tt, slow and fast with the pump's replica capacitor taken to out, an attempt that was not kept (design note loop-detector-gain) |
 | 17 | `make standby` on the tree of commit 2448602 |
-| 25 | CI of commit 0c725a4 (`bash .ci/run` in a clean clone, empty HOME), for the model bench's figures named here |
-| 22 | CI of commit e098b03 (`bash .ci/run` in a clean clone, empty HOME), which made every figure of the oscillator, start-up, bias, loop, model, divider, spur, block, logic and flow benches below and the plots; odilc SIGNOFF OPEN (only model_agreement, step_placed and settle_drift fail, all on the pending list), the bank SIGNOFF PASS |
+| 22 | CI of commit e098b03 (`bash .ci/run` in a clean clone, empty HOME), for the plots and the figures named here |
 | 23 | the loop bench at tt on the first form of the settled start (README, runs) |
-| 24 | the loop bench at slow on the wake wait of 12 cycles and the settled start (README, runs) |
+| 26 | the loop bench at slow and fast and the model bench at every corner with the pump's trim state in the model and the pump as drawn (README, runs) |
+| 28 | CI of commit d55f762 (`bash .ci/run` in a clean clone, empty HOME), with the pump's replica follower, which made every figure of the oscillator, start-up, bias, loop, model, divider, spur, block, logic and flow benches below; odilc SIGNOFF FAIL for step_placed, then added to the pending list, besides the pending rows model_agreement and settle_drift, the bank SIGNOFF PASS |
+| 29 | the loop bench at every corner with the settling runs' model started from each run's first measured error (README, runs) |
 
 The corners are tt (tt, 1.8 V, 27 °C), slow (ss, 1.71 V,
 125 °C, resistors and capacitors high) and fast (ff, 1.89 V, -40 °C, resistors and
@@ -34,7 +35,7 @@ capacitors low).
 | cmldiv, cml2cmos | AC-coupled CML divide-by-2 for I and Q, CML to rail-to-rail buffers | schematic |
 | tspc16, tspc8 | feedback divide-by-16 (reset two I cycles ahead), divide-by-8 for the logic's counter | schematic |
 | refbuf | reference buffer, divide-by-2 for the logic clock, the dividers' release on a reference edge | schematic |
-| pfd, cp | flip-flop detector with a reset delay, steering pump with a replica-biased dump buffer and a 4-bit current code | schematic |
+| pfd, cp | flip-flop detector with a reset delay, steering pump with a replica-biased dump buffer, a trim loop whose replica capacitor rides on a follower of the output, and a 4-bit current code | schematic |
 | lpf | R1 (res_high_po), C1 and C2 (cap_mim_m3_1) | schematic |
 | vrbias | pump current a x VDD / R_b, the oscillator's tail reference (Vgs over R, flat within 6 % over temperature), corner-stable currents for the rest | schematic |
 | dac, wincmp | 6-bit R-2R DAC with a 1 us output filter and a park switch onto vctrl, window comparator at ±14 mV | schematic |
@@ -132,49 +133,57 @@ same run and corner.
 
 | row | limit | tt | slow | fast | source, run |
 |---|---|---|---|---|---|
-| cover_low: lowest frequency the bands reach (GHz) | at most 4.70 | 4.441 | 4.268 | 4.577 | osc bench, extracted, run 22 |
-| cover_high: highest frequency the bands reach (GHz) | at least 4.90 | 5.137 | 5.041 | 5.190 | osc bench, extracted, run 22 |
-| band_overlap (% of a band step) | at least 30 | 273 | 217 | 325 | osc bench, extracted, run 22 |
-| linearity (R-squared of frequency against code) | at least 0.99 | 0.9982 | 0.9979 | 0.9986 | osc bench, extracted, run 22 |
-| switch_voltage (V, across an off switch) | at most 1.95 | 1.557 | 1.445 | 1.672 | osc bench, extracted, run 22 |
-| osc_startup (ns) | at most 53 | 34.9 | 39.3 | 30.9 | start-up bench, extracted, run 22 |
-| osc_startup, cold: ss at 1.71 and 1.89 V, ff at 1.89 V with the passives high, all -40 °C (ns) | at most 53 | | 42.7, 41.3 | 42.4 | start-up bench, extracted, run 22 |
-| tail current (mA, code 8, 0.85 V) | | 3.455 | 3.074 | 3.912 | osc bench, extracted, run 22 |
-| bias_vco_temp: ib_vco from -40 to 125 °C against 27 °C (%) | within ±6 | +4.19 | +3.75 | +5.26 | bias bench, schematic, run 22 |
-| step_uniformity (% of the mean step) | at most 10 | 1.72 | 1.72 | 1.72 | bank bench, extracted, run 22 |
+| cover_low: lowest frequency the bands reach (GHz) | at most 4.70 | 4.441 | 4.268 | 4.577 | osc bench, extracted, run 28 |
+| cover_high: highest frequency the bands reach (GHz) | at least 4.90 | 5.137 | 5.041 | 5.190 | osc bench, extracted, run 28 |
+| band_overlap (% of a band step) | at least 30 | 273 | 217 | 325 | osc bench, extracted, run 28 |
+| linearity (R-squared of frequency against code) | at least 0.99 | 0.9982 | 0.9979 | 0.9986 | osc bench, extracted, run 28 |
+| switch_voltage (V, across an off switch) | at most 1.95 | 1.557 | 1.445 | 1.672 | osc bench, extracted, run 28 |
+| osc_startup (ns) | at most 53 | 34.9 | 39.3 | 30.9 | start-up bench, extracted, run 28 |
+| osc_startup, cold: ss at 1.71 and 1.89 V, ff at 1.89 V with the passives high, all -40 °C (ns) | at most 53 | | 42.7, 41.3 | 42.4 | start-up bench, extracted, run 28 |
+| tail current (mA, code 8, 0.85 V) | | 3.455 | 3.074 | 3.912 | osc bench, extracted, run 28 |
+| bias_vco_temp: ib_vco from -40 to 125 °C against 27 °C (%) | within ±6 | +4.19 | +3.75 | +5.26 | bias bench, schematic, run 28 |
+| step_uniformity (% of the mean step) | at most 10 | 1.72 | 1.72 | 1.72 | bank bench, extracted, run 28 |
 
 The slow corner is the hot end (125 °C). There the tail draws 3.07 mA from 1.71 V (5.3 mW) and
 the free-running oscillator reads -114.7 dBc/Hz at 1 MHz from 4.80 GHz, against -115.1 dBc/Hz
-at tt (model bench, run 22). The tail reference adds 25.9 uA to the bias cell's current at tt
+at tt (model bench, run 28). The tail reference adds 25.9 uA to the bias cell's current at tt
 (0.05 mW, from the bias bench's deck, design note osc-temp-drift).
 
 ### Loop
 
 | row | limit | tt | slow | fast | source, run |
 |---|---|---|---|---|---|
-| bandwidth (MHz, at 4.70 / 4.80 / 4.90 GHz) | 2.1 to 3.9 | 2.95 / 3.01 / 2.93 | 2.93 / 2.92 / 2.86 | 2.90 / 2.96 / 2.89 | model, extracted, run 25 |
-| phase_margin (deg, worst of the three) | at least 55 | 58.8 | 58.7 | 57.5 | model, extracted, run 25 |
-| relock (us) | at most 2.0 at slow | 1.62 | 1.95 | 1.23 | model, extracted, run 25, counted from the wake request |
-| temp_drift (mV of vctrl margin over -40 to 125 °C) | at least 25 | 202 | 114 | 209 | model, extracted, run 22, parked at DAC code 32 |
-| jitter (ps rms, worst of the three frequencies) | at most 1.5 | 0.882 | 0.933 | 1.039 | model, extracted, run 25: an estimate from device noise |
-| ref_spur (dBc, worst of 8 seeds) | at most -42 | -76.2 | -74.7 | -78.3 | spur bench, extracted, run 22 |
-| lock_tt: spread of the phase error in lock (ps) | at most 1.16 | 0.300 | | | whole transistor deck from a settled start, extracted, run 23 |
-| lock_frequency (GHz) | 4.7995 to 4.8005 | 4.79998 | | | whole transistor deck, extracted, run 23 |
-| lock_settle: spread in lock after the step (ps) | at most 1.16 | 0.552 | 0.265 | 0.088 | settling run, extracted, run 22 |
-| lock_count (tank cycles a feedback cycle) | 32 | 32 | 32 | 32 | transistor probe, extracted, run 22 |
-| lock_sign (correction of the right sign) | 1 | 1 | 1 | 1 | transistor probe, extracted, run 22 |
-| model_agreement (% on +30 ps, -30 ps and 1 MHz steps) | at most 20 | 18.6 whole deck; 21.3, 18.4 and 22.2 settling runs | 23.8, 26.6 and 30.3 | 14.5 (+30 ps only) | loop bench against the model, extracted, runs 23 (tt), 24 (slow) and 22 (fast): **unmet** at tt and slow |
-| power (mW) | at most 36 | 29.15 | | | whole transistor deck, extracted, and the logic's gate netlist of kit cells, run 22 (below) |
+| bandwidth (MHz, at 4.70 / 4.80 / 4.90 GHz) | 2.1 to 3.9 | 2.93 / 3.00 / 2.93 | 2.91 / 2.91 / 2.84 | 2.90 / 2.96 / 2.89 | model with the pump's trim state, extracted, run 28 |
+| phase_margin (deg, worst of the three) | at least 55 | 58.8 | 58.3 | 57.4 | model with the pump's trim state, extracted, run 28 |
+| relock (us) | at most 2.0 at slow | 1.62 | 1.95 | 1.22 | model, extracted, run 28, counted from the wake request |
+| temp_drift (mV of vctrl margin over -40 to 125 °C) | at least 25 | 202 | 114 | 209 | model, extracted, run 28, parked at DAC code 32 |
+| jitter (ps rms, worst of the three frequencies) | at most 1.5 | 0.869 | 0.890 | 1.037 | model, extracted, run 28: an estimate from device noise |
+| ref_spur (dBc, worst of 8 seeds) | at most -42 | -76.4 | -74.7 | -78.4 | spur bench, extracted, run 28 |
+| lock_tt: spread of the phase error in lock (ps) | at most 1.16 | 0.341 | | | whole transistor deck from a settled start, extracted, run 28 |
+| lock_frequency (GHz) | 4.7995 to 4.8005 | 4.79997 | | | whole transistor deck, extracted, run 28 |
+| lock_settle: spread in lock after the step (ps) | at most 1.16 | 0.610 | 0.219 | 0.110 | settling run, extracted, run 28 |
+| lock_count (tank cycles a feedback cycle) | 32 | 32 | 32 | 32 | transistor probe, extracted, run 28 |
+| lock_sign (correction of the right sign) | 1 | 1 | 1 | 1 | transistor probe, extracted, run 28 |
+| model_agreement (% on +30 ps, -30 ps and 1 MHz steps) | at most 20 | 1.9 whole deck; 16.4, 10.0 and 36.1 settling runs | 2.1, 2.5 and 4.7 | 6.5, 10.9 and 24.4 | loop bench against the model with the pump's trim state, extracted, run 29 (whole deck also run 28): **unmet** on the frequency step at tt and fast |
+| power (mW) | at most 36 | 29.28 | | | whole transistor deck, extracted, and the logic's gate netlist of kit cells, run 28 (below) |
 
-The project's own rows: the whole deck now starts settled (C1 0.08 mV from vctrl's mean and
-the tank 2.8 kHz from 4.8 GHz over the 20 ns before its step, rows start_settled_c1 and
-start_settled_tank), and in run 23 step_placed (the achieved step within 3 ps of 30 ps) reads
-1.31 ps and the whole deck's settle_drift 1.06 ps (at most 1.16 ps), both met. The settling
-runs' settle_drift reads 1.48 ps at tt (run 23), 1.31 ps at slow (run 24) and 0.15 ps at fast
-(run 22), so it is unmet at tt and slow. settle_step_placed reads 0.42, 1.34 and 1.20 ps and
-wake_quiet 0.515 mV at tt (at most 3). Runs 23 and 24 took the divider's latency as each edge
-paired with the latest edge before it; the loop bench now pairs edges by count, which moves
-the settling runs and the model's delay.
+The project's own rows: the whole deck starts settled (C1 0.11 mV from vctrl's mean and the
+tank 12.1 kHz from 4.8 GHz over the 20 ns before its step, rows start_settled_c1 and
+start_settled_tank, run 28). step_placed (the achieved step within 3 ps of 30 ps) reads
+3.18 ps and is unmet: the step is placed off the settling run's static error (+0.59 ps), while
+the whole deck's own probe reads -0.92 ps, and the mean of its last ten cycles (-2.70 ps)
+still holds about 1.7 ps of the loop's slow tail. settle_drift reads 1.43 ps in the whole
+deck and 2.45, 1.28 and 0.27 ps in the settling runs at tt, slow and fast, unmet at tt and
+slow. settle_step_placed reads 2.82, 1.67 and 1.58 ps and wake_quiet 0.510 mV at tt (at
+most 3).
+
+The pump's trim loop holds its replica node at the output by moving the source units' gate
+line. Its replica capacitor now sits on a follower of the output, so that a move of vctrl
+needs no replica current and the gate line stays put; with the capacitor to ground, as
+before run 27, the trim added 1.66, 2.71 and 1.14 fC per mV of vctrl's move at tt, slow and
+fast, a negative capacitance beside C2 that took the phase margin at slow to 38.7 degrees in
+the model (run 26, design note loop-trim-state). The model carries the trim's measured
+response at every corner (cp_trim deck), now -0.02, -0.05 and -0.01 fC/mV.
 
 temp_drift is the least distance, over the three frequencies and both directions, from the
 lock voltage at one temperature end, with the band found at the other, to the nearer edge of
@@ -188,45 +197,45 @@ are silent in a transient, so the figure adds the .noise of the pump, R1, the di
 detector edges, the oscillator (weighted by its impulse sensitivity function) and the tail
 current (through the tank's sensitivity to it) through the model's transfers, with a stated
 reference of -150 dBc/Hz. Each band is taken at its own code, lock voltage and pump code. At
-4.90 GHz the pump gives 49 % at tt and 78 % at slow, and the tail reference and mirror
-together 75 % at fast (run 22). doc/plots/phase_noise.png shows the sources at tt and
-4.80 GHz.
+4.90 GHz the pump gives 47 % at tt and 76 % at slow, and the tail reference and mirror
+together 75 % at fast (run 28). doc/plots/phase_noise.png shows the sources at tt and
+4.80 GHz from run 28's model bench.
 
 ### Dividers and outputs
 
 | row | limit | tt | slow | fast | source, run |
 |---|---|---|---|---|---|
-| quadrature (deg, worst of 10 mismatch seeds) | at most 3 | 2.574 | 2.860 | 1.604 | divider bench, schematic, run 22 |
-| duty_cycle (%, 10 seeds, four phases) | 48 to 52 | 49.21 to 49.81 | 50.64 to 51.40 | 48.49 to 48.91 | divider bench, schematic, run 22 |
+| quadrature (deg, worst of 10 mismatch seeds) | at most 3 | 2.574 | 2.860 | 1.604 | divider bench, schematic, run 28 |
+| duty_cycle (%, 10 seeds, four phases) | 48 to 52 | 49.21 to 49.81 | 50.64 to 51.40 | 48.49 to 48.91 | divider bench, schematic, run 28 |
 
 ### Control logic
 
 | row | limit | figure | source, run |
 |---|---|---|---|
-| logic_bench: failures | 0 | 0 | cocotb bench, RTL in Icarus around the plant model, run 22 |
+| logic_bench: failures | 0 | 0 | cocotb bench, RTL in Icarus around the plant model, run 28 |
 | logic_cases | at least 6 | 31 | same |
-| logic_reset: unknown output bits | 0 | 0 | reset test in Icarus, run 22 |
+| logic_reset: unknown output bits | 0 | 0 | reset test in Icarus, run 28 |
 
 | row | limit | figure | source, run |
 |---|---|---|---|
-| slack_slow_setup (ns) | at least 0 | 0.367 | routed logic, slow Liberty corner (ss, 1.60 V, 100 °C), 5 % derate, flow bench, run 22 |
-| slack_slow_hold (ns) | at least 0 | 0.589 | same |
-| slack_fast_setup (ns) | at least 0 | 6.348 | routed logic, fast Liberty corner (ff, 1.95 V, -40 °C), 5 % derate, run 22 |
-| slack_fast_hold (ns) | at least 0 | 0.143 | same |
-| derate (%) | at least 5 | 5.00 | the SDC as the flow wrote it, run 22 |
-| route_violations | 0 | 0 | detailed route, run 22 |
-| antenna_violations | 0 | 0 | final antenna check, run 22 |
+| slack_slow_setup (ns) | at least 0 | 0.466 | routed logic, slow Liberty corner (ss, 1.60 V, 100 °C), 5 % derate, flow bench, run 28 |
+| slack_slow_hold (ns) | at least 0 | 0.622 | same |
+| slack_fast_setup (ns) | at least 0 | 6.383 | routed logic, fast Liberty corner (ff, 1.95 V, -40 °C), 5 % derate, run 28 |
+| slack_fast_hold (ns) | at least 0 | 0.154 | same |
+| derate (%) | at least 5 | 5.00 | the SDC as the flow wrote it, run 28 |
+| route_violations | 0 | 0 | detailed route, run 28 |
+| antenna_violations | 0 | 0 | final antenna check, run 28 |
 
 The kit has no Liberty view at the specification's slow and fast corners (1.71 V, 125 °C and
 1.89 V, -40 °C), so the flow times the nearest views beyond them.
 
 The block benches' own rows (detector, pump, bias, filter, DAC, comparator, precharge,
-release, tspc8 and refbuf), schematic blocks, were met at every corner where they bind in run 22, every one of them.
+release, tspc8 and refbuf), schematic blocks, were met at every corner where they bind in run 28, every one of them.
 
 ## Power
 
 Supply power in lock at tt, from the loop bench's whole transistor deck (schematic blocks,
-extracted bank), averaged over its last ten reference cycles, run 22. The control logic is
+extracted bank), averaged over its last ten reference cycles, run 28. The control logic is
 not in that deck: its figure is the flow's synthesized netlist of kit cells simulated in
 lock at tt (benches/logic_power.py, which the loop bench runs and adds to its sum).
 
@@ -234,13 +243,13 @@ lock at tt (benches/logic_power.py, which the loop bench runs and adds to its su
 |---|---|---|
 | vdd_osc | oscillator, bank drivers | 6.46 |
 | vdd_div | CML divider | 6.83 |
-| vdd_buf | the two CML-to-CMOS buffers and their 50 fF loads | 12.48 |
+| vdd_buf | the two CML-to-CMOS buffers and their 50 fF loads | 12.49 |
 | vdd_dig | tspc16, tspc8, refbuf, pfd | 0.54 |
-| vdd_cp | pump | 0.58 |
+| vdd_cp | pump, with its replica follower | 0.71 |
 | vdd_bias | vrbias, with the oscillator's tail reference | 0.56 |
 | vdd_dac | DAC, window comparator | 0.09 |
 | logic | odilc_ctrl, gate netlist on transistors | 1.61 |
-| total | | 29.15, against at most 36 |
+| total | | 29.28, against at most 36 |
 
 The buffers draw most. Their inverter chains were doubled to hold quadrature within 3
 degrees at the slow corner, which added about 2.4 mW. The logic's 1.61 mW is mostly its
@@ -260,11 +269,11 @@ relock row and the block benches' figures.
 | precharge found (DAC codes) | 28.3125 | 30.0000 | 29.8750 | standby run, search on the schematic DAC, comparator and filter, run 17 |
 | vctrl parked less vctrl locked (mV) | +0.27 | -0.14 | -0.82 | same |
 | C1 parked less vctrl locked (mV) | +0.25 | -0.13 | -0.79 | same |
-| precharge error on C1 (mV, nominal) | -0.96 | +0.57 | -1.38 | precharge bench, schematic, run 22 |
+| precharge error on C1 (mV, nominal) | -0.96 | +0.57 | -1.38 | precharge bench, schematic, run 28 |
 | search time (us, logic time) | 123.1 | 123.1 | 123.1 | standby run, logic time, run 17 |
 | wake request to the DAC's release and the divider's (ns) | 306, 326 | 307, 326 | 306, 326 | standby run, whole core, extracted, run 17 |
 | relock (us) | 1.826 | 2.339 | 1.206 | standby run, whole core, extracted, run 17: **from a disturbed start, below** |
-| relock (us) | 1.62 | 1.95 | 1.23 | model, extracted, run 25, counted from the wake request |
+| relock (us) | 1.62 | 1.95 | 1.22 | model, extracted, run 28, counted from the wake request |
 | standby power (mW) | 12.9 | 11.4 | 19.9 | standby run, whole core asleep, extracted, run 17 |
 | of which the CML-to-CMOS buffers (mW) | 11.7 | 10.3 | 18.3 | same |
 | of which bias, DAC and comparator, pump, oscillator, dig (mW) | 1.25 | 1.06 | 1.58 | same |
@@ -287,8 +296,8 @@ standby is not in these figures; in lock it is 1.61 mW (Power).
 
 | part | area | source, run |
 |---|---|---|
-| bank, drawn in Magic | 18,417 um2 | the bank configuration's lvs, run 22 |
-| odilc_ctrl, routed | 123,971 um2 (352 um square, 40 % full) | the flow bench's die, run 22 |
+| bank, drawn in Magic | 18,417 um2 | the bank configuration's lvs, run 28 |
+| odilc_ctrl, routed | 123,971 um2 (352 um square, 40 % full) | the flow bench's die, run 28 |
 
 The rest of the macro is schematic and has no drawn area yet.
 
@@ -302,14 +311,14 @@ within 5 % of their limit at some corner, from the runs above:
 |---|---|---|---|---|---|
 | cover_low | fast | 4.577 GHz | at most 4.70 | 2.6 % | The bank's range is set by its switched capacitance against the fixed tank. Both ends are tight: the fixed MIM is sized so that the bands reach as far past 4.90 GHz at slow as below 4.70 GHz at fast. Widening the range means a larger switched share of the tank, which lowers its Q at the top codes and the linearity of the band map, and the extracted bank's parasitics already took 17 % of the unit step (design note bank-extracted-range). |
 | cover_high | slow | 5.041 GHz | at least 4.90 | 2.9 % | As cover_low: the two ends are balanced against each other. |
-| relock | slow | 1.947 us | at most 2.0 | 2.7 % | Relock is counted from the wake request: the logic's 12-cycle wake wait (matched to the pump's 151 ns wake at slow), the divider's release, the first comparison at 227 ns, then the loop's settling from the release error (259 ps) and the worst of five comparator draws on the precharge (1.29 mV), whose tail is set by R1 and C1. A wake wait matched to a faster pump wake (about 100 ns with small gate capacitors in the pump's source switches, tried in scratch decks, design note logic-wake-wait) would take about 53 ns more off; it would slow the pump's trim loop and has not been made. |
+| relock | slow | 1.947 us | at most 2.0 | 2.7 % | Relock is counted from the wake request: the logic's 12-cycle wake wait (160 ns, against the pump's 148 ns wake at slow in run 28), the divider's release, the first comparison at 227 ns, then the loop's settling from the release error (259 ps) and the worst of five comparator draws on the precharge (1.29 mV), whose tail is set by R1 and C1. A wake wait matched to a faster pump wake (about 100 ns with small gate capacitors in the pump's source switches, tried in scratch decks, design note logic-wake-wait) would take about 53 ns more off; it would slow the pump's trim loop and has not been made. |
 | quadrature | slow | 2.860 deg | at most 3 | 4.7 % | The figure is the worst of ten fixed-seed mismatch samples, and the tail reference's devices changed every sample's draw: the same circuit gave 2.016 deg before, and 1.829 and 1.885 deg with a second seed on the trees before and after (design note divider-quadrature-margin). The worst of ten lies between about 1.8 and 2.9 deg depending on the draw. A lasting cut needs more gate area in the buffers' first inverters and the divider's clock devices, which costs buffer power and tank load; it has not been made. |
-| phase_margin | fast | 57.5 deg | at least 55 | 4.6 % | The loop's zero 1/(R1 C1) sits highest at fast, where res_high_po and the MIM are both low (R1 C1 is 26 % below tt), while the crossover stays near 1.8 MHz, because Icp x R1 follows a resistor ratio. A larger C1 would lower the zero at every corner (about 1.5 degrees for 10 % more C1, by the loop's equations, not run) at the cost of MIM area. It has not been made. The model's loop delay is now measured by the model bench's own divider and detector decks (4.59 ns at tt and 4.96 ns at slow against the old 4.3 ns allowance), which lowers this margin by a few tenths of a degree. |
+| phase_margin | fast | 57.4 deg | at least 55 | 4.4 % | The loop's zero 1/(R1 C1) sits highest at fast, where res_high_po and the MIM are both low (R1 C1 is 26 % below tt), while the crossover stays near 1.8 MHz, because Icp x R1 follows a resistor ratio. A larger C1 would lower the zero at every corner (about 1.5 degrees for 10 % more C1, by the loop's equations, not run) at the cost of MIM area. It has not been made. The model's loop delay is now measured by the model bench's own divider and detector decks (4.59 ns at tt and 4.96 ns at slow against the old 4.3 ns allowance), which lowers this margin by a few tenths of a degree. |
 | pfd_dn_skew | slow | 4.82 ps | at most 5 | 3.6 % | The ratios of the final inverters were chosen for the least skew over tt, slow and fast together with the pump's gates as load (design note pfd-drive-skew): the dn pair reads 2.66 and 2.53 ps at tt and fast, and the up pair 4.48, 4.44 and 4.21 ps. A ratio that lowers the slow corner's dn skew raises it elsewhere, and pushing the crossings away from half supply costs skew. |
 | lpf_r1 | slow | 14.50 kohm | 9 to 15 | 16 % of half the window, 3.4 % of the limit | R1 is res_high_po: 12.09 kohm at tt, 14.50 at slow (resistors high) and 10.09 at fast (low), so the kit's spread alone spans most of the window. Moving the nominal down by 4 % would even the two ends at about 7 %, and would move the loop's zero and bandwidth at every corner with it; it has not been made. |
 | dac_code32 | slow | 0.855 V | 0.84 to 0.96 | 25 % of half the window, 1.8 % of the limit | The R-2R DAC is ratiometric to its supply, and the slow corner's supply is 1.71 V: code 32 is half of it. |
 | dac_code63 | slow | 1.683 V | at least 1.65 | 2.0 % | As dac_code32: code 63 is 63/64 of the 1.71 V supply. |
-| slack_slow_setup, slack_fast_hold | slow, fast | 0.367 ns, 0.143 ns | at least 0 | 2.8 % and 1.1 % of the 13.33 ns period | A slack's limit is zero, so its margin is taken against the clock period. The flow repairs setup and hold to 0.1 ns beyond zero at both corners, which covers the difference between its own timing and the final timing of each corner alone; the fast corner's hold slack is the flow's hold margin plus what the tree left. |
+| slack_slow_setup, slack_fast_hold | slow, fast | 0.466 ns, 0.154 ns | at least 0 | 3.5 % and 1.2 % of the 13.33 ns period | A slack's limit is zero, so its margin is taken against the clock period. The flow repairs setup and hold to 0.1 ns beyond zero at both corners, which covers the difference between its own timing and the final timing of each corner alone; the fast corner's hold slack is the flow's hold margin plus what the tree left. |
 
 Rows near their limits that are not within 5 %: pfd_reset_delay at fast (159.8 ps, at
 least 150), lpf_c2 at slow (1.699 pF, at most 1.8) and duty_cycle at fast (48.49 %, 25 % of
@@ -321,16 +330,17 @@ These rows are not met; signoff/pending holds each with its reason, and CI print
 
 | row | where | best figure | what is known |
 |---|---|---|---|
-| model_agreement | tt, slow | 18.6 % (whole deck, tt, met); settling runs 21.3, 18.4 and 22.2 % at tt (run 23) and 23.8, 26.6 and 30.3 % at slow (run 24), on +30 ps, -30 ps and 1 MHz steps | The whole deck, started settled, follows the model; the settling runs, with a behavioural oscillator and divider, settle more slowly than the model after a step, most at slow. |
-| settle_drift | tt, slow | 1.48 ps (settling run, tt, run 23), 1.31 ps (slow, run 24); the whole deck reads 1.06 ps, met | The same slow tail. The linear model of the tt loop itself reads 1.76 ps by this measure 102 comparisons after a 30 ps step, so the row asks for runs that end well past the loop's own tail. Met at fast (0.15 ps, run 22). |
+| model_agreement | tt, fast | whole deck 1.9 % at tt; settling runs on +30 ps, -30 ps and 1 MHz steps 16.4, 10.0 and 36.1 % at tt, 2.1, 2.5 and 4.7 % at slow, 6.5, 10.9 and 24.4 % at fast (run 29) | The whole transistor deck follows the model. The settling runs, with a behavioural oscillator and divider, answer small errors with the feedback edge leading more weakly than the model at tt, and end about 1.9 ps below their probe's static error at fast. |
+| settle_drift | tt, slow | 2.45 ps (settling run, tt), 1.43 ps (whole deck, tt), 1.28 ps (slow), 0.27 ps (fast, met), run 28 | The loop's own slow tail: the linear model of the tt loop itself reads about 1.7 ps by this measure 102 comparisons after a 30 ps step, so the row asks for runs that end well past it. |
+| step_placed | tt | 3.18 ps (run 28; 1.31 ps in run 23) | The whole deck's step is placed off the settling run's static error (+0.59 ps) while its own probe reads -0.92 ps, and the mean of its last ten cycles still holds about 1.7 ps of the same tail. |
 
-Four attempts at the slow tail are recorded: the detector's matched input inverters (run
-8), a settling run with the pump's trim held still, the pump's replica capacitor taken
-to out (run 14), which met model_agreement and settle_drift at slow but made
-settle_step_placed miss at tt (design note loop-detector-gain), and the whole deck started
-settled (run 23, design note loop-start-state), which met step_placed and brought the whole
-deck within the model's 20 %. The settling runs' tail is not explained, so these rows are
-not shown out of reach.
+Five attempts at the loop's agreement are recorded: the detector's matched input inverters
+(run 8), a settling run with the pump's trim held still, the pump's replica capacitor taken
+to out (run 14, design note loop-detector-gain), the whole deck started settled (run 23,
+design note loop-start-state), and the pump's trim state in the model with the replica
+follower in the pump (runs 26 to 29, design note loop-trim-state), which brought the whole
+deck within 1.9 % and the settling runs at slow within 4.7 %. What is left in the settling
+runs is not explained, so these rows are not shown out of reach.
 
 The project's own open items are listed there too: the whole deck's static error against
 its probe, the standby run and the

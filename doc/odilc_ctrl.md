@@ -118,7 +118,7 @@ On wake (standby released), WAKE turns the oscillator and the pump on together a
 DAC parked and the divider held for the number of cycles in the WAKE register. It then
 releases the DAC and requests the divider's release one cycle later, and refbuf enables the
 detector on the next reference edge. The wait must cover the pump's wake (the cp_wake row
-allows 155 ns, and the pump takes 151 ns at slow) and the oscillator's start-up with its
+allows 155 ns, and the pump takes 148 ns at slow in run 28 of the README, 151 ns before its replica follower) and the oscillator's start-up with its
 varactor bias (under 100 ns), so it resets to 12 cycles. That is 160 ns at 4.80 GHz and
 156.7 ns at 4.90 GHz, where the logic clock is fastest. 11 cycles would give 146.7 ns at
 4.80 GHz, short of the pump's wake at slow, and a value under 12 written to WAKE breaks the

@@ -426,3 +426,33 @@ about 89. Scaled by 2.4, run 22 is about 235 minutes on run 20's machine, agains
 run 18: the start-up bench, the tail's noise and sensitivity runs and the bias rows came in.
 On run 22's machine the whole CI took 103 minutes of wall time on eight processors, so on
 two such processors it could not finish within 120 minutes.
+
+## Attempt 8: the loop bench's critical path
+
+The project's CI of commit fa48de9 did not finish within its 120 minutes: signoff's spec
+check alone took 7095 s there. Its critical path is the loop bench at tt: the oscillator's
+tuning runs, the hold runs that find the preset, the settling deck's probe, and then the
+whole deck's 0.75 us run, with everything else beside it. Three changes shorten it:
+
+- No third hold run when the secant's next preset moves the first comparison by at most
+  4 ps (the tank's phase drift between the hold and the preset, release_drift in
+  benches/loop.py; hold pairs of run 25 at tt and slow moved by 2.4 and -7.9 ps against 2.8
+  and -9.0 ps from it). At tt the second hold run's preset moves it by +2.59 ps (run 28), so
+  the whole deck starts one hold run earlier, about 4 minutes on this machine. At slow the
+  third run is still made.
+- The settling runs, the probe and the logic's power run go side by side at every corner, and
+  the logic's power run no longer waits for the whole deck.
+- `make test` gives signoff six jobs a core instead of four. signoff queues its runs in the
+  order of the locked rows (osc 3, model 4, spur 24, divider 30, then the loop bench), so the
+  loop bench at tt, the 62nd, starts once 13 runs have ended instead of 29. Each job takes
+  about 265 MB with its command; run 28 peaked at about 10 GB used on its eight processors.
+
+Run 28 (CI of commit d55f762, eight processors about as fast as run 20's machine) took
+2841 s of wall time and 335 minutes of CPU. The loop bench at tt started 3 minutes in, its
+hold runs took 200 and 246 s of analysis, its whole deck started 12 minutes in and took
+2035 s of analysis, and signoff's spec check ended after 2737 s. On run 22's machine, which
+took about 2.2 times as long for the same bench (the osc bench at tt took 840 s there and
+378 s here), that is roughly 6000 s for the spec check, under CI's 7200 s but not by much.
+The total CPU is not cut: the loop bench took 139 minutes over the three corners (68 at tt),
+the model bench 63, the spur bench 25, the flow 23, the osc bench 19, the start-up bench 10
+and the divider bench 9, so ci_cpu stays pending.
