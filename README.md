@@ -84,7 +84,7 @@ same figures by block, with power, area, standby and margins.
 | 27 | `signoff sim signoff/odilc.toml cp` at tt, slow and fast with the replica capacitor on the dump node (a scratch edit, not kept) and with the replica follower (commit d55f762), and the cp_trim deck of each through the model's fit (design note loop-trim-state) |
 | 28 | `bash .ci/run` with CI=true and an empty HOME in a clean clone of commit d55f762 (the replica follower): 2841 s of wall time and 335 minutes of CPU on eight processors; odilc SIGNOFF FAIL for step_placed, not yet on the pending list, besides the pending rows model_agreement and settle_drift (the three faults caught), the bank's configuration SIGNOFF PASS |
 | 29 | `signoff sim signoff/odilc.toml loop` at tt, slow and fast on the tree of commit bfbf52c (the settling runs' model started from each run's first measured error) |
-| 30 | `bash .ci/run` with CI=true and an empty HOME in a clean clone of commit COMMIT30 |
+| 30 | `bash .ci/run` with CI=true and an empty HOME in a clean clone of commit acf2ce3: odilc SIGNOFF OPEN (only the pending rows model_agreement, step_placed and settle_drift fail, the three faults caught), the bank's configuration SIGNOFF PASS; 2863 s of wall time and 328 minutes of CPU; every figure of runs 28 and 29 again |
 
 Runs are deterministic: run 22 gave every figure of runs 20 and 21 to the printed digit,
 and run 18 every figure of runs 15 and 16 that CI makes again, except the CPU times. The
@@ -258,9 +258,8 @@ control logic's flow, which runs on one thread. signoff queues its jobs in the o
 limits file's rows, so `make test` gives signoff six jobs a core and the loop bench raises
 its own priority at tt where it may (root, as in CI; design note ci-cpu).
 
-Run 30, CI of the commit these figures come from, took CI30_WALL s of wall time and
-CI30_CPU minutes of CPU on eight processors of about run 20's speed (run 28, the commit
-before, 2841 s and 335 minutes). In run 28 the loop bench took 139 minutes of CPU (68 at
+Run 30, CI of commit acf2ce3, took 2863 s of wall time and 328 minutes of CPU on eight
+processors of about run 20's speed (run 28, on commit d55f762, 2841 s and 335 minutes). In run 28 the loop bench took 139 minutes of CPU (68 at
 tt), the model bench 63, the spur bench 25, the flow 23, the osc bench 19, the start-up bench
 10 and the divider 9; the whole deck at tt started 12 minutes in and ran 2035 s. Run 22 took
 6162 s of wall time and 565 minutes of CPU on a machine that gave every process about 2.4
