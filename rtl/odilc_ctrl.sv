@@ -168,6 +168,18 @@ module odilc_ctrl #(
         .timer(count_timer), .count(count)
     );
 
+    // A start aborts the count in progress, but a done that the counter registered on the
+    // same edge as the start belongs to the aborted count: a restart whose first count_start
+    // met the lock window's last edge took that window's count as its first probe. The
+    // sequencer takes only a done that comes after its own start.
+    logic count_ready;
+    assign count_ready = count_done && !count_start;
+
+    // The gain trim's pump code at either end of its range: the loop's gain is then outside
+    // what the code can set, and the bandwidth follows the oscillator's gain. A status bit.
+    logic pump_end;
+    assign pump_end = done_q && (pump_code == 4'd0 || pump_code == 4'd15);
+
     logic        div_start, div_busy, div_done;
     logic [23:0] div_dividend, div_quotient;
     logic [16:0] div_divisor;
@@ -420,7 +432,7 @@ module odilc_ctrl #(
 
                     // one window a probe; the nearest count wins, not the last probe
                     SEARCH: begin
-                        if (count_done) begin
+                        if (count_ready) begin
                             last_count <= count;
                             if (take) begin
                                 best_valid <= 1'b1;
@@ -493,7 +505,7 @@ module odilc_ctrl #(
                                 step         <= 3'd1;
                             end
                             3'd1: begin
-                                if (count_done) begin
+                                if (count_ready) begin
                                     trim_count  <= count;
                                     last_count  <= count;
                                     count_start <= 1'b1;
@@ -501,7 +513,7 @@ module odilc_ctrl #(
                                 end
                             end
                             default: begin
-                                if (count_done) begin
+                                if (count_ready) begin
                                     last_count <= count;
                                     trim_difference   <= trim_count - count;
                                     step       <= '0;
@@ -578,7 +590,7 @@ module odilc_ctrl #(
                             count_start  <= 1'b1;
                             vctrl_out    <= 1'b0;
                             step         <= 3'd1;
-                        end else if (count_done) begin
+                        end else if (count_ready) begin
                             last_count  <= count;
                             vctrl_out   <= 1'b0;
                             count_start <= 1'b1;
@@ -814,7 +826,7 @@ module odilc_ctrl #(
             REG_BAND:      cfg_rdata = {11'd0, band_sel};
             REG_PUMP:      cfg_rdata = {12'd0, pump};
             REG_DAC:       cfg_rdata = {precharge, dac_read};
-            REG_STATUS:    cfg_rdata = {4'd0, state, 3'd0, fail_q, done_q, ref_lost_sync, lost, lock};
+            REG_STATUS:    cfg_rdata = {4'd0, state, 2'd0, pump_end, fail_q, done_q, ref_lost_sync, lost, lock};
             REG_COUNT:     cfg_rdata = last_count[16] ? 16'hffff : last_count[15:0];
             REG_KVCO:      cfg_rdata = kvco_diff[16] ? 16'hffff : kvco_diff[15:0];
             REG_PREDICT:   cfg_rdata = {{4{predicted[11]}}, predicted};

@@ -303,6 +303,12 @@ async def case_cold_start(bench):
     if not await bench.cold_start_to_lock():
         return
     band, pump = await bench.check_locked("cold start")
+    status = await bench.read(REG_STATUS)
+    at_end = pump in (0, 15)
+    bench.check(status is not None and bool(status & 0x20) == at_end,
+                f"pump code {pump}: the end-of-range status bit reads {None if status is None else (status >> 5) & 1}")
+    if "pump_end" in bench.case:
+        bench.check(at_end == bench.case["pump_end"], f"pump code {pump}, at an end of its range: {bench.case['pump_end']}")
     bench.record = {"calibrated_ms": round((bench.t_calibrated - bench.t_reset) * 1e-12, 3),
                     "locked_ms": round((get_sim_time("fs") - bench.t_reset) * 1e-12, 3),
                     "band": band, "pump": pump}
@@ -535,6 +541,36 @@ async def case_register_write(bench):
     bench.check(bench.value("pump") != 2 or 2 in bench.acceptable_pumps(bench.band_code()), "pump override released")
 
 
+async def case_restart_phases(bench):
+    """A recalibrate write at each phase of the lock counter's last cycles: every search starts afresh.
+
+    The write is sampled on the rising edge after the falling edge on which it is driven, so
+    it lands when the counter's timer reads one less than the value seen before the write.
+    """
+    bench.start_reference()
+    await bench.reset()
+    if not await bench.cold_start_to_lock("cold start"):
+        return
+    timer = bench.dut.dut.counter.timer
+    counting = bench.dut.dut.counter.counting
+    for phase in bench.case["phases"]:
+        label = f"recalibrate at timer {phase}"
+        seen = False
+        for _ in range(4 * (1 << bench.log2["lock"])):
+            await FallingEdge(bench.dut.clk)
+            if counting.value == 1 and bench.value_of(timer) == phase + 1:
+                seen = True
+                break
+        if not bench.check(seen, f"{label}: the lock counter never read {phase + 1}"):
+            continue
+        await bench.write(REG_CONTROL, 0x5)
+        await bench.cycles(4)
+        bench.check(bench.state() in (START, SEARCH), f"{label}: state {bench.state()}")
+        if await bench.cold_start_to_lock(label):
+            await bench.check_locked(label)
+    bench.record = {"phases": len(bench.case["phases"])}
+
+
 async def case_reset_states(bench):
     """Reset injected in every state the sequencer reaches; each time the logic starts again."""
     bench.start_reference()
@@ -600,6 +636,7 @@ CASES = {
     "standby": case_standby,
     "register_write": case_register_write,
     "reset_states": case_reset_states,
+    "restart_phases": case_restart_phases,
 }
 
 
@@ -610,6 +647,8 @@ def case_plant(case):
         overrides["f_ref"] = case["target_ghz"] * 1e9 / N_FEEDBACK
     if "vdd" in case:
         overrides["vdd"] = case["vdd"]
+    if "kvco_scale" in case:
+        overrides["kvco_mid"] = plant.kvco_mid * case["kvco_scale"]
     for name in ("window", "cmp_centre"):
         if f"{name}_mv" in case:
             overrides[name] = case[f"{name}_mv"] * 1e-3

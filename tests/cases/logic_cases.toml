@@ -1,7 +1,9 @@
 # Cases of the logic bench. build names a set of window sizes in benches/logic.py; plant a file
 # of tuning lines; target_ghz sets the reference to a 32nd of it. window_mv and cmp_centre_mv
-# set the comparator's half-width and centre offset, wake_cycles is written to WAKE, and
-# release_in_search releases a first standby during the edge search.
+# set the comparator's half-width and centre offset, wake_cycles is written to WAKE,
+# release_in_search releases a first standby during the edge search, kvco_scale multiplies the
+# oscillator's gain, pump_end says whether the trim's pump code must sit at an end of its
+# range, and phases lists the lock counter's timer values at which restart_phases recalibrates.
 
 [[case]]
 name = "cold_480_tt_real"
@@ -267,3 +269,22 @@ plant = "tests/cases/logic_plant_tt.toml"
 target_ghz = 4.8
 states = [0, 1, 2, 3, 4, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14, 15]
 relock = [8, 12]
+
+# a recalibrate write on each of the lock counter's last cycles, its count ending or just ended
+[[case]]
+name = "restart_phases"
+kind = "restart_phases"
+build = "real"
+plant = "tests/cases/logic_plant_tt.toml"
+target_ghz = 4.8
+phases = [0, 1, 2, 3, 4, 5]
+
+# an oscillator of 2.5 times the nominal gain: the trim's pump code pins at 0 and says so
+[[case]]
+name = "cold_480_tt_high_gain"
+kind = "cold_start"
+build = "short"
+plant = "tests/cases/logic_plant_tt.toml"
+target_ghz = 4.8
+kvco_scale = 2.5
+pump_end = true

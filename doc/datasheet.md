@@ -75,7 +75,7 @@ and the register block are:
 | 1 | BAND | band code (override value on write) | 8 |
 | 2 | PUMP | pump code (override value on write) | 7 |
 | 3 | DAC | DAC code of the previous clock, precharge position in sixteenths | 0x8020 |
-| 4 | STATUS | lock, sticky loss of lock, ref_lost, cal_done, cal_fail, state | 0 |
+| 4 | STATUS | lock, sticky loss of lock, ref_lost, cal_done, cal_fail, pump code at an end of its range, state | 0 |
 | 5 | COUNT | last div8 count | 0 |
 | 6 | KVCO | gain trim's count difference | 0 |
 | 7 | PREDICT | lock position of the last trim, eighths of a DAC code | 256 |

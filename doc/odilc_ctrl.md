@@ -33,7 +33,8 @@ After reset the sequencer leaves IDLE at once (enable resets to 1) and runs the 
    pump code is the one whose (8 + code) x D is nearest KCONST. With the default 3456 this is
    the same rule as model/loop.py's pump_code with the design's 14 uA unit and 210 uA x
    150 MHz/V. If the lock position lies outside LOCK_LOW to LOCK_HIGH, or D is not positive,
-   the sequencer goes to FAIL.
+   the sequencer goes to FAIL. A pump code of 0 or 15, where the oscillator's gain lies
+   outside what the code can set and the bandwidth follows that gain, sets bit 5 of STATUS.
 6. CLOSE: the DAC is parked at the lock position (dithered in eighths, as below) with the
    divider held in reset for 3072 cycles, then the DAC is released and the divider is
    released. The pump has been on for the whole wait. refbuf enables the detector on the
@@ -63,6 +64,13 @@ low at the high code (0.464 to 1.252 V at 1.8 V).
 Lock is declared after three windows in a row with a count within 4096 +-1 and vctrl inside
 the window. Once locked, a count more than 4 off or vctrl outside the window clears lock, sets
 the sticky loss-of-lock bit and returns to ACQUIRE.
+
+Every count is started by the sequencer, and a start aborts the count in progress. A count
+that ends on the edge where a new start is taken still raises done for one cycle, so the
+sequencer takes a done only when it did not start a count on that edge (count_ready). Without
+that, a recalibrate written when the lock counter's timer read 2 gave SEARCH the finished lock
+window's count as its first probe, and the search ended a band off (design note
+logic-restart-count).
 
 ## Reference loss
 
@@ -193,7 +201,7 @@ read returns the addressed register combinationally.
 | 1 | BAND | rw | 4:0 read: band code on the output; write: override value, clamped to 16 | 8 |
 | 2 | PUMP | rw | 3:0 read: pump code on the output; write: override value | 7 |
 | 3 | DAC | r | 5:0 DAC code of the previous clock, 15:6 precharge position in sixteenths of a code | 0x8020 |
-| 4 | STATUS | r, w1c | 0 lock, 1 sticky loss of lock (write 1 clears), 2 ref_lost (write 1 clears), 3 cal_done, 4 cal_fail, 11:8 state | 0 |
+| 4 | STATUS | r, w1c | 0 lock, 1 sticky loss of lock (write 1 clears), 2 ref_lost (write 1 clears), 3 cal_done, 4 cal_fail, 5 pump code at 0 or 15 after calibration, 11:8 state | 0 |
 | 5 | COUNT | r | last count, saturated at 0xffff | 0 |
 | 6 | KVCO | r | Kvco count difference D of the last trim | 0 |
 | 7 | PREDICT | r | lock position of the last trim in eighths of a code, signed | 256 |
@@ -254,6 +262,8 @@ and the precharge waits, because the plant's filters set them.
 | no_reference | quick | 20 us with no clock after reset: outputs known, no lock, pump and oscillator off; then a late reference and a normal lock |
 | register_write | quick | writes during the search leave it alone, recalibrate during the trim restarts it, overrides |
 | reset_every_state | quick | reset injected in each of the 16 states: reset values on every output, a new start, relock after reset in LOCKED and SLEEP |
+| restart_phases | real | after lock, a recalibrate write landing as the lock counter's timer reads 0 to 5: each search starts afresh and ends on the nearest band with the model's pump code and lock |
+| cold_480_tt_high_gain | short | an oscillator of 2.5 times the nominal gain: lock with pump code 0 and STATUS bit 5 set (every cold start checks that bit against its pump code) |
 
 The end-band cases put the count of band 16 at the park voltage 5, 7 or 9 counts above 1024,
 and that of band 0 the same below, at 1.71 and 1.89 V. The bench requires cal_fail whenever the
@@ -267,9 +277,10 @@ logic.failures, logic.cases, logic.checks, logic.unknown_outputs and logic.cpu_s
 
 ## Results
 
-From one run of `signoff sim signoff/odilc.toml logic --corner tt`, on the plant model: 31
-cases ran with 401 checks and no failure, the reset test found no unknown output bit in 208
-checks, and the bench took 129.0 s of CPU. In the real-size cold start at 4.80 GHz the
+From one run of `signoff sim signoff/odilc.toml logic --corner tt` on the tree with the
+restart guard and the pump-code flag, on the plant model: 33 cases ran with 479 checks and no
+failure, the reset test found no unknown output bit in 208 checks, and the bench took 129.8 s
+of CPU. In the real-size cold start at 4.80 GHz the
 calibration ended 3.94 ms after reset and lock was reported at 4.81 ms (the bench polls every
 64 cycles, 0.85 us), on band 8 with pump code 6.
 
