@@ -75,6 +75,11 @@ module odilc_ctrl #(
     localparam logic [3:0] REG_WAKE      = 4'd13;
 
     localparam logic [5:0]  PARK_CODE    = 6'd32;
+    // ACQUIRE gives up after this many lock windows without lock (three good ones in a row
+    // lock it, and the loop settles within a few us of a 218 us window), or after two windows
+    // in a row with vctrl outside the window, and searches the bands again; a second failure
+    // before lock is FAIL.
+    localparam logic [3:0]  ACQUIRE_WINDOWS = 4'd12;
     localparam logic [11:0] SETTLE       = 12'(SETTLE_CYCLES);
     localparam logic [11:0] BAND_SETTLE  = 12'd64;
     localparam logic [16:0] SEARCH_TARGET = 17'd1 << (SEARCH_LOG2 - 2);
@@ -242,6 +247,8 @@ module odilc_ctrl #(
 
     // lock windows
     logic [1:0]  good_windows;
+    logic [3:0]  acquire_windows;
+    logic        outside_last, retried;
     logic        vctrl_out;
     logic [16:0] lock_error;
     logic        window_half;
@@ -342,6 +349,9 @@ module odilc_ctrl #(
             done_q       <= 1'b0;
             fail_q       <= 1'b0;
             lost         <= 1'b0;
+            acquire_windows <= '0;
+            outside_last <= 1'b0;
+            retried      <= 1'b0;
             count_start  <= 1'b0;
             count_settle <= '0;
             count_log2   <= 5'(SEARCH_LOG2);
@@ -380,6 +390,10 @@ module odilc_ctrl #(
             div_start   <= 1'b0;
             if (clear_lost)
                 lost <= 1'b0;
+            if (state != ACQUIRE) begin
+                acquire_windows <= '0;
+                outside_last    <= 1'b0;
+            end
 
             if (!enable) begin
                 lock_q <= 1'b0;
@@ -392,6 +406,7 @@ module odilc_ctrl #(
                 lock_q <= 1'b0;
                 done_q <= 1'b0;
                 fail_q <= 1'b0;
+                retried <= 1'b0;
                 step   <= '0;
                 state  <= START;
             end else if (standby_req && calibrating) begin
@@ -595,14 +610,27 @@ module odilc_ctrl #(
                             vctrl_out   <= 1'b0;
                             count_start <= 1'b1;
                             if (state == ACQUIRE) begin
+                                acquire_windows <= acquire_windows + 4'd1;
+                                outside_last    <= vctrl_out;
                                 if (lock_error <= 17'd1 && !vctrl_out) begin
                                     if (good_windows == 2'd2) begin
                                         good_windows <= '0;
                                         lock_q       <= 1'b1;
+                                        retried      <= 1'b0;
                                         state        <= LOCKED;
                                     end else begin
                                         good_windows <= good_windows + 2'd1;
                                     end
+                                end else if (acquire_windows >= ACQUIRE_WINDOWS - 4'd1 || (vctrl_out && outside_last)) begin
+                                    // no lock in time: the bands again, the sticky bit kept; FAIL the second time
+                                    good_windows <= '0;
+                                    done_q       <= 1'b0;
+                                    step         <= '0;
+                                    retried      <= 1'b1;
+                                    if (retried)
+                                        state <= FAIL;
+                                    else
+                                        state <= START;
                                 end else begin
                                     good_windows <= '0;
                                 end

@@ -22,6 +22,9 @@ COARSE, FINE, SLEEP, WAKE, REST, CENTRE = range(10, 16)
 STATE_NAMES = ["IDLE", "START", "SEARCH", "PREDICT", "TRIM", "SOLVE", "CLOSE", "ACQUIRE", "LOCKED",
                "FAIL", "COARSE", "FINE", "SLEEP", "WAKE", "REST", "CENTRE"]
 
+# ACQUIRE's limit of lock windows, as in rtl/odilc_ctrl.sv
+ACQUIRE_WINDOWS = 12
+
 # precharge waits and the wake rule, as the DAC and the pump were built
 COARSE_WAIT, EDGE_WAIT = 768, 512
 PRECHARGE_CYCLES = 6 * COARSE_WAIT + 9 * EDGE_WAIT
@@ -541,6 +544,34 @@ async def case_register_write(bench):
     bench.check(bench.value("pump") != 2 or 2 in bench.acceptable_pumps(bench.band_code()), "pump override released")
 
 
+async def case_band_drift(bench):
+    """After lock the tank moves by whole band steps: ACQUIRE gives up, the bands are searched
+    again with the sticky loss bit kept, and the loop locks on the new nearest band."""
+    bench.start_reference()
+    await bench.reset()
+    if not await bench.cold_start_to_lock("cold start"):
+        return
+    band_before = bench.band_code()
+    steps = bench.case["band_steps"]
+    bench.plant = replace(bench.plant, f_band0=bench.plant.f_band0 + steps * bench.plant.band_step)
+    bench.loop.plant = bench.plant
+    bench.loop._flows.clear()
+    lost = await bench.until(lambda: bench.value("lock") == 0, 4 * (1 << bench.log2["lock"]), "lock lost after the move")
+    if not lost:
+        return
+    searched = await bench.until(lambda: bench.state() in (START, SEARCH),
+                                 (ACQUIRE_WINDOWS + 2) * (1 << bench.log2["lock"]), "a new band search")
+    if not searched:
+        return
+    if await bench.cold_start_to_lock("after the move"):
+        band, _ = await bench.check_locked("after the move")
+        bench.check(band != band_before, f"band {band} kept after a move of {steps} band steps")
+        status = await bench.read(REG_STATUS)
+        bench.check(status is not None and status & 0x2 == 0x2, f"sticky loss bit not kept (status {status})")
+        bench.check(bench.value("cal_fail") == 0, "cal_fail after a relock")
+        bench.record = {"band_before": band_before, "band_after": band}
+
+
 async def case_restart_phases(bench):
     """A recalibrate write at each phase of the lock counter's last cycles: every search starts afresh.
 
@@ -637,6 +668,7 @@ CASES = {
     "register_write": case_register_write,
     "reset_states": case_reset_states,
     "restart_phases": case_restart_phases,
+    "band_drift": case_band_drift,
 }
 
 

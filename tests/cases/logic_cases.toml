@@ -288,3 +288,12 @@ plant = "tests/cases/logic_plant_tt.toml"
 target_ghz = 4.8
 kvco_scale = 2.5
 pump_end = true
+
+# after lock the tank moves down by three band steps, as a drift over temperature would move it
+[[case]]
+name = "band_drift_down_3"
+kind = "band_drift"
+build = "short"
+plant = "tests/cases/logic_plant_tt.toml"
+target_ghz = 4.8
+band_steps = 3

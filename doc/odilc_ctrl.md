@@ -63,7 +63,12 @@ low at the high code (0.464 to 1.252 V at 1.8 V).
 
 Lock is declared after three windows in a row with a count within 4096 +-1 and vctrl inside
 the window. Once locked, a count more than 4 off or vctrl outside the window clears lock, sets
-the sticky loss-of-lock bit and returns to ACQUIRE.
+the sticky loss-of-lock bit and returns to ACQUIRE. ACQUIRE gives up after 12 windows without
+lock (2.6 ms at the design's window size), or at once after two windows in a row with vctrl
+outside the window, and searches the bands again with the sticky bit kept and cal_done
+cleared; if it gives up a second time before lock, the sequencer goes to FAIL (cal_fail, pump
+off, DAC parked). A lock, a recalibrate write, a reference that returns or a reset clears
+that second chance (design note logic-acquire-exit).
 
 Every count is started by the sequencer, and a start aborts the count in progress. A count
 that ends on the edge where a new start is taken still raises done for one cycle, so the
@@ -262,6 +267,7 @@ and the precharge waits, because the plant's filters set them.
 | no_reference | quick | 20 us with no clock after reset: outputs known, no lock, pump and oscillator off; then a late reference and a normal lock |
 | register_write | quick | writes during the search leave it alone, recalibrate during the trim restarts it, overrides |
 | reset_every_state | quick | reset injected in each of the 16 states: reset values on every output, a new start, relock after reset in LOCKED and SLEEP |
+| band_drift_down_3 | short | after lock the tank moves down by three band steps: lock lost, a new band search, lock on the new nearest band with the model's pump code, the sticky loss bit kept, no cal_fail |
 | restart_phases | real | after lock, a recalibrate write landing as the lock counter's timer reads 0 to 5: each search starts afresh and ends on the nearest band with the model's pump code and lock |
 | cold_480_tt_high_gain | short | an oscillator of 2.5 times the nominal gain: lock with pump code 0 and STATUS bit 5 set (every cold start checks that bit against its pump code) |
 
@@ -278,9 +284,9 @@ logic.failures, logic.cases, logic.checks, logic.unknown_outputs and logic.cpu_s
 ## Results
 
 From one run of `signoff sim signoff/odilc.toml logic --corner tt` on the tree with the
-restart guard and the pump-code flag, on the plant model: 33 cases ran with 479 checks and no
-failure, the reset test found no unknown output bit in 208 checks, and the bench took 129.8 s
-of CPU. In the real-size cold start at 4.80 GHz the
+restart guard, the pump-code flag and ACQUIRE's exit, on the plant model: 34 cases ran with
+490 checks and no failure, the reset test found no unknown output bit in 208 checks, and the
+bench took 125.2 s of CPU. In the real-size cold start at 4.80 GHz the
 calibration ended 3.94 ms after reset and lock was reported at 4.81 ms (the bench polls every
 64 cycles, 0.85 us), on band 8 with pump code 6.
 
