@@ -85,6 +85,7 @@ same figures by block, with power, area, standby and margins.
 | 28 | `bash .ci/run` with CI=true and an empty HOME in a clean clone of commit d55f762 (the replica follower): 2841 s of wall time and 335 minutes of CPU on eight processors; odilc SIGNOFF FAIL for step_placed, not yet on the pending list, besides the pending rows model_agreement and settle_drift (the three faults caught), the bank's configuration SIGNOFF PASS |
 | 29 | `signoff sim signoff/odilc.toml loop` at tt, slow and fast on the tree of commit bfbf52c (the settling runs' model started from each run's first measured error) |
 | 30 | `bash .ci/run` with CI=true and an empty HOME in a clean clone of commit acf2ce3: odilc SIGNOFF OPEN (only the pending rows model_agreement, step_placed and settle_drift fail, the three faults caught), the bank's configuration SIGNOFF PASS; 2863 s of wall time and 328 minutes of CPU; every figure of runs 28 and 29 again |
+| 31 | `bash .ci/run` with CI=true and an empty HOME in a clean clone of commit 44102a4 (the control logic's restart guard, pump-code flag and ACQUIRE exit): odilc SIGNOFF OPEN (only the pending rows model_agreement, step_placed and settle_drift fail, the three faults caught), the bank's configuration SIGNOFF PASS; 3362 s of wall time and 355 minutes of CPU; every figure of run 30 again but logic_cases (34), the flow's slack and area, and power (the logic's 1.62 mW) |
 
 Runs are deterministic: run 22 gave every figure of runs 20 and 21 to the printed digit,
 and run 18 every figure of runs 15 and 16 that CI makes again, except the CPU times. The
@@ -113,7 +114,7 @@ them (the wake wait of 12 cycles).
 | duty_cycle (%, 10 seeds and 4 phases) | 48 to 52 | 49.21 to 49.81 | 50.64 to 51.40 | 48.49 to 48.91 | divider bench, schematic, run 28 |
 | lock_tt (ps) | at most 1.16 | 0.341 | | | whole transistor deck from a settled start, extracted bank, run 28 |
 | lock_frequency (GHz) | 4.7995 to 4.8005 | 4.79997 | | | whole transistor deck, extracted bank, run 28 |
-| power (mW) | at most 36 | 29.28 | | | whole transistor deck, extracted bank (27.68), and the logic's gate netlist of kit cells in lock (1.61), run 28 |
+| power (mW) | at most 36 | 29.30 | | | whole transistor deck, extracted bank (27.68), and the logic's gate netlist of kit cells in lock (1.62), run 31 |
 | wake_quiet (mV) | at most 3 | 0.510 | | | whole transistor deck, extracted bank, run 28 |
 | start_settled_c1 (mV), start_settled_tank (kHz) | at most 0.2, at most 20 | 0.109, 12.1 | | | whole transistor deck, the 20 ns before its step, run 28 |
 | step_placed (ps from 30) | at most 3 | 3.18 | | | whole transistor deck, extracted bank, run 28: unmet, pending |
@@ -123,12 +124,12 @@ them (the wake wait of 12 cycles).
 | lock_count | 32 | 32 on every edge | 32 | 32 | whole deck's probe, extracted bank, run 28 |
 | lock_sign | 1 | 1 | 1 | 1 | whole deck's probe, extracted bank, run 28 |
 | model_agreement (%, +30 ps, -30 ps and 1 MHz steps) | at most 20 | 1.9 (whole); 16.4, 10.0, 36.1 (settling) | 2.1, 2.5, 4.7 | 6.5, 10.9, 24.4 | loop bench against the model with the pump's trim state, extracted bank, run 29 (the whole deck also in run 28): unmet on the frequency step at tt and fast, pending |
-| logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0 failures, 31 cases, 0 unknown | | | logic bench, RTL in Icarus around the plant model, run 28 |
-| slack_slow_setup, slack_slow_hold (ns) | at least 0 | 0.466, 0.622 | | | routed logic at the slow Liberty corner (ss, 1.60 V, 100 °C) with the 5 % derate, flow bench, run 28 |
-| slack_fast_setup, slack_fast_hold (ns) | at least 0 | 6.383, 0.154 | | | routed logic at the fast Liberty corner (ff, 1.95 V, -40 °C) with the 5 % derate, flow bench, run 28 |
-| derate (%) | at least 5 | 5.00 | | | the SDC's derates as the flow wrote them, run 28 |
-| route_violations, antenna_violations | 0, 0 | 0, 0 | | | detailed route and the final antenna check, run 28 |
-| logic area (um2, reported) | | 123,971 | | | die of the routed logic, 40 % full, run 28 |
+| logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0 failures, 34 cases, 0 unknown | | | logic bench, RTL in Icarus around the plant model, run 31 |
+| slack_slow_setup, slack_slow_hold (ns) | at least 0 | 0.537, 0.605 | | | routed logic at the slow Liberty corner (ss, 1.60 V, 100 °C) with the 5 % derate, flow bench, run 31 |
+| slack_fast_setup, slack_fast_hold (ns) | at least 0 | 6.519, 0.149 | | | routed logic at the fast Liberty corner (ff, 1.95 V, -40 °C) with the 5 % derate, flow bench, run 31 |
+| derate (%) | at least 5 | 5.00 | | | the SDC's derates as the flow wrote them, run 31 |
+| route_violations, antenna_violations | 0, 0 | 0, 0 | | | detailed route and the final antenna check, run 31 |
+| logic area (um2, reported) | | 124,651 | | | die of the routed logic, 40 % full, run 31 |
 
 The block benches' own rows (pfd skew, pulse, reset delay, zero-error charge and gain;
 pump current, mismatch, replica and dump offsets, trim headroom and wake; bias tracking,
@@ -258,8 +259,10 @@ control logic's flow, which runs on one thread. signoff queues its jobs in the o
 limits file's rows, so `make test` gives signoff six jobs a core and the loop bench raises
 its own priority at tt where it may (root, as in CI; design note ci-cpu).
 
-Run 30, CI of commit acf2ce3, took 2863 s of wall time and 328 minutes of CPU on eight
-processors of about run 20's speed (run 28, on commit d55f762, 2841 s and 335 minutes). In run 28 the loop bench took 139 minutes of CPU (68 at
+Run 31, CI of commit 44102a4, took 3362 s of wall time and 355 minutes of CPU on eight
+processors of about run 20's speed, and run 30, on commit acf2ce3, 2863 s and 328 minutes
+(run 28, on commit d55f762, 2841 s and 335 minutes); the same benches took longer in run 31
+(signoff's spec check 3205 s against 2757 s), with the same figures. In run 28 the loop bench took 139 minutes of CPU (68 at
 tt), the model bench 63, the spur bench 25, the flow 23, the osc bench 19, the start-up bench
 10 and the divider 9; the whole deck at tt started 12 minutes in and ran 2035 s. Run 22 took
 6162 s of wall time and 565 minutes of CPU on a machine that gave every process about 2.4
@@ -305,5 +308,8 @@ is not built, each with its reason, and CI prints it. In short:
 - The standby run's wake started from a disturbed vctrl (its deck did not start the DAC's
   output filter at the parked code), so it has to be made again; and in standby the
   CML-to-CMOS buffers, which have no enable, draw most of 12.9 mW at tt.
+- The lock check's charge on vctrl (the DAC swinging under the window comparator twice a
+  window) is not repaired yet; ACQUIRE's exit, the restart guard and the pump-code flag are
+  built (design notes logic-acquire-exit, logic-restart-count and logic-pump-end).
 - The whole deck's static error against its probe, misses at the crossing corners, the
-  flow's CPU and CI's CPU (335 minutes in run 28) are open as the project's own items.
+  flow's CPU and CI's CPU (355 minutes in run 31) are open as the project's own items.

@@ -21,6 +21,7 @@ in the README's results section; the ones named here are:
 | 26 | the loop bench at slow and fast and the model bench at every corner with the pump's trim state in the model and the pump as drawn (README, runs) |
 | 28 | CI of commit d55f762 (`bash .ci/run` in a clean clone, empty HOME), with the pump's replica follower, which made every figure of the oscillator, start-up, bias, loop, model, divider, spur, block, logic and flow benches below; odilc SIGNOFF FAIL for step_placed, then added to the pending list, besides the pending rows model_agreement and settle_drift, the bank SIGNOFF PASS |
 | 29 | the loop bench at every corner with the settling runs' model started from each run's first measured error (README, runs) |
+| 31 | CI of commit 44102a4 (`bash .ci/run` in a clean clone, empty HOME), with the control logic's restart guard, pump-code flag and ACQUIRE exit: every figure of runs 28 and 29 again but the logic's cases, slack, area and power, which this run made; odilc SIGNOFF OPEN (only the pending rows model_agreement, step_placed and settle_drift fail), the bank SIGNOFF PASS |
 
 The corners are tt (tt, 1.8 V, 27 °C), slow (ss, 1.71 V,
 125 °C, resistors and capacitors high) and fast (ff, 1.89 V, -40 °C, resistors and
@@ -102,8 +103,12 @@ pump off.
 
 **Lock.** Lock is declared after three windows of 2^14 logic cycles with a count of 4096
 ±1 and vctrl inside the comparator's window. Loss of lock is a count off by more than 4 or
-vctrl outside the window; it clears lock and sets the sticky bit. A reference that stops
-for 8 div8 cycles clears lock and sets ref_lost.
+vctrl outside the window; it clears lock and sets the sticky bit. A loop that does not lock
+again within 12 windows, or whose vctrl sits outside the window for two windows in a row, as
+after a drift of whole band steps, is calibrated again with the sticky bit kept; a second such
+failure before lock sets cal_fail and turns the pump off. A pump code of 0 or 15 after the trim
+sets a status bit: the oscillator's gain is then outside what the pump code can match. A
+reference that stops for 8 div8 cycles clears lock and sets ref_lost.
 
 **Standby.** From lock, a standby request starts a precharge search with the loop still
 locked: the window comparator finds both edges of vctrl against the DAC's filtered output
@@ -165,7 +170,7 @@ at tt (model bench, run 28). The tail reference adds 25.9 uA to the bias cell's 
 | lock_count (tank cycles a feedback cycle) | 32 | 32 | 32 | 32 | transistor probe, extracted, run 28 |
 | lock_sign (correction of the right sign) | 1 | 1 | 1 | 1 | transistor probe, extracted, run 28 |
 | model_agreement (% on +30 ps, -30 ps and 1 MHz steps) | at most 20 | 1.9 whole deck; 16.4, 10.0 and 36.1 settling runs | 2.1, 2.5 and 4.7 | 6.5, 10.9 and 24.4 | loop bench against the model with the pump's trim state, extracted, run 29 (whole deck also run 28): **unmet** on the frequency step at tt and fast |
-| power (mW) | at most 36 | 29.28 | | | whole transistor deck, extracted, and the logic's gate netlist of kit cells, run 28 (below) |
+| power (mW) | at most 36 | 29.30 | | | whole transistor deck, extracted, and the logic's gate netlist of kit cells, run 31 (below) |
 
 The project's own rows: the whole deck starts settled (C1 0.11 mV from vctrl's mean and the
 tank 12.1 kHz from 4.8 GHz over the 20 ns before its step, rows start_settled_c1 and
@@ -212,19 +217,19 @@ together 75 % at fast (run 28). doc/plots/phase_noise.png shows the sources at t
 
 | row | limit | figure | source, run |
 |---|---|---|---|
-| logic_bench: failures | 0 | 0 | cocotb bench, RTL in Icarus around the plant model, run 28 |
-| logic_cases | at least 6 | 31 | same |
-| logic_reset: unknown output bits | 0 | 0 | reset test in Icarus, run 28 |
+| logic_bench: failures | 0 | 0 | cocotb bench, RTL in Icarus around the plant model, run 31 |
+| logic_cases | at least 6 | 34 | same |
+| logic_reset: unknown output bits | 0 | 0 | reset test in Icarus, run 31 |
 
 | row | limit | figure | source, run |
 |---|---|---|---|
-| slack_slow_setup (ns) | at least 0 | 0.466 | routed logic, slow Liberty corner (ss, 1.60 V, 100 °C), 5 % derate, flow bench, run 28 |
-| slack_slow_hold (ns) | at least 0 | 0.622 | same |
-| slack_fast_setup (ns) | at least 0 | 6.383 | routed logic, fast Liberty corner (ff, 1.95 V, -40 °C), 5 % derate, run 28 |
-| slack_fast_hold (ns) | at least 0 | 0.154 | same |
-| derate (%) | at least 5 | 5.00 | the SDC as the flow wrote it, run 28 |
-| route_violations | 0 | 0 | detailed route, run 28 |
-| antenna_violations | 0 | 0 | final antenna check, run 28 |
+| slack_slow_setup (ns) | at least 0 | 0.537 | routed logic, slow Liberty corner (ss, 1.60 V, 100 °C), 5 % derate, flow bench, run 31 |
+| slack_slow_hold (ns) | at least 0 | 0.605 | same |
+| slack_fast_setup (ns) | at least 0 | 6.519 | routed logic, fast Liberty corner (ff, 1.95 V, -40 °C), 5 % derate, run 31 |
+| slack_fast_hold (ns) | at least 0 | 0.149 | same |
+| derate (%) | at least 5 | 5.00 | the SDC as the flow wrote it, run 31 |
+| route_violations | 0 | 0 | detailed route, run 31 |
+| antenna_violations | 0 | 0 | final antenna check, run 31 |
 
 The kit has no Liberty view at the specification's slow and fast corners (1.71 V, 125 °C and
 1.89 V, -40 °C), so the flow times the nearest views beyond them.
@@ -235,7 +240,7 @@ release, tspc8 and refbuf), schematic blocks, were met at every corner where the
 ## Power
 
 Supply power in lock at tt, from the loop bench's whole transistor deck (schematic blocks,
-extracted bank), averaged over its last ten reference cycles, run 28. The control logic is
+extracted bank), averaged over its last ten reference cycles, run 31. The control logic is
 not in that deck: its figure is the flow's synthesized netlist of kit cells simulated in
 lock at tt (benches/logic_power.py, which the loop bench runs and adds to its sum).
 
@@ -248,11 +253,11 @@ lock at tt (benches/logic_power.py, which the loop bench runs and adds to its su
 | vdd_cp | pump, with its replica follower | 0.71 |
 | vdd_bias | vrbias, with the oscillator's tail reference | 0.56 |
 | vdd_dac | DAC, window comparator | 0.09 |
-| logic | odilc_ctrl, gate netlist on transistors | 1.61 |
-| total | | 29.28, against at most 36 |
+| logic | odilc_ctrl, gate netlist on transistors | 1.62 |
+| total | | 29.30, against at most 36 |
 
 The buffers draw most. Their inverter chains were doubled to hold quadrature within 3
-degrees at the slow corner, which added about 2.4 mW. The logic's 1.61 mW is mostly its
+degrees at the slow corner, which added about 2.4 mW. The logic's 1.62 mW is mostly its
 clock: about 600 of its flip-flops hold still in lock but are clocked at 75 MHz (design
 note logic-power-transistors).
 
@@ -290,14 +295,14 @@ Standby power misses what a user would expect of standby. With the oscillator of
 CML-to-CMOS buffers' AC-coupled, self-biased inverters rest at their switching point and
 conduct, and they have no enable. An enable from osc_en that holds their inputs at a rail
 is the fix; it is not made yet (signoff/pending, standby_buffers). The logic's own power in
-standby is not in these figures; in lock it is 1.61 mW (Power).
+standby is not in these figures; in lock it is 1.62 mW (Power).
 
 ## Area
 
 | part | area | source, run |
 |---|---|---|
 | bank, drawn in Magic | 18,417 um2 | the bank configuration's lvs, run 28 |
-| odilc_ctrl, routed | 123,971 um2 (352 um square, 40 % full) | the flow bench's die, run 28 |
+| odilc_ctrl, routed | 124,651 um2 (353 um square, 40 % full) | the flow bench's die, run 31 |
 
 The rest of the macro is schematic and has no drawn area yet.
 
@@ -318,7 +323,7 @@ within 5 % of their limit at some corner, from the runs above:
 | lpf_r1 | slow | 14.50 kohm | 9 to 15 | 16 % of half the window, 3.4 % of the limit | R1 is res_high_po: 12.09 kohm at tt, 14.50 at slow (resistors high) and 10.09 at fast (low), so the kit's spread alone spans most of the window. Moving the nominal down by 4 % would even the two ends at about 7 %, and would move the loop's zero and bandwidth at every corner with it; it has not been made. |
 | dac_code32 | slow | 0.855 V | 0.84 to 0.96 | 25 % of half the window, 1.8 % of the limit | The R-2R DAC is ratiometric to its supply, and the slow corner's supply is 1.71 V: code 32 is half of it. |
 | dac_code63 | slow | 1.683 V | at least 1.65 | 2.0 % | As dac_code32: code 63 is 63/64 of the 1.71 V supply. |
-| slack_slow_setup, slack_fast_hold | slow, fast | 0.466 ns, 0.154 ns | at least 0 | 3.5 % and 1.2 % of the 13.33 ns period | A slack's limit is zero, so its margin is taken against the clock period. The flow repairs setup and hold to 0.1 ns beyond zero at both corners, which covers the difference between its own timing and the final timing of each corner alone; the fast corner's hold slack is the flow's hold margin plus what the tree left. |
+| slack_slow_setup, slack_fast_hold | slow, fast | 0.537 ns, 0.149 ns | at least 0 | 4.0 % and 1.1 % of the 13.33 ns period | A slack's limit is zero, so its margin is taken against the clock period. The flow repairs setup and hold to 0.1 ns beyond zero at both corners, which covers the difference between its own timing and the final timing of each corner alone; the fast corner's hold slack is the flow's hold margin plus what the tree left. |
 
 Rows near their limits that are not within 5 %: pfd_reset_delay at fast (159.8 ps, at
 least 150), lpf_c2 at slow (1.699 pF, at most 1.8) and duty_cycle at fast (48.49 %, 25 % of
