@@ -146,7 +146,7 @@ most for the loop:
 | pump current at code 7 (uA) | 207.6 | 164.3 | 262.2 | cp, schematic, run 28 |
 | worst up/down mismatch over 0.45 to 1.25 V (%) | 0.55 | 1.06 | 1.35 | cp, schematic, run 28 |
 | pump wake (ns) | 112 | 148 | 81 | cp, schematic, run 28 |
-| pump trim: charge a step of vctrl adds in all, 4.80 GHz band (fC/mV) | -0.019 | -0.047 | -0.006 | cp_trim deck in the loop bench, run 28 (1.66, 2.71 and 1.14 before the replica follower) |
+| pump trim: charge a step of vctrl adds in all, 4.80 GHz band (fC/mV) | -0.019 | -0.047 | -0.006 | cp_trim deck in the loop bench, schematic, run 28 (1.66, 2.71 and 1.14 before the replica follower, run 26) |
 | release window (ps, feedback less reference) | -383.9 to -19.4 | -107.7 to +256.9 | -574.8 to -210.2 | release, schematic, run 28 |
 | precharge error on C1 (mV) | -0.96 | +0.57 | -1.38 | precharge, schematic, run 28 |
 
@@ -173,14 +173,15 @@ vctrl moved the replica had to charge it through pbias, and every source unit ca
 same relative error while its switch was on. The cp_trim deck measures what a 3 mV step of
 the pump's output adds to each comparison after it, and the model now carries that response
 (design note loop-trim-state). With the pump as drawn it came to 1.66, 2.71 and 1.14 fC/mV
-in all at tt, slow and fast, against about 2 pF of C2: a negative capacitance that, in the
+in all at tt, slow and fast (cp_trim deck, schematic, run 26), against about 2 pF of C2: a negative capacitance that, in the
 model, put the bandwidth at 4.2 to 5.5 MHz at tt and 5.0 to 5.2 MHz at slow and the phase
 margin at 38.7 degrees at slow (run 26), the ringing that the settling runs at slow had
 shown. The replica's capacitor now sits on a follower of out, a copy of the dump buffer, so
 that the replica node rides on out and pbias stays put: the trim's charge fell to -0.02,
--0.05 and -0.01 fC/mV, and the model rows came back (bandwidth 2.84 to 3.00 MHz, phase
-margin 57.4 degrees at worst, run 28). A first try with the capacitor on the dump node itself
-slowed the pump's wake to 324 ns at slow, since the dump node takes the units' current while
+-0.05 and -0.01 fC/mV (cp_trim deck, schematic, run 28), and the model rows came back
+(bandwidth 2.84 to 3.00 MHz, phase margin 57.4 degrees at worst, model, extracted bank, run
+28). A first try with the capacitor on the dump node itself slowed the pump's wake to 324 ns
+at slow (cp bench, schematic, run 27), since the dump node takes the units' current while
 they are off.
 
 The settling runs hold vctrl at the whole deck's lock voltage, with a behavioural oscillator

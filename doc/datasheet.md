@@ -186,9 +186,9 @@ The pump's trim loop holds its replica node at the output by moving the source u
 line. Its replica capacitor now sits on a follower of the output, so that a move of vctrl
 needs no replica current and the gate line stays put; with the capacitor to ground, as
 before run 27, the trim added 1.66, 2.71 and 1.14 fC per mV of vctrl's move at tt, slow and
-fast, a negative capacitance beside C2 that took the phase margin at slow to 38.7 degrees in
+fast (cp_trim deck, schematic, run 26), a negative capacitance beside C2 that took the phase margin at slow to 38.7 degrees in
 the model (run 26, design note loop-trim-state). The model carries the trim's measured
-response at every corner (cp_trim deck), now -0.02, -0.05 and -0.01 fC/mV.
+response at every corner (cp_trim deck), now -0.02, -0.05 and -0.01 fC/mV (schematic, run 28).
 
 temp_drift is the least distance, over the three frequencies and both directions, from the
 lock voltage at one temperature end, with the band found at the other, to the nearer edge of
