@@ -685,9 +685,7 @@ def main():
     trim_side.shutdown()
     trim = results.get("trim")
     if trim is not None:
-        print(f"pump trim: {trim.gain * 1e12:.4f} and {trim.next * 1e12:.4f} fC/mV at the first two comparisons "
-              f"after a step of vctrl, poles {', '.join(f'{pole:.4f}' for pole in trim.poles())} a cycle, "
-              f"{trim.total() * 1e12:.3f} fC/mV in all, misfit {trim.misfit * 1e12:.4f} fC/mV (cp_trim deck)")
+        print(trim.describe())
 
     # probe run: counts, correction and the deck's own static error
     if "probe" in results:

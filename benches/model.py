@@ -548,9 +548,7 @@ def main():
 
     def pump_trim_at(code, volts):
         trim = blocks.pump_trim(run_dir, code, volts)
-        print(f"  pump trim: {trim.gain * 1e12:.4f} and {trim.next * 1e12:.4f} fC/mV at the first two comparisons "
-              f"after a step of vctrl, poles {', '.join(f'{pole:.4f}' for pole in trim.poles())} a cycle, misfit "
-              f"{trim.misfit * 1e12:.4f} fC/mV (cp_trim deck)")
+        print(f"  {trim.describe()}")
         return trim
 
     def c2_seen(band, code, volts):

@@ -38,6 +38,13 @@ class Trim:
     def poles(self):
         return np.roots([1.0, -self.pole_sum, self.pole_product])
 
+    def describe(self):
+        """One line of the fitted figures, as the model and loop benches print them."""
+        return (f"pump trim: {self.gain * 1e12:.4f} and {self.next * 1e12:.4f} fC/mV at the first two comparisons "
+                f"after a step of vctrl, poles {', '.join(f'{pole:.4f}' for pole in self.poles())} a cycle, "
+                f"{self.total() * 1e12:.3f} fC/mV in all, level {self.level * 1e12:.4f} fC/mV, "
+                f"misfit {self.misfit * 1e12:.4f} fC/mV (cp_trim deck)")
+
     def loop_fields(self):
         """The Loop's trim fields."""
         return {"trim_gain": self.gain, "trim_next": self.next, "trim_pole_sum": self.pole_sum,

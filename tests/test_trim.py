@@ -194,3 +194,9 @@ def test_a_trim_without_memory_takes_its_charge_off_c2():
     smaller = loop.Loop(c2=loop.Loop().c2 - g)
     assert loop.bandwidth(fast) == pytest.approx(loop.bandwidth(smaller), rel=0.02)
     assert loop.phase_margin(fast) == pytest.approx(loop.phase_margin(smaller), abs=1.0)
+
+
+def test_describe_names_the_fitted_figures():
+    line = trim.Trim(gain=1.1e-13, next=2.6e-13, pole_sum=1.31, pole_product=0.4435, misfit=1e-15, level=-1e-15).describe()
+    assert line.startswith("pump trim: 0.1100 and 0.2600 fC/mV")
+    assert "level -0.0010 fC/mV" in line and line.endswith("(cp_trim deck)")
