@@ -9,8 +9,8 @@ sys.path.insert(0, str(ROOT))
 from model import ngspice  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
-# model bench, extracted bank, run 15 of the README
-MODEL_RELOCK_US = {"tt": 1.65, "slow": 1.97, "fast": 1.26}
+# model bench, extracted bank, run 28 of the README
+MODEL_RELOCK_US = {"tt": 1.62, "slow": 1.947, "fast": 1.22}
 COMMAND = "make standby"
 
 INTRO = """# Standby and wake on transistors
@@ -44,7 +44,8 @@ simulate at a 5 ps step, so the run is split in two.
 Relock is defined as in the model's relock row: the time from the wake request to the first
 feedback edge after which every phase error stays within 1 degree of 2.4 GHz (1.157 ps) of the
 final phase, here the mean of the run's last ten comparisons. The standby power is the mean of
-every core supply over one dither period while asleep. The logic's own power is not simulated.
+every core supply over one dither period while asleep, without the logic's own power; the
+standby_power bench gives the whole figure, with the logic's gate netlist.
 """
 
 
@@ -84,7 +85,7 @@ def main():
         rows.append(f"| {corner} | {cell(found, 'band_code', '{:.0f}')} | {cell(found, 'pump_code', '{:.0f}')} "
                     f"| {cell(found, 'precharge_lsb', '{:.4f}')} | {cell(found, 'vctrl_before_v', '{:.4f}')} "
                     f"| {cell(found, 'vctrl_parked_v', '{:.4f}')} | {cell(found, 'standby_power_uw', '{:.1f}')} "
-                    f"| {relock} | {MODEL_RELOCK_US[corner]:.2f} | {cell(found, 'first_error_1_ps', '{:+.1f}')} "
+                    f"| {relock} | {MODEL_RELOCK_US[corner]:.3g} | {cell(found, 'first_error_1_ps', '{:+.1f}')} "
                     f"| {cell(found, 'wake_step_mv', '{:.3f}')} | {cell(found, 'cpu_s', '{:.0f}')} |")
         for failure in failures:
             notes.append(f"- {corner}: {failure}")
@@ -95,7 +96,7 @@ def main():
     text = (INTRO + "\n## Results\n\n"
             f"The runs were made by `{COMMAND}` on the tree of {tree}, one `signoff sim` of\n"
             "benches/standby.toml at tt, slow and fast side by side. The model's relock is the model\n"
-            "bench's at the same corner (run 15 of the README). A cell reads \"not reached\" where the run\n"
+            "bench's at the same corner (run 28 of the README). A cell reads \"not reached\" where the run\n"
             "failed or had not printed that figure.\n\n" + "\n".join(table) + "\n")
     if notes:
         text += "\nFailures:\n\n" + "\n".join(notes) + "\n"

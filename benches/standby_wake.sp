@@ -43,5 +43,7 @@ xlbelow below 0 0 vdd_stim vdd_stim lbelow_y sky130_fd_sc_hd__inv_1
 * differential kick, as in the oscillator bench, starts it once the logic has enabled it.
 ikick xdut.tp xdut.tn pwl(0 0 {t_kick} 0 {t_kick + 10p} 1u {t_kick + 100p} 1u {t_kick + 110p} 0)
 
-* asleep: vctrl and C1 where the search left them with the DAC parked
-.ic v(xdut.vctrl)={vctrl_park} v(xdut.xlpf.zero)={vc1_park} v(xdut.xlpf.bottom)=0
+* asleep: vctrl and C1 where the search left them with the DAC parked. The DAC's own filter
+* starts there too: without it the operating point left that filter far below the parked voltage,
+* and through the closed park switch it pulled vctrl from 0.796 to 0.225 V in 20 ns at tt.
+.ic v(xdut.vctrl)={vctrl_park} v(xdut.xlpf.zero)={vc1_park} v(xdut.xlpf.bottom)=0 v(xdut.dac_out)={vctrl_park}
