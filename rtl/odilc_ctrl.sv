@@ -2,10 +2,11 @@
 //
 // A cold start parks vctrl on the DAC, picks the band by a binary search on div8 counts, trims
 // the pump code from counts at two DAC codes 8 apart, and closes the loop. Lock is judged on
-// counts over 2^LOCK_LOG2 cycles and on the window comparator. Before standby the loop stays
-// locked while the comparator finds both of its edges against the DAC's filtered output, and
-// vctrl then sleeps parked on the dithered DAC at the edges' mean, so a wake skips both
-// calibrations. div8 is sampled and counted on clk; only the reference-loss monitor runs on it.
+// counts over 2^LOCK_LOG2 cycles and on the window comparator, against a DAC that glides between
+// the window's two codes. Before standby the loop stays locked while the comparator finds both
+// of its edges against the DAC's filtered output, and vctrl then sleeps parked on the dithered
+// DAC at the edges' mean, so a wake skips both calibrations. div8 is sampled and counted on clk;
+// only the reference-loss monitor runs on it.
 module odilc_ctrl #(
     parameter int SEARCH_LOG2   = 12,
     parameter int TRIM_LOG2     = 17,
@@ -287,6 +288,42 @@ module odilc_ctrl #(
                          || state == SOLVE || state == CLOSE || state == FAIL;
     assign closed_loop = state == ACQUIRE || state == LOCKED;
     assign precharging = state == COARSE || state == FINE || state == CENTRE;
+
+    // Lock check glide. A DAC step of 27 codes under the comparator puts about 79 fC on vctrl
+    // through the comparator's input pair, so in ACQUIRE and LOCKED the DAC moves a sixteenth of
+    // a code every 2^(LOCK_LOG2 - 10) cycles, on the dither period's boundary, and a half is
+    // checked only after the ramp has sat on its code for 2^(LOCK_LOG2 - 4) cycles. Outside the
+    // closed loop the ramp follows the DAC's own position, so the loop starts without a step.
+    localparam int RAMP_LOG2 = LOCK_LOG2 > 14 ? 4 : LOCK_LOG2 > 10 ? LOCK_LOG2 - 10 : 0;
+    localparam int HELD_LOG2 = LOCK_LOG2 - 4;
+    localparam logic [3:0] RAMP_MASK = 4'((1 << RAMP_LOG2) - 1);
+
+    logic [9:0]  ramp, ramp_target;
+    logic        ramp_tick, ramp_settled, upper_half;
+    logic [HELD_LOG2:0] ramp_held;
+
+    // the second half of a count started in this state; the gap between windows aims low
+    assign upper_half   = step != 3'd0 && !count_start && count_counting && !window_half;
+    assign ramp_target  = {upper_half ? window_high : window_low, 4'd0};
+    assign ramp_tick    = (dither_phase & RAMP_MASK) == RAMP_MASK;
+    assign ramp_settled = ramp_held[HELD_LOG2];
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            ramp      <= {PARK_CODE, 4'd0};
+            ramp_held <= '0;
+        end else begin
+            if (!closed_loop)
+                ramp <= state == COARSE ? {sar_trial, 4'd0} : dither_value;
+            else if (ramp_tick && ramp != ramp_target)
+                ramp <= ramp < ramp_target ? ramp + 10'd1 : ramp - 10'd1;
+
+            if (!closed_loop || ramp != ramp_target)
+                ramp_held <= '0;
+            else if (!ramp_settled)
+                ramp_held <= ramp_held + 1'b1;
+        end
+    end
 
     // search bookkeeping
     logic        take;
@@ -640,7 +677,7 @@ module odilc_ctrl #(
                                 good_windows <= '0;
                                 state        <= ACQUIRE;
                             end
-                        end else if (half_end && (window_half ? below_sync : above_sync)) begin
+                        end else if (half_end && ramp_settled && (window_half ? below_sync : above_sync)) begin
                             vctrl_out <= 1'b1;
                         end
                     end
@@ -749,7 +786,15 @@ module odilc_ctrl #(
             band[i] = i < band_sel;
     end
 
-    assign dither_value = state == FINE ? {edge_trial, 1'b0} : precharge;
+    // FINE's edge trial comes through adders of its own, so it takes the last mux
+    always_comb begin
+        if (state == FINE)
+            dither_value = {edge_trial, 1'b0};
+        else if (closed_loop)
+            dither_value = ramp;
+        else
+            dither_value = precharge;
+    end
 
     always_comb begin
         pump        = pump_override ? pump_set : pump_code;
@@ -767,9 +812,8 @@ module odilc_ctrl #(
         case (state)
             TRIM:                dac = step == 3'd2 ? trim_code + 6'd8 : trim_code;
             SOLVE:               dac = trim_code + 6'd8;
-            ACQUIRE, LOCKED:     dac = step != 3'd0 && !window_half ? window_high : window_low;
             COARSE:              dac = sar_trial;
-            CLOSE, FINE, CENTRE, SLEEP, WAKE: dac = dither_code;
+            CLOSE, FINE, CENTRE, SLEEP, WAKE, ACQUIRE, LOCKED: dac = dither_code;
             default:             dac = PARK_CODE;
         endcase
     end

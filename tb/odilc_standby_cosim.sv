@@ -1,10 +1,11 @@
 // odilc_ctrl inside an ngspice run (d_cosim), started in a chosen state with its codes preset.
 //
 // The bench cannot afford the 4 ms calibration on transistors, so after reset the wrapper forces
-// the state, the band, pump and precharge codes and the standby synchronizer, and releases them
-// once the synchronizer's own value agrees. Each forced variable keeps its value until the
-// sequencer next assigns it, so the RTL then runs on unchanged from that state. With OWN_CLOCK
-// set, the logic runs on a 75 MHz clock of its own and the clk pin is ignored.
+// the state, the band, pump and precharge codes (and the lock check's DAC ramp, at the precharge)
+// and the standby synchronizer, and releases them once the synchronizer's own value agrees. Each
+// forced variable keeps its value until the sequencer next assigns it, so the RTL then runs on
+// unchanged from that state. With OWN_CLOCK set, the logic runs on a 75 MHz clock of its own and
+// the clk pin is ignored.
 `timescale 1ns / 1ps
 module odilc_standby_cosim #(
     parameter bit START_ASLEEP = 1'b0,
@@ -61,6 +62,7 @@ module odilc_standby_cosim #(
         force dut.band_code = 5'(BAND);
         force dut.pump_code = 4'(PUMP);
         force dut.precharge = 10'(PRECHARGE);
+        force dut.ramp = 10'(PRECHARGE);
         force dut.done_q = 1'b1;
         wait (rst_n === 1'b1);
         repeat (3) @(posedge clock);
@@ -72,6 +74,7 @@ module odilc_standby_cosim #(
         release dut.band_code;
         release dut.pump_code;
         release dut.precharge;
+        release dut.ramp;
         release dut.done_q;
         $display("cosim: preset released at %0.3f ns, state %0d, band %0d, pump %0d, precharge %0d",
                  $realtime, dut.state, dut.band_code, dut.pump_code, dut.precharge);

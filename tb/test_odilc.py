@@ -43,6 +43,27 @@ OUTPUTS = ["band", "pump", "dac", "park", "hold", "pump_en", "osc_en", "bias_en"
 RESET_VALUES = {"pump_en": 0, "osc_en": 0, "park": 1, "dac": 32, "hold": 0, "div_rst_req": 1,
                 "lock": 0, "ref_lost": 0, "cal_done": 0, "cal_fail": 0, "bias_en": 0}
 
+# the DAC's dither period, and the window codes at reset
+DITHER_CYCLES = 16
+WINDOW_LOW, WINDOW_HIGH = 17, 44
+
+
+def dither_code(position, phase):
+    """DAC code of a dither position in sixteenths at a dither phase, as rtl/odilc_ctrl.sv makes it."""
+    high = (position & 15) >> 1
+    if position & 1 and phase < 8:
+        high += 1
+    return (position >> 4) + int((phase & 7) < high)
+
+
+def ramp_interval(lock_log2):
+    """Logic cycles between the lock check's DAC steps."""
+    return 1 << min(max(lock_log2 - 10, 0), 4)
+
+
+def largest_step(codes):
+    return max((abs(b - a) for a, b in zip(codes, codes[1:])), default=0)
+
 
 class Bench:
     def __init__(self, dut, case, plant):
@@ -483,10 +504,25 @@ async def case_standby(bench):
     await FallingEdge(dut.clk)
     dut.standby.value = 0
     trace = []
-    for _ in range(wake + 12):
+    for _ in range(wake + 12 + bench.case.get("glide_cycles", 0)):
         await RisingEdge(dut.clk)
         await Timer(1, "ps")
-        trace.append({name: bench.value(name) for name in ("osc_en", "pump_en", "park", "div_rst_req")})
+        row = {name: bench.value(name) for name in ("osc_en", "pump_en", "park", "div_rst_req", "dac")}
+        row["state"] = bench.state()
+        row["phase"] = bench.value_of(dut.dut.dither_phase)
+        trace.append(row)
+
+    # the loop starts on the parked dither's own code, and the DAC glides from there
+    first = next((k for k, row in enumerate(trace) if row["state"] == ACQUIRE), None)
+    if bench.check(first is not None, "ACQUIRE reached after wake"):
+        expected = dither_code(precharge, trace[first]["phase"])
+        bench.check(trace[first]["dac"] == expected,
+                    f"DAC code {trace[first]['dac']} at ACQUIRE's first cycle, the parked dither's {expected}")
+        codes = [row["dac"] for row in trace]
+        step = largest_step(codes) if None not in codes else None
+        bench.check(step is not None and step <= 1, f"DAC code moved {step} codes in one cycle across the wake")
+        if "glide_cycles" in bench.case:
+            bench.record.update(acquire_code=trace[first]["dac"], parked_code=expected, largest_step=step)
     on = next((k for k, row in enumerate(trace) if row["osc_en"] == 1), None)
     if bench.check(on is not None, "oscillator on after wake"):
         released = next((k for k, row in enumerate(trace) if row["park"] == 0), None)
@@ -508,6 +544,69 @@ async def case_standby(bench):
     bench.check(not ({START, SEARCH, TRIM, SOLVE} & set(after)), f"calibration ran on wake: {after}")
     bench.check(bench.band_code() == band and bench.value("pump") == pump, "codes kept through wake")
     bench.check(bench.value("cal_done") == 1, "cal_done kept through standby")
+
+
+async def case_lock_check_glide(bench):
+    """Over a whole lock window in lock, the DAC glides between the window's codes and each half is checked."""
+    bench.start_reference()
+    await bench.reset()
+    if not await bench.cold_start_to_lock():
+        return
+    dut = bench.dut
+    lock_log2 = bench.log2["lock"]
+    window = 1 << lock_log2
+    timer = dut.dut.counter.timer
+    counting = dut.dut.counter.counting
+    for _ in range(2 * window):
+        await FallingEdge(dut.clk)
+        if counting.value == 1 and bench.value_of(timer) == window - 1:
+            break
+    else:
+        bench.check(False, "no lock window started")
+        return
+
+    # one whole window and the gap into the next, sampled mid-cycle
+    rows = []
+    for _ in range(window + 2 * DITHER_CYCLES):
+        rows.append({"dac": bench.value("dac"), "lock": bench.value("lock"),
+                     "phase": bench.value_of(dut.dut.dither_phase), "timer": bench.value_of(timer),
+                     "counting": bench.value_of(counting), "settled": bench.value_of(dut.dut.ramp_settled)})
+        await FallingEdge(dut.clk)
+
+    bench.check(all(row["lock"] == 1 for row in rows), "lock dropped during the window")
+    codes = [row["dac"] for row in rows]
+    if not bench.check(None not in codes, "DAC code unknown during the window"):
+        return
+    step = largest_step(codes)
+    bench.check(step <= 1, f"DAC code moved {step} codes in one cycle")
+
+    # position: the DAC's mean over each whole dither period, in sixteenths
+    start = next(k for k, row in enumerate(rows) if row["phase"] == 0)
+    positions = [sum(codes[k:k + DITHER_CYCLES])
+                 for k in range(start, len(codes) - DITHER_CYCLES + 1, DITHER_CYCLES)]
+    allowed = DITHER_CYCLES // ramp_interval(lock_log2)
+    move = largest_step(positions)
+    bench.check(move <= allowed, f"DAC position moved {move} sixteenths in one dither period, {allowed} allowed")
+
+    # each half ends on its code, held long enough, and is checked
+    held_least = 1 << (lock_log2 - 4)
+    record = {"largest_step": step, "largest_move": move}
+    for half, end_timer, code in (("low", window // 2, WINDOW_LOW), ("high", 0, WINDOW_HIGH)):
+        end = next(k for k, row in enumerate(rows) if row["counting"] == 1 and row["timer"] == end_timer)
+        period = (end - start) // DITHER_CYCLES
+        if not bench.check(0 <= period < len(positions) and positions[period] == 16 * code,
+                           f"{half} half ended off code {code}"):
+            continue
+        first = period
+        while first > 0 and positions[first - 1] == 16 * code:
+            first -= 1
+        held = end - (start + first * DITHER_CYCLES)
+        bench.check(held >= held_least, f"{half} half: code {code} held {held} cycles before the check")
+        bench.check(rows[end]["settled"] == 1, f"{half} half not checked")
+        half_start = 0 if half == "low" else window // 2
+        record[f"glide_{half}"] = start + first * DITHER_CYCLES - half_start
+        record[f"held_{half}"] = held
+    bench.record = record
 
 
 async def case_register_write(bench):
@@ -559,17 +658,22 @@ async def case_band_drift(bench):
     lost = await bench.until(lambda: bench.value("lock") == 0, 4 * (1 << bench.log2["lock"]), "lock lost after the move")
     if not lost:
         return
+    t_lost = get_sim_time("fs")
     searched = await bench.until(lambda: bench.state() in (START, SEARCH),
                                  (ACQUIRE_WINDOWS + 2) * (1 << bench.log2["lock"]), "a new band search")
     if not searched:
         return
+
+    # vctrl sits past the window's low end, so ACQUIRE gives up on two windows outside, not on its count
+    windows = (get_sim_time("fs") - t_lost) / (bench.cycle_fs * (1 << bench.log2["lock"]))
+    bench.check(windows < 4, f"ACQUIRE gave up {windows:.2f} windows after the loss, not on two windows outside")
     if await bench.cold_start_to_lock("after the move"):
         band, _ = await bench.check_locked("after the move")
         bench.check(band != band_before, f"band {band} kept after a move of {steps} band steps")
         status = await bench.read(REG_STATUS)
         bench.check(status is not None and status & 0x2 == 0x2, f"sticky loss bit not kept (status {status})")
         bench.check(bench.value("cal_fail") == 0, "cal_fail after a relock")
-        bench.record = {"band_before": band_before, "band_after": band}
+        bench.record = {"band_before": band_before, "band_after": band, "windows_to_search": round(windows, 2)}
 
 
 async def case_restart_phases(bench):
@@ -669,6 +773,7 @@ CASES = {
     "reset_states": case_reset_states,
     "restart_phases": case_restart_phases,
     "band_drift": case_band_drift,
+    "lock_check_glide": case_lock_check_glide,
 }
 
 

@@ -3,7 +3,8 @@
 # set the comparator's half-width and centre offset, wake_cycles is written to WAKE,
 # release_in_search releases a first standby during the edge search, kvco_scale multiplies the
 # oscillator's gain, pump_end says whether the trim's pump code must sit at an end of its
-# range, and phases lists the lock counter's timer values at which restart_phases recalibrates.
+# range, phases lists the lock counter's timer values at which restart_phases recalibrates, and
+# glide_cycles follows the DAC for that many more cycles after a wake.
 
 [[case]]
 name = "cold_480_tt_real"
@@ -297,3 +298,20 @@ build = "short"
 plant = "tests/cases/logic_plant_tt.toml"
 target_ghz = 4.8
 band_steps = 3
+
+# in lock, one whole window cycle by cycle: the DAC glides between the window codes, each half checked
+[[case]]
+name = "lock_check_glide"
+kind = "lock_check_glide"
+build = "real"
+plant = "tests/cases/logic_plant_tt.toml"
+target_ghz = 4.8
+
+# a wake whose loop starts on the parked dither's code and glides from there to the low window code
+[[case]]
+name = "wake_no_jump_475_tt"
+kind = "standby"
+build = "short"
+plant = "tests/cases/logic_plant_tt.toml"
+target_ghz = 4.75
+glide_cycles = 1024

@@ -55,11 +55,33 @@ lock. With the full window sizes the calibration takes about 3.9 ms (see Results
 
 ACQUIRE and LOCKED count over back-to-back windows of 2^LOCK_LOG2 = 2^14 cycles. In the
 first half of each window the DAC (released from vctrl, so it only feeds the comparator
-through its own filter) sits at WINDOW low (code 17) and the logic samples below at the end
-of the half. In the second half it sits at WINDOW high (code 44) and the logic samples above.
-Each half is long against the DAC filter's 1 us. The window comparator trips 14 mV beyond the
-DAC's output, so vctrl is inside the window when below is low at the low code and above is
-low at the high code (0.464 to 1.252 V at 1.8 V).
+through its own filter) is taken to WINDOW low (code 17) and the logic samples below at the end
+of the half. In the second half it is taken to WINDOW high (code 44) and the logic samples
+above. The window comparator trips 14 mV beyond the DAC's output, so vctrl is inside the window
+when below is low at the low code and above is low at the high code (0.464 to 1.252 V at 1.8 V).
+
+The DAC glides between the two codes instead of stepping, because a 27-code step under the
+comparator puts about 79 fC on vctrl through the comparator's input pair (design note
+logic-lock-check-glide). A ramp register holds the DAC's position in sixteenths of a code, and
+the dither turns it into codes as it does the precharge. The ramp moves one sixteenth toward
+the half's code (16 x WINDOW low in the first half, 16 x WINDOW high in the second) every
+2^(LOCK_LOG2 - 10) cycles, on a clock edge where the low bits of the dither phase are all ones.
+That is 16 cycles in the design, so every dither period holds one position, and 27 codes take
+6912 of the half's 8192 cycles. The code on the dac port then never changes by more than one
+between cycles. The cycles between two windows already aim at the low code.
+
+A half is checked only when the ramp has sat on its code for the 2^(LOCK_LOG2 - 4) cycles
+before the half's end (1024 cycles, 13.7 us, long against the DAC filter's 1 us). A half that
+ends earlier gives no outside flag, so WINDOW's two codes must lie within 27 codes of each other
+for every half to be checked. Outside ACQUIRE and LOCKED the ramp follows the DAC's own position
+every cycle (the precharge, or the trial position in COARSE and FINE). ACQUIRE therefore starts
+from the parked precharge after CLOSE and WAKE, and from the search position when a standby is
+released during the edge search, and the DAC shows no step at the release. From LOCKED back to
+ACQUIRE the ramp simply continues. Reset sets it to code 32.
+
+For example, after a wake at 4.75 GHz on the tt plant the precharge was 539 sixteenths (code
+33 + 11/16). ACQUIRE's first cycle put out code 33, the parked dither's code at that phase, and
+the ramp then took 267 steps of 4 cycles (the short build) down to 272 sixteenths.
 
 Lock is declared after three windows in a row with a count within 4096 +-1 and vctrl inside
 the window. Once locked, a count more than 4 off or vctrl outside the window clears lock, sets
@@ -213,7 +235,7 @@ read returns the addressed register combinationally.
 | 8 | KCONST | rw | pump constant for (8 + code) x D, D scaled to a 2^17 window | 3456 |
 | 9 | LOCK_LOW | rw | 8:0 lowest accepted lock position, eighths | 150 |
 | 10 | LOCK_HIGH | rw | 8:0 highest accepted lock position, eighths | 325 |
-| 11 | WINDOW | rw | 5:0 low code, 13:8 high code of the lock window check | 0x2c11 |
+| 11 | WINDOW | rw | 5:0 low code, 13:8 high code of the lock window check, at most 27 codes apart; the DAC glides between them | 0x2c11 |
 | 12 | SPAN | rw | 7:0 eighths of a DAC code per band step, for the first estimate | 80 |
 | 13 | WAKE | rw | 7:0 logic cycles from osc_en and pump_en to the DAC's release on wake | 12 |
 
@@ -227,7 +249,7 @@ lock limits.
 |---|---|---|
 | SEARCH_LOG2 | 12 | band search window, 4096 cycles |
 | TRIM_LOG2 | 17 | gain trim window |
-| LOCK_LOG2 | 14 | lock window |
+| LOCK_LOG2 | 14 | lock window; the lock check's DAC steps every 2^(LOCK_LOG2 - 10) cycles (1 to 16) and settles 2^(LOCK_LOG2 - 4) |
 | SETTLE_CYCLES | 3072 | wait after a parked DAC move, before a count or the loop's release |
 
 ## Testbench
@@ -254,7 +276,7 @@ and the precharge waits, because the plant's filters set them.
 | case | build | what is checked |
 |---|---|---|
 | cold_480_tt_real | real | DAC parked at 32 with the pump off at start-up, band nearest 1024, pump code by the model's rule, lock at the plant's lock voltage, count 4096 +-1, lock held |
-| standby_480_tt_real | real | as above, then standby: COARSE, FINE, CENTRE and SLEEP in that order, oscillator and pump off and divider held in SLEEP, codes kept, hold within 1/16 LSB + 0.5 mV of vctrl less the centre offset, C1 and vctrl within 8 mV of the locked vctrl after 40 us, WAKE at 12 after reset, oscillator and pump on in the same cycle, the DAC released exactly WAKE cycles later and at least 155 ns, the divider after it, no calibration on wake, lock regained with the same codes |
+| standby_480_tt_real | real | as above, then standby: COARSE, FINE, CENTRE and SLEEP in that order, oscillator and pump off and divider held in SLEEP, codes kept, hold within 1/16 LSB + 0.5 mV of vctrl less the centre offset, C1 and vctrl within 8 mV of the locked vctrl after 40 us, WAKE at 12 after reset, oscillator and pump on in the same cycle, the DAC released exactly WAKE cycles later and at least 155 ns, the divider after it, ACQUIRE's first DAC code that of the parked dither and no move of more than one code a cycle across the wake, no calibration on wake, lock regained with the same codes |
 | cold_470_tt, cold_480_tt, cold_490_tt | short | cold start to lock at 4.70, 4.80 and 4.90 GHz |
 | cold_470_slow, cold_490_slow, cold_470_fast, cold_490_fast | short | the same on the slow and fast tuning lines |
 | unreachable_420, unreachable_550 | short | targets below and above every band: cal_fail, pump never on, lock never reported |
@@ -267,9 +289,11 @@ and the precharge waits, because the plant's filters set them.
 | no_reference | quick | 20 us with no clock after reset: outputs known, no lock, pump and oscillator off; then a late reference and a normal lock |
 | register_write | quick | writes during the search leave it alone, recalibrate during the trim restarts it, overrides |
 | reset_every_state | quick | reset injected in each of the 16 states: reset values on every output, a new start, relock after reset in LOCKED and SLEEP |
-| band_drift_down_3 | short | after lock the tank moves down by three band steps: lock lost, a new band search, lock on the new nearest band with the model's pump code, the sticky loss bit kept, no cal_fail |
+| band_drift_down_3 | short | after lock the tank moves down by three band steps: lock lost, a new band search under 4 windows later (two windows with vctrl outside, not the 12-window count), lock on the new nearest band with the model's pump code, the sticky loss bit kept, no cal_fail |
 | restart_phases | real | after lock, a recalibrate write landing as the lock counter's timer reads 0 to 5: each search starts afresh and ends on the nearest band with the model's pump code and lock |
 | cold_480_tt_high_gain | short | an oscillator of 2.5 times the nominal gain: lock with pump code 0 and STATUS bit 5 set (every cold start checks that bit against its pump code) |
+| lock_check_glide | real | one whole lock window in lock, cycle by cycle: the DAC code never moves more than one code between cycles, its mean over each dither period moves at most a sixteenth a step period, each half ends on its code held at least 1024 cycles and is checked, lock held |
+| wake_no_jump_475_tt | short | the standby checks at 4.75 GHz, with the DAC followed for 1024 cycles into ACQUIRE |
 
 The end-band cases put the count of band 16 at the park voltage 5, 7 or 9 counts above 1024,
 and that of band 0 the same below, at 1.71 and 1.89 V. The bench requires cal_fail whenever the
@@ -283,12 +307,11 @@ logic.failures, logic.cases, logic.checks, logic.unknown_outputs and logic.cpu_s
 
 ## Results
 
-From one run of `signoff sim signoff/odilc.toml logic --corner tt` on the tree with the
-restart guard, the pump-code flag and ACQUIRE's exit, on the plant model: 34 cases ran with
-490 checks and no failure, the reset test found no unknown output bit in 208 checks, and the
-bench took 125.2 s of CPU. In the real-size cold start at 4.80 GHz the
-calibration ended 3.94 ms after reset and lock was reported at 4.81 ms (the bench polls every
-64 cycles, 0.85 us), on band 8 with pump code 6.
+From one run of `signoff sim signoff/odilc.toml logic` on the tree with the lock check's
+glide, on the plant model: 36 cases ran with 546 checks and no failure, the reset test found
+no unknown output bit in 208 checks, and the bench took 123.4 s of CPU. In the real-size cold
+start at 4.80 GHz the calibration ended 3.94 ms after reset and lock was reported at 4.81 ms
+(the bench polls every 64 cycles, 0.85 us), on band 8 with pump code 6.
 
 In the standby cases the hold position is read from the DAC register, and C1 is taken after
 40 us of standby. The wake wait is from osc_en to the DAC's release.
@@ -300,6 +323,7 @@ In the standby cases the hold position is read from the DAC register, and C1 is 
 | standby_480_tt_wide | 20, 20 | 0.87909 | 500 | 0.87891 | -0.19 | 160.0 |
 | standby_470_slow | 18, 18 | 0.96250 | 576 | 0.96188 | -0.63 | 435.7 |
 | standby_490_fast | 12, 12 | 0.97514 | 528 | 0.97453 | -0.61 | 156.7 |
+| wake_no_jump_475_tt | 14, 14 | 0.94720 | 539 | 0.94746 | +0.26 | 161.7 |
 
 Every case with equal edges stays within a sixteenth of an LSB (1.76 mV at 1.8 V) whatever the
 half-width. The case with both edges 6 mV up lands 5.46 mV low, the 6 mV centre offset less
@@ -329,9 +353,13 @@ are under 1.2 V, which is the cost of limits that hold at both supplies (see the
 limits are DAC positions, so they are set for both supply ends"). Band 0 never comes near the lower limit with these
 tuning lines, because the gain is highest there.
 
+In lock_check_glide each half reached its code 6907 cycles after the half began and held it
+1284 cycles before the check, and no cycle moved the DAC by more than one code. In
+band_drift_down_3 ACQUIRE gave up 2.0 windows after the loss, on its two windows outside.
+
 With the band search kept on its last probe instead of the nearest count
-(tests/faults/logic_search_last_code.patch), the bench run by hand on a patched copy
-(`build/venv/bin/python benches/logic.py`) reported 28 failed checks in 12 of the 31 cases.
+(tests/faults/logic_search_last_code.patch), the bench run on a patched copy
+(`signoff sim signoff/odilc.toml logic`) reported 44 failed checks in 15 of the 36 cases.
 
 Not done yet: the OpenROAD flow of the block, and a run of this RTL with the transistor DAC
 and comparator. The precharge bench runs the same sequence on transistors from its own
