@@ -331,3 +331,49 @@ def partition(netlist, toggles):
         elif cell in SLAVE_NODES:
             quiet.append(instance)
     return active, quiet
+
+
+SLEEP_STATE = 12
+STATUS_ADDRESS = 4
+
+
+def read_sleep_snapshot(path, netlist):
+    """Flip-flop values, port levels and search cycles of an Icarus snapshot taken in SLEEP.
+
+    The register port must read STATUS, whose bits 11:8 give the state; standby, div8 and the
+    divider's reset must be high. Any unknown bit fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"no snapshot {path.name}")
+    values, ports, search = {}, {}, None
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] in ("input", "output"):
+            ports[words[1]] = words[2]
+        elif len(words) == 3 and words[0] == "flop":
+            if words[2] not in ("0", "1"):
+                raise ValueError(f"flip-flop {words[1]} is {words[2]} in the snapshot")
+            values[words[1]] = int(words[2])
+        elif len(words) == 2 and words[0] == "search_cycles":
+            if not words[1].isdigit():
+                raise ValueError(f"search_cycles is {words[1]}")
+            search = int(words[1])
+    wanted = {instance for _, instance, _ in flops(netlist)}
+    if set(values) != wanted:
+        raise ValueError(f"the snapshot holds {len(values)} of {len(wanted)} flip-flops")
+    if search is None:
+        raise ValueError("the snapshot has no search_cycles")
+    if ports.get("cfg_addr") != f"{STATUS_ADDRESS:04b}":
+        raise ValueError(f"the snapshot reads address {ports.get('cfg_addr')}, not STATUS")
+    status = ports.get("cfg_rdata", "")
+    if not re.fullmatch(r"[01]{16}", status):
+        raise ValueError(f"STATUS reads {status!r} in the snapshot")
+    if int(status[4:8], 2) != SLEEP_STATE:
+        raise ValueError(f"the snapshot was taken in state {int(status[4:8], 2)}, not SLEEP")
+    for bit in ("standby", "div8", "div_rst_req"):
+        if ports.get(bit) != "1":
+            raise ValueError(f"{bit} is {ports.get(bit)} in the snapshot, not 1")
+    for bit in ("above", "below", "dac"):
+        if not re.fullmatch(r"[01]+", ports.get(bit, "")):
+            raise ValueError(f"{bit} is {ports.get(bit)} in the snapshot")
+    return values, ports, search
