@@ -449,7 +449,15 @@ def paired_divider_latency(time, tank, toggle, clock, release, feedback, stages)
     starts = [first]
     if first - released[0] < RELEASE_RACE_S:
         starts.append(float(clock_edges[clock_edges > first][0]))
-    counted = [lockrun.counted_delay(clock_edges, [first_feedback], start, FIRST_FEEDBACK_COUNT) for start in starts]
+    # Where the racing edge was counted and the path is shorter than an I period (fast corner),
+    # the later start pairs the feedback edge with an I edge after it: that start is no match.
+    counted = []
+    for start in starts:
+        try:
+            counted.append(lockrun.counted_delay(clock_edges, [first_feedback], start, FIRST_FEEDBACK_COUNT))
+        except ValueError:
+            if start == first:
+                raise
     matches = [delay for delay in counted if abs(first_feedback - rippled - delay) <= 1e-12]
     if not matches:
         raise ValueError(f"the counter's ripple gives {(first_feedback - rippled) * 1e12:.0f} ps from I to feedback, "

@@ -161,7 +161,7 @@ def test_garbled_deck_output_fails(tmp_path, monkeypatch):
         blocks.release_error(tmp_path)
 
 
-def ripple_divider(stage=100e-12, out=200e-12, cml=30e-12, buffer=184e-12):
+def ripple_divider(stage=100e-12, out=200e-12, cml=30e-12, buffer=184e-12, released=3.4e-9):
     """Waveforms of a tank, CML divider, I buffer and tspc16 released in state 5, on a 1 ps grid."""
     time = np.arange(0.0, 13e-9, 1e-12)
     period = 1 / 4.8e9
@@ -177,11 +177,11 @@ def ripple_divider(stage=100e-12, out=200e-12, cml=30e-12, buffer=184e-12):
     toggle = square(toggle_rises, toggle_rises + period) - 0.9
     clock_rises = toggle_rises + buffer
     clock = square(clock_rises, clock_rises + period)
-    # released 147 ps before an I edge, clear of the race that blocks.RELEASE_RACE_S allows for
-    release = square([3.4e-9], [1.0])
+    # released 147 ps before an I edge by default, clear of the race that blocks.RELEASE_RACE_S allows for
+    release = square([released], [1.0])
 
     # each counted I edge steps the count down; stage k follows stage k - 1 rising
-    counted = clock_rises[clock_rises > 3.4e-9 + 20e-12]
+    counted = clock_rises[clock_rises > released + 20e-12]
     bits = [[(0.0, (5 >> k) & 1)] for k in range(4)]
     state = 5
     for edge in counted:
@@ -205,6 +205,14 @@ def test_divider_latency_is_paired_with_its_cause():
     tank_to_i, i_to_feedback = blocks.paired_divider_latency(*ripple_divider())
     assert tank_to_i == pytest.approx(214e-12, abs=1.5e-12)
     assert i_to_feedback == pytest.approx(600e-12, abs=1.5e-12)
+
+
+def test_divider_latency_with_a_counted_racing_edge_and_a_short_path():
+    # released 47 ps before an I edge that the counter takes, with the ripple shorter than an I
+    # period, so the race's later start would pair the feedback edge with an I edge after it
+    tank_to_i, i_to_feedback = blocks.paired_divider_latency(*ripple_divider(stage=30e-12, out=100e-12,
+                                                                              released=3.5e-9))
+    assert i_to_feedback == pytest.approx(220e-12, abs=1.5e-12)
 
 
 def test_divider_latency_fails_on_another_preset(monkeypatch):
