@@ -32,7 +32,9 @@ DAC_FILTER_NS = 1000.0
 
 # The synthesized netlist has no wires, so every net that a cell drives gets the mean wire
 # capacitance of a signal net in the flow's routed extraction, and the clock gets that of the
-# whole routed clock tree.
+# whole routed clock tree. Behind a clock gate the tree's wire is shared between clk and the
+# gated clock by their numbers of clock pins, and the gate drives its share through a
+# clkbuf_16, as the clock's own driver stands in for the tree in front of it.
 NET_CAP_FF = 4.0
 CLOCK_CAP_FF = 1600.0
 
@@ -370,11 +372,24 @@ def quiet_groups(netlist, quiet, values):
     return groups
 
 
-def deck(netlist, values, ports, levels, active, groups, subckt, header, vdd, held=None, cycles=WINDOW_CYCLES):
+def clock_wires(netlist):
+    """Wire capacitance in fF of clk and every gated clock, the tree's shared by clock pins."""
+    trees = ["clk"] + sorted(gatenet.gated_clocks(netlist))
+    sinks = gatenet.clock_sinks(netlist)
+    total = sum(sinks.get(net, 0) for net in trees)
+    if not total:
+        raise ValueError("no clock pin on clk or a gated clock")
+    return {net: CLOCK_CAP_FF * sinks.get(net, 0) / total for net in trees}
+
+
+def deck(netlist, values, ports, levels, active, groups, subckt, header, vdd, held=None, cycles=WINDOW_CYCLES,
+         roots=None):
     """Deck of the active cells and one flip-flop of each quiet group, clock and div8 through kit buffers.
 
     held gives the level of every input but clk (div8 among them) in standby; without it the
-    inputs are those of lock and div8 runs."""
+    inputs are those of lock and div8 runs. roots names the node that each gated clock's gate
+    drives in the subcircuit (gatenet.to_spice)."""
+    roots = roots or {}
     half = PERIOD_NS / 2
     edge = 0.1
     driven = gatenet.driven_nets(netlist, active)
@@ -418,6 +433,10 @@ def deck(netlist, values, ports, levels, active, groups, subckt, header, vdd, he
             nodes.append(name)
         else:
             nodes.append("vlogic" if levels[bit] == "1" else "0")
+    for net, root in sorted(roots.items()):
+        name = gatenet.spice_name(net)
+        nodes += [name, root]
+        lines.append(f"x{name}_tree {root} 0 0 vlogic vlogic {name} sky130_fd_sc_hd__clkbuf_16")
     lines.append("xdut " + " ".join(nodes) + f" vlogic 0 {netlist.name}")
     active_flops = {instance: values[instance] for instance in active if instance in values}
     sub = gatenet.Netlist(netlist.name)
@@ -428,11 +447,14 @@ def deck(netlist, values, ports, levels, active, groups, subckt, header, vdd, he
     # other members' clock pins are a capacitor on their clock, beside the tree's wire.
     pin_order = {"sky130_fd_sc_hd__dfrtp_1": ["CLK", "D", "RESET_B"],
                  "sky130_fd_sc_hd__dfstp_1": ["CLK", "D", "SET_B"]}
-    clock_pins = {"clk": 0, "div8": 0}
+    wires = clock_wires(netlist)
+    clock_pins = {net: 0 for net in ["div8", *wires]}
     measures = []
     for k, ((cell, clock, value), members) in enumerate(sorted(groups.items())):
+        if clock not in clock_pins:
+            raise ValueError(f"quiet flip-flops on {clock}, which is neither a clock nor a gated clock")
         pins = next(p for _, instance, p in netlist.instances if instance == members[0])
-        inputs = [clock if pin == "CLK" else ("vlogic" if levels[pins[pin]] == "1" else "0")
+        inputs = [gatenet.spice_name(clock) if pin == "CLK" else ("vlogic" if levels[pins[pin]] == "1" else "0")
                   for pin in pin_order[cell]]
         lines.append(f"vquiet{k} quiet{k} 0 {vdd}")
         lines.append(f"xquiet{k} " + " ".join(inputs) + f" 0 0 quiet{k} quiet{k} quiet{k}_q {cell}")
@@ -441,8 +463,8 @@ def deck(netlist, values, ports, levels, active, groups, subckt, header, vdd, he
         clock_pins[clock] += len(members) - 1
         measures.append((f"quiet{k}", len(members)))
     for clock, count in clock_pins.items():
-        wire = CLOCK_CAP_FF if clock == "clk" else 0.0
-        lines.append(f"c{clock}_pins {clock} 0 {wire + count * CLOCK_PIN_FF:.1f}f")
+        name = gatenet.spice_name(clock)
+        lines.append(f"c{name}_pins {name} 0 {wires.get(clock, 0.0) + count * CLOCK_PIN_FF:.1f}f")
 
     start = LEAD_CYCLES * PERIOD_NS
     stop = (LEAD_CYCLES + cycles) * PERIOD_NS
@@ -459,8 +481,9 @@ def deck(netlist, values, ports, levels, active, groups, subckt, header, vdd, he
 
 
 def wire_loads(netlist, active):
-    """Capacitors for the estimated wire load of every net that an active cell drives, the clock aside."""
-    nets = sorted(gatenet.spice_name(net) for net in gatenet.driven_nets(netlist, active) if net != "clk")
+    """Capacitors for the estimated wire load of every net that an active cell drives, the clocks aside."""
+    clocks = {"clk", *gatenet.gated_clocks(netlist)}
+    nets = sorted(gatenet.spice_name(net) for net in gatenet.driven_nets(netlist, active) if net not in clocks)
     return [f"cw{k} {net} vss {NET_CAP_FF}f" for k, net in enumerate(nets)]
 
 
@@ -485,15 +508,20 @@ def simulate(folder, netlist, values, ports, levels, toggles, header, vdd, **opt
     """Supply power of the moving cells and the quiet flip-flops from one preset deck, and ngspice's CPU."""
     active, quiet = gatenet.partition(netlist, toggles)
     groups = quiet_groups(netlist, set(quiet), values)
+    idle = set(gatenet.gated_clocks(netlist).values()) - set(active)
+    if idle:
+        raise ValueError(f"clock gate {', '.join(sorted(idle))} sees no clock in the window")
 
     library = gatenet.subckt_pins(kit_spice().read_text())
     ties = gatenet.quiet_ties(netlist, active, levels)
-    subckt = gatenet.to_spice(netlist, library, set(active), ties).splitlines()
+    roots = {net: f"{gatenet.spice_name(net)}_root" for net in gatenet.gated_clocks(netlist)}
+    subckt = gatenet.to_spice(netlist, library, set(active), ties, roots).splitlines()
     subckt[-1:-1] = wire_loads(netlist, active)
     subckt_path = folder / "odilc_ctrl_active.spice"
     subckt_path.write_text("\n".join(subckt) + "\n")
 
-    text, measures = deck(netlist, values, ports, levels, active, groups, subckt_path, header, vdd, **options)
+    text, measures = deck(netlist, values, ports, levels, active, groups, subckt_path, header, vdd, roots=roots,
+                          **options)
     deck_path = folder / "logic_power.sp"
     deck_path.write_text(text)
     log, cpu_s = run_limited(deck_path, folder)

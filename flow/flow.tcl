@@ -31,12 +31,14 @@ if {[info exists ::env(NUM_CORES)]} {
 # from fewer conflicts. The detailed router takes its pin access from the global route's
 # instead of working it out again, and its antenna repair runs in flow/post_drt.tcl, which
 # lets the router find pin access for the diodes it adds (design note flow-cpu).
+# ODILC_KIT_CELLS puts the kit's own cells where the RTL names them (the clock gate).
 set settings [dict create \
     DESIGN_NAME odilc_ctrl \
     DESIGN_NICKNAME odilc_ctrl \
     PLATFORM sky130hd \
     VERILOG_FILES [lsort [glob $root/rtl/*.sv]] \
     SYNTH_HDL_FRONTEND slang \
+    VERILOG_DEFINES -DODILC_KIT_CELLS \
     SYNTH_ARGS -noabc \
     SDC_FILE $root/flow/odilc_ctrl.sdc \
     ODILC_SDC $root/flow/odilc_ctrl.sdc \

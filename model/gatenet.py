@@ -12,6 +12,9 @@ SLAVE_NODES = {
     "sky130_fd_sc_hd__dfstp_1": (("a_1032_413#", True), ("a_1182_261#", False)),
 }
 
+# Latch-based clock gates: GCLK follows CLK while GATE, latched in CLK's low phase, is high.
+CLOCK_GATES = {f"sky130_fd_sc_hd__dlclkp_{size}" for size in (1, 2, 4)}
+
 TOKEN = re.compile(r"\\\S+|[A-Za-z_][A-Za-z0-9_$]*|\d+'[bB][01]+|\d+|\S")
 
 
@@ -144,15 +147,41 @@ def spice_name(net):
     return re.sub(r"[^A-Za-z0-9_]", "_", net.replace("[", "_").replace("]", ""))
 
 
-OUTPUT_PINS = {"X", "Y", "Q", "Q_N", "SUM", "COUT", "HI", "LO"}
+OUTPUT_PINS = {"X", "Y", "Q", "Q_N", "SUM", "COUT", "HI", "LO", "GCLK"}
 
 
-def to_spice(netlist, library_pins, instances=None, ties=None):
+def gated_clocks(netlist):
+    """{gated clock net: clock gate instance} of every clock gate."""
+    gated = {}
+    for cell, instance, pins in netlist.instances:
+        if cell in CLOCK_GATES:
+            net = pins.get("GCLK")
+            while net in netlist.aliases:
+                net = netlist.aliases[net]
+            if net is None or net in gated:
+                raise ValueError(f"{instance}: gated clock {net} is not its own")
+            gated[net] = instance
+    return gated
+
+
+def clock_sinks(netlist):
+    """Number of CLK pins on every net that reaches one."""
+    sinks = {}
+    for _, _, pins in netlist.instances:
+        if "CLK" in pins:
+            sinks[pins["CLK"]] = sinks.get(pins["CLK"], 0) + 1
+    return sinks
+
+
+def to_spice(netlist, library_pins, instances=None, ties=None, roots=None):
     """The netlist as a .subckt with its port bits, then vdd and vss, calling the kit cells by name.
 
-    instances keeps those cells alone; ties renames nets to vdd or vss."""
+    instances keeps those cells alone; ties renames nets to vdd or vss. roots maps a gated clock
+    net to the node that its clock gate drives instead, and both become ports after the port
+    bits, so that a driver outside can stand in for the gated clock's tree between them."""
     ports = [name for _, name in port_bits(netlist)]
     ties = ties or {}
+    roots = roots or {}
     names = {}
 
     def node(net):
@@ -169,7 +198,14 @@ def to_spice(netlist, library_pins, instances=None, ties=None):
             raise ValueError(f"nets {names[spice]} and {net} both map to {spice}")
         return spice
 
-    lines = [f".subckt {netlist.name} " + " ".join(node(port) for port in ports) + " vdd vss"]
+    gated = gated_clocks(netlist)
+    for net in roots:
+        if net not in gated:
+            raise ValueError(f"{net} is not a gated clock")
+    nodes = [node(port) for port in ports]
+    for net, root in sorted(roots.items()):
+        nodes += [node(net), root]
+    lines = [f".subckt {netlist.name} " + " ".join(nodes) + " vdd vss"]
     for cell, instance, pins in netlist.instances:
         if instances is not None and instance not in instances:
             continue
@@ -182,6 +218,8 @@ def to_spice(netlist, library_pins, instances=None, ties=None):
         for pin in library_pins[cell]:
             if pin in SUPPLY_PINS:
                 nodes.append(SUPPLY_PINS[pin])
+            elif pin == "GCLK" and cell in CLOCK_GATES and pins.get(pin) in roots:
+                nodes.append(roots[pins[pin]])
             elif pin in pins:
                 nodes.append(node(pins[pin]))
             else:
@@ -217,12 +255,16 @@ def quiet_ties(netlist, active, levels):
 
 
 def flops(netlist):
-    """(cell, instance, Q net) of every flip-flop; any storage cell not in SLAVE_NODES fails."""
+    """(cell, instance, Q net) of every flip-flop; any storage cell not in SLAVE_NODES fails.
+
+    A clock gate's latch is no flip-flop: it follows its enable in every low phase of the clock."""
     found = []
     for cell, instance, pins in netlist.instances:
         base = cell.removeprefix("sky130_fd_sc_hd__")
         if cell in SLAVE_NODES:
             found.append((cell, instance, pins["Q"]))
+        elif cell in CLOCK_GATES:
+            continue
         elif re.match(r"(df|dl|edf|sdf|sedf)", base):
             raise ValueError(f"{instance}: no preset for storage cell {cell}")
     return found
@@ -322,10 +364,14 @@ CLOCK_PINS = {"CLK"}
 
 
 def partition(netlist, toggles):
-    """Cells with a pin that toggles (the clock aside), and the flip-flops that only see the clock."""
+    """Cells with a pin that toggles (the clock aside), and the flip-flops that only see the clock.
+
+    A clock gate whose clock runs is active even with its gate closed: its latch is clocked."""
     active, quiet = [], []
     for cell, instance, pins in netlist.instances:
         moving = any(toggles.get(net) for pin, net in pins.items() if pin not in CLOCK_PINS)
+        if cell in CLOCK_GATES and toggles.get(pins.get("CLK")):
+            moving = True
         if moving:
             active.append(instance)
         elif cell in SLAVE_NODES:

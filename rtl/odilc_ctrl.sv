@@ -6,7 +6,8 @@
 // the window's two codes. Before standby the loop stays locked while the comparator finds both
 // of its edges against the DAC's filtered output, and vctrl then sleeps parked on the dithered
 // DAC at the edges' mean, so a wake skips both calibrations. div8 is sampled and counted on clk;
-// only the reference-loss monitor runs on it.
+// only the reference-loss monitor runs on it. In SLEEP the sequencer, the counter and the divider
+// sit behind a clock gate, and only the dither, the register port and the monitors stay clocked.
 module odilc_ctrl #(
     parameter int SEARCH_LOG2   = 12,
     parameter int TRIM_LOG2     = 17,
@@ -99,6 +100,9 @@ module odilc_ctrl #(
     logic [2:0]  step;
     logic [11:0] wait_timer;
 
+    // clk behind the standby gate
+    logic clk_gated;
+
     // inputs
     logic div8_sync, div8_last, rise;
     logic above_sync, below_sync, standby_sync;
@@ -169,7 +173,7 @@ module odilc_ctrl #(
     logic [16:0] count;
 
     odilc_count counter (
-        .clk(clk), .rst_n(rst_n), .rise(rise), .start(count_start), .settle(count_settle),
+        .clk(clk_gated), .rst_n(rst_n), .rise(rise), .start(count_start), .settle(count_settle),
         .window_log2(count_log2), .busy(count_busy), .counting(count_counting), .done(count_done),
         .timer(count_timer), .count(count)
     );
@@ -191,7 +195,7 @@ module odilc_ctrl #(
     logic [16:0] div_divisor;
 
     odilc_divide divider (
-        .clk(clk), .rst_n(rst_n), .start(div_start), .dividend(div_dividend),
+        .clk(clk_gated), .rst_n(rst_n), .start(div_start), .dividend(div_dividend),
         .divisor(div_divisor), .busy(div_busy), .done(div_done), .quotient(div_quotient)
     );
 
@@ -289,6 +293,18 @@ module odilc_ctrl #(
     assign closed_loop = state == ACQUIRE || state == LOCKED;
     assign precharging = state == COARSE || state == FINE || state == CENTRE;
 
+    // Standby clock gate. In SLEEP the sequencer, the ramp, the counter and the divider hold
+    // still, so their clock stops once the lock window that ran into SLEEP has been counted out.
+    // The enable also opens on every condition under which the sequencer leaves SLEEP or writes
+    // a register there, so it sees the same edges as before and a wake costs no cycle. Every
+    // term is a clk flip-flop, and the gate's latch holds the enable through the high phase.
+    logic clock_on;
+
+    assign clock_on = state != SLEEP || !standby_req || !enable || recalibrate || stop_event
+                      || clear_lost || count_busy || count_done;
+
+    odilc_clock_gate standby_gate (.clk(clk), .enable(clock_on), .clk_gated(clk_gated));
+
     // Lock check glide. A DAC step of 27 codes under the comparator puts about 79 fC on vctrl
     // through the comparator's input pair, so in ACQUIRE and LOCKED the DAC moves a sixteenth of
     // a code every 2^(LOCK_LOG2 - 10) cycles, on the dither period's boundary, and a half is
@@ -308,7 +324,7 @@ module odilc_ctrl #(
     assign ramp_tick    = (dither_phase & RAMP_MASK) == RAMP_MASK;
     assign ramp_settled = ramp_held[HELD_LOG2];
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk_gated or negedge rst_n) begin
         if (!rst_n) begin
             ramp      <= {PARK_CODE, 4'd0};
             ramp_held <= '0;
@@ -371,7 +387,7 @@ module odilc_ctrl #(
     end
 
     // sequencer
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge clk_gated or negedge rst_n) begin
         if (!rst_n) begin
             state        <= IDLE;
             step         <= '0;

@@ -199,3 +199,55 @@ def test_partition_and_ties(netlist):
 def test_active_subset_spice(netlist):
     lines = gatenet.to_spice(netlist, LIBRARY, {"_2_"}, {"state[0]": "vdd"}).splitlines()
     assert lines[1:] == ["x_2_ cfg_addr_0 vdd vss vss vdd vdd _0_ sky130_fd_sc_hd__nand2_1", ".ends odilc_ctrl"]
+
+
+# clock gate
+GATED_LIBRARY = {**LIBRARY, **gatenet.subckt_pins(
+    ".subckt sky130_fd_sc_hd__dlclkp_1 CLK GATE VGND VNB VPB VPWR GCLK\n")}
+
+
+@pytest.fixture
+def gated():
+    return gatenet.read(CASES / "gate_netlist_gated.v")
+
+
+def test_clock_gate_is_no_flop(gated):
+    assert [instance for _, instance, _ in gatenet.flops(gated)] == [
+        "state[0]$_DFF_PN0_", "band_code[3]$_DFFE_PN1P_"]
+    assert gatenet.gated_clocks(gated) == {"clk_gated": "standby_gate.gate"}
+    assert gatenet.clock_sinks(gated) == {"clk": 2, "clk_gated": 1}
+
+
+def test_clock_gate_stays_active_with_its_gate_closed(gated):
+    # asleep: only clk moves, so the gate's latch is clocked and both flip-flops are quiet
+    active, quiet = gatenet.partition(gated, {"clk": 32})
+    assert active == ["standby_gate.gate"]
+    assert quiet == ["state[0]$_DFF_PN0_", "band_code[3]$_DFFE_PN1P_"]
+    assert gatenet.driven_nets(gated, active) == {"clk_gated"}
+    assert gatenet.quiet_ties(gated, active, {"clock_on": "0"}) == {"clock_on": "vss"}
+
+    # awake: the gated clock moves, the flip-flop behind it only sees it
+    active, quiet = gatenet.partition(gated, {"clk": 32, "clk_gated": 32})
+    assert active == ["standby_gate.gate"]
+    assert quiet == ["state[0]$_DFF_PN0_", "band_code[3]$_DFFE_PN1P_"]
+
+
+def test_gated_clock_root_spice(gated):
+    lines = gatenet.to_spice(gated, GATED_LIBRARY, {"standby_gate.gate", "band_code[3]$_DFFE_PN1P_"},
+                             {"clock_on": "vdd", "state[0]": "vss"}, {"clk_gated": "clk_gated_root"}).splitlines()
+    assert lines[0] == (".subckt odilc_ctrl clk rst_n cfg_addr_0 cfg_addr_1 vss band_1 clk_gated clk_gated_root"
+                        " vdd vss")
+    assert lines[1] == "xstandby_gate_gate clk vdd vss vss vdd vdd clk_gated_root sky130_fd_sc_hd__dlclkp_1"
+    assert lines[2] == "xband_code_3__DFFE_PN1P_ clk_gated vss rst_n vss vss vdd vdd band_1 sky130_fd_sc_hd__dfstp_1"
+
+
+def test_root_of_a_plain_net_fails(gated):
+    with pytest.raises(ValueError, match="not a gated clock"):
+        gatenet.to_spice(gated, GATED_LIBRARY, roots={"clk": "clk_root"})
+
+
+def test_clock_gate_without_output_fails(gated):
+    text = (CASES / "gate_netlist_gated.v").read_text().replace("    .GATE(clock_on),\n    .GCLK(clk_gated)",
+                                                                "    .GATE(clock_on)")
+    with pytest.raises(ValueError, match="not its own"):
+        gatenet.gated_clocks(gatenet.parse(text))

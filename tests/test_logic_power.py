@@ -135,3 +135,17 @@ def test_register_value():
 def test_incomplete_register_fails(values):
     with pytest.raises(ValueError, match="no whole register"):
         logic_power.register_value(values, "precharge")
+
+
+def test_clock_wire_shared_by_clock_pins():
+    gated = gatenet.read(CASES / "gate_netlist_gated.v")
+    wires = logic_power.clock_wires(gated)
+    assert wires == pytest.approx({"clk": logic_power.CLOCK_CAP_FF * 2 / 3,
+                                   "clk_gated": logic_power.CLOCK_CAP_FF / 3})
+    assert logic_power.clock_wires(gatenet.read(CASES / "gate_netlist.v")) == {"clk": logic_power.CLOCK_CAP_FF}
+
+
+def test_clock_wire_without_clock_pins_fails():
+    text = (CASES / "gate_netlist.v").read_text().replace(".CLK(clk)", ".CLK(rst_n)")
+    with pytest.raises(ValueError, match="no clock pin"):
+        logic_power.clock_wires(gatenet.parse(text))

@@ -166,6 +166,23 @@ A standby released during COARSE, FINE or CENTRE returns to ACQUIRE at once, bec
 loop never opened. A standby request during calibration goes to REST instead, which is the
 same power state with no codes to keep, and the wake from REST is a cold start.
 
+### Clock in standby
+
+In SLEEP most of the logic holds still, so the sequencer, the ramp, the counter and the
+divider take their clock through a latch-based gate (rtl/odilc_clock_gate.sv, which is the
+kit's sky130_fd_sc_hd__dlclkp_1 in synthesis and a latch and an AND in simulation). That is
+539 of the 656 flip-flops. The dither counter, the DAC read-back, the register port, the
+synchronizers, the flag counter and the reference-loss monitor stay on clk, so the DAC keeps
+dithering and a write to CONTROL or a change on the standby pin is seen as before.
+
+The gate is open in every state but SLEEP. In SLEEP it also opens while the lock window that
+was running at the standby request is still being counted, and on every condition that makes
+the sequencer write a register there: standby released, enable cleared, a recalibration, a
+reference stop and a clear of the lost bit. Every term of the enable comes from a flip-flop
+on clk, and the gate's latch is transparent only while clk is low, so the gated clock cannot
+glitch. The sequencer therefore sees exactly the edges it saw without the gate, and a wake
+costs no cycle: SLEEP goes to WAKE on the first edge after standby_req falls, as before.
+
 ## States
 
 | code | state | oscillator | pump_en | park | divider reset |
