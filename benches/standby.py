@@ -50,6 +50,15 @@ LOCK_AVERAGE = 0.25e-6
 
 # sleep and wake: power over one whole dither period, then the pin drops
 T_POWER = 60e-9
+# The logic holds bias_en high in every state but IDLE, so the bias has been up for as long as
+# standby lasted. Its own bridge starts at 0 at the operating point, and ib_vco then takes
+# about 1 us to come up through its 400 kHz filter, so the tank was still dead at the divider's
+# release. A source holds the core's bias_en instead, and the run checks that the logic never
+# enters IDLE and that the tank runs before the release.
+HELD_OUTPUTS = ("bias_en",)
+IDLE = 0
+TANK_RUNNING_V = 0.3
+TANK_CHECK = 20e-9
 T_WAKE = T_POWER + DITHER + 10e-9
 # the logic enables the oscillator three logic cycles after the pin at the latest
 T_KICK = T_WAKE + 4 * T_LOGIC
@@ -72,11 +81,12 @@ WAKE_PROBES = (["v(xdut.ref)", "v(xdut.fb)", "v(xdut.tp)", "v(xdut.tn)", "v(xdut
                + [f"i({name})" for name in loop_bench.SUPPLIES])
 
 
-def logic_section(vdd, image, rst_pin="rst_pin"):
+def logic_section(vdd, image, rst_pin="rst_pin", held=()):
     """Bridges, the d_cosim instance of the wrapper and kit buffers on every output that switches.
 
     The band and pump words hold still from reset to the end of the run, so their bridges drive
-    the core directly, as the loop bench's sources do.
+    the core directly, as the loop bench's sources do. An output in held drives only its buffer,
+    into {name}_logic, and a source holds the core's pin at vdd from the operating point on.
     """
     # One threshold, with no band between: a sample inside a band reads unknown, and Verilog
     # takes 0 to x and x to 1 as two rising edges, which doubled the logic clock at a 5 ps step.
@@ -93,7 +103,9 @@ def logic_section(vdd, image, rst_pin="rst_pin"):
         "aout [" + " ".join(f"d_{name}" for name in STATIC_OUTPUTS + DRIVEN_OUTPUTS + STATE_BITS) + "] ["
         + " ".join(STATIC_OUTPUTS + [f"{name}_l" for name in DRIVEN_OUTPUTS] + STATE_BITS) + "] from_logic",
     ]
-    lines += [f"xb_{name} {name}_l 0 0 vdd_stim vdd_stim {name} sky130_fd_sc_hd__buf_2" for name in DRIVEN_OUTPUTS]
+    lines += [f"xb_{name} {name}_l 0 0 vdd_stim vdd_stim {name + '_logic' if name in held else name} "
+              "sky130_fd_sc_hd__buf_2" for name in DRIVEN_OUTPUTS]
+    lines += [f"v{name}_held {name} 0 {vdd:g}" for name in held]
     return "\n".join(lines) + "\n"
 
 
@@ -204,7 +216,7 @@ def sleep_and_wake(corner, band, pump_code, precharge, parked, c1):
             ".param " + " ".join(f"{key}={value:.9g}" for key, value in params.items()) + "\n"
             f"vref_src ref_src 0 PWL({loop_bench.reference_pwl(t_stop, 0.0, t_stop)})\n"
             + pin("standby_pin", True, T_WAKE, t_stop) + pin("rst_pin", False, T_RESET, t_stop)
-            + logic_section(corner.vdd, image)
+            + logic_section(corner.vdd, image, held=HELD_OUTPUTS)
             + ".option klu method=trap\n"
             + loop_bench.control("wake", WAKE_PROBES, t_stop, loop_bench.T_STEP))
     log, data = run_deck(corner, "wake", text, WAKE_PROBES, loop_bench.T_STEP)
@@ -213,6 +225,8 @@ def sleep_and_wake(corner, band, pump_code, precharge, parked, c1):
 
 def read_wake(corner, log, data, t_stop):
     changes = wake.state_changes(log)
+    if wake.entered(changes, IDLE) is not None:
+        raise RuntimeError("the logic entered IDLE, where it would drop bias_en, which this run holds high")
     woken = wake.entered(changes, WAKE)
     closed = wake.entered(changes, ACQUIRE)
     if woken is None or closed is None:
@@ -253,6 +267,13 @@ def wake_figures(corner, run, failures):
     figures.append(("vctrl_asleep_v", wave.vctrl(T_WAKE)))
     try:
         t_release, _ = wave.release()
+        tank = wave.tank()
+        before = (wave.time > t_release - TANK_CHECK) & (wave.time < t_release)
+        swing = 0.5 * (tank[before].max() - tank[before].min()) if before.any() else 0.0
+        print(f"wake: tank {swing:.3f} V peak over the {TANK_CHECK * 1e9:g} ns before the divider's release")
+        figures.append(("tank_at_release_v", swing))
+        if swing < TANK_RUNNING_V:
+            raise RuntimeError(f"the tank swings {swing:.3f} V before the divider's release: not running")
         fb, errors = wave.errors()
         first = ", ".join(f"{error * 1e12:+.1f}" for error in errors[:FIRST_ERRORS])
         print(f"wake: pin at {T_WAKE * 1e9:.1f} ns, WAKE at {run['woken'] * 1e9:.1f} ns, osc_en at "
