@@ -17,8 +17,8 @@ Rtp tank_p in_p {rtank}
 Rtn tank_n in_n {rtank}
 
 xdiv vdd_div 0 in_p in_n ip in iq iqb ib_div vdd_div cmldiv
-xbufi vdd_buf 0 ip in ck_i ck_ib ib_bufi cml2cmos
-xbufq vdd_buf 0 iq iqb ck_q ck_qb ib_bufq cml2cmos
+xbufi vdd_buf 0 ip in ck_i ck_ib ib_bufi vdd_buf cml2cmos
+xbufq vdd_buf 0 iq iqb ck_q ck_qb ib_bufq vdd_buf cml2cmos
 
 * counter released on a clean edge, dummy held in reset
 Vrst rst_n 0 pwl(0 0 {trelease} 0 {trelease+50p} {vdd})

@@ -11,16 +11,17 @@ C {devices/ipin.sym} -400 -310 0 0 {name=p4 lab=in_n}
 C {devices/opin.sym} -400 -280 0 0 {name=p5 lab=out}
 C {devices/opin.sym} -400 -250 0 0 {name=p6 lab=outb}
 C {devices/ipin.sym} -400 -220 0 0 {name=p7 lab=ibias}
+C {devices/ipin.sym} -400 -190 0 0 {name=p8 lab=en}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 L=1 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=ibias}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=ref_foot}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {W 4u L 1u: 50 uA reference; 4 um2, because a 4 % tail current step between the I and Q buffers moves quadrature by 1.2 deg} 60 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 0 0 0 {name=M2 L=1 W=4 nf=1 mult=12 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 -30 0 1 {name=l5 lab=tail}
 C {devices/lab_pin.sym} 400 0 0 0 {name=l6 lab=ibias}
-C {devices/lab_pin.sym} 440 30 0 1 {name=l7 lab=vss}
+C {devices/lab_pin.sym} 440 30 0 1 {name=l7 lab=tail_foot}
 C {devices/lab_pin.sym} 440 0 0 1 {name=l8 lab=vss}
 T {12 units of the reference: 0.6 mA tail} 480 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 0 0 0 {name=M3 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -63,7 +64,7 @@ T {W 12u: self-biased at its own trip; its Vt offset is the largest quadrature t
 C {sky130_fd_pr/nfet_01v8.sym} 420 440 0 0 {name=M21 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 410 0 1 {name=l32 lab=xn}
 C {devices/lab_pin.sym} 400 440 0 0 {name=l33 lab=gp}
-C {devices/lab_pin.sym} 440 470 0 1 {name=l34 lab=vss}
+C {devices/lab_pin.sym} 440 470 0 1 {name=l34 lab=xn_foot}
 C {devices/lab_pin.sym} 440 440 0 1 {name=l35 lab=vss}
 T {W 6u: self-biased at its own trip; its Vt offset is the largest quadrature term} 480 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 840 440 0 0 {name=C21 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
@@ -72,7 +73,7 @@ C {devices/lab_pin.sym} 840 470 0 1 {name=l37 lab=xn}
 T {200 fF: the next trip offset drops out} 900 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1260 440 0 0 {name=R21 W=0.35 L=15 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1260 410 0 1 {name=l38 lab=hn}
-C {devices/lab_pin.sym} 1260 470 0 1 {name=l39 lab=yp}
+C {devices/lab_pin.sym} 1260 470 0 1 {name=l39 lab=yp_fb}
 C {devices/lab_pin.sym} 1240 440 0 0 {name=l40 lab=vss}
 T {16k: input held at the trip point, 4 ns with C21} 1320 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 660 0 0 {name=M22 L=0.15 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -129,7 +130,7 @@ T {W 12u: self-biased at its own trip; its Vt offset is the largest quadrature t
 C {sky130_fd_pr/nfet_01v8.sym} 420 1100 0 0 {name=M41 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 440 1070 0 1 {name=l74 lab=xp}
 C {devices/lab_pin.sym} 400 1100 0 0 {name=l75 lab=gn}
-C {devices/lab_pin.sym} 440 1130 0 1 {name=l76 lab=vss}
+C {devices/lab_pin.sym} 440 1130 0 1 {name=l76 lab=xp_foot}
 C {devices/lab_pin.sym} 440 1100 0 1 {name=l77 lab=vss}
 T {W 6u: self-biased at its own trip; its Vt offset is the largest quadrature term} 480 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 840 1100 0 0 {name=C41 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
@@ -138,7 +139,7 @@ C {devices/lab_pin.sym} 840 1130 0 1 {name=l79 lab=xp}
 T {200 fF: the next trip offset drops out} 900 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1260 1100 0 0 {name=R41 W=0.35 L=15 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1260 1070 0 1 {name=l80 lab=hp}
-C {devices/lab_pin.sym} 1260 1130 0 1 {name=l81 lab=yn}
+C {devices/lab_pin.sym} 1260 1130 0 1 {name=l81 lab=yn_fb}
 C {devices/lab_pin.sym} 1240 1100 0 0 {name=l82 lab=vss}
 T {16k: input held at the trip point, 4 ns with C41} 1320 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1320 0 0 {name=M42 L=0.15 W=20 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -217,3 +218,88 @@ C {devices/capa.sym} 420 1980 0 0 {name=Cw4 m=1 value=2f footprint=1206 device="
 C {devices/lab_pin.sym} 420 1950 0 1 {name=l129 lab=outb}
 C {devices/lab_pin.sym} 420 2010 0 1 {name=l130 lab=vss}
 T {wire estimate: 15 um local route} 480 2020 0 0 0.2 0.2 {}
+T {Enable: en low stops the reference and the tail, holds every self-biased input at a rail and leaves no path from vdd to vss; i and q low, ib and qb high} 0 2120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=M52 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2170 0 1 {name=l151 lab=ref_foot}
+C {devices/lab_pin.sym} -20 2200 0 0 {name=l152 lab=en}
+C {devices/lab_pin.sym} 20 2230 0 1 {name=l153 lab=vss}
+C {devices/lab_pin.sym} 20 2200 0 1 {name=l154 lab=vss}
+T {W 2u: 28 mV at 50 uA; off, the reference's pfet rises to vdd and carries nothing} 60 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 2200 0 0 {name=M53 L=0.15 W=2 nf=1 mult=12 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 440 2170 0 1 {name=l155 lab=tail_foot}
+C {devices/lab_pin.sym} 400 2200 0 0 {name=l156 lab=en}
+C {devices/lab_pin.sym} 440 2230 0 1 {name=l157 lab=vss}
+C {devices/lab_pin.sym} 440 2200 0 1 {name=l158 lab=vss}
+T {12 units of M52, so both mirror sources sit equally high} 480 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 2200 0 0 {name=M54 L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 860 2170 0 1 {name=l159 lab=xn_foot}
+C {devices/lab_pin.sym} 820 2200 0 0 {name=l160 lab=en}
+C {devices/lab_pin.sym} 860 2230 0 1 {name=l161 lab=vss}
+C {devices/lab_pin.sym} 860 2200 0 1 {name=l162 lab=vss}
+T {W 12u: M21's footer, 2 times its width; off, xn has no path to vss} 900 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 2200 0 0 {name=M55 L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 2170 0 1 {name=l163 lab=xp_foot}
+C {devices/lab_pin.sym} 1240 2200 0 0 {name=l164 lab=en}
+C {devices/lab_pin.sym} 1280 2230 0 1 {name=l165 lab=vss}
+C {devices/lab_pin.sym} 1280 2200 0 1 {name=l166 lab=vss}
+T {W 12u: M41's footer, 2 times its width; off, xp has no path to vss} 1320 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 2420 0 0 {name=M56 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2390 0 1 {name=l167 lab=yp}
+C {devices/lab_pin.sym} -20 2420 0 0 {name=l168 lab=en}
+C {devices/lab_pin.sym} 20 2450 0 1 {name=l169 lab=yp_fb}
+C {devices/lab_pin.sym} 20 2420 0 1 {name=l170 lab=vss}
+T {W 2u with the W 6u pfet M57: transmission gate between yp and R21, on the driven side, where the predriver's gates outweigh its junctions} 60 2460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 2420 0 0 {name=M57 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 440 2390 0 1 {name=l171 lab=yp}
+C {devices/lab_pin.sym} 400 2420 0 0 {name=l172 lab=en_b}
+C {devices/lab_pin.sym} 440 2450 0 1 {name=l173 lab=yp_fb}
+C {devices/lab_pin.sym} 440 2420 0 1 {name=l174 lab=vdd}
+T {pfet half of M56's transmission gate} 480 2460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 840 2420 0 0 {name=M58 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 860 2390 0 1 {name=l175 lab=yn}
+C {devices/lab_pin.sym} 820 2420 0 0 {name=l176 lab=en}
+C {devices/lab_pin.sym} 860 2450 0 1 {name=l177 lab=yn_fb}
+C {devices/lab_pin.sym} 860 2420 0 1 {name=l178 lab=vss}
+T {W 2u with the W 6u pfet M59: transmission gate between yn and R41, on the driven side, where the predriver's gates outweigh its junctions} 900 2460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 2420 0 0 {name=M59 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 2390 0 1 {name=l179 lab=yn}
+C {devices/lab_pin.sym} 1240 2420 0 0 {name=l180 lab=en_b}
+C {devices/lab_pin.sym} 1280 2450 0 1 {name=l181 lab=yn_fb}
+C {devices/lab_pin.sym} 1280 2420 0 1 {name=l182 lab=vdd}
+T {pfet half of M58's transmission gate} 1320 2460 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2640 0 0 {name=M60 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2610 0 1 {name=l183 lab=vdd}
+C {devices/lab_pin.sym} -20 2640 0 0 {name=l184 lab=en}
+C {devices/lab_pin.sym} 20 2670 0 1 {name=l185 lab=xn}
+C {devices/lab_pin.sym} 20 2640 0 1 {name=l186 lab=vdd}
+T {en low: xn and, through R20, gp to vdd} 60 2680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 420 2640 0 0 {name=M61 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 440 2610 0 1 {name=l187 lab=vdd}
+C {devices/lab_pin.sym} 400 2640 0 0 {name=l188 lab=en}
+C {devices/lab_pin.sym} 440 2670 0 1 {name=l189 lab=xp}
+C {devices/lab_pin.sym} 440 2640 0 1 {name=l190 lab=vdd}
+T {en low: xp and, through R40, gn to vdd} 480 2680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 840 2640 0 0 {name=M62 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 860 2610 0 1 {name=l191 lab=vdd}
+C {devices/lab_pin.sym} 820 2640 0 0 {name=l192 lab=en}
+C {devices/lab_pin.sym} 860 2670 0 1 {name=l193 lab=yp_fb}
+C {devices/lab_pin.sym} 860 2640 0 1 {name=l194 lab=vdd}
+T {en low: R21 holds hn high, so yp and out are low} 900 2680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 2640 0 0 {name=M63 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1280 2610 0 1 {name=l195 lab=yn_fb}
+C {devices/lab_pin.sym} 1240 2640 0 0 {name=l196 lab=en_b}
+C {devices/lab_pin.sym} 1280 2670 0 1 {name=l197 lab=vss}
+C {devices/lab_pin.sym} 1280 2640 0 1 {name=l198 lab=vss}
+T {en low: R41 holds hp low, so yn and outb are high} 1320 2680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2860 0 0 {name=M64 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 2830 0 1 {name=l199 lab=vdd}
+C {devices/lab_pin.sym} -20 2860 0 0 {name=l200 lab=en}
+C {devices/lab_pin.sym} 20 2890 0 1 {name=l201 lab=en_b}
+C {devices/lab_pin.sym} 20 2860 0 1 {name=l202 lab=vdd}
+T {enable inverter} 60 2900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 420 2860 0 0 {name=M65 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 440 2830 0 1 {name=l203 lab=en_b}
+C {devices/lab_pin.sym} 400 2860 0 0 {name=l204 lab=en}
+C {devices/lab_pin.sym} 440 2890 0 1 {name=l205 lab=vss}
+C {devices/lab_pin.sym} 440 2860 0 1 {name=l206 lab=vss}
+T {enable inverter} 480 2900 0 0 0.2 0.2 {}

@@ -20,8 +20,8 @@ xbank tp tn band15 band14 band13 band12 band11 band10 band9 band8
 
 * quadrature divider and output buffers
 xdiv vdd_div vss tp tn ci cib cq cqb ib_div osc_en cmldiv
-xbufi vdd_buf vss ci cib i ib ib_bufi cml2cmos
-xbufq vdd_buf vss cq cqb q qb ib_bufq cml2cmos
+xbufi vdd_buf vss ci cib i ib ib_bufi osc_en cml2cmos
+xbufq vdd_buf vss cq cqb q qb ib_bufq osc_en cml2cmos
 
 * feedback and count dividers; the dummy matches the load of I on Q
 xfb vdd_dig vss i div_rst_n fb_div tspc16
