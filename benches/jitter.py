@@ -636,16 +636,17 @@ class DeviceNoise:
         return self.once(label, lambda: oscillator(self.subfolder(label), band, lock_v, f_lock, self.temp_c,
                                                    *kicks))
 
-    def estimate(self, system, name, band, lock_v, f_lock, code):
+    def estimate(self, system, name, band, lock_v, f_lock, code, lock_check=None):
         """Jitter at 2.4 GHz of one loop at its band, lock voltage and pump code, with each source's share.
 
+        lock_check is (t, current) of one lock window on vctrl at the lock voltage, or None.
         Writes NAME_figures.txt and NAME_phase_noise.txt.
         """
         values, pump_freq, pump_psd, pump_off_psd = self.pump(code, lock_v)
         pump = dict(values, freq=pump_freq, on_psd=pump_psd, off_psd=pump_off_psd)
         osc_psd, tail, osc_figures = self.oscillator(band, lock_v, f_lock)
         total, shares, psds, edge = jitter.estimate(system, self.vdd, pump, self.edges, self.edge_gates,
-                                                    self.filter(lock_v), osc_psd, tail)
+                                                    self.filter(lock_v), osc_psd, tail, lock_check)
 
         table = np.column_stack([jitter.GRID] + [noise.ssb_dbc(psds[source], divide=2) for source in psds]
                                 + [noise.ssb_dbc(sum(psds.values()), divide=2)])

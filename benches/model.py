@@ -599,9 +599,16 @@ def main():
 
     # jitter from device noise at each band's own code, lock voltage and pump code; an estimate
     device_noise = bench_module("jitter").DeviceNoise(run_dir / "jitter", vdd)
+    lock_bench, lock_checks = bench_module("lockcheck"), {}
     for target, code, lock_v, pump, system in bands:
+        held = round(lock_v, 3)
+        if held not in lock_checks:
+            checks, lock_checks[held] = lock_bench.window(run_dir / f"lockcheck_{held * 1e3:.0f}mv", held, vdd)
+            print(f"lock check at {held:.3f} V (lockcheck deck): " + ", ".join(
+                f"{name} {item['charge'] * 1e15:+.2f} fC, worst 1 us {item['interval'] * 1e15:+.3f} fC"
+                for name, item in checks.items()))
         figures = device_noise.estimate(system, f"jitter_{target / 1e9:.2f}", band=code, lock_v=lock_v,
-                                        f_lock=target, code=pump)
+                                        f_lock=target, code=pump, lock_check=lock_checks[held])
         shares = ", ".join(f"{jitter.NAMES.get(name[7:-4], name[7:-4])} {value:.1f} %"
                            for name, value in figures.items() if name.startswith("jitter_") and name.endswith("_pct"))
         print(f"jitter at {target / 1e9:.2f} GHz, estimate from device noise: {figures['jitter_ps']:.3f} ps rms "
@@ -609,6 +616,8 @@ def main():
               f"{figures['osc_pn_1mhz_dbc']:.1f} dBc/Hz at 1 MHz free-running; tail {figures['tail_ma']:.3f} mA, "
               f"{figures['tail_khz_per_ua']:.1f} kHz/uA, {figures['tail_noise_na_1mhz']:.3f} nA/rtHz at 1 MHz "
               f"({figures['tail_ref_noise_pct_1mhz']:.0f} % from vrbias)")
+        print(f"lock check at {target / 1e9:.2f} GHz: {figures['jitter_ps'] * np.sqrt(figures['jitter_lock_check_pct'] / 100) * 1e3:.2f} "
+              f"fs rms in the band, through the loop's transfer from vctrl at Icp {system.icp * 1e6:.1f} uA")
         print(f"jitter_ps = {figures['jitter_ps']:.4f}")
 
     report_cpu(run_dir)

@@ -4,7 +4,7 @@ import re
 
 import numpy as np
 
-from model import noise
+from model import lockcheck, noise
 
 F_REF = 150e6
 T_REF = 1 / F_REF
@@ -15,7 +15,7 @@ XO_FLOOR_DBC = -150.0
 XO_CORNER_HZ = 20e3
 
 NAMES = {"ref": "reference", "pump": "pump", "r1": "R1 and control", "divider": "divider and detector edges",
-         "osc": "oscillator", "tail_ref": "tail reference", "tail": "tail mirror"}
+         "osc": "oscillator", "tail_ref": "tail reference", "tail": "tail mirror", "lock_check": "lock check"}
 
 
 # oscillator
@@ -99,12 +99,14 @@ def detector(edges, gates, i_source, i_sink, vdd):
 
 # whole sum
 
-def estimate(system, vdd, pump, edges, gates, control, oscillator, tail):
+def estimate(system, vdd, pump, edges, gates, control, oscillator, tail, lock_check=None):
     """Jitter at 2.4 GHz (s), each source's share and the output phase PSD of each source on GRID.
 
     pump holds i_source, i_sink, freq, on_psd and off_psd (A^2/Hz); control is
     (freq, psd) of the open-loop noise on vctrl; oscillator and tail are
-    free-running phase PSDs on GRID, tail by name.
+    free-running phase PSDs on GRID, tail by name. lock_check, when given, is (t, current)
+    of one lock window on vctrl, a periodic error that joins the total and the shares but
+    has no PSD.
     """
     edge = detector(edges, gates, pump["i_source"], pump["i_sink"], vdd)
     loop_seen = noise.with_detector_gain(system, edge["gain"])
@@ -123,4 +125,7 @@ def estimate(system, vdd, pump, edges, gates, control, oscillator, tail):
     sources.update({name: ("oscillator", psd) for name, psd in tail.items()})
     psds = noise.output_psd(loop_seen, GRID, sources)
     total, shares = noise.budget(GRID, psds)
+    if lock_check is not None:
+        total, shares = lockcheck.with_periodic(total, shares, "lock_check",
+                                                lockcheck.clock_jitter(*lock_check, loop_seen))
     return total, shares, psds, edge
