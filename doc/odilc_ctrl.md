@@ -378,6 +378,7 @@ With the band search kept on its last probe instead of the nearest count
 (tests/faults/logic_search_last_code.patch), the bench run on a patched copy
 (`signoff sim signoff/odilc.toml logic`) reported 44 failed checks in 15 of the 36 cases.
 
-Not done yet: the OpenROAD flow of the block, and a run of this RTL with the transistor DAC
-and comparator. The precharge bench runs the same sequence on transistors from its own
-control script, not from the RTL.
+The block's OpenROAD flow is the flow bench (flow/, `make flow`), and the standby bench
+(`make standby`, doc/standby.md) runs this RTL through d_cosim with the transistor DAC,
+comparator and filter for the precharge search and with the whole core for sleep and wake.
+The precharge bench runs the same search on transistors from its own control script.

@@ -29,8 +29,10 @@ starts on the parked dither's code and the release sees no step.
 
 The same charge now arrives as 432 steps of a sixteenth (1.76 mV at 1.8 V), each spread by the
 DAC's filter, over 92 us. That is a current of about 0.9 nA, which the loop carries as a static
-error of about 0.03 ps (0.9 nA over the pump's 210 uA, times 6.67 ns). This is an estimate from
-the review's charge and has not been simulated on transistors.
+error of about 0.03 ps (0.9 nA over the pump's 210 uA, times 6.67 ns). That estimate took the
+charge as spread evenly. On transistors it is not: the lockcheck bench gives 4.49 fC in the
+worst 1 us at tt against 65.5 fC for the jump, a peak of 6.1 nA, over its row's 3 fC (design
+note lock-check-charge).
 
 ## Rate
 

@@ -53,7 +53,8 @@ Most of it is the clock. Each quiet flip-flop draws 0.79 uA from its own supply,
 switched inside it every cycle, and the clock driver charges 2.6 pF of wire and CLK pins
 besides. 600 of the 623 flip-flops did not change in the ten cycles, so a gated clock on the
 registers that only calibration, precharge and the register port write would bring the logic
-near its budget. That is a change to the RTL.
+near its budget. That is a change to the RTL, now made for SLEEP (design note
+logic-standby-clock-gate).
 
 Glitches on nets that stay put in Icarus, which is a zero-delay run, are not in the figure,
 and nor is the leakage of the quiet combinational cells.
