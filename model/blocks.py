@@ -368,6 +368,8 @@ DIVIDER_STOP_S = 13e-9
 FIRST_FEEDBACK_COUNT = 14
 # the first I edge after the release that can race the reset's release through the counter
 RELEASE_RACE_S = 0.1e-9
+# how far a whole count's slip may stray from whole I periods
+RIPPLE_SLIP_S = 5e-12
 DIVIDER_PROBES = ["v(in_p)", "v(in_n)", "v(ip)", "v(in)", "v(ck_i)", "v(rst_n)", "v(fb_pfd)",
                   "v(xcnt.q1)", "v(xcnt.q2)", "v(xcnt.q3)", "v(xcnt.q4)"]
 
@@ -459,6 +461,16 @@ def paired_divider_latency(time, tank, toggle, clock, release, feedback, stages)
             if start == first:
                 raise
     matches = [delay for delay in counted if abs(first_feedback - rippled - delay) <= 1e-12]
+
+    # A release that races an I edge can also leave the counter a whole count off the preset:
+    # q1 toggled and toggled back at once at fast and slow, and the ripple back from the feedback
+    # edge then lands a whole I period before the counted edge. The ripple is the edge that made
+    # the feedback edge, so its delay stands when it differs from the count by whole periods.
+    if not matches and first - released[0] < RELEASE_RACE_S:
+        period = float(np.median(np.diff(clock_edges[clock_edges > released[0]][:8])))
+        whole = (first_feedback - rippled - counted[0]) / period
+        if round(whole) != 0 and abs(whole - round(whole)) * period <= RIPPLE_SLIP_S:
+            matches = [first_feedback - rippled]
     if not matches:
         raise ValueError(f"the counter's ripple gives {(first_feedback - rippled) * 1e12:.0f} ps from I to feedback, "
                          f"the count {counted[0] * 1e12:.0f} ps: its preset is not the count this bench knows")

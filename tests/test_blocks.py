@@ -161,7 +161,7 @@ def test_garbled_deck_output_fails(tmp_path, monkeypatch):
         blocks.release_error(tmp_path)
 
 
-def ripple_divider(stage=100e-12, out=200e-12, cml=30e-12, buffer=184e-12, released=3.4e-9):
+def ripple_divider(stage=100e-12, out=200e-12, cml=30e-12, buffer=184e-12, released=3.4e-9, state=5):
     """Waveforms of a tank, CML divider, I buffer and tspc16 released in state 5, on a 1 ps grid."""
     time = np.arange(0.0, 13e-9, 1e-12)
     period = 1 / 4.8e9
@@ -182,8 +182,7 @@ def ripple_divider(stage=100e-12, out=200e-12, cml=30e-12, buffer=184e-12, relea
 
     # each counted I edge steps the count down; stage k follows stage k - 1 rising
     counted = clock_rises[clock_rises > released + 20e-12]
-    bits = [[(0.0, (5 >> k) & 1)] for k in range(4)]
-    state = 5
+    bits = [[(0.0, (state >> k) & 1)] for k in range(4)]
     for edge in counted:
         new = (state - 1) % 16
         for k in range(4):
@@ -213,6 +212,18 @@ def test_divider_latency_with_a_counted_racing_edge_and_a_short_path():
     tank_to_i, i_to_feedback = blocks.paired_divider_latency(*ripple_divider(stage=30e-12, out=100e-12,
                                                                               released=3.5e-9))
     assert i_to_feedback == pytest.approx(220e-12, abs=1.5e-12)
+
+
+def test_divider_latency_after_a_racing_release_that_slipped_a_count():
+    # released 47 ps before an I edge with the counter one count ahead of its preset, as a q1
+    # that toggles and toggles back at the release leaves it: the ripple's delay stands
+    tank_to_i, i_to_feedback = blocks.paired_divider_latency(*ripple_divider(released=3.5e-9, state=4))
+    assert i_to_feedback == pytest.approx(600e-12, abs=1.5e-12)
+
+
+def test_divider_latency_fails_on_a_slipped_count_clear_of_the_race():
+    with pytest.raises(ValueError, match="preset"):
+        blocks.paired_divider_latency(*ripple_divider(state=4))
 
 
 def test_divider_latency_fails_on_another_preset(monkeypatch):
