@@ -87,3 +87,15 @@ and 870 fs, which is 0.05 to 0.07 % of the variance. The worst band's jitter mov
 0.8693 to 0.8696 ps. Taken as the static error i x T_ref / Icp at every harmonic, the same
 current would give about twice as much, most of it in the dither's line at 9.4 MHz (75 MHz / 8),
 which the loop does not follow.
+
+## A slower glide, one side a window
+
+A second way was simulated but not built: check one side per lock window, alternating, so that
+the DAC has a whole window of 16384 cycles to cross vctrl once, and glide a sixteenth every
+32 cycles. The lockcheck deck with that sequence (frame 32, span 16384, the bench's lock
+voltages, run outside CI from the same headers and cells as the runs above) gives 2.76, 2.00
+and 2.76 fC in the worst 1 us at tt, slow and fast, with the same whole charge per check
+(83 to 88 fC) and a largest current of 3.5, 2.3 and 3.3 nA. It meets the row at every corner.
+The logic would then see each side every other window, so ACQUIRE's give-up on two windows
+outside in a row becomes two checks of one side, and the lock flag's checks need the same
+care; that RTL change, its cases and the flow are the next step.
