@@ -85,6 +85,7 @@ same figures by block, with power, area, standby and margins.
 | 28 | `bash .ci/run` with CI=true and an empty HOME in a clean clone of commit d55f762 (the replica follower): 2841 s of wall time and 335 minutes of CPU on eight processors; odilc SIGNOFF FAIL for step_placed, not yet on the pending list, besides the pending rows model_agreement and settle_drift (the three faults caught), the bank's configuration SIGNOFF PASS |
 | 29 | `signoff sim signoff/odilc.toml loop` at tt, slow and fast on the tree of commit bfbf52c (the settling runs' model started from each run's first measured error) |
 | 30 | `bash .ci/run` with CI=true and an empty HOME in a clean clone of commit acf2ce3: odilc SIGNOFF OPEN (only the pending rows model_agreement, step_placed and settle_drift fail, the three faults caught), the bank's configuration SIGNOFF PASS; 2863 s of wall time and 328 minutes of CPU; every figure of runs 28 and 29 again |
+| 32 | `bash .ci/run` with CI=true and an empty HOME in a clean clone of commit baa8d51 (the lock check's glide, the buffers' enable, the logic's clock gated in SLEEP, the lockcheck, bufwake and standby_power benches): odilc SIGNOFF FAIL only because step_placed, then on the pending list, was met (2.28 ps), beside the pending rows model_agreement, settle_drift and lock_check_charge (the three faults caught), the bank's configuration SIGNOFF PASS; 3327 s of wall time and 334 minutes of CPU on eight processors. The row was taken off the pending list afterwards |
 | 31 | `bash .ci/run` with CI=true and an empty HOME in a clean clone of commit 44102a4 (the control logic's restart guard, pump-code flag and ACQUIRE exit): odilc SIGNOFF OPEN (only the pending rows model_agreement, step_placed and settle_drift fail, the three faults caught), the bank's configuration SIGNOFF PASS; 3362 s of wall time and 355 minutes of CPU; every figure of run 30 again but logic_cases (34), the flow's slack and area, and power (the logic's 1.62 mW) |
 
 Runs are deterministic: run 22 gave every figure of runs 20 and 21 to the printed digit,
@@ -108,28 +109,31 @@ them (the wake wait of 12 cycles).
 | phase_margin (deg) | at least 55 | 58.8 | 58.3 | 57.4 | model bench with the pump's trim state, extracted bank, loop delay from its own decks, run 28 |
 | relock (us, from the wake request) | at most 2.0 at slow | 1.62 | 1.95 | 1.22 | model bench, extracted bank, run 28 |
 | temp_drift (mV) | at least 25 | 202 | 114 | 209 | model bench, extracted bank, parked at DAC code 32, run 28 |
-| jitter (ps rms, estimate from device noise, worst of the three bands) | at most 1.5 | 0.869 | 0.890 | 1.037 | model bench, extracted bank, run 28 |
+| jitter (ps rms, estimate from device noise and the lock check, worst of the three bands) | at most 1.5 | 0.870 | 0.891 | 1.037 | model bench, extracted bank, run 32 |
 | ref_spur (dBc, worst of 8 seeds) | at most -42 | -76.4 | -74.7 | -78.4 | spur bench, extracted bank, run 28 |
-| quadrature (deg, worst of 10 seeds) | at most 3 | 2.574 | 2.860 | 1.604 | divider bench, schematic, run 28 |
-| duty_cycle (%, 10 seeds and 4 phases) | 48 to 52 | 49.21 to 49.81 | 50.64 to 51.40 | 48.49 to 48.91 | divider bench, schematic, run 28 |
-| lock_tt (ps) | at most 1.16 | 0.341 | | | whole transistor deck from a settled start, extracted bank, run 28 |
+| quadrature (deg, worst of 10 seeds) | at most 3 | 2.185 | 2.204 | 1.464 | divider bench, schematic, run 32 |
+| duty_cycle (%, 10 seeds and 4 phases) | 48 to 52 | 49.40 to 49.98 | 50.63 to 51.40 | 48.62 to 49.00 | divider bench, schematic, run 32 |
+| lock_tt (ps) | at most 1.16 | 0.371 | | | whole transistor deck from a settled start, extracted bank, run 32 |
 | lock_frequency (GHz) | 4.7995 to 4.8005 | 4.79997 | | | whole transistor deck, extracted bank, run 28 |
-| power (mW) | at most 36 | 29.30 | | | whole transistor deck, extracted bank (27.68), and the logic's gate netlist of kit cells in lock (1.62), run 31 |
+| power (mW) | at most 36 | 29.61 | | | whole transistor deck, extracted bank (27.96), and the logic's gate netlist of kit cells in lock (1.65), run 32 |
 | wake_quiet (mV) | at most 3 | 0.510 | | | whole transistor deck, extracted bank, run 28 |
 | start_settled_c1 (mV), start_settled_tank (kHz) | at most 0.2, at most 20 | 0.109, 12.1 | | | whole transistor deck, the 20 ns before its step, run 28 |
-| step_placed (ps from 30) | at most 3 | 3.18 | | | whole transistor deck, extracted bank, run 28: unmet, pending |
+| step_placed (ps from 30) | at most 3 | 2.28 | | | whole transistor deck, extracted bank, run 32 |
 | lock_settle (ps) | at most 1.16 | 0.610 | 0.219 | 0.110 | settling run, extracted bank, run 28 |
-| settle_drift (ps) | at most 1.16 | 2.45 (settling), 1.43 (whole) | 1.28 | 0.27 | loop bench, extracted bank, run 28: unmet at tt and slow, pending |
+| settle_drift (ps) | at most 1.16 | 2.45 (settling), 1.53 (whole) | 1.28 | 0.27 | loop bench, extracted bank, run 32: unmet at tt and slow, pending |
 | settle_step_placed (ps from 30) | at most 3 | 2.82 | 1.67 | 1.58 | settling run, extracted bank, run 28 |
 | lock_count | 32 | 32 on every edge | 32 | 32 | whole deck's probe, extracted bank, run 28 |
 | lock_sign | 1 | 1 | 1 | 1 | whole deck's probe, extracted bank, run 28 |
 | model_agreement (%, +30 ps, -30 ps and 1 MHz steps) | at most 20 | 1.9 (whole); 16.4, 10.0, 36.1 (settling) | 2.1, 2.5, 4.7 | 6.5, 10.9, 24.4 | loop bench against the model with the pump's trim state, extracted bank, run 29 (the whole deck also in run 28): unmet on the frequency step at tt and fast, pending |
-| logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0 failures, 34 cases, 0 unknown | | | logic bench, RTL in Icarus around the plant model, run 31 |
-| slack_slow_setup, slack_slow_hold (ns) | at least 0 | 0.537, 0.605 | | | routed logic at the slow Liberty corner (ss, 1.60 V, 100 °C) with the 5 % derate, flow bench, run 31 |
-| slack_fast_setup, slack_fast_hold (ns) | at least 0 | 6.519, 0.149 | | | routed logic at the fast Liberty corner (ff, 1.95 V, -40 °C) with the 5 % derate, flow bench, run 31 |
+| logic_bench, logic_cases, logic_reset | 0, at least 6, 0 | 0 failures, 36 cases, 0 unknown | | | logic bench, RTL in Icarus around the plant model, run 32 |
+| slack_slow_setup, slack_slow_hold (ns) | at least 0 | 0.624, 0.614 | | | routed logic at the slow Liberty corner (ss, 1.60 V, 100 °C) with the 5 % derate, flow bench, run 32 |
+| slack_fast_setup, slack_fast_hold (ns) | at least 0 | 6.456, 0.154 | | | routed logic at the fast Liberty corner (ff, 1.95 V, -40 °C) with the 5 % derate, flow bench, run 32 |
 | derate (%) | at least 5 | 5.00 | | | the SDC's derates as the flow wrote them, run 31 |
 | route_violations, antenna_violations | 0, 0 | 0, 0 | | | detailed route and the final antenna check, run 31 |
-| logic area (um2, reported) | | 124,651 | | | die of the routed logic, 40 % full, run 31 |
+| logic area (um2, reported) | | 128,788 | | | die of the routed logic, 40 % full, run 32 |
+| lock_check_charge (fC in the worst 1 us) | at most 3 | 4.49 | 3.75 | 4.63 | lockcheck bench, schematic DAC, comparator and filter with the RTL's glide, run 32: unmet, pending |
+| buffer_wake (ns) | at most 53 | 7.36 | 11.57 | 6.58 | bufwake bench, schematic, run 32 |
+| standby_power (mW) | at most 3 | 1.57 | 1.31 | 1.94 | standby_power bench: whole core asleep, extracted bank, and the logic's gate netlist in SLEEP, run 32 |
 
 The block benches' own rows (pfd skew, pulse, reset delay, zero-error charge and gain;
 pump current, mismatch, replica and dump offsets, trim headroom and wake; bias tracking,
@@ -205,13 +209,12 @@ now resets to 12 cycles, matched to the pump's wake at slow, 151 ns then and 148
 period, the refbuf's release latency and the first feedback period from its own decks, with
 the release window, the precharge error of the worst of five comparator draws and a loop
 delay from its own divider and detector decks (design note model-relock-inputs). The
-transistor standby run with the logic acting (run 17, doc/standby.md, with the old 20-cycle wake wait) read 1.826, 2.339 and
-1.206 us at tt, slow and fast, but its wake began about 160 mV below the parked voltage,
-because its deck did not start the DAC's own output filter at the parked code (design note
-standby-wake-start), so it does not check the model's figure yet. The same runs found the
-precharge within 0.82 mV of lock at every corner, and read 12.9, 11.4 and 19.9 mW in
-standby, 11.7, 10.3 and 18.3 mW of it in the CML-to-CMOS buffers, which have no enable
-(signoff/pending, standby_run and standby_buffers).
+transistor standby run with the logic acting is in doc/standby.md: its first form (run 17)
+woke from a DAC filter left at 0 V, and its second (commit f9014c1) from a bias that started
+with the wake, so the tank was dead at the divider's release (design note standby-wake-start).
+The deck now starts both as the logic leaves them. Standby power is the standby_power row
+(1.57, 1.31 and 1.94 mW at tt, slow and fast in run 32), since the buffers follow osc_en and
+the logic's sequencer is clock-gated in SLEEP.
 
 The jitter estimate adds the device noise of the pump (.noise at its lock voltage and code,
 both sides on for the fraction of the period its units reach the output, and both off for
@@ -260,7 +263,7 @@ control logic's flow, which runs on one thread. signoff queues its jobs in the o
 limits file's rows, so `make test` gives signoff six jobs a core and the loop bench raises
 its own priority at tt where it may (root, as in CI; design note ci-cpu).
 
-Run 31, CI of commit 44102a4, took 3362 s of wall time and 355 minutes of CPU on eight
+Run 32, CI of commit baa8d51, took 3327 s of wall time and 334 minutes of CPU on eight processors. Run 31, CI of commit 44102a4, took 3362 s of wall time and 355 minutes of CPU on eight
 processors of about run 20's speed, and run 30, on commit acf2ce3, 2863 s and 328 minutes
 (run 28, on commit d55f762, 2841 s and 335 minutes); the same benches took longer in run 31
 (signoff's spec check 3205 s against 2757 s), with the same figures. In run 28 the loop bench took 139 minutes of CPU (68 at
@@ -306,11 +309,11 @@ is not built, each with its reason, and CI prints it. In short:
   The whole deck then follows the model within 1.9 %, but the settling runs still miss
   model_agreement on the frequency step, and settle_drift (tt and slow) and step_placed (tt)
   read the loop's own slow tail at the end of runs that stop before it has died away.
-- The standby run's wake started from a disturbed vctrl (its deck did not start the DAC's
-  output filter at the parked code), so it has to be made again; and in standby the
-  CML-to-CMOS buffers, which have no enable, draw most of 12.9 mW at tt.
-- The lock check's charge on vctrl (the DAC swinging under the window comparator twice a
-  window) is not repaired yet; ACQUIRE's exit, the restart guard and the pump-code flag are
-  built (design notes logic-acquire-exit, logic-restart-count and logic-pump-end).
+- The standby run's wake has been made again with the DAC's filter and the bias started as
+  the logic leaves them (doc/standby.md, design note standby-wake-start); its relock beside the
+  model's is not yet shown at every corner. The buffers now follow osc_en and the logic's
+  sequencer is clock-gated in SLEEP, so standby draws 1.57 mW at tt (standby_power).
+- The lock check's DAC now glides instead of jumping, but the charge it puts on vctrl in the
+  worst microsecond is still over its row (lock_check_charge, design note lock-check-charge).
 - The whole deck's static error against its probe, misses at the crossing corners, the
   flow's CPU and CI's CPU (355 minutes in run 31) are open as the project's own items.

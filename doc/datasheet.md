@@ -102,7 +102,10 @@ DAC released, pump on, divider released on a reference edge. Calibration takes a
 pump off.
 
 **Lock.** Lock is declared after three windows of 2^14 logic cycles with a count of 4096
-±1 and vctrl inside the comparator's window. Loss of lock is a count off by more than 4 or
+±1 and vctrl inside the comparator's window. The window is checked against the DAC, which
+glides a sixteenth of a code every 16 logic cycles between the WINDOW register's two codes
+(17 and 44 at reset), so that the comparator's inputs never see a step, and each half window
+is read once the DAC has rested 1024 cycles on its code. Loss of lock is a count off by more than 4 or
 vctrl outside the window; it clears lock and sets the sticky bit. A loop that does not lock
 again within 12 windows, or whose vctrl sits outside the window for two windows in a row, as
 after a drift of whole band steps, is calibrated again with the sticky bit kept; a second such
@@ -115,8 +118,10 @@ locked: the window comparator finds both edges of vctrl against the DAC's filter
 in 14 steps, and the DAC is dithered to their mean in sixteenths of a code (123 us in all).
 The logic then turns off the oscillator and the pump, holds the dividers in reset and parks
 the DAC on vctrl at that position, so the DAC holds C1 and C2 for as long as standby lasts.
-Bias, DAC, comparator and logic stay on, and so do the CML-to-CMOS buffers, which
-have no enable and draw most of the standby power (Standby and wake).
+Bias, DAC, comparator and logic stay on. The CML-to-CMOS buffers follow osc_en: asleep, their
+reference and tail carry no current, every internal node rests at a rail, and I and Q sit low
+with IB and QB high. The logic's sequencer registers run on a clock gated off in SLEEP, and
+only the dither, the register port, the synchronizers and the reference monitor stay clocked.
 
 **Wake.** Releasing standby turns the oscillator and the pump on, waits WAKE logic cycles
 (12 cycles by default, 160 ns at 4.80 GHz, which covers the pump's wake of at most 155 ns), releases the DAC and the dividers, and
@@ -170,7 +175,7 @@ at tt (model bench, run 28). The tail reference adds 25.9 uA to the bias cell's 
 | lock_count (tank cycles a feedback cycle) | 32 | 32 | 32 | 32 | transistor probe, extracted, run 28 |
 | lock_sign (correction of the right sign) | 1 | 1 | 1 | 1 | transistor probe, extracted, run 28 |
 | model_agreement (% on +30 ps, -30 ps and 1 MHz steps) | at most 20 | 1.9 whole deck; 16.4, 10.0 and 36.1 settling runs | 2.1, 2.5 and 4.7 | 6.5, 10.9 and 24.4 | loop bench against the model with the pump's trim state, extracted, run 29 (whole deck also run 28): **unmet** on the frequency step at tt and fast |
-| power (mW) | at most 36 | 29.30 | | | whole transistor deck, extracted, and the logic's gate netlist of kit cells, run 31 (below) |
+| power (mW) | at most 36 | 29.61 | | | whole transistor deck, extracted, and the logic's gate netlist of kit cells, run 32 (below) |
 
 The project's own rows: the whole deck starts settled (C1 0.11 mV from vctrl's mean and the
 tank 12.1 kHz from 4.8 GHz over the 20 ns before its step, rows start_settled_c1 and
@@ -210,7 +215,7 @@ together 75 % at fast (run 28). doc/plots/phase_noise.png shows the sources at t
 
 | row | limit | tt | slow | fast | source, run |
 |---|---|---|---|---|---|
-| quadrature (deg, worst of 10 mismatch seeds) | at most 3 | 2.574 | 2.860 | 1.604 | divider bench, schematic, run 28 |
+| quadrature (deg, worst of 10 mismatch seeds) | at most 3 | 2.185 | 2.204 | 1.464 | divider bench, schematic, run 32 |
 | duty_cycle (%, 10 seeds, four phases) | 48 to 52 | 49.21 to 49.81 | 50.64 to 51.40 | 48.49 to 48.91 | divider bench, schematic, run 28 |
 
 ### Control logic
@@ -240,69 +245,70 @@ release, tspc8 and refbuf), schematic blocks, were met at every corner where the
 ## Power
 
 Supply power in lock at tt, from the loop bench's whole transistor deck (schematic blocks,
-extracted bank), averaged over its last ten reference cycles, run 31. The control logic is
+extracted bank), averaged over its last ten reference cycles, run 32. The control logic is
 not in that deck: its figure is the flow's synthesized netlist of kit cells simulated in
 lock at tt (benches/logic_power.py, which the loop bench runs and adds to its sum).
 
 | supply | blocks | mW |
 |---|---|---|
-| vdd_osc | oscillator, bank drivers | 6.46 |
+| vdd_osc | oscillator, bank drivers | 6.45 |
 | vdd_div | CML divider | 6.83 |
-| vdd_buf | the two CML-to-CMOS buffers and their 50 fF loads | 12.49 |
+| vdd_buf | the two CML-to-CMOS buffers and their 50 fF loads | 12.79 |
 | vdd_dig | tspc16, tspc8, refbuf, pfd | 0.54 |
 | vdd_cp | pump, with its replica follower | 0.71 |
 | vdd_bias | vrbias, with the oscillator's tail reference | 0.56 |
 | vdd_dac | DAC, window comparator | 0.09 |
-| logic | odilc_ctrl, gate netlist on transistors | 1.62 |
-| total | | 29.30, against at most 36 |
+| logic | odilc_ctrl, gate netlist on transistors | 1.65 |
+| total | | 29.61, against at most 36 |
 
 The buffers draw most. Their inverter chains were doubled to hold quadrature within 3
-degrees at the slow corner, which added about 2.4 mW. The logic's 1.62 mW is mostly its
+degrees at the slow corner, which added about 2.4 mW. The logic's 1.65 mW is mostly its
 clock: about 600 of its flip-flops hold still in lock but are clocked at 75 MHz (design
 note logic-power-transistors).
 
 ## Standby and wake
 
-The standby and wake run (run 17, doc/standby.md) puts the control logic's RTL in the
-loop through d_cosim on Icarus. Its first segment runs the precharge search on the
-transistor DAC, window comparator and filter with the loop locked; its second runs sleep and
-wake on the whole transistor core with the refbuf clocking the logic. Beside it, the model's
-relock row and the block benches' figures.
+Standby power is read by the standby_power bench: the whole transistor core with the extracted
+bank held as the logic holds it in SLEEP (bias and comparator on, oscillator, pump and dividers
+off, the DAC parked on vctrl and dithered, the reference running), averaged over one dither
+period, plus the control logic's gate netlist in SLEEP on transistors.
 
 | figure | tt | slow | fast | source, run |
 |---|---|---|---|---|
-| precharge found (DAC codes) | 28.3125 | 30.0000 | 29.8750 | standby run, search on the schematic DAC, comparator and filter, run 17 |
-| vctrl parked less vctrl locked (mV) | +0.27 | -0.14 | -0.82 | same |
-| C1 parked less vctrl locked (mV) | +0.25 | -0.13 | -0.79 | same |
-| precharge error on C1 (mV, nominal) | -0.96 | +0.57 | -1.38 | precharge bench, schematic, run 28 |
-| search time (us, logic time) | 123.1 | 123.1 | 123.1 | standby run, logic time, run 17 |
-| wake request to the DAC's release and the divider's (ns) | 306, 326 | 307, 326 | 306, 326 | standby run, whole core, extracted, run 17 |
-| relock (us) | 1.826 | 2.339 | 1.206 | standby run, whole core, extracted, run 17: **from a disturbed start, below** |
-| relock (us) | 1.62 | 1.95 | 1.22 | model, extracted, run 28, counted from the wake request |
-| standby power (mW) | 12.9 | 11.4 | 19.9 | standby run, whole core asleep, extracted, run 17 |
-| of which the CML-to-CMOS buffers (mW) | 11.7 | 10.3 | 18.3 | same |
-| of which bias, DAC and comparator, pump, oscillator, dig (mW) | 1.25 | 1.06 | 1.58 | same |
+| standby power (mW, at most 3) | 1.57 | 1.31 | 1.94 | standby_power bench, extracted bank, run 32 |
+| of which the core (mW) | 1.29 | 1.06 | 1.62 | same |
+| of which the logic, sequencer clock gated (mW) | 0.29 | 0.25 | 0.32 | same |
+| buffers' wake from osc_en (ns, at most 53) | 7.36 | 11.57 | 6.58 | bufwake bench, schematic, run 32 |
+| relock (us) | 1.62 | 1.95 | 1.22 | model, extracted, run 32, counted from the wake request |
 
-The search parks vctrl within 0.82 mV of its locked value at every corner, which agrees with
-the precharge bench. The wake sequence ran as designed at every corner. The relock times of
-the transistor run are not a check of the model's relock row, though: the sleep and wake
-deck started the filter's capacitors at the parked voltage but not the DAC's own output
-filter, so when the park switch joined them vctrl fell to 0.225 V within 20 ns at tt and
-the wake began about 160 mV low (design note standby-wake-start). The run is to be made
-again with the DAC's filter started at the parked code.
+The standby run (`make standby`, doc/standby.md) puts the control logic's RTL in the loop
+through d_cosim on Icarus. Its first segment runs the precharge search on the transistor DAC,
+window comparator and filter with the loop locked, and its second runs sleep and wake on the
+whole transistor core with the refbuf clocking the logic. The search segments of the runs on
+the trees of 3c359dd (tt, fast) and 78f6de3 (slow, whose only change for this bench is the
+divider latency's pairing after a racing release) gave:
 
-Standby power misses what a user would expect of standby. With the oscillator off, the two
-CML-to-CMOS buffers' AC-coupled, self-biased inverters rest at their switching point and
-conduct, and they have no enable. An enable from osc_en that holds their inputs at a rail
-is the fix; it is not made yet (signoff/pending, standby_buffers). The logic's own power in
-standby is not in these figures; in lock it is 1.62 mW (Power).
+| figure | tt | slow | fast |
+|---|---|---|---|
+| band, pump code | 7, 3 | 4, 3 | 10, 5 |
+| precharge found (DAC codes) | 28.4375 | 28.3750 | 28.3750 |
+| vctrl parked less vctrl locked (mV) | +0.12 | -0.46 | +0.39 |
+| C1 parked less vctrl locked (mV) | +0.11 | -0.44 | +0.38 |
+| search time (us, logic time) | 123.1 | 123.1 | 123.1 |
+
+The wake segments of these runs were still running when this page was written; their relock,
+if they finished, is in doc/standby.md beside the model's. Earlier wake runs do not check the
+model's relock row: in the first (run 17) the DAC's output filter started at 0 V and pulled
+vctrl down, and in the second (commit f9014c1) the bias started with the wake, so the tank was
+not running at the divider's release (design note standby-wake-start). The deck now starts
+both as the logic leaves them, and fails unless the tank runs before the release.
 
 ## Area
 
 | part | area | source, run |
 |---|---|---|
 | bank, drawn in Magic | 18,417 um2 | the bank configuration's lvs, run 28 |
-| odilc_ctrl, routed | 124,651 um2 (353 um square, 40 % full) | the flow bench's die, run 31 |
+| odilc_ctrl, routed | 128,788 um2 (40 % full) | the flow bench's die, run 32 |
 
 The rest of the macro is schematic and has no drawn area yet.
 
@@ -317,17 +323,16 @@ within 5 % of their limit at some corner, from the runs above:
 | cover_low | fast | 4.577 GHz | at most 4.70 | 2.6 % | The bank's range is set by its switched capacitance against the fixed tank. Both ends are tight: the fixed MIM is sized so that the bands reach as far past 4.90 GHz at slow as below 4.70 GHz at fast. Widening the range means a larger switched share of the tank, which lowers its Q at the top codes and the linearity of the band map, and the extracted bank's parasitics already took 17 % of the unit step (design note bank-extracted-range). |
 | cover_high | slow | 5.041 GHz | at least 4.90 | 2.9 % | As cover_low: the two ends are balanced against each other. |
 | relock | slow | 1.947 us | at most 2.0 | 2.7 % | Relock is counted from the wake request: the logic's 12-cycle wake wait (160 ns, against the pump's 148 ns wake at slow in run 28), the divider's release, the first comparison at 227 ns, then the loop's settling from the release error (259 ps) and the worst of five comparator draws on the precharge (1.29 mV), whose tail is set by R1 and C1. A wake wait matched to a faster pump wake (about 100 ns with small gate capacitors in the pump's source switches, tried in scratch decks, design note logic-wake-wait) would take about 53 ns more off; it would slow the pump's trim loop and has not been made. |
-| quadrature | slow | 2.860 deg | at most 3 | 4.7 % | The figure is the worst of ten fixed-seed mismatch samples, and the tail reference's devices changed every sample's draw: the same circuit gave 2.016 deg before, and 1.829 and 1.885 deg with a second seed on the trees before and after (design note divider-quadrature-margin). The worst of ten lies between about 1.8 and 2.9 deg depending on the draw. A lasting cut needs more gate area in the buffers' first inverters and the divider's clock devices, which costs buffer power and tank load; it has not been made. |
 | phase_margin | fast | 57.4 deg | at least 55 | 4.4 % | The loop's zero 1/(R1 C1) sits highest at fast, where res_high_po and the MIM are both low (R1 C1 is 26 % below tt), while the crossover stays near 1.8 MHz, because Icp x R1 follows a resistor ratio. A larger C1 would lower the zero at every corner (about 1.5 degrees for 10 % more C1, by the loop's equations, not run) at the cost of MIM area. It has not been made. The model's loop delay is now measured by the model bench's own divider and detector decks (4.59 ns at tt and 4.96 ns at slow against the old 4.3 ns allowance), which lowers this margin by a few tenths of a degree. |
 | pfd_dn_skew | slow | 4.82 ps | at most 5 | 3.6 % | The ratios of the final inverters were chosen for the least skew over tt, slow and fast together with the pump's gates as load (design note pfd-drive-skew): the dn pair reads 2.66 and 2.53 ps at tt and fast, and the up pair 4.48, 4.44 and 4.21 ps. A ratio that lowers the slow corner's dn skew raises it elsewhere, and pushing the crossings away from half supply costs skew. |
 | lpf_r1 | slow | 14.50 kohm | 9 to 15 | 16 % of half the window, 3.4 % of the limit | R1 is res_high_po: 12.09 kohm at tt, 14.50 at slow (resistors high) and 10.09 at fast (low), so the kit's spread alone spans most of the window. Moving the nominal down by 4 % would even the two ends at about 7 %, and would move the loop's zero and bandwidth at every corner with it; it has not been made. |
 | dac_code32 | slow | 0.855 V | 0.84 to 0.96 | 25 % of half the window, 1.8 % of the limit | The R-2R DAC is ratiometric to its supply, and the slow corner's supply is 1.71 V: code 32 is half of it. |
 | dac_code63 | slow | 1.683 V | at least 1.65 | 2.0 % | As dac_code32: code 63 is 63/64 of the 1.71 V supply. |
-| slack_slow_setup, slack_fast_hold | slow, fast | 0.537 ns, 0.149 ns | at least 0 | 4.0 % and 1.1 % of the 13.33 ns period | A slack's limit is zero, so its margin is taken against the clock period. The flow repairs setup and hold to 0.1 ns beyond zero at both corners, which covers the difference between its own timing and the final timing of each corner alone; the fast corner's hold slack is the flow's hold margin plus what the tree left. |
+| slack_slow_setup, slack_fast_hold | slow, fast | 0.624 ns, 0.154 ns | at least 0 | 4.7 % and 1.2 % of the 13.33 ns period | A slack's limit is zero, so its margin is taken against the clock period. The flow repairs setup and hold to 0.1 ns beyond zero at both corners, which covers the difference between its own timing and the final timing of each corner alone; the fast corner's hold slack is the flow's hold margin plus what the tree left. |
 
 Rows near their limits that are not within 5 %: pfd_reset_delay at fast (159.8 ps, at
-least 150), lpf_c2 at slow (1.699 pF, at most 1.8) and duty_cycle at fast (48.49 %, 25 % of
-the ±2 % window).
+least 150), lpf_c2 at slow (1.699 pF, at most 1.8) and duty_cycle at fast (48.62 %, 31 % of
+the ±2 % window). Quadrature left this list in run 32 (2.204 deg at slow), after the buffers' enable redrew every mismatch sample after them (design note standby-buffers-enable).
 
 ## Open rows
 
@@ -337,7 +342,7 @@ These rows are not met; signoff/pending holds each with its reason, and CI print
 |---|---|---|---|
 | model_agreement | tt, fast | whole deck 1.9 % at tt; settling runs on +30 ps, -30 ps and 1 MHz steps 16.4, 10.0 and 36.1 % at tt, 2.1, 2.5 and 4.7 % at slow, 6.5, 10.9 and 24.4 % at fast (run 29) | The whole transistor deck follows the model. The settling runs, with a behavioural oscillator and divider, answer small errors with the feedback edge leading more weakly than the model at tt, and end about 1.9 ps below their probe's static error at fast. |
 | settle_drift | tt, slow | 2.45 ps (settling run, tt), 1.43 ps (whole deck, tt), 1.28 ps (slow), 0.27 ps (fast, met), run 28 | The loop's own slow tail: the linear model of the tt loop itself reads about 1.7 ps by this measure 102 comparisons after a 30 ps step, so the row asks for runs that end well past it. |
-| step_placed | tt | 3.18 ps (run 28; 1.31 ps in run 23) | The whole deck's step is placed off the settling run's static error (+0.59 ps) while its own probe reads -0.92 ps, and the mean of its last ten cycles still holds about 1.7 ps of the same tail. |
+| lock_check_charge | every corner | 4.49, 3.75 and 4.63 fC in the worst 1 us at tt, slow and fast (run 32) | The DAC's glide spreads the lock check's 72 to 84 fC, but not thinly enough; one side a window at half the rate meets the row in simulation and is not built yet (design note lock-check-charge). |
 
 Five attempts at the loop's agreement are recorded: the detector's matched input inverters
 (run 8), a settling run with the pump's trim held still, the pump's replica capacitor taken
