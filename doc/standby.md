@@ -29,19 +29,24 @@ simulate at a 5 ps step, so the run is split in two.
 Relock is defined as in the model's relock row: the time from the wake request to the first
 feedback edge after which every phase error stays within 1 degree of 2.4 GHz (1.157 ps) of the
 final phase, here the mean of the run's last ten comparisons. The standby power is the mean of
-every core supply over one dither period while asleep. The logic's own power is not simulated.
+every core supply over one dither period while asleep, without the logic's own power; the
+standby_power bench gives the whole figure, with the logic's gate netlist.
 
 ## Results
 
-The runs were made by `make standby` on the tree of commit 2448602, one `signoff sim` of
+The runs were made by `make standby` on the tree of commit 3c359dd at tt and fast and commit 78f6de3 at slow (its own signoff sim), with the wake segments still running at 14:50 UTC, one `signoff sim` of
 benches/standby.toml at tt, slow and fast side by side. The model's relock is the model
-bench's at the same corner (run 15 of the README). A cell reads "not reached" where the run
-failed or had not printed that figure. The logic of that tree waited 20 cycles (267 ns)
-from the wake to the DAC's release, 107 ns longer than the wait at reset now, and the runs
-have not been repeated since.
+bench's at the same corner (run 28 of the README). A cell reads "not reached" where the run
+failed or had not printed that figure.
 
 | corner | band | pump | precharge (LSB) | vctrl locked (V) | vctrl parked (V) | standby power (uW) | relock (us) | model relock (us) | first error (ps) | vctrl move at release (mV) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 7 | 3 | 28.3125 | 0.7959 | 0.7962 | 12946.7 | 1.826 | 1.65 | -208.9 | 1.374 | 8828 |
-| slow | 3 | 3 | 30.0000 | 0.8025 | 0.8024 | 11358.9 | 2.339 | 1.97 | -173.4 | 0.563 | 8876 |
-| fast | 11 | 3 | 29.8750 | 0.8831 | 0.8823 | 19888.7 | 1.206 | 1.26 | -276.1 | 0.685 | 9260 |
+| tt | 7 | 3 | 28.4375 | 0.7996 | 0.7997 | not reached | not reached | 1.62 | not reached | not reached | not reached |
+| slow | 4 | 3 | 28.3750 | 0.7596 | 0.7592 | not reached | not reached | 1.95 | not reached | not reached | not reached |
+| fast | 10 | 5 | 28.3750 | 0.8370 | 0.8374 | not reached | not reached | 1.22 | not reached | not reached | not reached |
+
+Failures:
+
+- tt: no CPU time printed: the run was still going when this page was written, or was stopped
+- slow: no CPU time printed: the run was still going when this page was written, or was stopped
+- fast: no CPU time printed: the run was still going when this page was written, or was stopped
