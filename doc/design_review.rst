@@ -458,7 +458,7 @@ four faults there. The first two are repaired; the settling runs' tail stays ope
      - runs 23, 24, 28 and 29
 
 The model with the pump's trim state found a fault that the earlier model hid, and CI's
-time-out one more.
+time-out one more. A divider run at a crossing found a third, which is open.
 
 .. list-table::
    :header-rows: 1
@@ -492,3 +492,9 @@ time-out one more.
        that the loop bench starts early (design note ci-cpu, attempt 8). CI's total CPU
        stays over 160 minutes (signoff/pending, ci_cpu).
      - tests/test_hold_search.py; runs 28 and 30
+   * - B-12
+     - At ss, 1.71 V, -40 C the buffers miss the duty-cycle row without mismatch,
+       through the feedback transmission gates added with the enable.
+     - misses a row
+     - None yet (signoff/pending, crossings; design note divider-crossings).
+     - divider bench, outside CI

@@ -315,5 +315,6 @@ is not built, each with its reason, and CI prints it. In short:
   sequencer is clock-gated in SLEEP, so standby draws 1.57 mW at tt (standby_power).
 - The lock check's DAC now glides instead of jumping, but the charge it puts on vctrl in the
   worst microsecond is still over its row (lock_check_charge, design note lock-check-charge).
-- The whole deck's static error against its probe, misses at the crossing corners, the
-  flow's CPU and CI's CPU (355 minutes in run 31) are open as the project's own items.
+- The whole deck's static error against its probe, misses at the crossing corners (among
+  them the divider's duty cycle at ss, -40 °C), the flow's CPU and CI's CPU (355 minutes in
+  run 31) are open as the project's own items.

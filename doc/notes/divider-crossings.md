@@ -11,6 +11,8 @@ The divider, release, tspc8 and refbuf testbenches were run once, outside CI, at
 
 ## Divider and buffers
 
+The table below was made on the buffers as they were before the inverters ahead of the output stage were made twice as wide (design note divider-quadrature-margin) and before the enable from osc_en (design note standby-buffers-enable). Its figures were not made again on the present buffers.
+
 vrbias gives 32 uA at slow_cold and ff_rc_high (the plan's 50 uA less 35 %) and 81 to 85 uA at fast_hot and ss_rc_low. The divider divides, and tspc16 gives 150 MHz at every crossing.
 
 | crossing | bias (uA) | divider (mA) | buffers (mA) | quadrature (deg) | duty cycle (%) |
@@ -20,7 +22,9 @@ vrbias gives 32 uA at slow_cold and ff_rc_high (the plan's 50 uA less 35 %) and 
 | ss_rc_low | 84.7 | 3.14 | 6.07 | 0.016 | 51.10 to 51.15 |
 | ff_rc_high | 32.1 | 3.12 | 5.43 | 0.331 | 48.28 to 48.57 |
 
-The duty cycle is 1.4 to 1.7 % low at the two crossings with 32 uA and 1.1 to 1.3 % high at the two with 81 to 85 uA. Without mismatch every phase stays inside 48 to 52 %, but only by 0.28 % at ff_rc_high and 0.43 % at slow_cold. In the mismatch runs at the corners the duty cycle spreads by about 0.2 % (one sigma), so a mismatch run at those two crossings could cross 48 %. It was not run.
+On those earlier buffers the duty cycle is 1.4 to 1.7 % low at the two crossings with 32 uA and 1.1 to 1.3 % high at the two with 81 to 85 uA.
+
+The present buffers fail the duty-cycle row (48 to 52 %) at slow_cold even without mismatch, and the quadrature row (at most 3 deg) there under mismatch; the statement that every phase stays inside 48 to 52 % without mismatch is withdrawn for them. Scratch runs outside CI put the cause on the transmission gates in the gain stages' feedback of cml2cmos, added with the enable. This is not mended and stands in signoff/pending under crossings.
 
 ## Counters and reference buffer
 
