@@ -353,7 +353,6 @@ deck within 1.9 % and the settling runs at slow within 4.7 %. What is left in th
 runs is not explained, so these rows are not shown out of reach.
 
 The project's own open items are listed there too: the whole deck's static error against
-its probe, the standby run and the
-buffers' standby power, misses at the crossing corners (ss at -40 °C and ff at 125 °C; among them the divider's
-duty cycle at ss, -40 °C), the
+its probe, the standby run and the buffers' standby power, misses at the crossing corners
+(ss at -40 °C and ff at 125 °C; among them the divider's duty cycle at ss, -40 °C), the
 flow's CPU and CI's CPU.

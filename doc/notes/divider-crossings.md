@@ -24,7 +24,7 @@ vrbias gives 32 uA at slow_cold and ff_rc_high (the plan's 50 uA less 35 %) and 
 
 On those earlier buffers the duty cycle is 1.4 to 1.7 % low at the two crossings with 32 uA and 1.1 to 1.3 % high at the two with 81 to 85 uA.
 
-The present buffers fail the duty-cycle row (48 to 52 %) at slow_cold even without mismatch, and the quadrature row (at most 3 deg) there under mismatch; the statement that every phase stays inside 48 to 52 % without mismatch is withdrawn for them. Scratch runs outside CI put the cause on the transmission gates in the gain stages' feedback of cml2cmos, added with the enable. This is not mended and stands in signoff/pending under crossings.
+The present buffers fail the duty-cycle row (48 to 52 %) at slow_cold even without mismatch, and the quadrature row (at most 3 deg) there under mismatch. Scratch runs outside CI put the cause on the transmission gates in the gain stages' feedback of cml2cmos, added with the enable. This is not mended and stands in signoff/pending under crossings.
 
 ## Counters and reference buffer
 
